@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := bias_cgm refbuf pfd_tspc pump filter park qvco_core div_inbuf div2_cml cml2cmos tspc_div16 tspc_div2 clkbuf
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+
+.PHONY: all netlists lock-run plots test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+build/netlist:
+	mkdir -p $@
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+lock-run: netlists
+	signoff sim signoff/cadquadclock.toml loop --corner tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/cadquadclock.sim.loop/spec/loop/tt/loop.dat \
+	  --ref ref --fb fb --vctrl vctrl --threshold 0.5 --out doc/lock_transient.png
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+divider testbench: tank-driven i and q inputs, divide ratios, fb edge, input capacitance, supply
+.include /work/main/benches/dev/tt.spice
+.include /work/main/build/netlist/div_inbuf.spice
+.include /work/main/build/netlist/div2_cml.spice
+.include /work/main/build/netlist/cml2cmos.spice
+.include /work/main/build/netlist/tspc_div16.spice
+.include /work/main/build/netlist/tspc_div2.spice
+.include /work/main/spice/divider.spice
+.option method=trap
+.csparam vsupply={vdd}
+.csparam fsig={fin}
+
+.param fin=4g
+.param rtank=250 ltank=1n
+.param ctank={1/(39.4784176*fin*fin*ltank) - 5f}
+.param idrive={0.45/rtank}
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+ibias ref vbn 20u
+xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tanks, norton drive into parallel rlc, q lags i by 90 deg
+vcm cm 0 {0.5*vdd}
+ii_p cm ti_p sin(0 {idrive} {fin} 0 0 0)
+ii_n cm ti_n sin(0 {idrive} {fin} 0 0 180)
+iq_p cm tq_p sin(0 {idrive} {fin} 0 0 -90)
+iq_n cm tq_n sin(0 {idrive} {fin} 0 0 90)
+rti_p ti_p cm {rtank}
+rti_n ti_n cm {rtank}
+rtq_p tq_p cm {rtank}
+rtq_n tq_n cm {rtank}
+lti_p ti_p cm {ltank}
+lti_n ti_n cm {ltank}
+ltq_p tq_p cm {ltank}
+ltq_n tq_n cm {ltank}
+cti_p ti_p cm {ctank}
+cti_n ti_n cm {ctank}
+ctq_p tq_p cm {ctank}
+ctq_n tq_n cm {ctank}
+
+* current sense into the divider
+vsi_p ti_p li_p 0
+vsi_n ti_n li_n 0
+vsq_p tq_p lq_p 0
+vsq_n tq_n lq_n 0
+
+xdut vdd 0 li_p li_n lq_p lq_n fb clk_logic vbn divider
+cfb fb 0 10f
+clogic clk_logic 0 20f
+
+
+
+
+.control
+set num_threads=1
+tran 1p 100n 0 4p
+
+* divide ratios from successive rising edges
+let vmid = 0.5*vsupply
+let vlow = 0.1*vsupply
+let vhigh = 0.9*vsupply
+let k = 2
+while k < 11
+  meas tran tfb1 when v(fb)=$&vmid rise=$&k
+  let k1 = k + 1
+  meas tran tfb2 when v(fb)=$&vmid rise=$&k1
+  let cycles = (tfb2 - tfb1) * fsig
+  print k cycles
+  let k = k + 1
+end
+meas tran tlg1 when v(clk_logic)=$&vmid rise=2
+meas tran tlg2 when v(clk_logic)=$&vmid rise=5
+let logic_cycles = (tlg2 - tlg1) * fsig / 3
+print logic_cycles
+
+* fb edge and its place in the tank cycle
+meas tran trise trig v(fb) val=$&vlow rise=8 targ v(fb) val=$&vhigh rise=8
+meas tran tfall trig v(fb) val=$&vhigh fall=8 targ v(fb) val=$&vlow fall=8
+meas tran tfb when v(fb)=$&vmid rise=8
+meas tran tzero when v(li_p)=v(li_n) rise=40
+let offset = (tfb - tzero) - floor((tfb - tzero) * fsig) / fsig
+print offset
+
+* duty of the 2 GHz cmos clock
+meas tran thigh1 when v(xdut.half)=$&vmid rise=150
+meas tran tlow when v(xdut.half)=$&vmid fall=150
+meas tran thigh2 when v(xdut.half)=$&vmid rise=151
+let duty = (tlow - thigh1) / (thigh2 - thigh1)
+print duty
+
+* supply
+meas tran idd avg i(vdd) from=20n to=100n
+
+* input currents for the capacitance
+linearize
+wrdata divider_tb_cin.txt v(li_p) i(vsi_p) v(lq_p) i(vsq_p)
+.endc
+.end

@@ -1,0 +1,30 @@
+cadquadclock loop on transistors, manual mode, preset band and vctrl
+
+.include $ROOT/benches/loop_common.sp
+
+.param tref=200n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* free-running start, reference held off, to find the first feedback edge
+save v(xip.fb) v(vdd)
+tran 5p 24n 0 5p
+let fbn = v(xip.fb)/v(vdd)
+meas tran tfirst when fbn=0.5 rise=1
+
+* reference 700 ps ahead of it, so the loop starts that far out of phase
+let tstart = tfirst - 700p
+alterparam tref = $&tstart
+reset
+save v(ref_buf) v(xip.fb) v(xip.vctrl) v(xip.vc1) v(vdd)
+tran 5p 1.2u 0 5p
+let ref = v(ref_buf)/v(vdd)
+let fb = v(xip.fb)/v(vdd)
+let vctrl = v(xip.vctrl)
+let vc1 = v(xip.vc1)
+wrdata loop.dat ref fb vctrl vc1
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
+corner and recomputing its budgets. Every fault below was shown with a failing case, and the plan was
+fixed without easing a requirement. A second review of the plan added the last two rows. Where the part
+that a finding concerns is not built yet, the covering row stands in ``signoff/pending`` and the last
+column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A third-pole capacitor five times the varactor capacitance is larger than C2, so it only adds to C2.
+       With Icp 100 uA, R1 27 kohm and C1 14 pF the phase margin falls to 24 to 41 degrees, while a model
+       without the varactors shows 62 degrees.
+     - blocks ``phase_margin``
+     - The varactors are the third-pole capacitor behind R3. The filter impedance is scaled down to
+       Icp 400 uA, R1 about 5 kohm, C1 about 70 pF, C2 = C1/40, R3 1 to 2 kohm. The model will take the
+       control-port C-V from the QVCO bench. The park divider drives the C1 node as well as vctrl.
+     - ``filter`` and ``park`` built to these values and run in bench ``loop`` (rows ``lock_tt``,
+       ``lock``). Rows ``phase_margin`` and ``model_agreement`` come with the model and are pending.
+   * - 2
+     - The constant-gm bias makes Icp go as 1/(mu R^2), so Icp R1 C1 follows the passive corners.
+       At ss and 125 C the crossover moves to 2.7 times nominal and the first filter had 45 to 48 degrees
+       of margin, less 3 degrees of PFD sampling delay.
+     - blocks ``phase_margin`` at ss
+     - The loop is budgeted over the whole spread with C1/C2 = 40, about 54 degrees at worst, sampling
+       delay included. The model must include that delay.
+     - Row ``lock`` runs bench ``loop`` at ss and ff. Row ``phase_margin`` at ss and ff comes with the
+       model and is pending.
+   * - 3
+     - The band search kept the nearer of its last two trials, so codes 100 and 000 were never chosen.
+       A die 0.5 to 1.7 % fast ends on a band 72 MHz off against a 60 MHz reach.
+     - loop fails to lock
+     - Every trial's count is stored, and the search chooses between its result r and r+1. A result of
+       000 gets a fourth trial.
+     - Logic bench cases with the target between each pair of adjacent bands and beyond both end bands.
+       The logic is not built yet, so rows ``logic_bench`` and ``logic_cases`` are pending.
+   * - 4
+     - The status thresholds did not match a band's reach and the lock wait had no end. A railed loop
+       counting 254.7 was neither locked nor unlocked, and a band 73 MHz low was declared locked while
+       slipping a cycle every 2.5 us.
+     - wrong status, hang
+     - cal_fail when the chosen count is more than 3 off, each band reaches at least 70 MHz on either side,
+       loss of lock also on a four-window running sum beyond 2 counts, no lock while cal_fail is set, and
+       cal_fail after eight windows without lock.
+     - Row ``band_reach`` (QVCO bench) and logic bench cases for an out-of-range target, a slipping loop
+       and the time-out. Both benches come later and their rows are pending.
+   * - 5
+     - A transistor lock run from reset collides with the sequencer, which closes park after 1.02 us and
+       walks the phase by 3.4 ns. Holding reset instead leaves one band, which misses 4 GHz at ss.
+     - blocks ``lock_tt`` and ``lock``
+     - A register bit manual holds the loop closed on the band register's code with park open and the
+       pump on. The transistor benches hold the logic outputs at those levels through a gate-like
+       impedance.
+     - Benches ``loop`` and ``loop10`` drive band, park and cp_en at the manual-mode levels. A logic bench
+       case for manual mode comes with the logic.
+   * - 6
+     - The monitor's chop switches delay I but not Q. Half the difference of the two chop readings is the
+       skew plus that delay, which reads 2.9 degrees even for a 2 ps switch delay.
+     - blocks ``qmon_read``
+     - An identical swap cell on Q, held straight, a second pair of conversions with I and Q exchanged
+       between the Gilbert cell's ports, and equal load on all four clocks.
+     - Rows ``qmon_read`` and ``qmon_read_mismatch``. The monitor is not built yet, so both are pending.
+   * - 7
+     - The quadrature budget counted one buffer and the best coupling ratio. A pair of buffers at 0.6 ps
+       each and m = 0.3 give 6.4 degrees, over the limit for a quarter of seed draws.
+     - blocks ``quad_error``
+     - sigma(delay) at most 0.4 ps for each clkbuf, coupling ratio at least 0.4 with residual coupling
+       phase at most 20 degrees, and equal monitor loading. The budget is 5.4 degrees.
+     - Rows ``quad_error`` and ``quad_error_corners`` come with the quadrature bench and are pending.
+   * - 8
+     - The bench table came to 246 to 267 CPU-minutes, at least 31 minutes on eight cores, with the
+       20-minute loop runs started late.
+     - CI time
+     - Loop runs of 1.2 us, listed first in the locked limits so that they start first. Quadrature and
+       monitor runs start from designed initial conditions. The model runs its simulations one after
+       another.
+     - The elapsed time that ``.ci/run`` prints at every landing.
+   * - 9
+     - With relock set, a reference that stops for 30 us makes every band trial count zero, which reads as
+       a fast VCO. The search ends on code 7 with cal_fail set, lock is barred while cal_fail is set, and no
+       loss of lock can start another search, so the loop stays on a band that cannot reach 4 GHz until
+       rst_n. A reference that starts after rst_n rises does the same.
+     - loop dead until reset
+     - A search starts only after a full window has counted at least 200 reference edges, with cal_fail
+       shown meanwhile. With relock set, cal_fail is cleared and the search repeated after each failed
+       attempt.
+     - Logic bench cases for a stopped and a late reference with relock set. The logic is not built yet,
+       so the case is listed in ``signoff/pending``.
+   * - 10
+     - lock and cal_fail are reg_clk-domain outputs, and so is the watchdog for a dead VCO. A host that
+       gates reg_clk after seeing lock never sees it fall when the reference stops, against a limit of
+       10 us. A very slow reg_clk misses that limit as well.
+     - wrong status
+     - The port table requires reg_clk to run continuously at 5 MHz or more whenever lock is used. The
+       loss-of-lock and watchdog cases run at that minimum reg_clk.
+     - Rows ``lol_step`` and ``lol_stop``, and logic bench cases at 5 MHz reg_clk. The logic is not built
+       yet, so the case is listed in ``signoff/pending``.

@@ -1,0 +1,23 @@
+* feedback divider, tank to fb (divide by 32) and clk_logic (divide by 64)
+
+.subckt divider vdd vss li_p li_n lq_p lq_n fb clk_logic vbn
+
+* input buffers
+xbuf_i vdd vss li_p li_n ck_p ck_n vbn div_inbuf
+xbuf_q vdd vss lq_p lq_n dq_p dq_n vbn div_inbuf
+
+* dummy load on the q buffer
+* a mim cap of 21 fF a side stands in for the clock inputs of div2_cml, because the buffer's input
+* capacitance moves with its output load (about 1 % for 4 fF) and the q tank must see the same as the i tank
+xload_p dq_p vss sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25 MF=1 m=1
+xload_n dq_n vss sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25 MF=1 m=1
+
+* cml divide by two
+xhalf vdd vss ck_p ck_n half_p half_n vbn div2_cml
+
+* tspc chain
+xconv vdd vss half_p half_n half vbn cml2cmos
+xdiv16 vdd vss half fb tspc_div16
+xdiv2 vdd vss fb clk_logic tspc_div2
+
+.ends divider

@@ -1,0 +1,65 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -1200 0 0 {name=p1 lab=vss}
+C {devices/iopin.sym} 40 -1180 0 0 {name=p2 lab=vcp}
+C {devices/iopin.sym} 40 -1160 0 0 {name=p3 lab=vc1}
+C {devices/iopin.sym} 40 -1140 0 0 {name=p4 lab=vctrl}
+T {zero: R1 and C1} 160 -1075 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
+W=1.41
+L=20.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 -1030 0 0 {name=l1 lab=vcp}
+C {devices/lab_pin.sym} 200 -970 0 0 {name=l2 lab=vc1}
+C {devices/lab_pin.sym} 180 -1000 0 0 {name=l3 lab=vss}
+T {5.0 kohm} 230 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -1030 0 0 {name=l4 lab=vc1}
+C {devices/lab_pin.sym} 540 -970 0 0 {name=l5 lab=vss}
+T {17.5 pF, one quarter of C1} 570 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=C2 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -1030 0 0 {name=l6 lab=vc1}
+C {devices/lab_pin.sym} 880 -970 0 0 {name=l7 lab=vss}
+T {17.5 pF, one quarter of C1} 910 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -1000 0 0 {name=C3 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l8 lab=vc1}
+C {devices/lab_pin.sym} 1220 -970 0 0 {name=l9 lab=vss}
+T {17.5 pF, one quarter of C1} 1250 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -1000 0 0 {name=C4 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -1030 0 0 {name=l10 lab=vc1}
+C {devices/lab_pin.sym} 1560 -970 0 0 {name=l11 lab=vss}
+T {17.5 pF, one quarter of C1} 1590 -960 0 0 0.2 0.2 {}
+T {C2 and the third pole} 160 -915 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -840 0 0 {name=C5 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -870 0 0 {name=l12 lab=vcp}
+C {devices/lab_pin.sym} 200 -810 0 0 {name=l13 lab=vss}
+T {C2 = C1/40} 230 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 540 -840 0 0 {name=R2
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 540 -870 0 0 {name=l14 lab=vcp}
+C {devices/lab_pin.sym} 540 -810 0 0 {name=l15 lab=vctrl}
+C {devices/lab_pin.sym} 520 -840 0 0 {name=l16 lab=vss}
+T {R3 1.5 kohm, varactors are C3} 570 -800 0 0 0.2 0.2 {}
+T {wire loads} 160 -755 0 0 0.3 0.3 {}
+C {devices/capa.sym} 200 -680 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 200 -710 0 0 {name=l17 lab=vcp}
+C {devices/lab_pin.sym} 200 -650 0 0 {name=l18 lab=vss}
+T {wire load} 230 -640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 540 -680 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 540 -710 0 0 {name=l19 lab=vc1}
+C {devices/lab_pin.sym} 540 -650 0 0 {name=l20 lab=vss}
+T {wire load} 570 -640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 -680 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 880 -710 0 0 {name=l21 lab=vctrl}
+C {devices/lab_pin.sym} 880 -650 0 0 {name=l22 lab=vss}
+T {wire load} 910 -640 0 0 0.2 0.2 {}

@@ -1,0 +1,84 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 40 -600 0 0 {name=p1 lab=vdd}
+C {devices/ipin.sym} 40 -580 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 -560 0 0 {name=p3 lab=in}
+C {devices/opin.sym} 40 -540 0 0 {name=p4 lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP1
+L=0.15
+W=1.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l2 lab=mid}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l3 lab=in}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 lab=vdd}
+T {small input stage, pad edge sets its crowbar} 260 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN1
+L=0.15
+W=0.64
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l5 lab=mid}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l7 lab=in}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP2
+L=0.15
+W=4.0
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l10 lab=out}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l11 lab=mid}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l12 lab=vdd}
+T {drives pfd ref and 10f wire, edge below 50 ps} 660 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MN2
+L=0.15
+W=1.6
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=l13 lab=out}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l15 lab=mid}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l16 lab=vss}
+C {devices/capa.sym} 200 -100 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l17 lab=in}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=l18 lab=vss}
+T {pad to buffer wire} 230 -110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 -100 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 600 -130 0 0 {name=l19 lab=out}
+C {devices/lab_pin.sym} 600 -70 0 0 {name=l20 lab=vss}
+T {buffer to pfd wire} 630 -110 0 0 0.2 0.2 {}
