@@ -10,17 +10,25 @@ set wr_singlescale
 set wr_vecnames
 
 * free-running start, reference held off, to find the first feedback edge
-save v(xip.fb) v(vdd)
+save v(xip.fb) v(xip.vctrl) v(vdd)
 tran 5p 24n 0 5p
+if abs(v(xip.vctrl)[0] - 1.07) > 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
 let fbn = v(xip.fb)/v(vdd)
 meas tran tfirst when fbn=0.5 rise=1
 
-* reference 700 ps ahead of it, so the loop starts that far out of phase
-let tstart = tfirst - 700p
+* reference 900 ps ahead of it, about 700 ps at the detector after the reference buffer
+let tstart = tfirst - 900p
 alterparam tref = $&tstart
 reset
 save v(ref_buf) v(xip.fb) v(xip.vctrl) v(xip.vc1) v(vdd)
 tran 5p 1.2u 0 5p
+if abs(v(xip.vctrl)[0] - 1.07) > 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
 let ref = v(ref_buf)/v(vdd)
 let fb = v(xip.fb)/v(vdd)
 let vctrl = v(xip.vctrl)

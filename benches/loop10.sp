@@ -10,41 +10,62 @@ set wr_singlescale
 set wr_vecnames
 
 * free-running start, reference held off, to find the first feedback edge
-save v(xip.fb) v(vdd)
+save v(xip.fb) v(xip.vctrl) v(vdd)
 tran 5p 24n 0 5p
+if abs(v(xip.vctrl)[0] - 1.07) > 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
 let fbn = v(xip.fb)/v(vdd)
 meas tran tfirst when fbn=0.5 rise=1
-let tstop = tfirst + 81n
+let tlate = tfirst + 50p
+let tearly = tfirst - 50p
+let tend = tfirst + 81n
+set base = $&tfirst
+set late = $&tlate
+set early = $&tearly
+set stop = $&tend
 
 * in phase
-let tbase = tfirst
-alterparam tref = $&tbase
+alterparam tref = $base
 reset
-save v(ref_buf) v(xip.fb) v(xip.vc1) v(li_p) v(li_n) v(vdd) i(vdd)
-tran 5p $&tstop 0 5p
+save v(ref_buf) v(xip.fb) v(xip.vc1) v(xip.vctrl) v(li_p) v(li_n) v(vdd) i(vdd)
+tran 5p $stop 0 5p
+if abs(v(xip.vctrl)[0] - 1.07) > 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
+let supply = -i(vdd)*v(vdd)
+meas tran power_w avg supply from=$base to=$stop
+let power_mw = power_w*1000
+echo "power_mw = $&power_mw"
 let ref = v(ref_buf)/v(vdd)
 let fb = v(xip.fb)/v(vdd)
 let vc1 = v(xip.vc1)
-let supply = -i(vdd)*v(vdd)
-meas tran power_w avg supply from=$&tfirst to=$&tstop
-let power_mw = power_w*1000
-echo "power_mw = $&power_mw"
 wrdata base.dat ref fb vc1 li_p li_n
 
 * reference 50 ps late, then 50 ps early
-let tplus = tfirst + 50p
-alterparam tref = $&tplus
+alterparam tref = $late
 reset
-tran 5p $&tstop 0 5p
+save v(ref_buf) v(xip.fb) v(xip.vc1) v(xip.vctrl) v(vdd)
+tran 5p $stop 0 5p
+if abs(v(xip.vctrl)[0] - 1.07) > 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
 let ref = v(ref_buf)/v(vdd)
 let fb = v(xip.fb)/v(vdd)
 let vc1 = v(xip.vc1)
 wrdata plus.dat ref fb vc1
 
-let tminus = tfirst - 50p
-alterparam tref = $&tminus
+alterparam tref = $early
 reset
-tran 5p $&tstop 0 5p
+save v(ref_buf) v(xip.fb) v(xip.vc1) v(xip.vctrl) v(vdd)
+tran 5p $stop 0 5p
+if abs(v(xip.vctrl)[0] - 1.07) > 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
 let ref = v(ref_buf)/v(vdd)
 let fb = v(xip.fb)/v(vdd)
 let vc1 = v(xip.vc1)

@@ -4,13 +4,14 @@
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/analog_top.spice
 
-.param band=4 vpreset=0.9
-.param lcoil=2n qcoil=10 fcoil=4g ccoil=20f
+* band register code at each corner, the one the band search would return, so vctrl starts near 1.07 V
+.param band={vdd < 1.75 ? 2 : vdd > 1.85 ? 6 : 4}
+.param lcoil=2n qcoil=10 fcoil=4g ccoil=30f
 
-vdd vdd 0 {vdd}
+vdd vdd 0 1.8
 
 * reference: 125 MHz, 100 ps edges, 50 ohm and 1 pF of pad and wire
-vrefsrc refsrc 0 pulse(0 {vdd} {tref} 100p 100p 3.9n 8n)
+vrefsrc refsrc 0 pulse(0 1.8 {tref} 100p 100p 3.9n 8n)
 rrefsrc refsrc refpad 50
 crefpad refpad 0 1p
 
@@ -19,7 +20,7 @@ vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
 vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2_drive 0 {vdd*floor(band/4)}
 vpark park_drive 0 0
-vcpen cp_en_drive 0 {vdd}
+vcpen cp_en_drive 0 1.8
 vqmon qmon_drive 0 0
 rband0 band0_drive band0 2k
 rband1 band1_drive band1 2k
@@ -57,5 +58,16 @@ cref_buf ref_buf 0 10f
 xip vdd 0 refpad ck_i ck_ib ck_q ck_qb li_p li_n lq_p lq_n band0 band1 band2 park cp_en
 + qmon_en qmon_chop qmon_exchange qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4 qmon_strobe
 + clk_logic ref_buf qmon_out cadquadclock_analog
+
+* designed start, numbers only because ngspice drops an .ic that holds an expression
+* I tank kicked, Q at rest, filter and pump dump node preset, halver latch set, detector reset.
+* Without the detector and dump states the operating point fails to converge, and ngspice then
+* falls back to a transient operating point that drops every .ic, so the decks check the preset.
+.ic v(li_p)=1.025 v(li_n)=0.975 v(lq_p)=1.0 v(lq_n)=1.0
+.ic v(xip.vcp)=1.07 v(xip.vc1)=1.07 v(xip.vctrl)=1.07 v(xip.xpump.dump)=1.07
+.ic v(xip.xdivider.xhalf.mp)=1.7 v(xip.xdivider.xhalf.mn)=1.3
+.ic v(xip.up)=0 v(xip.upb)=1.8 v(xip.xpfd.up_n)=1.8 v(xip.xpfd.hold_up)=1.8
+.ic v(xip.dn)=0 v(xip.dnb)=1.8 v(xip.xpfd.dn_n)=1.8 v(xip.xpfd.hold_dn)=1.8
+.ic v(xip.xpfd.reset_raw)=0 v(xip.xpfd.reset)=0
 
 .option method=trap

@@ -7,8 +7,8 @@ xbuf_i vdd vss li_p li_n ck_p ck_n vbn div_inbuf
 xbuf_q vdd vss lq_p lq_n dq_p dq_n vbn div_inbuf
 
 * dummy load on the q buffer
-* a mim cap of 21 fF a side stands in for the clock inputs of div2_cml, because the buffer's input
-* capacitance moves with its output load (about 1 % for 4 fF) and the q tank must see the same as the i tank
+* the q buffer is there only to load the q tank like the i tank. a 21 fF mim cap a side stands in
+* for the clock inputs of div2_cml, which the buffer's neutralized pair makes close enough.
 xload_p dq_p vss sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25 MF=1 m=1
 xload_n dq_n vss sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25 MF=1 m=1
 

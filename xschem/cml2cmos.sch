@@ -13,10 +13,11 @@ C {devices/ipin.sym} 40 -680 0 0 {name=p6 lab=vbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l2 lab=ga}
-T {ac coupling into a self-biased inverter} 360 -610 0 0 0.2 0.2 {}
+T {18 fF ac coupling, several times the inverter gate} 360 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -600 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l3 lab=inn}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l4 lab=gb}
+T {as C1} 780 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1140 -600 0 0 {name=R1
 W=0.35
 L=100
@@ -26,7 +27,7 @@ mult=1}
 C {devices/lab_pin.sym} 1140 -630 0 1 {name=l5 lab=xa}
 C {devices/lab_pin.sym} 1140 -570 0 1 {name=l6 lab=ga}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l7 lab=vss}
-T {feedback holds the gate at the trip point} 1200 -610 0 0 0.2 0.2 {}
+T {about 90 kOhm, holds the gate at the trip point} 1200 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 -600 0 0 {name=R2
 W=0.35
 L=100
@@ -36,6 +37,7 @@ mult=1}
 C {devices/lab_pin.sym} 1560 -630 0 1 {name=l8 lab=xb}
 C {devices/lab_pin.sym} 1560 -570 0 1 {name=l9 lab=gb}
 C {devices/lab_pin.sym} 1540 -600 0 0 {name=l10 lab=vss}
+T {as R1} 1620 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=MP1
 L=0.15
 W=2
@@ -52,7 +54,7 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=l12 lab=ga}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l13 lab=xa}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l14 lab=vdd}
-T {biased at its trip point, sets the static current} 390 -450 0 0 0.2 0.2 {}
+T {small, its trip-point current is the static current} 390 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=MN1
 L=0.15
 W=1
@@ -69,6 +71,7 @@ C {devices/lab_pin.sym} 740 -470 0 1 {name=l15 lab=xa}
 C {devices/lab_pin.sym} 700 -440 0 0 {name=l16 lab=ga}
 C {devices/lab_pin.sym} 740 -410 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 740 -440 0 1 {name=l18 lab=vss}
+T {half the pfet width} 810 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -440 0 0 {name=MP2
 L=0.15
 W=2
@@ -101,6 +104,7 @@ C {devices/lab_pin.sym} 1580 -470 0 1 {name=l23 lab=xb}
 C {devices/lab_pin.sym} 1540 -440 0 0 {name=l24 lab=gb}
 C {devices/lab_pin.sym} 1580 -410 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1580 -440 0 1 {name=l26 lab=vss}
+T {half the pfet width} 1650 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -280 0 0 {name=MP3
 L=0.15
 W=2
@@ -134,6 +138,7 @@ C {devices/lab_pin.sym} 740 -310 0 1 {name=l31 lab=ya}
 C {devices/lab_pin.sym} 700 -280 0 0 {name=l32 lab=xa}
 C {devices/lab_pin.sym} 740 -250 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 740 -280 0 1 {name=l34 lab=vss}
+T {half the pfet width} 810 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -280 0 0 {name=MP4
 L=0.15
 W=2
@@ -166,6 +171,7 @@ C {devices/lab_pin.sym} 1580 -310 0 1 {name=l39 lab=yb}
 C {devices/lab_pin.sym} 1540 -280 0 0 {name=l40 lab=xb}
 C {devices/lab_pin.sym} 1580 -250 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1580 -280 0 1 {name=l42 lab=vss}
+T {half the pfet width} 1650 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=MP5
 L=0.15
 W=0.84
@@ -199,6 +205,7 @@ C {devices/lab_pin.sym} 740 -150 0 1 {name=l47 lab=yb}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l48 lab=ya}
 C {devices/lab_pin.sym} 740 -90 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 740 -120 0 1 {name=l50 lab=vss}
+T {half the pfet width} 810 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -120 0 0 {name=MP6
 L=0.15
 W=0.84
@@ -231,6 +238,7 @@ C {devices/lab_pin.sym} 1580 -150 0 1 {name=l55 lab=ya}
 C {devices/lab_pin.sym} 1540 -120 0 0 {name=l56 lab=yb}
 C {devices/lab_pin.sym} 1580 -90 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1580 -120 0 1 {name=l58 lab=vss}
+T {half the pfet width} 1650 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 40 0 0 {name=MP7
 L=0.15
 W=2
@@ -264,6 +272,7 @@ C {devices/lab_pin.sym} 740 10 0 1 {name=l63 lab=out}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l64 lab=ya}
 C {devices/lab_pin.sym} 740 70 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 740 40 0 1 {name=l66 lab=vss}
+T {half the pfet width} 810 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 40 0 0 {name=MP8
 L=0.15
 W=2
@@ -297,6 +306,7 @@ C {devices/lab_pin.sym} 1580 10 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 1540 40 0 0 {name=l72 lab=yb}
 C {devices/lab_pin.sym} 1580 70 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1580 40 0 1 {name=l74 lab=vss}
+T {half the pfet width} 1650 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M9
 L=1
 W=1

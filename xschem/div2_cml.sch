@@ -11,7 +11,7 @@ C {devices/ipin.sym} 40 -720 0 0 {name=p4 lab=clkn}
 C {devices/opin.sym} 40 -700 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} 40 -680 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} 40 -660 0 0 {name=p7 lab=vbn}
-T {master, transparent while clkp is high} 300 -700 0 0 0.2 0.2 {}
+T {master, transparent while clkp is high} 200 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MA1
 L=0.15
 W=4
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -630 0 1 {name=l1 lab=mn}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l2 lab=outn}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l3 lab=sA1}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l4 lab=vss}
-T {data pair} 390 -610 0 0 0.2 0.2 {}
+T {data pair, fully switched by the 0.55 V swing} 390 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -600 0 0 {name=MA2
 L=0.15
 W=4
@@ -45,6 +45,7 @@ C {devices/lab_pin.sym} 740 -630 0 1 {name=l5 lab=mp}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l6 lab=outp}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l7 lab=sA1}
 C {devices/lab_pin.sym} 740 -600 0 1 {name=l8 lab=vss}
+T {as MA1} 810 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -600 0 0 {name=MA3
 L=0.15
 W=4
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 1160 -630 0 1 {name=l9 lab=mn}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l10 lab=mp}
 C {devices/lab_pin.sym} 1160 -570 0 1 {name=l11 lab=sA2}
 C {devices/lab_pin.sym} 1160 -600 0 1 {name=l12 lab=vss}
-T {hold pair} 1230 -610 0 0 0.2 0.2 {}
+T {hold pair, as strong as the data pair} 1230 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -600 0 0 {name=MA4
 L=0.15
 W=4
@@ -78,6 +79,7 @@ C {devices/lab_pin.sym} 1580 -630 0 1 {name=l13 lab=mp}
 C {devices/lab_pin.sym} 1540 -600 0 0 {name=l14 lab=mn}
 C {devices/lab_pin.sym} 1580 -570 0 1 {name=l15 lab=sA2}
 C {devices/lab_pin.sym} 1580 -600 0 1 {name=l16 lab=vss}
+T {as MA3} 1650 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -440 0 0 {name=MA5
 L=0.15
 W=8
@@ -94,7 +96,7 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l17 lab=sA1}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=l18 lab=clkp}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l19 lab=tA}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l20 lab=vss}
-T {clock pair} 390 -450 0 0 0.2 0.2 {}
+T {clock pair, wide so the tail stays above 0.3 V} 390 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=MA6
 L=0.15
 W=8
@@ -111,6 +113,7 @@ C {devices/lab_pin.sym} 740 -470 0 1 {name=l21 lab=sA2}
 C {devices/lab_pin.sym} 700 -440 0 0 {name=l22 lab=clkn}
 C {devices/lab_pin.sym} 740 -410 0 1 {name=l23 lab=tA}
 C {devices/lab_pin.sym} 740 -440 0 1 {name=l24 lab=vss}
+T {as MA5} 810 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -440 0 0 {name=MA7
 L=1
 W=100
@@ -137,7 +140,7 @@ mult=1}
 C {devices/lab_pin.sym} 1560 -470 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1560 -410 0 1 {name=l30 lab=mp}
 C {devices/lab_pin.sym} 1540 -440 0 0 {name=l31 lab=vss}
-T {load} 1620 -450 0 0 0.2 0.2 {}
+T {load, about 0.55 V swing} 1620 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -280 0 0 {name=RA2
 W=0.69
 L=1.2
@@ -147,8 +150,9 @@ mult=1}
 C {devices/lab_pin.sym} 300 -310 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 300 -250 0 1 {name=l33 lab=mn}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l34 lab=vss}
-T {slave, transparent while clkn is high} 300 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -280 0 0 {name=MB1
+T {as RA1} 360 -290 0 0 0.2 0.2 {}
+T {slave, transparent while clkn is high} 200 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -120 0 0 {name=MB1
 L=0.15
 W=4
 nf=1
@@ -160,12 +164,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -310 0 1 {name=l35 lab=outn}
-C {devices/lab_pin.sym} 700 -280 0 0 {name=l36 lab=mp}
-C {devices/lab_pin.sym} 740 -250 0 1 {name=l37 lab=sB1}
-C {devices/lab_pin.sym} 740 -280 0 1 {name=l38 lab=vss}
-T {data pair} 810 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -280 0 0 {name=MB2
+C {devices/lab_pin.sym} 320 -150 0 1 {name=l35 lab=outn}
+C {devices/lab_pin.sym} 280 -120 0 0 {name=l36 lab=mp}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l37 lab=sB1}
+C {devices/lab_pin.sym} 320 -120 0 1 {name=l38 lab=vss}
+T {data pair, fully switched by the 0.55 V swing} 390 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -120 0 0 {name=MB2
 L=0.15
 W=4
 nf=1
@@ -177,11 +181,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -310 0 1 {name=l39 lab=outp}
-C {devices/lab_pin.sym} 1120 -280 0 0 {name=l40 lab=mn}
-C {devices/lab_pin.sym} 1160 -250 0 1 {name=l41 lab=sB1}
-C {devices/lab_pin.sym} 1160 -280 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -280 0 0 {name=MB3
+C {devices/lab_pin.sym} 740 -150 0 1 {name=l39 lab=outp}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l40 lab=mn}
+C {devices/lab_pin.sym} 740 -90 0 1 {name=l41 lab=sB1}
+C {devices/lab_pin.sym} 740 -120 0 1 {name=l42 lab=vss}
+T {as MB1} 810 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -120 0 0 {name=MB3
 L=0.15
 W=4
 nf=1
@@ -193,12 +198,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -310 0 1 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 1540 -280 0 0 {name=l44 lab=outp}
-C {devices/lab_pin.sym} 1580 -250 0 1 {name=l45 lab=sB2}
-C {devices/lab_pin.sym} 1580 -280 0 1 {name=l46 lab=vss}
-T {hold pair} 1650 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -120 0 0 {name=MB4
+C {devices/lab_pin.sym} 1160 -150 0 1 {name=l43 lab=outn}
+C {devices/lab_pin.sym} 1120 -120 0 0 {name=l44 lab=outp}
+C {devices/lab_pin.sym} 1160 -90 0 1 {name=l45 lab=sB2}
+C {devices/lab_pin.sym} 1160 -120 0 1 {name=l46 lab=vss}
+T {hold pair, as strong as the data pair} 1230 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=MB4
 L=0.15
 W=4
 nf=1
@@ -210,11 +215,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l47 lab=outp}
-C {devices/lab_pin.sym} 280 -120 0 0 {name=l48 lab=outn}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=l49 lab=sB2}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -120 0 0 {name=MB5
+C {devices/lab_pin.sym} 1580 -150 0 1 {name=l47 lab=outp}
+C {devices/lab_pin.sym} 1540 -120 0 0 {name=l48 lab=outn}
+C {devices/lab_pin.sym} 1580 -90 0 1 {name=l49 lab=sB2}
+C {devices/lab_pin.sym} 1580 -120 0 1 {name=l50 lab=vss}
+T {as MB3} 1650 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=MB5
 L=0.15
 W=8
 nf=2
@@ -226,12 +232,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -150 0 1 {name=l51 lab=sB1}
-C {devices/lab_pin.sym} 700 -120 0 0 {name=l52 lab=clkn}
-C {devices/lab_pin.sym} 740 -90 0 1 {name=l53 lab=tB}
-C {devices/lab_pin.sym} 740 -120 0 1 {name=l54 lab=vss}
-T {clock pair} 810 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -120 0 0 {name=MB6
+C {devices/lab_pin.sym} 320 10 0 1 {name=l51 lab=sB1}
+C {devices/lab_pin.sym} 280 40 0 0 {name=l52 lab=clkn}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l53 lab=tB}
+C {devices/lab_pin.sym} 320 40 0 1 {name=l54 lab=vss}
+T {clock pair, wide so the tail stays above 0.3 V} 390 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 40 0 0 {name=MB6
 L=0.15
 W=8
 nf=2
@@ -243,11 +249,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -150 0 1 {name=l55 lab=sB2}
-C {devices/lab_pin.sym} 1120 -120 0 0 {name=l56 lab=clkp}
-C {devices/lab_pin.sym} 1160 -90 0 1 {name=l57 lab=tB}
-C {devices/lab_pin.sym} 1160 -120 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=MB7
+C {devices/lab_pin.sym} 740 10 0 1 {name=l55 lab=sB2}
+C {devices/lab_pin.sym} 700 40 0 0 {name=l56 lab=clkp}
+C {devices/lab_pin.sym} 740 70 0 1 {name=l57 lab=tB}
+C {devices/lab_pin.sym} 740 40 0 1 {name=l58 lab=vss}
+T {as MB5} 810 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 40 0 0 {name=MB7
 L=1
 W=100
 nf=25
@@ -259,34 +266,36 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -150 0 1 {name=l59 lab=tB}
-C {devices/lab_pin.sym} 1540 -120 0 0 {name=l60 lab=vbn}
-C {devices/lab_pin.sym} 1580 -90 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 1580 -120 0 1 {name=l62 lab=vss}
-T {25 units of 20 uA} 1650 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 40 0 0 {name=RB1
+C {devices/lab_pin.sym} 1160 10 0 1 {name=l59 lab=tB}
+C {devices/lab_pin.sym} 1120 40 0 0 {name=l60 lab=vbn}
+C {devices/lab_pin.sym} 1160 70 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1160 40 0 1 {name=l62 lab=vss}
+T {25 units of 20 uA} 1230 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 40 0 0 {name=RB1
 W=0.69
 L=1.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 10 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l64 lab=outp}
-C {devices/lab_pin.sym} 280 40 0 0 {name=l65 lab=vss}
-T {load} 360 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 40 0 0 {name=RB2
+C {devices/lab_pin.sym} 1560 10 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1560 70 0 1 {name=l64 lab=outp}
+C {devices/lab_pin.sym} 1540 40 0 0 {name=l65 lab=vss}
+T {load, about 0.55 V swing} 1620 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RB2
 W=0.69
 L=1.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 720 10 0 1 {name=l66 lab=vdd}
-C {devices/lab_pin.sym} 720 70 0 1 {name=l67 lab=outn}
-C {devices/lab_pin.sym} 700 40 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} 1140 40 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1140 10 0 1 {name=l69 lab=outp}
-C {devices/lab_pin.sym} 1140 70 0 1 {name=l70 lab=vss}
-T {short run to cml2cmos} 1200 30 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 40 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1560 10 0 1 {name=l71 lab=outn}
-C {devices/lab_pin.sym} 1560 70 0 1 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 300 170 0 1 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 300 230 0 1 {name=l67 lab=outn}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l68 lab=vss}
+T {as RB1} 360 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l69 lab=outp}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l70 lab=vss}
+T {short run to cml2cmos} 780 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1140 200 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1140 170 0 1 {name=l71 lab=outn}
+C {devices/lab_pin.sym} 1140 230 0 1 {name=l72 lab=vss}
+T {as Cw1} 1200 190 0 0 0.2 0.2 {}

@@ -14,10 +14,11 @@ C {devices/ipin.sym} 40 -660 0 0 {name=p7 lab=vbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l2 lab=gp}
-T {ac coupling, tank common mode is too low for the pair} 360 -610 0 0 0.2 0.2 {}
+T {32 fF ac coupling, tank common mode is too low for the pair} 360 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -600 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l3 lab=inn}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l4 lab=gn}
+T {as C1} 780 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1140 -600 0 0 {name=R1
 W=0.35
 L=20
@@ -27,7 +28,7 @@ mult=1}
 C {devices/lab_pin.sym} 1140 -630 0 1 {name=l5 lab=gp}
 C {devices/lab_pin.sym} 1140 -570 0 1 {name=l6 lab=bias}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l7 lab=vss}
-T {gate bias feed, corner far below 4 GHz} 1200 -610 0 0 0.2 0.2 {}
+T {20 kOhm gate feed, corner far below 4 GHz} 1200 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 -600 0 0 {name=R2
 W=0.35
 L=20
@@ -37,6 +38,7 @@ mult=1}
 C {devices/lab_pin.sym} 1560 -630 0 1 {name=l8 lab=gn}
 C {devices/lab_pin.sym} 1560 -570 0 1 {name=l9 lab=bias}
 C {devices/lab_pin.sym} 1540 -600 0 0 {name=l10 lab=vss}
+T {as R1} 1620 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -440 0 0 {name=R3
 W=0.35
 L=25
@@ -56,6 +58,7 @@ mult=1}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l14 lab=bias}
 C {devices/lab_pin.sym} 720 -410 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 700 -440 0 0 {name=l16 lab=vss}
+T {long, so the divider draws about 25 uA} 780 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -440 0 0 {name=M1
 L=0.15
 W=4
@@ -89,6 +92,7 @@ C {devices/lab_pin.sym} 1580 -470 0 1 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 1540 -440 0 0 {name=l22 lab=gn}
 C {devices/lab_pin.sym} 1580 -410 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 1580 -440 0 1 {name=l24 lab=vss}
+T {as M1} 1650 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -280 0 0 {name=M3
 L=1
 W=80
@@ -139,6 +143,7 @@ C {devices/lab_pin.sym} 1160 -310 0 1 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 1120 -280 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 1160 -250 0 1 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 1160 -280 0 1 {name=l36 lab=vss}
+T {as M4} 1230 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 -280 0 0 {name=R5
 W=0.69
 L=2.0
@@ -158,6 +163,7 @@ mult=1}
 C {devices/lab_pin.sym} 300 -150 0 1 {name=l40 lab=top}
 C {devices/lab_pin.sym} 300 -90 0 1 {name=l41 lab=outp}
 C {devices/lab_pin.sym} 280 -120 0 0 {name=l42 lab=vss}
+T {as R5} 360 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 -120 0 0 {name=R7
 W=1.41
 L=1.0
@@ -175,3 +181,4 @@ T {short run to div2_cml} 1200 -130 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1560 -120 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l48 lab=outn}
 C {devices/lab_pin.sym} 1560 -90 0 1 {name=l49 lab=vss}
+T {as Cw1} 1620 -130 0 0 0.2 0.2 {}

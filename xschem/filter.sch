@@ -8,7 +8,7 @@ C {devices/iopin.sym} 40 -1200 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} 40 -1180 0 0 {name=p2 lab=vcp}
 C {devices/iopin.sym} 40 -1160 0 0 {name=p3 lab=vc1}
 C {devices/iopin.sym} 40 -1140 0 0 {name=p4 lab=vctrl}
-T {zero: R1 and C1} 160 -1075 0 0 0.3 0.3 {}
+T {R1 and C1} 160 -1075 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
 W=1.41
 L=20.5
@@ -19,28 +19,28 @@ C {devices/lab_pin.sym} 200 -1030 0 0 {name=l1 lab=vcp}
 C {devices/lab_pin.sym} 200 -970 0 0 {name=l2 lab=vc1}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l3 lab=vss}
 T {5.0 kohm} 230 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -1000 0 0 {name=C1a model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -1030 0 0 {name=l4 lab=vc1}
 C {devices/lab_pin.sym} 540 -970 0 0 {name=l5 lab=vss}
 T {17.5 pF, one quarter of C1} 570 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=C2 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=C1b model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -1030 0 0 {name=l6 lab=vc1}
 C {devices/lab_pin.sym} 880 -970 0 0 {name=l7 lab=vss}
 T {17.5 pF, one quarter of C1} 910 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -1000 0 0 {name=C3 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -1000 0 0 {name=C1c model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l8 lab=vc1}
 C {devices/lab_pin.sym} 1220 -970 0 0 {name=l9 lab=vss}
 T {17.5 pF, one quarter of C1} 1250 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -1000 0 0 {name=C4 model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -1000 0 0 {name=C1d model=cap_mim_m3_1 W=93.4 L=93.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -1030 0 0 {name=l10 lab=vc1}
 C {devices/lab_pin.sym} 1560 -970 0 0 {name=l11 lab=vss}
 T {17.5 pF, one quarter of C1} 1590 -960 0 0 0.2 0.2 {}
-T {C2 and the third pole} 160 -915 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -840 0 0 {name=C5 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+T {C2 and R3} 160 -915 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -840 0 0 {name=C2 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -870 0 0 {name=l12 lab=vcp}
 C {devices/lab_pin.sym} 200 -810 0 0 {name=l13 lab=vss}
 T {C2 = C1/40} 230 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 540 -840 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 540 -840 0 0 {name=R3
 W=1.41
 L=5.3
 model=res_high_po

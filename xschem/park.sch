@@ -64,24 +64,24 @@ C {devices/lab_pin.sym} 220 -840 0 1 {name=l12 lab=vdd}
 T {about 20 ohm, cuts the leg when not parked} 260 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 -840 0 0 {name=R1
 W=1.41
-L=7.5
+L=6.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 540 -870 0 0 {name=l13 lab=top}
 C {devices/lab_pin.sym} 540 -810 0 0 {name=l14 lab=mid}
 C {devices/lab_pin.sym} 520 -840 0 0 {name=l15 lab=vss}
-T {2 kohm} 570 -800 0 0 0.2 0.2 {}
+T {1.73 kohm} 570 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 -840 0 0 {name=R2
 W=1.41
-L=7.5
+L=6.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 880 -870 0 0 {name=l16 lab=mid}
 C {devices/lab_pin.sym} 880 -810 0 0 {name=l17 lab=bottom}
 C {devices/lab_pin.sym} 860 -840 0 0 {name=l18 lab=vss}
-T {2 kohm} 910 -800 0 0 0.2 0.2 {}
+T {1.73 kohm} 910 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -840 0 0 {name=M4
 L=0.15
 W=16

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1240 -1030 0 1 {name=l13 lab=gn}
 C {devices/lab_pin.sym} 1240 -970 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1200 -1000 0 0 {name=l15 lab=enb}
 C {devices/lab_pin.sym} 1240 -1000 0 1 {name=l16 lab=vss}
-T {off: sink and tails} 1280 -960 0 0 0.2 0.2 {}
+T {holds the sink and tails off when disabled} 1280 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M5
 L=0.15
 W=1
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 220 -870 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 220 -810 0 1 {name=l22 lab=gpt}
 C {devices/lab_pin.sym} 180 -840 0 0 {name=l23 lab=en}
 C {devices/lab_pin.sym} 220 -840 0 1 {name=l24 lab=vdd}
-T {off: pfet tails} 260 -800 0 0 0.2 0.2 {}
+T {holds the pfet tails off when disabled} 260 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -840 0 0 {name=M7
 L=0.15
 W=2
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 560 -870 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 560 -810 0 1 {name=l26 lab=gp}
 C {devices/lab_pin.sym} 520 -840 0 0 {name=l27 lab=en}
 C {devices/lab_pin.sym} 560 -840 0 1 {name=l28 lab=vdd}
-T {off: up source} 600 -800 0 0 0.2 0.2 {}
+T {holds the up source off when disabled} 600 -800 0 0 0.2 0.2 {}
 T {up source and steering} 160 -755 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M8
 L=1
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 220 -520 0 1 {name=l44 lab=vss}
 T {19 fingers of the vbn unit} 260 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -520 0 0 {name=M12
 L=0.15
-W=19
+W=38
 nf=19
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 560 -520 0 1 {name=l48 lab=vss}
 T {from out while dn} 600 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -520 0 0 {name=M13
 L=0.15
-W=19
+W=38
 nf=19
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 560 -360 0 1 {name=l60 lab=vdd}
 T {scaled switch, held on} 600 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -360 0 0 {name=M16
 L=0.15
-W=4
+W=8
 nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 560 -70 0 1 {name=l78 lab=a1n}
 C {devices/lab_pin.sym} 560 -10 0 1 {name=l79 lab=t1n}
 C {devices/lab_pin.sym} 520 -40 0 0 {name=l80 lab=dump}
 C {devices/lab_pin.sym} 560 -40 0 1 {name=l81 lab=vss}
-T {input pair} 600 0 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 600 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -40 0 0 {name=M20
 L=0.5
 W=4
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 900 -70 0 1 {name=l82 lab=b1n}
 C {devices/lab_pin.sym} 900 -10 0 1 {name=l83 lab=t1n}
 C {devices/lab_pin.sym} 860 -40 0 0 {name=l84 lab=out}
 C {devices/lab_pin.sym} 900 -40 0 1 {name=l85 lab=vss}
-T {input pair} 940 0 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 940 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -40 0 0 {name=M21
 L=1.5
 W=12
@@ -389,7 +389,7 @@ C {devices/lab_pin.sym} 1240 -70 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1240 -10 0 1 {name=l87 lab=a1n}
 C {devices/lab_pin.sym} 1200 -40 0 0 {name=l88 lab=a1n}
 C {devices/lab_pin.sym} 1240 -40 0 1 {name=l89 lab=vdd}
-T {diode} 1280 0 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1280 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -40 0 0 {name=M22
 L=1.5
 W=12
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} 1580 -70 0 1 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 1580 -10 0 1 {name=l91 lab=b1n}
 C {devices/lab_pin.sym} 1540 -40 0 0 {name=l92 lab=b1n}
 C {devices/lab_pin.sym} 1580 -40 0 1 {name=l93 lab=vdd}
-T {diode} 1620 0 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1620 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 120 0 0 {name=M23
 L=1.5
 W=60
@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} 220 90 0 1 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l95 lab=c1n}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l96 lab=a1n}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l97 lab=vdd}
-T {x5} 260 160 0 0 0.2 0.2 {}
+T {5:1 from the diode} 260 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 120 0 0 {name=M24
 L=1.5
 W=30
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 560 90 0 1 {name=l98 lab=c1n}
 C {devices/lab_pin.sym} 560 150 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l100 lab=c1n}
 C {devices/lab_pin.sym} 560 120 0 1 {name=l101 lab=vss}
-T {turnaround} 600 160 0 0 0.2 0.2 {}
+T {turnaround diode} 600 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 120 0 0 {name=M25
 L=1.5
 W=30
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 560 250 0 1 {name=l114 lab=t1p}
 C {devices/lab_pin.sym} 560 310 0 1 {name=l115 lab=a1p}
 C {devices/lab_pin.sym} 520 280 0 0 {name=l116 lab=dump}
 C {devices/lab_pin.sym} 560 280 0 1 {name=l117 lab=vdd}
-T {input pair} 600 320 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 600 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 280 0 0 {name=M29
 L=0.5
 W=10
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 900 250 0 1 {name=l118 lab=t1p}
 C {devices/lab_pin.sym} 900 310 0 1 {name=l119 lab=b1p}
 C {devices/lab_pin.sym} 860 280 0 0 {name=l120 lab=out}
 C {devices/lab_pin.sym} 900 280 0 1 {name=l121 lab=vdd}
-T {input pair} 940 320 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 940 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 280 0 0 {name=M30
 L=1.5
 W=6
@@ -543,7 +543,7 @@ C {devices/lab_pin.sym} 1240 250 0 1 {name=l122 lab=a1p}
 C {devices/lab_pin.sym} 1240 310 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=l124 lab=a1p}
 C {devices/lab_pin.sym} 1240 280 0 1 {name=l125 lab=vss}
-T {diode} 1280 320 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1280 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 280 0 0 {name=M31
 L=1.5
 W=6
@@ -560,7 +560,7 @@ C {devices/lab_pin.sym} 1580 250 0 1 {name=l126 lab=b1p}
 C {devices/lab_pin.sym} 1580 310 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1540 280 0 0 {name=l128 lab=b1p}
 C {devices/lab_pin.sym} 1580 280 0 1 {name=l129 lab=vss}
-T {diode} 1620 320 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1620 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=M32
 L=1.5
 W=30
@@ -577,7 +577,7 @@ C {devices/lab_pin.sym} 220 410 0 1 {name=l130 lab=c1p}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 180 440 0 0 {name=l132 lab=a1p}
 C {devices/lab_pin.sym} 220 440 0 1 {name=l133 lab=vss}
-T {x5} 260 480 0 0 0.2 0.2 {}
+T {5:1 from the diode} 260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 440 0 0 {name=M33
 L=1.5
 W=60
@@ -594,7 +594,7 @@ C {devices/lab_pin.sym} 560 410 0 1 {name=l134 lab=vdd}
 C {devices/lab_pin.sym} 560 470 0 1 {name=l135 lab=c1p}
 C {devices/lab_pin.sym} 520 440 0 0 {name=l136 lab=c1p}
 C {devices/lab_pin.sym} 560 440 0 1 {name=l137 lab=vdd}
-T {turnaround} 600 480 0 0 0.2 0.2 {}
+T {turnaround diode} 600 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 440 0 0 {name=M34
 L=1.5
 W=60
@@ -667,7 +667,7 @@ C {devices/lab_pin.sym} 560 570 0 1 {name=l152 lab=a2n}
 C {devices/lab_pin.sym} 560 630 0 1 {name=l153 lab=t2n}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l154 lab=dump}
 C {devices/lab_pin.sym} 560 600 0 1 {name=l155 lab=vss}
-T {input pair} 600 640 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 600 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 600 0 0 {name=M38
 L=0.5
 W=4
@@ -684,7 +684,7 @@ C {devices/lab_pin.sym} 900 570 0 1 {name=l156 lab=b2n}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l157 lab=t2n}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l158 lab=rep}
 C {devices/lab_pin.sym} 900 600 0 1 {name=l159 lab=vss}
-T {input pair} 940 640 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 940 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 600 0 0 {name=M39
 L=2
 W=8
@@ -701,7 +701,7 @@ C {devices/lab_pin.sym} 1240 570 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 1240 630 0 1 {name=l161 lab=a2n}
 C {devices/lab_pin.sym} 1200 600 0 0 {name=l162 lab=a2n}
 C {devices/lab_pin.sym} 1240 600 0 1 {name=l163 lab=vdd}
-T {diode} 1280 640 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1280 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 600 0 0 {name=M40
 L=2
 W=8
@@ -718,7 +718,7 @@ C {devices/lab_pin.sym} 1580 570 0 1 {name=l164 lab=vdd}
 C {devices/lab_pin.sym} 1580 630 0 1 {name=l165 lab=b2n}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l166 lab=b2n}
 C {devices/lab_pin.sym} 1580 600 0 1 {name=l167 lab=vdd}
-T {diode} 1620 640 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1620 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 760 0 0 {name=M41
 L=2
 W=8
@@ -735,7 +735,7 @@ C {devices/lab_pin.sym} 220 730 0 1 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 220 790 0 1 {name=l169 lab=c2n}
 C {devices/lab_pin.sym} 180 760 0 0 {name=l170 lab=a2n}
 C {devices/lab_pin.sym} 220 760 0 1 {name=l171 lab=vdd}
-T {x1} 260 800 0 0 0.2 0.2 {}
+T {1:1 from the diode} 260 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 760 0 0 {name=M42
 L=2
 W=4
@@ -752,7 +752,7 @@ C {devices/lab_pin.sym} 560 730 0 1 {name=l172 lab=c2n}
 C {devices/lab_pin.sym} 560 790 0 1 {name=l173 lab=vss}
 C {devices/lab_pin.sym} 520 760 0 0 {name=l174 lab=c2n}
 C {devices/lab_pin.sym} 560 760 0 1 {name=l175 lab=vss}
-T {turnaround} 600 800 0 0 0.2 0.2 {}
+T {turnaround diode} 600 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 760 0 0 {name=M43
 L=2
 W=4
@@ -821,7 +821,7 @@ C {devices/lab_pin.sym} 560 890 0 1 {name=l188 lab=t2p}
 C {devices/lab_pin.sym} 560 950 0 1 {name=l189 lab=a2p}
 C {devices/lab_pin.sym} 520 920 0 0 {name=l190 lab=dump}
 C {devices/lab_pin.sym} 560 920 0 1 {name=l191 lab=vdd}
-T {input pair} 600 960 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 600 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 920 0 0 {name=M47
 L=0.5
 W=10
@@ -838,7 +838,7 @@ C {devices/lab_pin.sym} 900 890 0 1 {name=l192 lab=t2p}
 C {devices/lab_pin.sym} 900 950 0 1 {name=l193 lab=b2p}
 C {devices/lab_pin.sym} 860 920 0 0 {name=l194 lab=rep}
 C {devices/lab_pin.sym} 900 920 0 1 {name=l195 lab=vdd}
-T {input pair} 940 960 0 0 0.2 0.2 {}
+T {input pair, low vt for range} 940 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 920 0 0 {name=M48
 L=2
 W=4
@@ -855,7 +855,7 @@ C {devices/lab_pin.sym} 1240 890 0 1 {name=l196 lab=a2p}
 C {devices/lab_pin.sym} 1240 950 0 1 {name=l197 lab=vss}
 C {devices/lab_pin.sym} 1200 920 0 0 {name=l198 lab=a2p}
 C {devices/lab_pin.sym} 1240 920 0 1 {name=l199 lab=vss}
-T {diode} 1280 960 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1280 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 920 0 0 {name=M49
 L=2
 W=4
@@ -872,7 +872,7 @@ C {devices/lab_pin.sym} 1580 890 0 1 {name=l200 lab=b2p}
 C {devices/lab_pin.sym} 1580 950 0 1 {name=l201 lab=vss}
 C {devices/lab_pin.sym} 1540 920 0 0 {name=l202 lab=b2p}
 C {devices/lab_pin.sym} 1580 920 0 1 {name=l203 lab=vss}
-T {diode} 1620 960 0 0 0.2 0.2 {}
+T {diode, low vt for headroom} 1620 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=M50
 L=2
 W=4
@@ -889,7 +889,7 @@ C {devices/lab_pin.sym} 220 1050 0 1 {name=l204 lab=c2p}
 C {devices/lab_pin.sym} 220 1110 0 1 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 180 1080 0 0 {name=l206 lab=a2p}
 C {devices/lab_pin.sym} 220 1080 0 1 {name=l207 lab=vss}
-T {x1} 260 1120 0 0 0.2 0.2 {}
+T {1:1 from the diode} 260 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1080 0 0 {name=M51
 L=2
 W=8
@@ -906,7 +906,7 @@ C {devices/lab_pin.sym} 560 1050 0 1 {name=l208 lab=vdd}
 C {devices/lab_pin.sym} 560 1110 0 1 {name=l209 lab=c2p}
 C {devices/lab_pin.sym} 520 1080 0 0 {name=l210 lab=c2p}
 C {devices/lab_pin.sym} 560 1080 0 1 {name=l211 lab=vdd}
-T {turnaround} 600 1120 0 0 0.2 0.2 {}
+T {turnaround diode} 600 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 1080 0 0 {name=M52
 L=2
 W=8

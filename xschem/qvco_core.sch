@@ -19,8 +19,8 @@ C {devices/ipin.sym} 40 -580 0 0 {name=p12 lab=vbp}
 T {cross-coupled pairs, current reuse} 200 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -700 0 0 {name=MP1
 L=0.35
-W=30
-nf=10
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -33,11 +33,11 @@ C {devices/lab_pin.sym} 260 -730 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 260 -670 0 1 {name=l2 lab=outp}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l3 lab=outn}
 C {devices/lab_pin.sym} 260 -700 0 1 {name=l4 lab=vdd}
-T {switching pmos, gm for start-up} 300 -710 0 0 0.2 0.2 {}
+T {lvt, width sets the tank level} 300 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -700 0 0 {name=MP2
 L=0.35
-W=30
-nf=10
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 660 -730 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 660 -670 0 1 {name=l6 lab=outn}
 C {devices/lab_pin.sym} 620 -700 0 0 {name=l7 lab=outp}
 C {devices/lab_pin.sym} 660 -700 0 1 {name=l8 lab=vdd}
-T {matches MP1} 700 -710 0 0 0.2 0.2 {}
+T {as MP1} 700 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -500 0 0 {name=MN1
 L=0.15
 W=24
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 260 -530 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 260 -470 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 220 -500 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 260 -500 0 1 {name=l12 lab=vss}
-T {switching nmos} 300 -510 0 0 0.2 0.2 {}
+T {lvt, leaves 0.45 V on the tail} 300 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -500 0 0 {name=MN2
 L=0.15
 W=24
@@ -84,12 +84,12 @@ C {devices/lab_pin.sym} 660 -530 0 1 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 660 -470 0 1 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 660 -500 0 1 {name=l16 lab=vss}
-T {matches MN1} 700 -510 0 0 0.2 0.2 {}
+T {as MN1} 700 -510 0 0 0.2 0.2 {}
 T {coupling pairs, m = wc/w} 1000 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -700 0 0 {name=MPC1
 L=0.35
-W=15
-nf=5
+W=24
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -102,11 +102,11 @@ C {devices/lab_pin.sym} 1060 -730 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1060 -670 0 1 {name=l18 lab=outp}
 C {devices/lab_pin.sym} 1020 -700 0 0 {name=l19 lab=shp}
 C {devices/lab_pin.sym} 1060 -700 0 1 {name=l20 lab=vdd}
-T {coupling pmos} 1100 -710 0 0 0.2 0.2 {}
+T {m = 0.5 of MP1} 1100 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -700 0 0 {name=MPC2
 L=0.35
-W=15
-nf=5
+W=24
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 1460 -730 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1460 -670 0 1 {name=l22 lab=outn}
 C {devices/lab_pin.sym} 1420 -700 0 0 {name=l23 lab=shn}
 C {devices/lab_pin.sym} 1460 -700 0 1 {name=l24 lab=vdd}
-T {coupling pmos} 1500 -710 0 0 0.2 0.2 {}
+T {m = 0.5 of MP1} 1500 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -500 0 0 {name=MNC1
 L=0.15
 W=12
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1060 -530 0 1 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 1060 -470 0 1 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 1020 -500 0 0 {name=l27 lab=shp}
 C {devices/lab_pin.sym} 1060 -500 0 1 {name=l28 lab=vss}
-T {coupling nmos} 1100 -510 0 0 0.2 0.2 {}
+T {m = 0.5 of MN1} 1100 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -500 0 0 {name=MNC2
 L=0.15
 W=12
@@ -153,28 +153,28 @@ C {devices/lab_pin.sym} 1460 -530 0 1 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 1460 -470 0 1 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l31 lab=shn}
 C {devices/lab_pin.sym} 1460 -500 0 1 {name=l32 lab=vss}
-T {coupling nmos} 1500 -510 0 0 0.2 0.2 {}
+T {m = 0.5 of MN1} 1500 -510 0 0 0.2 0.2 {}
 T {rc phase shifters} 1800 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1840 -700 0 0 {name=R1
 W=0.69
-L=8
+L=5.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1840 -730 0 0 {name=l33 lab=injp}
 C {devices/lab_pin.sym} 1840 -670 0 0 {name=l34 lab=shp}
 C {devices/lab_pin.sym} 1820 -700 0 0 {name=l35 lab=vss}
-T {with the coupling gates gives about 70 deg lag} 1870 -710 0 0 0.2 0.2 {}
+T {about 2.9 kohm, about 80 deg lag at the coupling gates} 1870 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2240 -700 0 0 {name=R2
 W=0.69
-L=8
+L=5.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2240 -730 0 0 {name=l36 lab=injn}
 C {devices/lab_pin.sym} 2240 -670 0 0 {name=l37 lab=shn}
 C {devices/lab_pin.sym} 2220 -700 0 0 {name=l38 lab=vss}
-T {matches R1} 2270 -710 0 0 0.2 0.2 {}
+T {as R1} 2270 -710 0 0 0.2 0.2 {}
 T {tail} 200 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MT
 L=1
@@ -192,12 +192,12 @@ C {devices/lab_pin.sym} 260 -330 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 260 -270 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l42 lab=vss}
-T {mirror of vbn, 75 units for 1.5 mA} 300 -310 0 0 0.2 0.2 {}
+T {75 vbn units, 1.5 mA} 300 -310 0 0 0.2 0.2 {}
 T {varactors, well on vctrl} 1000 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=MV1
 L=0.5
-W=80
-nf=40
+W=60
+nf=30
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -210,11 +210,11 @@ C {devices/lab_pin.sym} 1060 -330 0 1 {name=l43 lab=vctrl}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l44 lab=vctrl}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l45 lab=outp}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l46 lab=vctrl}
-T {gate on tank, frequency rises with vctrl} 1100 -310 0 0 0.2 0.2 {}
+T {own n-well on vctrl, f rises with vctrl} 1100 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -300 0 0 {name=MV2
 L=0.5
-W=80
-nf=40
+W=60
+nf=30
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -227,25 +227,25 @@ C {devices/lab_pin.sym} 1460 -330 0 1 {name=l47 lab=vctrl}
 C {devices/lab_pin.sym} 1460 -270 0 1 {name=l48 lab=vctrl}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l49 lab=outn}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=l50 lab=vctrl}
-T {matches MV1} 1500 -310 0 0 0.2 0.2 {}
+T {as MV1} 1500 -310 0 0 0.2 0.2 {}
 T {fixed tank capacitor} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=14.37 L=14.37 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
-T {sets the middle band near 4 GHz} 1870 -310 0 0 0.2 0.2 {}
+T {puts band 4 at 4 GHz} 1870 -310 0 0 0.2 0.2 {}
 T {band bit 0} 200 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -100 0 0 {name=CB0P model=cap_mim_m3_1 W=6.17 L=6.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -100 0 0 {name=CB0P model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -130 0 0 {name=l53 lab=outp}
 C {devices/lab_pin.sym} 240 -70 0 0 {name=l54 lab=x0p}
 T {1 lsb per side} 270 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -100 0 0 {name=CB0N model=cap_mim_m3_1 W=6.17 L=6.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -100 0 0 {name=CB0N model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -130 0 0 {name=l55 lab=outn}
 C {devices/lab_pin.sym} 440 -70 0 0 {name=l56 lab=x0n}
 T {1 lsb per side} 470 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -100 0 0 {name=MS0
 L=0.15
-W=16
-nf=4
+W=12
+nf=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 760 -130 0 1 {name=l57 lab=x0p}
 C {devices/lab_pin.sym} 760 -70 0 1 {name=l58 lab=x0n}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l59 lab=band0}
 C {devices/lab_pin.sym} 760 -100 0 1 {name=l60 lab=vss}
-T {differential switch, sets bank q} 800 -110 0 0 0.2 0.2 {}
+T {differential switch, half the width of two to vss} 800 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -100 0 0 {name=MD0P
 L=0.15
 W=1
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1960 -130 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1960 -70 0 1 {name=l70 lab=x0p}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l71 lab=vbp}
 C {devices/lab_pin.sym} 1960 -100 0 1 {name=l72 lab=vdd}
-T {about 1 uA keeper, x to vdd when off} 2000 -110 0 0 0.2 0.2 {}
+T {about 2 uA from vbp, x to vdd when off} 2000 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 -100 0 0 {name=MU0N
 L=1
 W=0.5
@@ -326,20 +326,20 @@ C {devices/lab_pin.sym} 2360 -130 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2360 -70 0 1 {name=l74 lab=x0n}
 C {devices/lab_pin.sym} 2320 -100 0 0 {name=l75 lab=vbp}
 C {devices/lab_pin.sym} 2360 -100 0 1 {name=l76 lab=vdd}
-T {about 1 uA keeper} 2400 -110 0 0 0.2 0.2 {}
+T {as MU0P} 2400 -110 0 0 0.2 0.2 {}
 T {band bit 1} 200 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 200 0 0 {name=CB1P model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 200 0 0 {name=CB1P model=cap_mim_m3_1 W=7.84 L=7.84 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l77 lab=outp}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l78 lab=x1p}
 T {2 lsb per side} 270 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 200 0 0 {name=CB1N model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 200 0 0 {name=CB1N model=cap_mim_m3_1 W=7.84 L=7.84 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 0 {name=l79 lab=outn}
 C {devices/lab_pin.sym} 440 230 0 0 {name=l80 lab=x1n}
 T {2 lsb per side} 470 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 200 0 0 {name=MS1
 L=0.15
-W=32
-nf=8
+W=24
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 760 170 0 1 {name=l81 lab=x1p}
 C {devices/lab_pin.sym} 760 230 0 1 {name=l82 lab=x1n}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l83 lab=band1}
 C {devices/lab_pin.sym} 760 200 0 1 {name=l84 lab=vss}
-T {differential switch, sets bank q} 800 190 0 0 0.2 0.2 {}
+T {differential switch, half the width of two to vss} 800 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=MD1P
 L=0.15
 W=1
@@ -403,7 +403,7 @@ C {devices/lab_pin.sym} 1960 170 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1960 230 0 1 {name=l94 lab=x1p}
 C {devices/lab_pin.sym} 1920 200 0 0 {name=l95 lab=vbp}
 C {devices/lab_pin.sym} 1960 200 0 1 {name=l96 lab=vdd}
-T {about 1 uA keeper, x to vdd when off} 2000 190 0 0 0.2 0.2 {}
+T {about 2 uA from vbp, x to vdd when off} 2000 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 200 0 0 {name=MU1N
 L=1
 W=0.5
@@ -420,20 +420,20 @@ C {devices/lab_pin.sym} 2360 170 0 1 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 2360 230 0 1 {name=l98 lab=x1n}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l99 lab=vbp}
 C {devices/lab_pin.sym} 2360 200 0 1 {name=l100 lab=vdd}
-T {about 1 uA keeper} 2400 190 0 0 0.2 0.2 {}
+T {as MU1P} 2400 190 0 0 0.2 0.2 {}
 T {band bit 2} 200 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 500 0 0 {name=CB2P model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 500 0 0 {name=CB2P model=cap_mim_m3_1 W=11.16 L=11.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 470 0 0 {name=l101 lab=outp}
 C {devices/lab_pin.sym} 240 530 0 0 {name=l102 lab=x2p}
 T {4 lsb per side} 270 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 500 0 0 {name=CB2N model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 500 0 0 {name=CB2N model=cap_mim_m3_1 W=11.16 L=11.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 470 0 0 {name=l103 lab=outn}
 C {devices/lab_pin.sym} 440 530 0 0 {name=l104 lab=x2n}
 T {4 lsb per side} 470 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 500 0 0 {name=MS2
 L=0.15
-W=64
-nf=16
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 760 470 0 1 {name=l105 lab=x2p}
 C {devices/lab_pin.sym} 760 530 0 1 {name=l106 lab=x2n}
 C {devices/lab_pin.sym} 720 500 0 0 {name=l107 lab=band2}
 C {devices/lab_pin.sym} 760 500 0 1 {name=l108 lab=vss}
-T {differential switch, sets bank q} 800 490 0 0 0.2 0.2 {}
+T {differential switch, half the width of two to vss} 800 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 500 0 0 {name=MD2P
 L=0.15
 W=1
@@ -497,7 +497,7 @@ C {devices/lab_pin.sym} 1960 470 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 1960 530 0 1 {name=l118 lab=x2p}
 C {devices/lab_pin.sym} 1920 500 0 0 {name=l119 lab=vbp}
 C {devices/lab_pin.sym} 1960 500 0 1 {name=l120 lab=vdd}
-T {about 1 uA keeper, x to vdd when off} 2000 490 0 0 0.2 0.2 {}
+T {about 2 uA from vbp, x to vdd when off} 2000 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 500 0 0 {name=MU2N
 L=1
 W=0.5
@@ -514,7 +514,7 @@ C {devices/lab_pin.sym} 2360 470 0 1 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 2360 530 0 1 {name=l122 lab=x2n}
 C {devices/lab_pin.sym} 2320 500 0 0 {name=l123 lab=vbp}
 C {devices/lab_pin.sym} 2360 500 0 1 {name=l124 lab=vdd}
-T {about 1 uA keeper} 2400 490 0 0 0.2 0.2 {}
+T {as MU2P} 2400 490 0 0 0.2 0.2 {}
 T {wire loads} 200 760 0 0 0.2 0.2 {}
 C {devices/capa.sym} 240 840 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 240 810 0 0 {name=l125 lab=outp}
@@ -535,24 +535,18 @@ T {route from the other core} 870 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 840 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1040 810 0 0 {name=l133 lab=vctrl}
 C {devices/lab_pin.sym} 1040 870 0 0 {name=l134 lab=vss}
-T {} 1070 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1240 840 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1240 810 0 0 {name=l135 lab=band0}
 C {devices/lab_pin.sym} 1240 870 0 0 {name=l136 lab=vss}
-T {} 1270 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1440 840 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1440 810 0 0 {name=l137 lab=band1}
 C {devices/lab_pin.sym} 1440 870 0 0 {name=l138 lab=vss}
-T {} 1470 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1640 840 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1640 810 0 0 {name=l139 lab=band2}
 C {devices/lab_pin.sym} 1640 870 0 0 {name=l140 lab=vss}
-T {} 1670 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1840 840 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1840 810 0 0 {name=l141 lab=vbn}
 C {devices/lab_pin.sym} 1840 870 0 0 {name=l142 lab=vss}
-T {} 1870 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2040 840 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2040 810 0 0 {name=l143 lab=vbp}
 C {devices/lab_pin.sym} 2040 870 0 0 {name=l144 lab=vss}
-T {} 2070 830 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 refbuf and pfd_tspc transfer, reset, skew and frequency-detect bench
-* corner: swap tt.spice for ss.spice or ff.spice
+* swap tt.spice for ss.spice or ff.spice for the other corners
 .include /work/main/benches/dev/tt.spice
 .include /work/main/build/netlist/refbuf.spice
 .include /work/main/build/netlist/pfd_tspc.spice
@@ -15,7 +15,7 @@ rref ref_source pad 50
 cpad pad 0 1p
 xrefbuf vdd_ref 0 pad ref refbuf
 
-* feedback from a logic gate
+* feedback through a logic gate output resistance
 vfb fb_source 0 pulse(0 {vdd} 5n 60p 60p 3.94n 8n)
 rfb fb_source fb 1k
 

@@ -5,7 +5,7 @@ pump, bias_cgm, filter and park block bench
 .include /work/main/build/netlist/pump.spice
 .include /work/main/build/netlist/filter.spice
 .include /work/main/build/netlist/park.spice
-.option method=trap
+.option method=trap noinit
 .param vo=0.9 tr=30p per=8n td=4n pwu=150p pwd=150p upon=1 dnon=1 enable=1 parked=0
 .param unit_ad='4*0.29' unit_pd='2*(4+0.29)' unitp_ad='10*0.29' unitp_pd='2*(10+0.29)'
 
@@ -89,8 +89,8 @@ echo "ref nmos unit (A): $&irefn  ref pmos unit (A): $&irefp  bias supply (A): $
 echo "pump idle supply (A): $&ipump  park off supply (A): $&ipark"
 
 * filter: r1 and r3 from dc current, c1 and c2 from the reactive part at 1 mhz
-let r1 = -1/i(vr1b)
-let r3 = -1/i(vr1c)
+let r1 = 1/i(vr1b)
+let r3 = 1/i(vr1c)
 echo "filter r1 (ohm): $&r1  r3 (ohm): $&r3"
 ac lin 1 1meg 1meg
 let c2node = -imag(i(vr1))/(2*pi*1e6)
@@ -98,10 +98,12 @@ let c1node = -imag(i(vc1a))/(2*pi*1e6)
 echo "filter c1 node (F): $&c1node  c2 node (F): $&c2node"
 
 * dc sweeps with up and down on together: net current, then disabled leakage
-dc voutq 0.4 1.4 0.5 voutqi 0.4 1.4 0.5
+dc voutq 0.4 1.4 0.5
 let net = i(voutq)
+print net
+dc voutqi 0.4 1.4 0.5
 let netideal = i(voutqi)
-print net netideal
+print netideal
 alterparam enable=0
 reset
 dc voutq 0.4 1.4 0.5
@@ -110,7 +112,7 @@ print leak
 alterparam enable=1
 
 * transients per output voltage: reset pulses, up alone, down alone
-foreach v 0.4 0.9 1.4
+foreach v 0.4 0.9 1.31 1.4
   alterparam vo=$v
   alterparam pwu=150p
   alterparam pwd=150p
@@ -126,21 +128,25 @@ foreach v 0.4 0.9 1.4
   set dumpmax = "$&dumpmax"
   alterparam pwu=3n
   alterparam dnon=0
+  alterparam per=1u
+  alterparam td=30n
   reset
-  tran 2p 60n 0 5p
-  meas tran iup avg i(vout) from=53n to=54.8n
-  meas tran dumpup min v(xp.dump) from=52n to=60n
+  tran 2p 40n 0 5p
+  meas tran iup avg i(vout) from=31n to=32.8n
+  meas tran dumpup min v(xp.dump) from=30n to=40n
   set iup = "$&iup"
   set dumpup = "$&dumpup"
   alterparam upon=0
   alterparam dnon=1
   alterparam pwd=3n
   reset
-  tran 2p 60n 0 5p
-  meas tran idnneg avg i(vout) from=53n to=54.8n
-  meas tran dumpdn max v(xp.dump) from=52n to=60n
+  tran 2p 40n 0 5p
+  meas tran idnneg avg i(vout) from=31n to=32.8n
+  meas tran dumpdn max v(xp.dump) from=30n to=40n
   let idn = -idnneg
-  let mis = 200*($iup-idn)/($iup+idn)
+  let mis = 200*($iup - idn)/($iup + idn)
+  alterparam per=8n
+  alterparam td=4n
   echo "vout $v: qpair (C) $qpair  iup (A) $iup  idn (A) $&idn  mismatch (%) $&mis"
   echo "vout $v: dump in reset pulses $dumpmin to $dumpmax, lowest in up alone $dumpup, highest in down alone $&dumpdn"
 end
@@ -161,10 +167,12 @@ meas tran tc1 when v(vc1)=vc199 cross=1
 let tctrl = tctrl - 100n
 let tc1 = tc1 - 100n
 meas tran iparked avg i(vddk) from=1.9u to=2u
+let iparked = -iparked
 meas tran istart find i(vrefs) at=2u
 let istart99 = 0.99*istart
 meas tran tstart when i(vrefs)=istart99 cross=1
 let tstart = tstart - 10n
+let istart = -istart
 echo "park: vctrl $&vfin vc1 $&v1fin settle to 1 % vctrl $&tctrl s vc1 $&tc1 s supply $&iparked A"
 echo "start-up: ref $&istart A, 99 % at $&tstart s after the ramp start"
 .endc

@@ -37,11 +37,13 @@ cdi_n li_n 0 {cload}
 cdq_p lq_p 0 {cload}
 cdq_n lq_n 0 {cload}
 
-.ic v(li_p)=1.2 v(li_n)=0.6 v(lq_p)=0.9 v(lq_n)=0.9
+.ic v(li_p)=1.025 v(li_n)=0.975 v(lq_p)=1.0 v(lq_n)=1.0
 
 .control
 set num_threads=1
-tran 2p 30n
+tran 2p 30n 0 2p
+
+* frequency and i-q lag from late zero crossings
 let di = v(li_p) - v(li_n)
 let dq = v(lq_p) - v(lq_n)
 meas tran ta when di=0 rise=1 td=20n
@@ -49,13 +51,27 @@ meas tran tb when di=0 rise=31 td=20n
 meas tran tq when dq=0 rise=1 td=20n
 let freq = 30/(tb - ta)
 let lag = 360*freq*(tq - ta)
+let lag = lag + 360*(lag lt -180) - 360*(lag gt 180)
+
+* coupling gate phase against the switching gate, core i
+let dsh = v(xvco.xi.shp) - v(xvco.xi.shn)
+meas tran tsw when di=0 fall=1 td=20n
+meas tran tsh when dsh=0 rise=1 from=tsw
+let resid = 360*freq*(tsh - tsw)
+let resid = resid - 360*(resid gt 180)
+meas tran shmax max dsh from=20n to=30n
+
+* swing, level and current
 meas tran dimax max di from=20n to=30n
-meas tran dimin min di from=20n to=30n
 meas tran dqmax max dq from=20n to=30n
 meas tran cm avg v(li_p) from=20n to=30n
 meas tran isup avg i(vdd) from=20n to=30n
 meas tran vtail avg v(xvco.xi.tail) from=20n to=30n
-meas tran vtmin min v(xvco.xi.tail) from=20n to=30n
-print freq lag
+let ratio = shmax/dimax
+
+* start-up, q within 10 % of its late swing
+let settled = 0.9*dqmax
+meas tran tup when dq=$&settled rise=1
+print freq lag resid ratio
 .endc
 .end
