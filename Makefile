@@ -25,7 +25,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 lock-run: netlists
 	signoff sim signoff/cadquadclock.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/cadquadclock.sim.loop/spec/loop/tt/loop.dat \
-	  --ref ref --fb fb --vctrl vctrl --threshold 0.5 --out doc/lock_transient.png
+	  --ref ref --fb fb --vctrl vctrl --threshold 0.5 --out doc/lock_transient.png \
+	  --title 'bench loop at tt, schematic netlists'
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,7 @@ from edges import DEFAULT_HYSTERESIS, WaveformError, read_wrdata  # noqa: E402
 from loop_measure import MeasureError, reference_offsets  # noqa: E402
 
 
-def plot_lock(path, ref, fb, vctrl, out, threshold, hysteresis=DEFAULT_HYSTERESIS):
+def plot_lock(path, ref, fb, vctrl, out, threshold, hysteresis=DEFAULT_HYSTERESIS, title=None):
     waveform = read_wrdata(path)
     control = waveform.column(vctrl)
     ref_times, offsets = reference_offsets(waveform, ref, fb, threshold, hysteresis)
@@ -32,7 +32,7 @@ def plot_lock(path, ref, fb, vctrl, out, threshold, hysteresis=DEFAULT_HYSTERESI
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
 
-    figure.suptitle(Path(path).name, fontsize=10)
+    figure.suptitle(title or Path(path).name, fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -47,10 +47,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--threshold", type=float, default=0.9, help="logic threshold (V)")
     parser.add_argument("--hysteresis", type=float, default=DEFAULT_HYSTERESIS)
+    parser.add_argument("--title", help="figure title (default: the file name)")
     args = parser.parse_args(argv)
     try:
         plot_lock(args.file, args.ref, args.fb, args.vctrl, args.out, args.threshold,
-                  args.hysteresis)
+                  args.hysteresis, args.title)
     except (WaveformError, MeasureError) as error:
         print(f"plot_lock: {error}", file=sys.stderr)
         return 1

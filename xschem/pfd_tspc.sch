@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 820 -870 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 780 -900 0 0 {name=l23 lab=ref}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l24 lab=vss}
 T {clock at the bottom against charge sharing} 860 -910 0 0 0.2 0.2 {}
-T {up and upb aligned outputs} 1400 -1320 0 0 0.2 0.2 {}
+T {up and upb aligned, then buffered} 1400 -1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1200 0 0 {name=MPup5
 L=0.15
 W=1.8
@@ -164,10 +164,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -980 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 1420 -920 0 1 {name=l34 lab=upb}
+C {devices/lab_pin.sym} 1420 -920 0 1 {name=l34 lab=pre_upb}
 C {devices/lab_pin.sym} 1380 -950 0 0 {name=l35 lab=drive_upb}
 C {devices/lab_pin.sym} 1420 -950 0 1 {name=l36 lab=vdd}
-T {drives pump gate 10f and wire 5f} 1460 -960 0 0 0.2 0.2 {}
+T {drives an output inverter} 1460 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=MNup6
 L=0.15
 W=1.2
@@ -180,7 +180,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -880 0 1 {name=l37 lab=upb}
+C {devices/lab_pin.sym} 1420 -880 0 1 {name=l37 lab=pre_upb}
 C {devices/lab_pin.sym} 1420 -820 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1380 -850 0 0 {name=l39 lab=drive_upb}
 C {devices/lab_pin.sym} 1420 -850 0 1 {name=l40 lab=vss}
@@ -232,10 +232,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -980 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 2020 -920 0 1 {name=l50 lab=up}
+C {devices/lab_pin.sym} 2020 -920 0 1 {name=l50 lab=pre_up}
 C {devices/lab_pin.sym} 1980 -950 0 0 {name=l51 lab=drive_up}
 C {devices/lab_pin.sym} 2020 -950 0 1 {name=l52 lab=vdd}
-T {drives pump gate 10f and wire 5f} 2060 -960 0 0 0.2 0.2 {}
+T {drives an output inverter} 2060 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -850 0 0 {name=MNup8
 L=0.15
 W=1.2
@@ -248,7 +248,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -880 0 1 {name=l53 lab=up}
+C {devices/lab_pin.sym} 2020 -880 0 1 {name=l53 lab=pre_up}
 C {devices/lab_pin.sym} 2020 -820 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1980 -850 0 0 {name=l55 lab=drive_up}
 C {devices/lab_pin.sym} 2020 -850 0 1 {name=l56 lab=vss}
@@ -266,8 +266,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -1230 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 2620 -1170 0 1 {name=l58 lab=upb}
-C {devices/lab_pin.sym} 2580 -1200 0 0 {name=l59 lab=up}
+C {devices/lab_pin.sym} 2620 -1170 0 1 {name=l58 lab=pre_upb}
+C {devices/lab_pin.sym} 2580 -1200 0 0 {name=l59 lab=pre_up}
 C {devices/lab_pin.sym} 2620 -1200 0 1 {name=l60 lab=vdd}
 T {weak cross-coupled pair pulls the crossings together} 2660 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -1100 0 0 {name=MNup9
@@ -282,9 +282,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -1130 0 1 {name=l61 lab=upb}
+C {devices/lab_pin.sym} 2620 -1130 0 1 {name=l61 lab=pre_upb}
 C {devices/lab_pin.sym} 2620 -1070 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 2580 -1100 0 0 {name=l63 lab=up}
+C {devices/lab_pin.sym} 2580 -1100 0 0 {name=l63 lab=pre_up}
 C {devices/lab_pin.sym} 2620 -1100 0 1 {name=l64 lab=vss}
 T {minimum size, so the drivers win} 2660 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -950 0 0 {name=MPup10
@@ -300,8 +300,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -980 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 2620 -920 0 1 {name=l66 lab=up}
-C {devices/lab_pin.sym} 2580 -950 0 0 {name=l67 lab=upb}
+C {devices/lab_pin.sym} 2620 -920 0 1 {name=l66 lab=pre_up}
+C {devices/lab_pin.sym} 2580 -950 0 0 {name=l67 lab=pre_upb}
 C {devices/lab_pin.sym} 2620 -950 0 1 {name=l68 lab=vdd}
 T {other half of the pair} 2660 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -850 0 0 {name=MNup10
@@ -316,9 +316,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -880 0 1 {name=l69 lab=up}
+C {devices/lab_pin.sym} 2620 -880 0 1 {name=l69 lab=pre_up}
 C {devices/lab_pin.sym} 2620 -820 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 2580 -850 0 0 {name=l71 lab=upb}
+C {devices/lab_pin.sym} 2580 -850 0 0 {name=l71 lab=pre_upb}
 C {devices/lab_pin.sym} 2620 -850 0 1 {name=l72 lab=vss}
 T {minimum size} 2660 -860 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3200 -1200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 820 -70 0 1 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l101 lab=fb}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l102 lab=vss}
 T {clock at the bottom against charge sharing} 860 -110 0 0 0.2 0.2 {}
-T {dn and dnb aligned outputs} 1400 -520 0 0 0.2 0.2 {}
+T {dn and dnb aligned, then buffered} 1400 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPdn5
 L=0.15
 W=1.8
@@ -485,10 +485,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -180 0 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 1420 -120 0 1 {name=l112 lab=dnb}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l112 lab=pre_dnb}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l113 lab=drive_dnb}
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l114 lab=vdd}
-T {drives pump gate 10f and wire 5f} 1460 -160 0 0 0.2 0.2 {}
+T {drives an output inverter} 1460 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=MNdn6
 L=0.15
 W=1.2
@@ -501,7 +501,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -80 0 1 {name=l115 lab=dnb}
+C {devices/lab_pin.sym} 1420 -80 0 1 {name=l115 lab=pre_dnb}
 C {devices/lab_pin.sym} 1420 -20 0 1 {name=l116 lab=vss}
 C {devices/lab_pin.sym} 1380 -50 0 0 {name=l117 lab=drive_dnb}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l118 lab=vss}
@@ -553,10 +553,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -180 0 1 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 2020 -120 0 1 {name=l128 lab=dn}
+C {devices/lab_pin.sym} 2020 -120 0 1 {name=l128 lab=pre_dn}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l129 lab=drive_dn}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l130 lab=vdd}
-T {drives pump gate 10f and wire 5f} 2060 -160 0 0 0.2 0.2 {}
+T {drives an output inverter} 2060 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 0 {name=MNdn8
 L=0.15
 W=1.2
@@ -569,7 +569,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -80 0 1 {name=l131 lab=dn}
+C {devices/lab_pin.sym} 2020 -80 0 1 {name=l131 lab=pre_dn}
 C {devices/lab_pin.sym} 2020 -20 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l133 lab=drive_dn}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l134 lab=vss}
@@ -587,8 +587,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l135 lab=vdd}
-C {devices/lab_pin.sym} 2620 -370 0 1 {name=l136 lab=dnb}
-C {devices/lab_pin.sym} 2580 -400 0 0 {name=l137 lab=dn}
+C {devices/lab_pin.sym} 2620 -370 0 1 {name=l136 lab=pre_dnb}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l137 lab=pre_dn}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l138 lab=vdd}
 T {weak cross-coupled pair pulls the crossings together} 2660 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -300 0 0 {name=MNdn9
@@ -603,9 +603,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -330 0 1 {name=l139 lab=dnb}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=l139 lab=pre_dnb}
 C {devices/lab_pin.sym} 2620 -270 0 1 {name=l140 lab=vss}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l141 lab=dn}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l141 lab=pre_dn}
 C {devices/lab_pin.sym} 2620 -300 0 1 {name=l142 lab=vss}
 T {minimum size, so the drivers win} 2660 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -150 0 0 {name=MPdn10
@@ -621,8 +621,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -180 0 1 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 2620 -120 0 1 {name=l144 lab=dn}
-C {devices/lab_pin.sym} 2580 -150 0 0 {name=l145 lab=dnb}
+C {devices/lab_pin.sym} 2620 -120 0 1 {name=l144 lab=pre_dn}
+C {devices/lab_pin.sym} 2580 -150 0 0 {name=l145 lab=pre_dnb}
 C {devices/lab_pin.sym} 2620 -150 0 1 {name=l146 lab=vdd}
 T {other half of the pair} 2660 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -50 0 0 {name=MNdn10
@@ -637,9 +637,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -80 0 1 {name=l147 lab=dn}
+C {devices/lab_pin.sym} 2620 -80 0 1 {name=l147 lab=pre_dn}
 C {devices/lab_pin.sym} 2620 -20 0 1 {name=l148 lab=vss}
-C {devices/lab_pin.sym} 2580 -50 0 0 {name=l149 lab=dnb}
+C {devices/lab_pin.sym} 2580 -50 0 0 {name=l149 lab=pre_dnb}
 C {devices/lab_pin.sym} 2620 -50 0 1 {name=l150 lab=vss}
 T {minimum size} 2660 -60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3200 -400 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
@@ -825,3 +825,139 @@ C {devices/lab_pin.sym} 1420 530 0 1 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l195 lab=reset_delay1}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=l196 lab=vss}
 T {releases the reset} 1460 490 0 0 0.2 0.2 {}
+T {output inverters into the pump switch gates} 3700 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -1200 0 0 {name=MPup11
+L=0.15
+W=12
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -1230 0 1 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 3820 -1170 0 1 {name=l198 lab=up}
+C {devices/lab_pin.sym} 3780 -1200 0 0 {name=l199 lab=pre_upb}
+C {devices/lab_pin.sym} 3820 -1200 0 1 {name=l200 lab=vdd}
+T {30 to 40f of switch gate each, 55 ps edges} 3860 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -1100 0 0 {name=MNup11
+L=0.15
+W=4.8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -1130 0 1 {name=l201 lab=up}
+C {devices/lab_pin.sym} 3820 -1070 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 3780 -1100 0 0 {name=l203 lab=pre_upb}
+C {devices/lab_pin.sym} 3820 -1100 0 1 {name=l204 lab=vss}
+T {p/n 2.5} 3860 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -950 0 0 {name=MPup12
+L=0.15
+W=12
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -980 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 3820 -920 0 1 {name=l206 lab=upb}
+C {devices/lab_pin.sym} 3780 -950 0 0 {name=l207 lab=pre_up}
+C {devices/lab_pin.sym} 3820 -950 0 1 {name=l208 lab=vdd}
+T {same as the true output} 3860 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -850 0 0 {name=MNup12
+L=0.15
+W=4.8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -880 0 1 {name=l209 lab=upb}
+C {devices/lab_pin.sym} 3820 -820 0 1 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 3780 -850 0 0 {name=l211 lab=pre_up}
+C {devices/lab_pin.sym} 3820 -850 0 1 {name=l212 lab=vss}
+T {output inverters into the pump switch gates} 3700 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -400 0 0 {name=MPdn11
+L=0.15
+W=12
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -430 0 1 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 3820 -370 0 1 {name=l214 lab=dn}
+C {devices/lab_pin.sym} 3780 -400 0 0 {name=l215 lab=pre_dnb}
+C {devices/lab_pin.sym} 3820 -400 0 1 {name=l216 lab=vdd}
+T {30 to 40f of switch gate each, 55 ps edges} 3860 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -300 0 0 {name=MNdn11
+L=0.15
+W=4.8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -330 0 1 {name=l217 lab=dn}
+C {devices/lab_pin.sym} 3820 -270 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 3780 -300 0 0 {name=l219 lab=pre_dnb}
+C {devices/lab_pin.sym} 3820 -300 0 1 {name=l220 lab=vss}
+T {p/n 2.5} 3860 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -150 0 0 {name=MPdn12
+L=0.15
+W=12
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -180 0 1 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 3820 -120 0 1 {name=l222 lab=dnb}
+C {devices/lab_pin.sym} 3780 -150 0 0 {name=l223 lab=pre_dn}
+C {devices/lab_pin.sym} 3820 -150 0 1 {name=l224 lab=vdd}
+T {same as the true output} 3860 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -50 0 0 {name=MNdn12
+L=0.15
+W=4.8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -80 0 1 {name=l225 lab=dnb}
+C {devices/lab_pin.sym} 3820 -20 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 3780 -50 0 0 {name=l227 lab=pre_dn}
+C {devices/lab_pin.sym} 3820 -50 0 1 {name=l228 lab=vss}

@@ -11,7 +11,7 @@ C {devices/opin.sym} 40 -540 0 0 {name=p4 lab=out}
 T {two inversions, so the rising reference edge stays the active edge} 160 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP1
 L=0.15
-W=1.5
+W=2.6
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -25,10 +25,10 @@ C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l2 lab=mid}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l3 lab=in}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 lab=vdd}
-T {small input stage, the slow pad edge costs little crowbar} 260 -410 0 0 0.2 0.2 {}
+T {small against the pad, the slow pad edge costs little crowbar} 260 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN1
 L=0.15
-W=0.64
+W=1.1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 lab=vss}
 T {p/n 2.3 puts the threshold near mid-supply} 260 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP2
 L=0.15
-W=4.0
+W=8.0
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,10 +59,10 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l10 lab=out}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 lab=vdd}
-T {70 ps edge into the pfd ref input and 10f} 860 -410 0 0 0.2 0.2 {}
+T {60 ps edge into the pfd and 20f, near the fb edge} 860 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MN2
 L=0.15
-W=1.6
+W=3.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
