@@ -8,10 +8,10 @@
 .param band={vdd < 1.75 ? 2 : vdd > 1.85 ? 6 : 4}
 .param lcoil=2n qcoil=10 fcoil=4g ccoil=30f
 
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 
 * reference: 125 MHz, 100 ps edges, 50 ohm and 1 pF of pad and wire
-vrefsrc refsrc 0 pulse(0 1.8 {tref} 100p 100p 3.9n 8n)
+vrefsrc refsrc 0 pulse(0 {vdd} {tref} 100p 100p 3.9n 8n)
 rrefsrc refsrc refpad 50
 crefpad refpad 0 1p
 
@@ -20,7 +20,7 @@ vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
 vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2_drive 0 {vdd*floor(band/4)}
 vpark park_drive 0 0
-vcpen cp_en_drive 0 1.8
+vcpen cp_en_drive 0 {vdd}
 vqmon qmon_drive 0 0
 rband0 band0_drive band0 2k
 rband1 band1_drive band1 2k
