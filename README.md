@@ -12,7 +12,7 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic, the behavioural model, the quadrature monitor and the drawn divider are not built yet, and `signoff/pending` lists them.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn by the Python scripts in `xschem/generate/` and committed with them. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic, the behavioural model, the quadrature monitor and the drawn divider are not built yet, and `signoff/pending` lists them.
 
 ## Results
 
@@ -20,17 +20,32 @@ Every figure below comes from a noiseless transient of the schematic netlists in
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| lock error, last ten cycles (ps) | RESULT | RESULT | RESULT | 40 | `loop` |
-| phase error at the first comparison (ps) | RESULT | RESULT | RESULT | at least 500 | `loop` |
-| supply power, buffers loaded, monitor off (mW) | RESULT | RESULT | RESULT | 36 at tt | `loop10` |
-| VCO cycles between feedback edges | RESULT | RESULT | RESULT | 32 | `loop10` |
-| correction sign for a 50 ps offset of each sign | RESULT | RESULT | RESULT | 1 | `loop10` |
+| lock error, last ten cycles (ps) | 3.6 | SS_LOCK | 0.8 | 40 | `loop` |
+| phase error at the first comparison (ps) | 696 | SS_START | 718 | at least 500 | `loop` |
+| supply power, buffers loaded, monitor off (mW) | 23.9 | SS_POWER | 28.5 | 36 at tt | `loop10` |
+| VCO cycles between feedback edges | 32 | SS_COUNT | 32 | 32 | `loop10` |
+| correction sign for a 50 ps offset of each sign | 1 | SS_SIGN | 1 | 1 | `loop10` |
 
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
 
 ![lock transient at tt](doc/lock_transient.png)
 
 The lock transient above is bench `loop` at tt, made by `make lock-run`.
+
+## Block figures
+
+These come from the block testbenches in `benches/dev/`, run once at tt on the schematic netlists outside sign-off. Where a testbench stands in for a neighbouring block, the figure depends on that stand-in, as the notes in `doc/notes/` say.
+
+| Block | Figure at tt | First-cut target |
+|---|---|---|
+| qvco | 3.70 to 4.44 GHz in 8 bands over vctrl 0.4 to 1.4 V, Kvco 270 to 290 MHz/V near 4 GHz, 3.15 mA for both cores, 0.69 V peak differential swing, Q lagging I by 93.6 degrees with the 0.2 % coil mismatch (`qvco_tb.sp`, tank loads as plain capacitors) | 0.9 V swing, Kvco 150 to 300 MHz/V over the window |
+| pump | 396 uA up and 400 uA down at 0.9 V, mismatch at most 0.85 % over 0.4 to 1.4 V, 1.02 mA (`pump_tb.sp`) | 3 % |
+| pfd_tspc | reset pulse 184 ps, no dead zone down to 20 ps of offset, 69 uA (`pfd_tb.sp`) | 120 to 200 ps |
+| detector and pump | zero-charge offset +3.0 ps at vcp 1.07 V (`offset_tb.sp`) | |
+| clkbuf | 40 ps edge into 120 fF, 97 ps delay, 2.19 mA, 45 fF a input (`clkbuf_tb.sp`) | 45 ps edge, 60 ps delay |
+| bias_cgm | 20.2 uA in the nfet unit on vbn, 19.5 uA in the pfet unit on vbp (`pump_tb.sp`) | 20 uA |
+
+Three first-cut targets of the plan are missed without touching a row yet: the clock buffer's delay, the QVCO's swing, and its gain near the ends of the control window. The QVCO's quadrature error from the coil mismatch alone is 3.6 degrees against 2.0 in the plan's budget, which the quadrature rows will have to absorb.
 
 ## Tools
 
@@ -81,7 +96,7 @@ The band search starts only after a full window has counted at least 200 referen
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | one schematic for each leaf cell |
+| `xschem/` | one schematic for each leaf cell, drawn by the scripts in `xschem/generate/` |
 | `spice/` | hand-written levels above the leaves |
 | `benches/` | sign-off benches; `benches/dev/` block benches |
 | `scripts/` | edge and phase measurement, lock plot |
