@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -630 0 1 {name=l1 lab=mn}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l2 lab=outn}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l3 lab=sA1}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l4 lab=vss}
-T {data pair, fully switched by the 0.55 V swing} 390 -610 0 0 0.2 0.2 {}
+T {data pair, fully switched by the 0.5 V swing} 390 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -600 0 0 {name=MA2
 L=0.15
 W=4
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1160 -630 0 1 {name=l9 lab=mn}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l10 lab=mp}
 C {devices/lab_pin.sym} 1160 -570 0 1 {name=l11 lab=sA2}
 C {devices/lab_pin.sym} 1160 -600 0 1 {name=l12 lab=vss}
-T {hold pair, as strong as the data pair} 1230 -610 0 0 0.2 0.2 {}
+T {hold pair, gm times load about 1.7 at ss} 1230 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -600 0 0 {name=MA4
 L=0.15
 W=4
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 1580 -600 0 1 {name=l16 lab=vss}
 T {as MA3} 1650 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -440 0 0 {name=MA5
 L=0.15
-W=8
-nf=2
+W=4
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -96,11 +96,11 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l17 lab=sA1}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=l18 lab=clkp}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l19 lab=tA}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l20 lab=vss}
-T {clock pair, wide so the tail stays above 0.3 V} 390 -450 0 0 0.2 0.2 {}
+T {small clock pair, light load on div_inbuf, tail still near 0.24 V at ss} 390 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=MA6
 L=0.15
-W=8
-nf=2
+W=4
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -116,8 +116,8 @@ C {devices/lab_pin.sym} 740 -440 0 1 {name=l24 lab=vss}
 T {as MA5} 810 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -440 0 0 {name=MA7
 L=1
-W=100
-nf=25
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -130,20 +130,20 @@ C {devices/lab_pin.sym} 1160 -470 0 1 {name=l25 lab=tA}
 C {devices/lab_pin.sym} 1120 -440 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 1160 -410 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1160 -440 0 1 {name=l28 lab=vss}
-T {25 units of 20 uA} 1230 -450 0 0 0.2 0.2 {}
+T {12 units of 20 uA} 1230 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 -440 0 0 {name=RA1
 W=0.69
-L=1.2
+L=3.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1560 -470 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1560 -410 0 1 {name=l30 lab=mp}
 C {devices/lab_pin.sym} 1540 -440 0 0 {name=l31 lab=vss}
-T {load, about 0.55 V swing} 1620 -450 0 0 0.2 0.2 {}
+T {2.2 kOhm at low current, so the self-oscillation stays near 3 GHz at ss} 1620 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -280 0 0 {name=RA2
 W=0.69
-L=1.2
+L=3.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 320 -150 0 1 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 280 -120 0 0 {name=l36 lab=mp}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l37 lab=sB1}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l38 lab=vss}
-T {data pair, fully switched by the 0.55 V swing} 390 -130 0 0 0.2 0.2 {}
+T {data pair, fully switched by the 0.5 V swing} 390 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -120 0 0 {name=MB2
 L=0.15
 W=4
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1160 -150 0 1 {name=l43 lab=outn}
 C {devices/lab_pin.sym} 1120 -120 0 0 {name=l44 lab=outp}
 C {devices/lab_pin.sym} 1160 -90 0 1 {name=l45 lab=sB2}
 C {devices/lab_pin.sym} 1160 -120 0 1 {name=l46 lab=vss}
-T {hold pair, as strong as the data pair} 1230 -130 0 0 0.2 0.2 {}
+T {hold pair, gm times load about 1.7 at ss} 1230 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=MB4
 L=0.15
 W=4
@@ -222,8 +222,8 @@ C {devices/lab_pin.sym} 1580 -120 0 1 {name=l50 lab=vss}
 T {as MB3} 1650 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=MB5
 L=0.15
-W=8
-nf=2
+W=4
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -236,11 +236,11 @@ C {devices/lab_pin.sym} 320 10 0 1 {name=l51 lab=sB1}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l52 lab=clkn}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l53 lab=tB}
 C {devices/lab_pin.sym} 320 40 0 1 {name=l54 lab=vss}
-T {clock pair, wide so the tail stays above 0.3 V} 390 30 0 0 0.2 0.2 {}
+T {small clock pair, light load on div_inbuf, tail still near 0.24 V at ss} 390 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 40 0 0 {name=MB6
 L=0.15
-W=8
-nf=2
+W=4
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -256,8 +256,8 @@ C {devices/lab_pin.sym} 740 40 0 1 {name=l58 lab=vss}
 T {as MB5} 810 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 40 0 0 {name=MB7
 L=1
-W=100
-nf=25
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -270,20 +270,20 @@ C {devices/lab_pin.sym} 1160 10 0 1 {name=l59 lab=tB}
 C {devices/lab_pin.sym} 1120 40 0 0 {name=l60 lab=vbn}
 C {devices/lab_pin.sym} 1160 70 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1160 40 0 1 {name=l62 lab=vss}
-T {25 units of 20 uA} 1230 30 0 0 0.2 0.2 {}
+T {12 units of 20 uA} 1230 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 40 0 0 {name=RB1
 W=0.69
-L=1.2
+L=3.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1560 10 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1560 70 0 1 {name=l64 lab=outp}
 C {devices/lab_pin.sym} 1540 40 0 0 {name=l65 lab=vss}
-T {load, about 0.55 V swing} 1620 30 0 0 0.2 0.2 {}
+T {2.2 kOhm at low current, so the self-oscillation stays near 3 GHz at ss} 1620 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RB2
 W=0.69
-L=1.2
+L=3.7
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -1,7 +1,7 @@
 import sheet
 
 INBUF = dict(Wneut=2, Wc=4, Lgate=20, Ltop=25, Lbottom=50, Win=4, nfin=1, Wtail=80, nftail=20, Lload=2.0, Lshift=1.0)
-DIV2 = dict(Wd=4, Wh=4, Wc=8, nfc=2, Wtail=100, nftail=25, Lload=1.2)
+DIV2 = dict(Wd=4, Wh=4, Wc=4, nfc=1, Wtail=48, nftail=12, Lload=3.7)
 C2C = dict(Wc=3, Lf=100, Wn1=1, Wp1=2, Wn2=1, Wp2=2, Wnx=0.42, Wpx=0.84, Wn3=1, Wp3=2)
 TSPC = [dict(Wp1=2, Wn1=1, Wp2=2, Wn2=1.5, Wp3=2, Wn3=1.5, Wnb=1, Wpb=2),
         dict(Wp1=1, Wn1=0.64, Wp2=1, Wn2=1, Wp3=1, Wn3=1, Wnb=0.64, Wpb=1.28),
@@ -99,16 +99,17 @@ def div_inbuf():
 
 def latch(s, tag, dp, dn, qp, qn, ck, ckb, p):
     s1, s2, tail = "s%s1" % tag, "s%s2" % tag, "t%s" % tag
-    s.mos("n", "M%s1" % tag, qn, dp, s1, "vss", p["Wd"], note="data pair, fully switched by the 0.55 V swing")
+    s.mos("n", "M%s1" % tag, qn, dp, s1, "vss", p["Wd"], note="data pair, fully switched by the 0.5 V swing")
     s.mos("n", "M%s2" % tag, qp, dn, s1, "vss", p["Wd"], note="as M%s1" % tag)
-    s.mos("n", "M%s3" % tag, qn, qp, s2, "vss", p["Wh"], note="hold pair, as strong as the data pair")
+    s.mos("n", "M%s3" % tag, qn, qp, s2, "vss", p["Wh"], note="hold pair, gm times load about 1.7 at ss")
     s.mos("n", "M%s4" % tag, qp, qn, s2, "vss", p["Wh"], note="as M%s3" % tag)
     s.mos("n", "M%s5" % tag, s1, ck, tail, "vss", p["Wc"], nf=p["nfc"],
-          note="clock pair, wide so the tail stays above 0.3 V")
+          note="small clock pair, light load on div_inbuf, tail still near 0.24 V at ss")
     s.mos("n", "M%s6" % tag, s2, ckb, tail, "vss", p["Wc"], nf=p["nfc"], note="as M%s5" % tag)
     s.mos("n", "M%s7" % tag, tail, "vbn", "vss", "vss", p["Wtail"], L=1, nf=p["nftail"],
           note="%d units of 20 uA" % p["nftail"])
-    s.res("R%s1" % tag, "vdd", qp, "vss", 0.69, p["Lload"], note="load, about 0.55 V swing")
+    s.res("R%s1" % tag, "vdd", qp, "vss", 0.69, p["Lload"],
+          note="2.2 kOhm at low current, so the self-oscillation stays near 3 GHz at ss")
     s.res("R%s2" % tag, "vdd", qn, "vss", 0.69, p["Lload"], note="as R%s1" % tag)
 
 
