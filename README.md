@@ -20,13 +20,13 @@ Every figure below comes from a noiseless transient of the schematic netlists in
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| lock error, last ten cycles (ps) | 3.6 | SS_LOCK | 0.8 | 40 | `loop` |
-| phase error at the first comparison (ps) | 696 | SS_START | 718 | at least 500 | `loop` |
-| supply power, buffers loaded, monitor off (mW) | 23.9 | SS_POWER | 28.5 | 36 at tt | `loop10` |
-| VCO cycles between feedback edges | 32 | SS_COUNT | 32 | 32 | `loop10` |
-| correction sign for a 50 ps offset of each sign | 1 | SS_SIGN | 1 | 1 | `loop10` |
+| lock error, last ten cycles (ps) | 3.6 | 43.0 (missed) | 0.7 | 40 | `loop` |
+| phase error at the first comparison (ps) | 696 | 669 | 718 | at least 500 | `loop` |
+| supply power, buffers loaded, monitor off (mW) | 23.0 | 19.1 | 27.6 | 36 at tt | `loop10` |
+| VCO cycles between feedback edges | 32 | 32 | 32 | 32 | `loop10` |
+| correction sign for a 50 ps offset of each sign | 1 | 1 | 1 | 1 | `loop10` |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). At ss the loop settles about five times more slowly than at tt, and its offset is still falling through 43 ps at the end of the 1.2 us run, so the lock row misses there and stands in `signoff/pending` (see `doc/notes/loop-slow-corner.md`).
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -42,6 +42,7 @@ These come from the block testbenches in `benches/dev/`, run once at tt on the s
 | pump | 396 uA up and 400 uA down at 0.9 V, mismatch at most 0.85 % over 0.4 to 1.4 V, 1.02 mA (`pump_tb.sp`) | 3 % |
 | pfd_tspc | reset pulse 184 ps, no dead zone down to 20 ps of offset, 69 uA (`pfd_tb.sp`) | 120 to 200 ps |
 | detector and pump | zero-charge offset +3.0 ps at vcp 1.07 V (`offset_tb.sp`) | |
+| divider | divides by 32 from 3.6 to 4.4 GHz with the tank down to 55 mV a side (50 to 60 mV at ss and ff), 1.66 mA, I and Q tank loads equal within 0.21 % (`divider_tb.sp`) | equal within 1 % |
 | clkbuf | 40 ps edge into 120 fF, 97 ps delay, 2.19 mA, 45 fF a input (`clkbuf_tb.sp`) | 45 ps edge, 60 ps delay |
 | bias_cgm | 20.2 uA in the nfet unit on vbn, 19.5 uA in the pfet unit on vbp (`pump_tb.sp`) | 20 uA |
 
