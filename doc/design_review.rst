@@ -33,8 +33,9 @@ column says so.
      - blocks ``phase_margin`` at ss
      - The loop is budgeted over the whole spread with C1/C2 = 40, about 54 degrees at worst, sampling
        delay included. The model must include that delay.
-     - Row ``lock`` runs bench ``loop`` at ss and ff. Row ``phase_margin`` at ss and ff comes with the
-       model and is pending.
+     - Row ``lock`` runs bench ``loop`` at ss and ff. It misses at ss (43 ps against 40 after 1.2 us, still
+       settling), where the QVCO's gain near the lock point is about 110 MHz/V, below the 150 MHz/V of the
+       budget. Row ``phase_margin`` at ss and ff comes with the model and is pending.
    * - 3
      - The band search kept the nearer of its last two trials, so codes 100 and 000 were never chosen.
        A die 0.5 to 1.7 % fast ends on a band 72 MHz off against a 60 MHz reach.

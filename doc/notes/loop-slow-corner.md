@@ -2,6 +2,8 @@
 
 At ss (1.71 V, 125 C, resistors and capacitors high, band code 2) the loop run ends with a reference-to-feedback offset of -43 ps against the 40 ps lock limit, while tt and ff end within 4 ps. The offset is not static. It overshoots to about -220 ps near 0.5 us and is still falling by about 15 ps every 80 ns at 1.2 us, where tt settles within 0.2 us. The loop is therefore several times slower at ss.
 
-vctrl settles near 1.03 V at ss, against the 1.07 V preset. The QVCO's tuning curve is S-shaped and its gain falls near the ends of the window, and the varactors' curve moves with temperature, so the gain at this operating point at ss is the first suspect, together with the pump current that follows the constant-gm bias. Neither was measured at ss in the loop. The next step is the QVCO bench's tuning table at ss, then a band code and preset at ss that put vctrl on the steep part of the curve, or a larger varactor share of the tank so that the gain holds across the window.
+vctrl settles near 1.03 V at ss, against the 1.07 V preset. Free-running runs of the whole IP at ss with the pump disabled and the filter preset (band code 2) gave 3.986 GHz at vctrl 0.93 V, 4.004 GHz at 1.07 V and 4.008 GHz at 1.13 V, so Kvco is about 110 MHz/V there, against about 280 MHz/V at tt. The loop gain at ss is therefore about 2.5 times lower than at tt, below the 150 MHz/V that the filter was sized for. The QVCO's tuning curve is S-shaped, and at 125 C the flat part moves toward the middle of the window.
+
+The next step is the QVCO bench's tuning table at ss and a varactor that keeps at least 150 MHz/V around the lock point at every corner, for example a larger varactor share of the tank with a smaller fixed capacitor, or a band code and preset at ss that put vctrl on the steep part of the curve.
 
 An earlier ss run that reported 23 ps had been made with the supply fixed at 1.8 V by mistake, and is not a figure of this corner.
