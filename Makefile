@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias_cgm refbuf pfd_tspc pump filter park qvco_core div_inbuf div2_cml cml2cmos tspc_div16 tspc_div2 clkbuf
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlists lock-run plots test clean
+.PHONY: all netlists lock-run test clean
 
 all: netlists
 
