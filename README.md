@@ -16,7 +16,7 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-Every figure below comes from a noiseless transient of the schematic netlists in ngspice, run by `signoff run` or `signoff sim` on bench `loop` or `loop10`, with the coils as pi models outside the IP. No figure comes from the model or an extracted layout yet.
+Every figure below comes from a noiseless transient of the schematic netlists in ngspice, run by `signoff run` from `.ci/run` on a clean clone, on bench `loop` or `loop10`, with the coils as pi models outside the IP. No figure comes from the model or an extracted layout yet.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) 
 
 ![lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is bench `loop` at tt, made by `make lock-run`.
+The lock transient above is bench `loop` at tt from that run, plotted by `scripts/plot_lock.py`. `make lock-run` runs the bench again and remakes the plot.
 
 ## Block figures
 
