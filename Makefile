@@ -5,11 +5,15 @@ PYTHON ?= python3
 CELLS := bias_cgm refbuf pfd_tspc pump filter park qvco_core div_inbuf div2_cml cml2cmos tspc_div16 tspc_div2 clkbuf
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlists lock-run test clean
+.PHONY: all deps netlists lock-run test clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# python packages of the scripts and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -22,13 +26,13 @@ build/netlist:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-lock-run: netlists
+lock-run: deps netlists
 	signoff sim signoff/cadquadclock.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/cadquadclock.sim.loop/spec/loop/tt/loop.dat \
 	  --ref ref --fb fb --vctrl vctrl --threshold 0.5 --out doc/lock_transient.png \
 	  --title 'bench loop at tt, schematic netlists'
 
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

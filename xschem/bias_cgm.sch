@@ -269,4 +269,3 @@ C {devices/capa.sym} 540 -360 0 0 {name=Cw2 m=1 value=20f footprint=1206 device=
 C {devices/lab_pin.sym} 540 -390 0 0 {name=l62 lab=vbp}
 C {devices/lab_pin.sym} 540 -330 0 0 {name=l63 lab=vss}
 T {wire load} 570 -320 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -1320 0 0 0.3 0.3 {}

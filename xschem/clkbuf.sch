@@ -206,4 +206,3 @@ T {driver drains to the port} 340 325 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 280 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l53 lab=vbn}
 C {devices/lab_pin.sym} 600 310 0 0 {name=l54 lab=vss}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -720 0 0 0.3 0.3 {}

@@ -328,4 +328,3 @@ C {devices/capa.sym} 720 200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="w
 C {devices/lab_pin.sym} 720 170 0 1 {name=l79 lab=out}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l80 lab=vss}
 T {short run to tspc_div16} 780 190 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -900 0 0 0.3 0.3 {}

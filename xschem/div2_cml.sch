@@ -299,4 +299,3 @@ C {devices/capa.sym} 1140 200 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l71 lab=outn}
 C {devices/lab_pin.sym} 1140 230 0 1 {name=l72 lab=vss}
 T {as Cw1} 1200 190 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -900 0 0 0.3 0.3 {}

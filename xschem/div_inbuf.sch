@@ -182,4 +182,3 @@ C {devices/capa.sym} 1560 -120 0 0 {name=Cw2 m=1 value=5f footprint=1206 device=
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l48 lab=outn}
 C {devices/lab_pin.sym} 1560 -90 0 1 {name=l49 lab=vss}
 T {as Cw1} 1620 -130 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -900 0 0 0.3 0.3 {}

@@ -63,4 +63,3 @@ C {devices/capa.sym} 880 -680 0 0 {name=Cw3 m=1 value=20f footprint=1206 device=
 C {devices/lab_pin.sym} 880 -710 0 0 {name=l21 lab=vctrl}
 C {devices/lab_pin.sym} 880 -650 0 0 {name=l22 lab=vss}
 T {wire load} 910 -640 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -1320 0 0 0.3 0.3 {}

@@ -181,4 +181,3 @@ C {devices/capa.sym} 880 -520 0 0 {name=Cw3 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 880 -550 0 0 {name=l43 lab=vc1}
 C {devices/lab_pin.sym} 880 -490 0 0 {name=l44 lab=vss}
 T {wire load} 910 -480 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -1320 0 0 0.3 0.3 {}

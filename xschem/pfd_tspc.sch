@@ -961,4 +961,3 @@ C {devices/lab_pin.sym} 3820 -80 0 1 {name=l225 lab=dnb}
 C {devices/lab_pin.sym} 3820 -20 0 1 {name=l226 lab=vss}
 C {devices/lab_pin.sym} 3780 -50 0 0 {name=l227 lab=pre_dn}
 C {devices/lab_pin.sym} 3820 -50 0 1 {name=l228 lab=vss}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -1620 0 0 0.3 0.3 {}

@@ -974,4 +974,3 @@ C {devices/capa.sym} 880 1400 0 0 {name=Cw8 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 880 1370 0 0 {name=l234 lab=vbp}
 C {devices/lab_pin.sym} 880 1430 0 0 {name=l235 lab=vss}
 T {wire load} 910 1440 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -1320 0 0 0.3 0.3 {}

@@ -550,4 +550,3 @@ C {devices/lab_pin.sym} 1840 870 0 0 {name=l142 lab=vss}
 C {devices/capa.sym} 2040 840 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2040 810 0 0 {name=l143 lab=vbp}
 C {devices/lab_pin.sym} 2040 870 0 0 {name=l144 lab=vss}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -980 0 0 0.3 0.3 {}

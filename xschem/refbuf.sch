@@ -85,4 +85,3 @@ C {devices/capa.sym} 800 -100 0 0 {name=Cw2 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 800 -130 0 0 {name=l19 lab=out}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l20 lab=vss}
 T {buffer to pfd wire} 830 -110 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -720 0 0 0.3 0.3 {}

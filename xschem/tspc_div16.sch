@@ -799,4 +799,3 @@ C {devices/capa.sym} 300 1480 0 0 {name=Cw1 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 300 1450 0 1 {name=l185 lab=out}
 C {devices/lab_pin.sym} 300 1510 0 1 {name=l186 lab=vss}
 T {run to the PFD} 360 1470 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -900 0 0 0.3 0.3 {}

@@ -267,4 +267,3 @@ C {devices/capa.sym} 1560 -120 0 0 {name=Cw1 m=1 value=10f footprint=1206 device
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l61 lab=out}
 C {devices/lab_pin.sym} 1560 -90 0 1 {name=l62 lab=vss}
 T {run to the logic} 1620 -130 0 0 0.2 0.2 {}
-T {drawn by xschem/generate/draw.py, edit the generator and not this file} 40 -900 0 0 0.3 0.3 {}

@@ -12,7 +12,7 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn by the Python scripts in `xschem/generate/` and committed with them. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic, the behavioural model, the quadrature monitor and the drawn divider are not built yet, and `signoff/pending` lists them.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic, the behavioural model, the quadrature monitor and the drawn divider are not built yet, and `signoff/pending` lists them.
 
 ## Results
 
@@ -61,7 +61,7 @@ On a fresh machine, two commands do all the set-up and work:
 | `make lock-run` | netlists every schematic, runs bench `loop` at tt and plots `doc/lock_transient.png` |
 | `make test` | netlists every schematic, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
 
-`pip install -r requirements.txt` must come first where the Python packages are missing; `.ci/run` does it.
+Both install the Python packages of `requirements.txt` through `make deps` before they run.
 
 ## Benches
 
@@ -97,7 +97,7 @@ The band search starts only after a full window has counted at least 200 referen
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | one schematic for each leaf cell, drawn by the scripts in `xschem/generate/` |
+| `xschem/` | one schematic for each leaf cell |
 | `spice/` | hand-written levels above the leaves |
 | `benches/` | sign-off benches; `benches/dev/` block benches |
 | `scripts/` | edge and phase measurement, lock plot |
