@@ -24,6 +24,13 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
+# behavioural loop
+model-osdi: build/model/qvco.osdi
+
+build/model/qvco.osdi: model/qvco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 lock-run: deps netlists
