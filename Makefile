@@ -46,5 +46,33 @@ test: deps netlists
 	  signoff run $$config || exit 1; \
 	done
 
+RTL := $(wildcard rtl/*.sv)
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+LOGIC_COSIM := build/logic/cadquadclock_logic_cosim.so
+
+.PHONY: logic-synth logic-cosim
+
+# slang prints its warnings outside the yosys log counters, so both are checked;
+# the abc line let through is the scorr note that abc prints for every design
+logic-synth: | build/logic
+	yosys -p "read_slang rtl/*.sv; hierarchy -top cadquadclock_logic; proc; synth -top cadquadclock_logic" \
+	  >build/logic/synth.log 2>&1 || (cat build/logic/synth.log; exit 1)
+	@grep -q 'Build succeeded: 0 errors, 0 warnings' build/logic/synth.log || (grep -i -A3 warning build/logic/synth.log; exit 1)
+	@if grep -i warning build/logic/synth.log | grep -v -e '0 errors, 0 warnings' \
+	  -e '^ABC: Warning: The network is combinational'; then exit 1; fi
+	@echo "logic-synth: no warnings"
+
+logic-cosim: $(LOGIC_COSIM)
+
+# vlnggen writes into the folder it runs in and exits 0 on a failed build
+$(LOGIC_COSIM): rtl/cadquadclock_logic_cosim.v $(RTL) | build/logic
+	rm -rf $@ build/logic/cadquadclock_logic_cosim_obj_dir
+	cd build/logic && ngspice -b $(VLNGGEN) $(CURDIR)/rtl/cadquadclock_logic_cosim.v \
+	  $(addprefix $(CURDIR)/,$(RTL)) >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
+
+build/logic:
+	mkdir -p $@
+
 clean:
 	rm -rf build
