@@ -45,6 +45,7 @@ module sequencer #(
   logic [1:0] bit_index;
   logic       fourth_trial;
   logic       previous_in_band;
+  logic       relocking;
   logic [3:0] unlocked_windows;
   logic signed [10:0] history_1;
   logic signed [10:0] history_2;
@@ -93,7 +94,9 @@ module sequencer #(
   assign in_band = (error >= -11'sd1) && (error <= 11'sd1);
   assign near = (error >= -11'sd4) && (error <= 11'sd4);
   assign sum_ok = (window_sum >= -13'sd2) && (window_sum <= 13'sd2);
-  assign declare = in_band && previous_in_band && sum_ok && !cal_fail;
+  // after a loss the sum must be back within 2 as well, so a slipping loop
+  // never toggles lock; the first lock keeps only its two windows in the sum
+  assign declare = in_band && previous_in_band && !cal_fail && (sum_ok || !relocking);
   assign lose = lock && !(near && sum_ok);
 
   // state changes
@@ -124,6 +127,7 @@ module sequencer #(
       bit_index        <= '0;
       fourth_trial     <= 1'b0;
       previous_in_band <= 1'b0;
+      relocking        <= 1'b0;
       unlocked_windows <= '0;
       history_1        <= '0;
       history_2        <= '0;
@@ -148,6 +152,7 @@ module sequencer #(
         lock             <= 1'b0;
         cal_fail         <= 1'b0;
         previous_in_band <= 1'b0;
+        relocking        <= 1'b0;
         unlocked_windows <= '0;
         history_1        <= '0;
         history_2        <= '0;
@@ -227,6 +232,7 @@ module sequencer #(
             cal_fail         <= chosen_distance > CHOICE_TOLERANCE;
             lock             <= 1'b0;
             previous_in_band <= 1'b0;
+            relocking        <= 1'b0;
             unlocked_windows <= '0;
             history_1        <= '0;
             history_2        <= '0;
@@ -247,10 +253,12 @@ module sequencer #(
               if (lock) begin
                 if (lose) begin
                   lock             <= 1'b0;
+                  relocking        <= 1'b1;
                   unlocked_windows <= '0;
                 end
               end else if (declare) begin
                 lock <= 1'b1;
+                if (!relocking) history_3 <= '0;
               end else begin
                 if (unlocked_windows != LOCK_TIMEOUT_WINDOWS) unlocked_windows <= unlocked_windows + 4'd1;
                 if ((state == TRACK) && (unlocked_windows == LOCK_TIMEOUT_WINDOWS - 4'd1)) cal_fail <= 1'b1;

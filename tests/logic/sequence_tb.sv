@@ -487,6 +487,20 @@ module sequence_tb;
     $display("note lock_time_ns = %0.0f", $realtime - start);
     end_case();
 
+    // an acquisition window 3 counts off delays the first lock by one window only
+    begin_case("lock_after_disturbed_first_window");
+    apply_reset();
+    wait_probe(CLOSED, 1'b1, 20000.0, waited);
+    start = $realtime;
+    #300 inject(3);
+    wait_probe(LOCK, 1'b1, 4.0 * WINDOW_NS, waited);
+    waited = $realtime - start;
+    expect_true(waited >= 3.0 * WINDOW_NS - 100.0 && waited <= 3.0 * WINDOW_NS + 300.0,
+                $sformatf("lock %0.0f ns after the loop closed", waited));
+    holds(LOCK, 1'b1, 4.0 * WINDOW_NS, held);
+    expect_true(held, "lock dropped after the disturbed window");
+    end_case();
+
     // loss of lock on one window
     window_offsets = '{1, -1, -1, -1, 4, 0, 0, 0};
     window_expected = '{1, 1, 1, 1, 1, 1, 1, 1};
@@ -523,6 +537,18 @@ module sequence_tb;
     expect_true(waited >= 0.0, "slipping loop still locked after five windows");
     holds(LOCK, 1'b0, 8.0 * WINDOW_NS, held);
     expect_true(held, "slipping loop declared locked again");
+    end_case();
+
+    // a band that rails 0.8 count slow from the moment the loop closes
+    begin_case("slipping_from_close");
+    forced_frequency = 4.0 * 256.0 / 256.8;
+    apply_reset();
+    wait_probe(CLOSED, 1'b1, 20000.0, waited);
+    #(6.0 * WINDOW_NS + 500.0);
+    expect_true(lock === 1'b0, "slipping loop locked six windows after closing");
+    holds(LOCK, 1'b0, 8.0 * WINDOW_NS, held);
+    expect_true(held, "slipping loop declared locked");
+    expect_true(cal_fail === 1'b1, "no time-out for the slipping loop");
     end_case();
 
     // lock time-out
