@@ -1,6 +1,6 @@
 clkbuf testbench: tank-driven CML-to-CMOS clock buffer into 120 fF
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/clkbuf.spice
+.include tt.spice
+.include ../../build/netlist/clkbuf.spice
 .option method=trap
 .option reltol=1e-4
 

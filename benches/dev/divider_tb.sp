@@ -1,11 +1,11 @@
 feedback divider testbench
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/div_inbuf.spice
-.include /work/main/build/netlist/div2_cml.spice
-.include /work/main/build/netlist/cml2cmos.spice
-.include /work/main/build/netlist/tspc_div16.spice
-.include /work/main/build/netlist/tspc_div2.spice
-.include /work/main/spice/divider.spice
+.include tt.spice
+.include ../../build/netlist/div_inbuf.spice
+.include ../../build/netlist/div2_cml.spice
+.include ../../build/netlist/cml2cmos.spice
+.include ../../build/netlist/tspc_div16.spice
+.include ../../build/netlist/tspc_div2.spice
+.include ../../spice/divider.spice
 .option method=trap
 .csparam vsupply={vdd}
 .csparam fsig={fin}

@@ -1,18 +1,18 @@
 cadquadclock loop with every block but the QVCO on transistors, QVCO behavioural
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/bias_cgm.spice
-.include /work/main/build/netlist/refbuf.spice
-.include /work/main/build/netlist/pfd_tspc.spice
-.include /work/main/build/netlist/pump.spice
-.include /work/main/build/netlist/filter.spice
-.include /work/main/build/netlist/park.spice
-.include /work/main/build/netlist/div_inbuf.spice
-.include /work/main/build/netlist/div2_cml.spice
-.include /work/main/build/netlist/cml2cmos.spice
-.include /work/main/build/netlist/tspc_div16.spice
-.include /work/main/build/netlist/tspc_div2.spice
-.include /work/main/build/netlist/clkbuf.spice
-.include /work/main/spice/divider.spice
+.include tt.spice
+.include ../../build/netlist/bias_cgm.spice
+.include ../../build/netlist/refbuf.spice
+.include ../../build/netlist/pfd_tspc.spice
+.include ../../build/netlist/pump.spice
+.include ../../build/netlist/filter.spice
+.include ../../build/netlist/park.spice
+.include ../../build/netlist/div_inbuf.spice
+.include ../../build/netlist/div2_cml.spice
+.include ../../build/netlist/cml2cmos.spice
+.include ../../build/netlist/tspc_div16.spice
+.include ../../build/netlist/tspc_div2.spice
+.include ../../build/netlist/clkbuf.spice
+.include ../../spice/divider.spice
 .option method=trap
 
 .param fref=125e6 ndiv=32 fvco={fref*ndiv}

@@ -1,11 +1,11 @@
 cadquadclock loop with transistor reference path, detector, pump and filter around a behavioural QVCO and divider
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/bias_cgm.spice
-.include /work/main/build/netlist/refbuf.spice
-.include /work/main/build/netlist/pfd_tspc.spice
-.include /work/main/build/netlist/pump.spice
-.include /work/main/build/netlist/filter.spice
-.include /work/main/build/netlist/park.spice
+.include tt.spice
+.include ../../build/netlist/bias_cgm.spice
+.include ../../build/netlist/refbuf.spice
+.include ../../build/netlist/pfd_tspc.spice
+.include ../../build/netlist/pump.spice
+.include ../../build/netlist/filter.spice
+.include ../../build/netlist/park.spice
 .option method=trap
 
 .param fref=125e6 ndiv=32 fvco={fref*ndiv}

@@ -1,11 +1,11 @@
 refbuf, pfd_tspc, pump and filter static phase offset bench
 * swap tt.spice for ss.spice or ff.spice for the other corners
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/bias_cgm.spice
-.include /work/main/build/netlist/refbuf.spice
-.include /work/main/build/netlist/pfd_tspc.spice
-.include /work/main/build/netlist/pump.spice
-.include /work/main/build/netlist/filter.spice
+.include tt.spice
+.include ../../build/netlist/bias_cgm.spice
+.include ../../build/netlist/refbuf.spice
+.include ../../build/netlist/pfd_tspc.spice
+.include ../../build/netlist/pump.spice
+.include ../../build/netlist/filter.spice
 .option method=trap
 .param vcp0=1.07 enable=1 tref=5n tfb=5n refon=1 fbon=1
 

@@ -1,8 +1,8 @@
 refbuf and pfd_tspc transfer, reset, skew and frequency-detect bench
 * swap tt.spice for ss.spice or ff.spice for the other corners
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/refbuf.spice
-.include /work/main/build/netlist/pfd_tspc.spice
+.include tt.spice
+.include ../../build/netlist/refbuf.spice
+.include ../../build/netlist/pfd_tspc.spice
 .option method=trap
 
 * supplies, one per cell for current

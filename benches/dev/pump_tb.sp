@@ -1,10 +1,10 @@
 pump, bias_cgm, filter and park block bench
 * swap tt.spice for ss.spice or ff.spice to run the other corners
-.include /work/main/benches/dev/tt.spice
-.include /work/main/build/netlist/bias_cgm.spice
-.include /work/main/build/netlist/pump.spice
-.include /work/main/build/netlist/filter.spice
-.include /work/main/build/netlist/park.spice
+.include tt.spice
+.include ../../build/netlist/bias_cgm.spice
+.include ../../build/netlist/pump.spice
+.include ../../build/netlist/filter.spice
+.include ../../build/netlist/park.spice
 .option method=trap noinit
 .param vo=0.9 tr=30p per=8n td=4n pwu=150p pwd=150p upon=1 dnon=1 enable=1 parked=0
 .param unit_ad='4*0.29' unit_pd='2*(4+0.29)' unitp_ad='10*0.29' unitp_pd='2*(10+0.29)'
