@@ -487,12 +487,12 @@ module sequence_tb;
     $display("note lock_time_ns = %0.0f", $realtime - start);
     end_case();
 
-    // an acquisition window 3 counts off delays the first lock by one window only
+    // an acquisition window 3 to 4 counts off delays the first lock by one window only
     begin_case("lock_after_disturbed_first_window");
     apply_reset();
     wait_probe(CLOSED, 1'b1, 20000.0, waited);
     start = $realtime;
-    #300 inject(3);
+    #300 inject(4);
     wait_probe(LOCK, 1'b1, 4.0 * WINDOW_NS, waited);
     waited = $realtime - start;
     expect_true(waited >= 3.0 * WINDOW_NS - 100.0 && waited <= 3.0 * WINDOW_NS + 300.0,
