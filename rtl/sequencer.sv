@@ -94,8 +94,8 @@ module sequencer #(
   assign in_band = (error >= -11'sd1) && (error <= 11'sd1);
   assign near = (error >= -11'sd4) && (error <= 11'sd4);
   assign sum_ok = (window_sum >= -13'sd2) && (window_sum <= 13'sd2);
-  // after a loss the sum must be back within 2 as well, so a slipping loop
-  // never toggles lock; the first lock keeps only its two windows in the sum
+  // a lock after a loss also needs the sum back within 2, which keeps a slipping
+  // loop from toggling lock. The first lock keeps only its own two windows in the sum.
   assign declare = in_band && previous_in_band && !cal_fail && (sum_ok || !relocking);
   assign lose = lock && !(near && sum_ok);
 

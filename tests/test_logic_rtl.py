@@ -162,10 +162,13 @@ def test_cosim_smoke():
     run = subprocess.run([tool("ngspice"), "-b", "tests/logic/cosim_smoke.sp"], cwd=ROOT,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
-    values = dict(re.findall(r"^(park_rise|band2_rise|cp_en_max)\s*=\s*(\S+)", run.stdout, re.M))
-    assert set(values) == {"park_rise", "band2_rise", "cp_en_max"}, run.stdout
+    values = dict(re.findall(r"^(park_rise|band2_rise|cp_en_max|readback_\d)\s*=\s*(\S+)", run.stdout, re.M))
+    assert len(values) == 7, run.stdout
     # 51 ns of reset, two cycles of reset synchroniser and 64 of bias wait
     expected = 51e-9 + 66 * 16e-9
     assert abs(float(values["park_rise"]) - expected) < 32e-9
     assert abs(float(values["band2_rise"]) - expected) < 32e-9
     assert float(values["cp_en_max"]) < 0.9
+    # trial select written with 6 reads back as 0110 on r3 to r0
+    readback = [float(values[f"readback_{bit}"]) > 0.9 for bit in (3, 2, 1, 0)]
+    assert readback == [False, True, True, False]

@@ -464,7 +464,7 @@ module sequence_tb;
     out_of_range_case("out_of_range_above_band_0", 3.880, 0);
     out_of_range_case("out_of_range_below_band_7", 4.120 + 7 * 0.080, 7);
 
-    // chosen band 4.0 counts off but within reach, so the loop itself would lock
+    // band 0 counts about 4 off but is within reach, so the loop itself would lock
     begin_case("no_lock_while_cal_fail");
     set_bands(3.940, 0.080);
     apply_reset();
