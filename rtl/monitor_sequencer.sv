@@ -113,7 +113,7 @@ module monitor_sequencer #(
 
         FINISH: begin
           state         <= IDLE;
-          skew          <= sum;
+          skew          <= $unsigned(sum);
           qmon_en       <= 1'b0;
           qmon_chop     <= 1'b0;
           qmon_exchange <= 1'b0;
