@@ -272,10 +272,13 @@ module sequence_tb;
   endtask
 
   // the register port ignores writes until its reset synchroniser has released
+  real reset_release;
+
   task automatic apply_reset();
     rst_n  = 1'b0;
     reg_wr = 1'b0;
     #100 rst_n = 1'b1;
+    reset_release = $realtime;
     repeat (3) @(posedge reg_clk);
   endtask
 
@@ -382,14 +385,12 @@ module sequence_tb;
   initial begin
     real        waited;
     real        start;
-    real        close_time;
     bit         held;
     bit         locked;
     int         count;
     logic [7:0] data;
     logic [7:0] high;
     logic [7:0] trials;
-    string      name;
 
     // reset values and register access
     begin_case("registers");
@@ -477,9 +478,8 @@ module sequence_tb;
     // lock time from reset and the two-window rule
     begin_case("lock_time");
     apply_reset();
-    start = $realtime;
+    start = reset_release;
     wait_probe(CLOSED, 1'b1, 20000.0, waited);
-    close_time = $realtime;
     wait_probe(LOCK, 1'b1, 10000.0, waited);
     expect_true(waited >= 2.0 * WINDOW_NS && waited <= 2.0 * WINDOW_NS + 300.0,
                 $sformatf("lock %0.0f ns after the loop closed", waited));
@@ -557,7 +557,6 @@ module sequence_tb;
     refuse_lock = 1'b1;
     apply_reset();
     wait_probe(CLOSED, 1'b1, 20000.0, waited);
-    close_time = $realtime;
     wait_probe(CAL_FAIL, 1'b1, 10.0 * WINDOW_NS, waited);
     expect_true(waited >= 7.5 * WINDOW_NS && waited <= 8.0 * WINDOW_NS + 300.0,
                 $sformatf("cal_fail %0.0f ns after the loop closed", waited));
