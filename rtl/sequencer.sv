@@ -94,8 +94,8 @@ module sequencer #(
   assign in_band = (error >= -11'sd1) && (error <= 11'sd1);
   assign near = (error >= -11'sd4) && (error <= 11'sd4);
   assign sum_ok = (window_sum >= -13'sd2) && (window_sum <= 13'sd2);
-  // a lock after a loss also needs the sum back within 2, which keeps a slipping
-  // loop from toggling lock. The first lock keeps only its own two windows in the sum.
+  // after a loss the sum must also be back within 2, which keeps a slipping loop
+  // from toggling lock, while the first lock counts only its own two windows
   assign declare = in_band && previous_in_band && !cal_fail && (sum_ok || !relocking);
   assign lose = lock && !(near && sum_ok);
 
@@ -110,6 +110,9 @@ module sequencer #(
   assign count_end = (state == COUNT) && (timer == 8'(WINDOW_CYCLES - 1));
   assign window_end = ((state == TRACK) || (state == MANUAL)) && (timer == 8'(WINDOW_CYCLES - 1));
   assign enter_manual = manual && (state != BIAS) && (state != MANUAL);
+
+  // with relock set, a failed search or time-out restarts at the next window end,
+  // so cal_fail is still seen for one window
   assign restart = ((state == BIAS) && (timer == 8'(BIAS_CYCLES - 1)))
       || ((state == MANUAL) && !manual)
       || (recal && (state != BIAS) && (state != MANUAL))
