@@ -44,9 +44,10 @@ module qvco(vctrl, band0, band1, band2, enable, out_i, out_q);
         running = (V(enable) > vth) ? 1.0 : 0.0;
         freq = running*fnorm/sqrt(max(y, 1e-3));
 
-        // the phase node has no dc path, so it is held at zero until the transient starts
+        // the phase node has no dc path, so the operating point ties it to zero through
+        // a conductance that the transient removes, and the frequency term starts with it
         started = ($abstime > 0) ? 1.0 : 0.0;
-        I(excess) <+ ddt(V(excess)) - started*(freq - fnorm);
+        I(excess) <+ ddt(V(excess)) - started*(freq - fnorm) + (1.0 - started)*V(excess);
         theta = `M_TWO_PI*(fnorm*$abstime + V(excess));
         V(out_i) <+ amplitude*sin(theta);
         V(out_q) <+ -amplitude*cos(theta);
