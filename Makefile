@@ -39,6 +39,20 @@ lock-run: deps netlists
 	  --ref ref --fb fb --vctrl vctrl --threshold 0.5 --out doc/lock_transient.png \
 	  --title 'bench loop at tt, schematic netlists'
 
+.PHONY: tuning-plot
+
+# each signoff sim empties the bench's run folder, so every corner's ramps are copied out first
+TUNING_RUN := build/signoff/cadquadclock.sim.qvco/spec/qvco
+
+tuning-plot: deps netlists
+	@for corner in tt ss ff; do \
+	  signoff sim signoff/cadquadclock.toml qvco --corner $$corner || exit 1; \
+	  rm -rf build/tuning/$$corner && mkdir -p build/tuning/$$corner; \
+	  cp $(TUNING_RUN)/$$corner/ramp_b*.dat build/tuning/$$corner/ || exit 1; \
+	done
+	$(PYTHON) scripts/plot_tuning.py tt=build/tuning/tt ss=build/tuning/ss ff=build/tuning/ff \
+	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, schematic netlists'
+
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \

@@ -5,7 +5,7 @@ cadquadclock qvco tuning curves, control-port C-V and quadrature start-up
 
 .param band=0 start=0 tflat=1.5n tramp=10n
 
-* tank kicks of each run: start 0 for the ramps, 1 to 7 for the start-up runs
+* tank kicks, start 0 for the ramps and 1 to 7 for the start-up runs
 * ramps get both tanks near full swing in the right quadrature, so 1.5 ns of start is enough
 * starts 5 and 6 kick Q a quarter period before I, so Q leads at first
 .param qi={start==0 ? 0.3p : start==1 ? 40f : start==2 ? -40f : start==5 ? 0.3p : start==6 ? 40f : start==7 ? 4f : 0}
@@ -16,7 +16,7 @@ cadquadclock qvco tuning curves, control-port C-V and quadrature start-up
 
 vdd vdd 0 {vdd}
 
-* control voltage: ramp across the window with a short margin at each end, or held at vdd/2
+* control voltage ramped across the window with a short margin at each end, or held at vdd/2
 vctl vctrl 0 pwl(0 {start ? vdd/2 : 0.35} {tflat} {start ? vdd/2 : 0.35}
 + {tflat+tramp} {start ? vdd/2 : vdd-0.35})
 
@@ -28,11 +28,11 @@ rband0 band0_drive band0 2k
 rband1 band1_drive band1 2k
 rband2 band2_drive band2 2k
 
-* tank kicks: 20 ps worth of current, so qi and qq are the charges put on each tank
+* each kick is a 20 ps current pulse across the tank, so qi and qq are the charges it puts there
 iki li_n li_p pwl(0 0 {ti} 0 {ti+5p} {qi/20p} {ti+20p} {qi/20p} {ti+25p} 0)
 ikq lq_n lq_p pwl(0 0 {tq} 0 {tq+5p} {qq/20p} {tq+20p} {qq/20p} {tq+25p} 0)
 
-* coils: pi models, Q coil 0.2 % above the I coil
+* coils as pi models, the Q coil 0.2 % above the I coil
 lcoil_i li_p coil_i {lcoil}
 rcoil_i coil_i li_n {6.2832*fcoil*lcoil/qcoil}
 ccoil_ip li_p 0 {ccoil}

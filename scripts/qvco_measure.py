@@ -46,7 +46,7 @@ def single_value(waveform, name):
 
 
 class TuningCurve:
-    """Frequency and control current of one band against vctrl, from a slow ramp."""
+    """Frequency and control-port capacitance of one band against vctrl, from a slow ramp."""
 
     def __init__(self, waveform, hysteresis=DEFAULT_HYSTERESIS, half_width=HALF_WIDTH):
         self.path = waveform.path
