@@ -310,7 +310,9 @@ def band_parameters(code, count, step=BAND_STEP, rail=None):
     y_code = (count / scale) ** 2
     yband = ((count + step) / scale) ** 2 - y_code
     y0 = y_code - code * yband
-    parameters = {"vco_y0": y0, "vco_yband": yband, "vco_yv1": YV1}
+    # the whole tuning law is set here, so a refit of model/nominal.sp cannot move a case
+    parameters = {"vco_fnorm": VCO_NORM, "vco_vmid": VMID, "vco_y0": y0, "vco_yband": yband,
+                  "vco_yv1": YV1, "vco_yv2": 0.0, "vco_yv3": 0.0, "vco_yv4": 0.0}
     if rail is not None:
         swing = ((rail / scale) ** 2 - y_code) / YV1
         key = "vco_vmax" if swing > 0 else "vco_vmin"
@@ -452,10 +454,10 @@ def microseconds(time):
     return f"{time * 1e6:.2f} us"
 
 
-def check_search(run, events, samples, start=0.0, until=None, expected=None):
-    """The last search after start chose the expected band and the loop holds lock until then."""
+def check_search(run, events, samples, start=0.0, until=None):
+    """The last search after start chose the nearer band and the loop holds lock until then."""
     until = events.end if until is None else until
-    expected = run.expected_band if expected is None else expected
+    expected = run.expected_band
     closed = events.loop_closed(start, until)
     if closed is None:
         return False, "the band search never opened park"
@@ -483,7 +485,8 @@ def check_search(run, events, samples, start=0.0, until=None, expected=None):
                 problems.append(f"status reads 0x{value & 0xff:02x} at {microseconds(time)}")
     if problems:
         return False, "; ".join(problems)
-    return True, f"band {band} chosen, lock at {microseconds(rises[0])}, count {count:.2f}"
+    return True, (f"band {band} chosen, lock {microseconds(rises[0] - RESET_RELEASE)} after rst_n, "
+                  f"count {count:.2f}")
 
 
 def check_reference_return(run, events, samples, lost, back):
@@ -583,7 +586,7 @@ def check_manual(run, events, samples, code, written):
     if rises.size == 0:
         problems.append("lock never asserted")
     detail = f"band {code} held, park open, pump on" + (
-        f", lock at {microseconds(rises[0])}" if rises.size else "")
+        f", lock {microseconds(rises[0] - RESET_RELEASE)} after rst_n" if rises.size else "")
     return not problems, "; ".join(problems) or detail
 
 
