@@ -193,43 +193,8 @@ C {devices/lab_pin.sym} 260 -270 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l42 lab=vss}
 T {75 vbn units, 1.5 mA} 300 -310 0 0 0.2 0.2 {}
-T {varactors, well on vctrl} 1000 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=MV1
-L=0.5
-W=60
-nf=30
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 -330 0 1 {name=l43 lab=vctrl}
-C {devices/lab_pin.sym} 1060 -270 0 1 {name=l44 lab=vctrl}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l45 lab=outp}
-C {devices/lab_pin.sym} 1060 -300 0 1 {name=l46 lab=vctrl}
-T {own n-well on vctrl, f rises with vctrl} 1100 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -300 0 0 {name=MV2
-L=0.5
-W=60
-nf=30
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 -330 0 1 {name=l47 lab=vctrl}
-C {devices/lab_pin.sym} 1460 -270 0 1 {name=l48 lab=vctrl}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=l49 lab=outn}
-C {devices/lab_pin.sym} 1460 -300 0 1 {name=l50 lab=vctrl}
-T {as MV1} 1500 -310 0 0 0.2 0.2 {}
 T {fixed tank capacitor} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=14.37 L=14.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
 T {puts band 4 at 4 GHz} 1870 -310 0 0 0.2 0.2 {}
@@ -532,9 +497,10 @@ C {devices/capa.sym} 840 840 0 0 {name=Cw4 m=1 value=8f footprint=1206 device="w
 C {devices/lab_pin.sym} 840 810 0 0 {name=l131 lab=injn}
 C {devices/lab_pin.sym} 840 870 0 0 {name=l132 lab=vss}
 T {route from the other core} 870 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 840 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1040 840 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1040 810 0 0 {name=l133 lab=vctrl}
 C {devices/lab_pin.sym} 1040 870 0 0 {name=l134 lab=vss}
+T {six varactor wells} 1070 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1240 840 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1240 810 0 0 {name=l135 lab=band0}
 C {devices/lab_pin.sym} 1240 870 0 0 {name=l136 lab=vss}
@@ -550,3 +516,240 @@ C {devices/lab_pin.sym} 1840 870 0 0 {name=l142 lab=vss}
 C {devices/capa.sym} 2040 840 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2040 810 0 0 {name=l143 lab=vbp}
 C {devices/lab_pin.sym} 2040 870 0 0 {name=l144 lab=vss}
+C {devices/capa.sym} 2240 840 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2240 810 0 0 {name=l211 lab=vb1}
+C {devices/lab_pin.sym} 2240 870 0 0 {name=l212 lab=vss}
+C {devices/capa.sym} 2440 840 0 0 {name=Cw12 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2440 810 0 0 {name=l213 lab=vb2}
+C {devices/lab_pin.sym} 2440 870 0 0 {name=l214 lab=vss}
+C {devices/capa.sym} 2640 840 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2640 810 0 0 {name=l215 lab=vb3}
+C {devices/lab_pin.sym} 2640 870 0 0 {name=l216 lab=vss}
+T {varactors, gates coupled from the tank, wells on vctrl} 200 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 1070 0 0 {name=l145 lab=outp}
+C {devices/lab_pin.sym} 240 1130 0 0 {name=l146 lab=vg1p}
+T {0.7 pF, passes 0.85 of the tank swing} 270 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=CC1N model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1070 0 0 {name=l147 lab=outn}
+C {devices/lab_pin.sym} 640 1130 0 0 {name=l148 lab=vg1n}
+T {as CC1P} 670 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=CC2P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1070 0 0 {name=l149 lab=outp}
+C {devices/lab_pin.sym} 1040 1130 0 0 {name=l150 lab=vg2p}
+T {as CC1P} 1070 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1100 0 0 {name=CC2N model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1070 0 0 {name=l151 lab=outn}
+C {devices/lab_pin.sym} 1440 1130 0 0 {name=l152 lab=vg2n}
+T {as CC1P} 1470 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1100 0 0 {name=CC3P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1070 0 0 {name=l153 lab=outp}
+C {devices/lab_pin.sym} 1840 1130 0 0 {name=l154 lab=vg3p}
+T {as CC1P} 1870 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1100 0 0 {name=CC3N model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1070 0 0 {name=l155 lab=outn}
+C {devices/lab_pin.sym} 2240 1130 0 0 {name=l156 lab=vg3n}
+T {as CC1P} 2270 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1300 0 0 {name=MV1P
+L=0.5
+W=32
+nf=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 1270 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 260 1330 0 1 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l159 lab=vg1p}
+C {devices/lab_pin.sym} 260 1300 0 1 {name=l160 lab=vctrl}
+T {source and drain on vss, so no channel forms and C keeps falling as vctrl rises} 300 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MV1N
+L=0.5
+W=32
+nf=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 1270 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 660 1330 0 1 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l163 lab=vg1n}
+C {devices/lab_pin.sym} 660 1300 0 1 {name=l164 lab=vctrl}
+T {as MV1P} 700 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=MV2P
+L=0.5
+W=32
+nf=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1270 0 1 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 1060 1330 0 1 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l167 lab=vg2p}
+C {devices/lab_pin.sym} 1060 1300 0 1 {name=l168 lab=vctrl}
+T {as MV1P} 1100 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1300 0 0 {name=MV2N
+L=0.5
+W=32
+nf=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 1270 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 1460 1330 0 1 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 1420 1300 0 0 {name=l171 lab=vg2n}
+C {devices/lab_pin.sym} 1460 1300 0 1 {name=l172 lab=vctrl}
+T {as MV1P} 1500 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1300 0 0 {name=MV3P
+L=0.5
+W=32
+nf=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 1270 0 1 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 1860 1330 0 1 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 1820 1300 0 0 {name=l175 lab=vg3p}
+C {devices/lab_pin.sym} 1860 1300 0 1 {name=l176 lab=vctrl}
+T {as MV1P} 1900 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 1300 0 0 {name=MV3N
+L=0.5
+W=32
+nf=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 1270 0 1 {name=l177 lab=vss}
+C {devices/lab_pin.sym} 2260 1330 0 1 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 2220 1300 0 0 {name=l179 lab=vg3n}
+C {devices/lab_pin.sym} 2260 1300 0 1 {name=l180 lab=vctrl}
+T {as MV1P} 2300 1290 0 0 0.2 0.2 {}
+T {varactor gate bias, three levels spread the steep part over the window} 200 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 1500 0 0 {name=RB1P
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 1470 0 0 {name=l181 lab=vg1p}
+C {devices/lab_pin.sym} 240 1530 0 0 {name=l182 lab=vb1}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l183 lab=vss}
+T {about 19 kohm, about 2 % of the tank loss} 270 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 1500 0 0 {name=RB1N
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 1470 0 0 {name=l184 lab=vg1n}
+C {devices/lab_pin.sym} 640 1530 0 0 {name=l185 lab=vb1}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l186 lab=vss}
+T {as RB1P} 670 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1500 0 0 {name=RB2P
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 1470 0 0 {name=l187 lab=vg2p}
+C {devices/lab_pin.sym} 1040 1530 0 0 {name=l188 lab=vb2}
+C {devices/lab_pin.sym} 1020 1500 0 0 {name=l189 lab=vss}
+T {as RB1P} 1070 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 1500 0 0 {name=RB2N
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1440 1470 0 0 {name=l190 lab=vg2n}
+C {devices/lab_pin.sym} 1440 1530 0 0 {name=l191 lab=vb2}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l192 lab=vss}
+T {as RB1P} 1470 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1840 1500 0 0 {name=RB3P
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1840 1470 0 0 {name=l193 lab=vg3p}
+C {devices/lab_pin.sym} 1840 1530 0 0 {name=l194 lab=vb3}
+C {devices/lab_pin.sym} 1820 1500 0 0 {name=l195 lab=vss}
+T {as RB1P} 1870 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2240 1500 0 0 {name=RB3N
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2240 1470 0 0 {name=l196 lab=vg3n}
+C {devices/lab_pin.sym} 2240 1530 0 0 {name=l197 lab=vb3}
+C {devices/lab_pin.sym} 2220 1500 0 0 {name=l198 lab=vss}
+T {as RB1P} 2270 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 1700 0 0 {name=RL1
+W=0.35
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 1670 0 0 {name=l199 lab=vb1}
+C {devices/lab_pin.sym} 240 1730 0 0 {name=l200 lab=vss}
+C {devices/lab_pin.sym} 220 1700 0 0 {name=l201 lab=vss}
+T {vb1 at 0.4 vdd, about 6 uA down the ladder} 270 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 1700 0 0 {name=RL2
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 1670 0 0 {name=l202 lab=vb2}
+C {devices/lab_pin.sym} 640 1730 0 0 {name=l203 lab=vb1}
+C {devices/lab_pin.sym} 620 1700 0 0 {name=l204 lab=vss}
+T {vb2 at 0.6 vdd} 670 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1700 0 0 {name=RL3
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 1670 0 0 {name=l205 lab=vb3}
+C {devices/lab_pin.sym} 1040 1730 0 0 {name=l206 lab=vb2}
+C {devices/lab_pin.sym} 1020 1700 0 0 {name=l207 lab=vss}
+T {vb3 at 0.8 vdd} 1070 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 1700 0 0 {name=RL4
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1440 1670 0 0 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 1440 1730 0 0 {name=l209 lab=vb3}
+C {devices/lab_pin.sym} 1420 1700 0 0 {name=l210 lab=vss}
+T {ratio only, so the levels follow vdd} 1470 1690 0 0 0.2 0.2 {}
