@@ -44,7 +44,7 @@ The behavioural detector gives 16 + c·(s + e·p) + o codes, where c is −1 wit
 
 ## Results
 
-From `signoff sim signoff/cadquadclock.toml logic --corner tt` on the model with the nominal parameters, logic at the commit of this bench. The run took 6 min 8 s of CPU time.
+These come from `signoff sim signoff/cadquadclock.toml logic --corner tt`, on the behavioural model with each case's tuning and the nominal parameters otherwise. The run took 5 min 25 s of CPU time on one core.
 
 | Case | Result | Figure |
 |---|---|---|
