@@ -573,8 +573,11 @@ def check_timeout(run, events, samples):
 def check_manual(run, events, samples, code, written):
     ready = written + 2e-6
     problems = []
-    if events["park"].ever(1, 0.0, events.end):
-        problems.append("park asserted")
+    park = events["park"]
+    for rise in park.rises():
+        falls = park.falls(rise)
+        width = (falls[0] if falls.size else events.end) - rise
+        problems.append(f"park asserted at {microseconds(rise)} for {width * 1e9:.0f} ns")
     if not events.band.held(code, ready, events.end):
         problems.append(f"band left code {code}")
     if not events["cp_en"].held(1, ready, events.end):
@@ -629,7 +632,8 @@ def both(first, second):
         passed, detail = first(run, events, samples)
         if not passed:
             return passed, detail
-        return second(run, events, samples)
+        passed, more = second(run, events, samples)
+        return passed, f"{detail}, {more}" if passed else more
     return check
 
 

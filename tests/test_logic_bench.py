@@ -332,3 +332,27 @@ def test_reference_return_fails_on_a_band_chosen_without_reference():
     events = record(20 * US, **changes)
     passed, detail = bench.check_reference_return(pair_run(), events, [], lost=0.0, back=6 * US)
     assert passed, detail
+
+
+# bench set-up
+
+def test_missing_library_stops_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "LOGIC_LIBRARY", Path("build/logic/missing.so"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main([]) == 1
+
+
+def test_missing_reset_test_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "RESET_TEST", Path("scripts/missing_reset.sh"))
+    with pytest.raises(bench.BenchError):
+        bench.reset_test(bench.ROOT, tmp_path)
+
+
+def test_unknown_run_is_refused():
+    with pytest.raises(SystemExit):
+        bench.main(["--only", "no_such_run"])
+
+
+def test_every_case_has_a_unique_name():
+    names = [name for run in bench.runs() for name, _ in run.checks]
+    assert len(names) == len(set(names)) >= 8
