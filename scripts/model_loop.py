@@ -266,33 +266,33 @@ vout out 0 {{vdd/2}}
 tran 1p 30n 0 2p
 set wr_singlescale
 set wr_vecnames
-let pad = v(refpad)/v(vdd)
+let source = v(refsrc)/v(vdd)
 let reference = v(ref_buf)/v(vdd)
 let feedback = v(fb)/v(vdd)
 let upn = v(up)/v(vdd)
 let dnn = v(dn)/v(vdd)
-wrdata pfd.dat pad reference feedback upn dnn
+wrdata pfd.dat source reference feedback upn dnn
 .endc
 .end
 """
     ngspice(corner, "pfd", deck)
     wave = table(corner, "pfd.dat")
     time = wave.scale
-    pad = crossings(time, wave.column("pad"), 0.5, True)
+    source = crossings(time, wave.column("source"), 0.5, True)
     reference = crossings(time, wave.column("reference"), 0.5, True)
     feedback = crossings(time, wave.column("feedback"), 0.5, True)
     up_rise, up_fall = crossings(time, wave.column("upn"), 0.5, True), crossings(time, wave.column("upn"), 0.5, False)
     dn_rise, dn_fall = crossings(time, wave.column("dnn"), 0.5, True), crossings(time, wave.column("dnn"), 0.5, False)
     edge_10 = crossings(time, wave.column("upn"), 0.1, True)
     edge_90 = crossings(time, wave.column("upn"), 0.9, True)
-    if min(map(len, (pad, reference, feedback, up_rise, up_fall, dn_rise, dn_fall, edge_10, edge_90))) < 3:
+    if min(map(len, (source, reference, feedback, up_rise, up_fall, dn_rise, dn_fall, edge_10, edge_90))) < 3:
         raise BenchError("the detector bench shows fewer than three cycles of an edge")
     widths_up = up_fall[1:3] - up_rise[1:3]
     widths_down = dn_fall[1:3] - dn_rise[1:3]
     # the output of the later input is high for the reset pulse alone
     reset_pulse = float(np.mean(np.minimum(widths_up, widths_down)))
     clock_delay = 0.5 * (stage_delay(reference, up_rise, 1) + stage_delay(feedback, dn_rise, 1))
-    refbuf_delay = stage_delay(pad, reference, 1)
+    refbuf_delay = stage_delay(source, reference, 1)
     edge = float(np.mean(edge_90[1:3] - edge_10[1:3])) / 0.8
     for name, value in (("reset pulse", reset_pulse), ("clock delay", clock_delay),
                         ("refbuf delay", refbuf_delay), ("edge", edge)):
@@ -634,7 +634,7 @@ def settle_bench(corner):
     preset = control_at(corner, blocks, code)
     pfd, divider = blocks["pfd"], blocks["divider"]
     period = 1 / FREF
-    step, before, after = 400e-12, 1.2e-6, 2.0e-6
+    step, before, after = 400e-12, 0.8e-6, 1.6e-6
     log(f"settling run on band {code}, vctrl preset {preset:.3f} V, phase step {step * 1e12:.0f} ps")
     bits = " ".join(f"{{{(code >> bit) & 1}*vsupply}}" for bit in range(3))
 
@@ -662,9 +662,12 @@ meas tran tfirst when v(fb_a)=0.5 rise=1
 .end
 """
     first = printed(ngspice(corner, "settle_probe", probe, osdi), "tfirst")
-    start = first - math.floor((first - 1e-9) / period) * period
-    # the transistor side reaches the detector through the reference buffer
+    # the first reference edge meets the first feedback edge, and on the transistor side it
+    # leaves earlier by the delay of the pad and the reference buffer
+    start = first - 50e-12
     start_model, start_transistor = start, start - pfd["refbuf_delay"]
+    if start_transistor < 0:
+        raise BenchError(f"the first feedback edge at {first * 1e9:.3f} ns comes too early to meet")
     stepped = start + math.ceil((before - start) / period) * period
     switch = stepped - 2e-9
 
@@ -717,7 +720,7 @@ afb [fb_d] [fb] settle_feedback
 cfb fb 0 10f
 
 * the model on the same reference
-xmodel refm band0 band1 band2 zero one ref_m fb_m clk_m up_m dn_m vcp_m vc1_m vctrl_m loop_model
+xmodel refm band0 band1 band2 zero one one ref_m fb_m clk_m up_m dn_m vcp_m vc1_m vctrl_m loop_model
 
 .ic v(vcp)={preset:.6f} v(vc1)={preset:.6f} v(vctrl)={preset:.6f} v(xpump.dump)={preset:.6f}
 .ic v(vcp_m)={preset:.6f} v(vc1_m)={preset:.6f} v(vctrl_m)={preset:.6f}
