@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 260 -530 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 260 -470 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 220 -500 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 260 -500 0 1 {name=l12 lab=vss}
-T {lvt, leaves 0.45 V on the tail} 300 -510 0 0 0.2 0.2 {}
+T {lvt, leaves about 0.4 V on the tail at tt} 300 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -500 0 0 {name=MN2
 L=0.15
 W=24
@@ -85,45 +85,11 @@ C {devices/lab_pin.sym} 660 -470 0 1 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 660 -500 0 1 {name=l16 lab=vss}
 T {as MN1} 700 -510 0 0 0.2 0.2 {}
-T {coupling pairs, m = wc/w} 1000 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -700 0 0 {name=MPC1
-L=0.35
-W=24
-nf=6
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 -730 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1060 -670 0 1 {name=l18 lab=outp}
-C {devices/lab_pin.sym} 1020 -700 0 0 {name=l19 lab=shp}
-C {devices/lab_pin.sym} 1060 -700 0 1 {name=l20 lab=vdd}
-T {m = 0.5 of MP1} 1100 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -700 0 0 {name=MPC2
-L=0.35
-W=24
-nf=6
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 -730 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 1460 -670 0 1 {name=l22 lab=outn}
-C {devices/lab_pin.sym} 1420 -700 0 0 {name=l23 lab=shn}
-C {devices/lab_pin.sym} 1460 -700 0 1 {name=l24 lab=vdd}
-T {m = 0.5 of MP1} 1500 -710 0 0 0.2 0.2 {}
+T {coupling pairs on their own tail} 1000 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -500 0 0 {name=MNC1
 L=0.15
-W=12
-nf=6
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -133,14 +99,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 -530 0 1 {name=l25 lab=outp}
-C {devices/lab_pin.sym} 1060 -470 0 1 {name=l26 lab=tail}
+C {devices/lab_pin.sym} 1060 -470 0 1 {name=l26 lab=tailc}
 C {devices/lab_pin.sym} 1020 -500 0 0 {name=l27 lab=shp}
 C {devices/lab_pin.sym} 1060 -500 0 1 {name=l28 lab=vss}
-T {m = 0.5 of MN1} 1100 -510 0 0 0.2 0.2 {}
+T {twice MN1, the gates see only 0.2 to 0.35 of the other tank} 1100 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -500 0 0 {name=MNC2
 L=0.15
-W=12
-nf=6
+W=48
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -150,36 +116,64 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -530 0 1 {name=l29 lab=outn}
-C {devices/lab_pin.sym} 1460 -470 0 1 {name=l30 lab=tail}
+C {devices/lab_pin.sym} 1460 -470 0 1 {name=l30 lab=tailc}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l31 lab=shn}
 C {devices/lab_pin.sym} 1460 -500 0 1 {name=l32 lab=vss}
-T {m = 0.5 of MN1} 1500 -510 0 0 0.2 0.2 {}
-T {rc phase shifters} 1800 -860 0 0 0.2 0.2 {}
+T {as MNC1} 1500 -510 0 0 0.2 0.2 {}
+T {rc phase shifters, two sections for 90 deg with a third of the swing left} 1800 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1840 -700 0 0 {name=R1
-W=0.69
-L=5.0
+W=1.41
+L=1.65
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1840 -730 0 0 {name=l33 lab=injp}
-C {devices/lab_pin.sym} 1840 -670 0 0 {name=l34 lab=shp}
+C {devices/lab_pin.sym} 1840 -670 0 0 {name=l34 lab=mdp}
 C {devices/lab_pin.sym} 1820 -700 0 0 {name=l35 lab=vss}
-T {about 2.9 kohm, about 80 deg lag at the coupling gates} 1870 -710 0 0 0.2 0.2 {}
+T {about 660 ohm} 1870 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2240 -700 0 0 {name=R2
-W=0.69
-L=5.0
+W=1.41
+L=1.65
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2240 -730 0 0 {name=l36 lab=injn}
-C {devices/lab_pin.sym} 2240 -670 0 0 {name=l37 lab=shn}
+C {devices/lab_pin.sym} 2240 -670 0 0 {name=l37 lab=mdn}
 C {devices/lab_pin.sym} 2220 -700 0 0 {name=l38 lab=vss}
 T {as R1} 2270 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -500 0 0 {name=CS1 model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -530 0 0 {name=l17 lab=mdp}
+C {devices/lab_pin.sym} 1840 -470 0 0 {name=l18 lab=vss}
+T {about 30 fF, with R1 and R3 about 90 deg at 4 GHz} 1870 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -500 0 0 {name=CS2 model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -530 0 0 {name=l19 lab=mdn}
+C {devices/lab_pin.sym} 2240 -470 0 0 {name=l20 lab=vss}
+T {as CS1} 2270 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2640 -700 0 0 {name=R3
+W=1.41
+L=1.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2640 -730 0 0 {name=l21 lab=mdp}
+C {devices/lab_pin.sym} 2640 -670 0 0 {name=l22 lab=shp}
+C {devices/lab_pin.sym} 2620 -700 0 0 {name=l23 lab=vss}
+T {as R1, tuned with CS1 for a coupling phase within 20 deg at every corner} 2670 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3040 -700 0 0 {name=R4
+W=1.41
+L=1.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3040 -730 0 0 {name=l24 lab=mdn}
+C {devices/lab_pin.sym} 3040 -670 0 0 {name=l217 lab=shn}
+C {devices/lab_pin.sym} 3020 -700 0 0 {name=l218 lab=vss}
+T {as R1} 3070 -710 0 0 0.2 0.2 {}
 T {tail} 200 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MT
 L=1
-W=300
-nf=75
+W=240
+nf=60
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -192,9 +186,26 @@ C {devices/lab_pin.sym} 260 -330 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 260 -270 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l42 lab=vss}
-T {75 vbn units, 1.5 mA} 300 -310 0 0 0.2 0.2 {}
+T {60 vbn units, 1.2 mA} 300 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MTC
+L=1
+W=120
+nf=30
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -330 0 1 {name=l219 lab=tailc}
+C {devices/lab_pin.sym} 660 -270 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l221 lab=vbn}
+C {devices/lab_pin.sym} 660 -300 0 1 {name=l222 lab=vss}
+T {30 units, 0.6 mA, so the coupling pairs take nothing from the switching pairs} 700 -310 0 0 0.2 0.2 {}
 T {fixed tank capacitor} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=13.25 L=13.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
 T {puts band 4 at 4 GHz} 1870 -310 0 0 0.2 0.2 {}
@@ -525,6 +536,12 @@ C {devices/lab_pin.sym} 2440 870 0 0 {name=l214 lab=vss}
 C {devices/capa.sym} 2640 840 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2640 810 0 0 {name=l215 lab=vb3}
 C {devices/lab_pin.sym} 2640 870 0 0 {name=l216 lab=vss}
+C {devices/capa.sym} 2840 840 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 810 0 0 {name=l223 lab=mdp}
+C {devices/lab_pin.sym} 2840 870 0 0 {name=l224 lab=vss}
+C {devices/capa.sym} 3040 840 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3040 810 0 0 {name=l225 lab=mdn}
+C {devices/lab_pin.sym} 3040 870 0 0 {name=l226 lab=vss}
 T {varactors, gates coupled from the tank, wells on vctrl} 200 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1070 0 0 {name=l145 lab=outp}
@@ -662,7 +679,7 @@ mult=1}
 C {devices/lab_pin.sym} 240 1470 0 0 {name=l181 lab=vg1p}
 C {devices/lab_pin.sym} 240 1530 0 0 {name=l182 lab=vb1}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l183 lab=vss}
-T {about 19 kohm, about 2 % of the tank loss} 270 1490 0 0 0.2 0.2 {}
+T {about 19 kohm, each adds about 1.5 % to the tank loss} 270 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 1500 0 0 {name=RB1N
 W=0.35
 L=20
@@ -715,17 +732,17 @@ C {devices/lab_pin.sym} 2220 1500 0 0 {name=l198 lab=vss}
 T {as RB1P} 2270 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1700 0 0 {name=RL1
 W=0.35
-L=120
+L=13
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 240 1670 0 0 {name=l199 lab=vb1}
 C {devices/lab_pin.sym} 240 1730 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 220 1700 0 0 {name=l201 lab=vss}
-T {vb1 at 0.4 vdd, about 6 uA down the ladder} 270 1690 0 0 0.2 0.2 {}
+T {vb1 at 0.4 vdd, 56 uA down the ladder to keep the taps stiff} 270 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 1700 0 0 {name=RL2
 W=0.35
-L=60
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -735,7 +752,7 @@ C {devices/lab_pin.sym} 620 1700 0 0 {name=l204 lab=vss}
 T {vb2 at 0.6 vdd} 670 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1700 0 0 {name=RL3
 W=0.35
-L=60
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -745,7 +762,7 @@ C {devices/lab_pin.sym} 1020 1700 0 0 {name=l207 lab=vss}
 T {vb3 at 0.8 vdd} 1070 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 1700 0 0 {name=RL4
 W=0.35
-L=60
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -753,3 +770,15 @@ C {devices/lab_pin.sym} 1440 1670 0 0 {name=l208 lab=vdd}
 C {devices/lab_pin.sym} 1440 1730 0 0 {name=l209 lab=vb3}
 C {devices/lab_pin.sym} 1420 1700 0 0 {name=l210 lab=vss}
 T {ratio only, so the levels follow vdd} 1470 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1700 0 0 {name=CD1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1670 0 0 {name=l227 lab=vb1}
+C {devices/lab_pin.sym} 1840 1730 0 0 {name=l228 lab=vss}
+T {0.5 pF, so a vctrl step coupled onto the gates settles in about 15 ns, well outside the loop band} 1870 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1700 0 0 {name=CD2 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1670 0 0 {name=l229 lab=vb2}
+C {devices/lab_pin.sym} 2240 1730 0 0 {name=l230 lab=vss}
+T {as CD1} 2270 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1700 0 0 {name=CD3 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2640 1670 0 0 {name=l231 lab=vb3}
+C {devices/lab_pin.sym} 2640 1730 0 0 {name=l232 lab=vss}
+T {as CD1} 2670 1690 0 0 0.2 0.2 {}
