@@ -41,16 +41,12 @@ lock-run: deps netlists
 
 .PHONY: tuning-plot
 
-# each signoff sim empties the bench's run folder, so every corner's ramps are copied out first
+# one sim for the three corners, because each sim empties the bench's run folder
 TUNING_RUN := build/signoff/cadquadclock.sim.qvco/spec/qvco
 
 tuning-plot: deps netlists
-	@for corner in tt ss ff; do \
-	  signoff sim signoff/cadquadclock.toml qvco --corner $$corner || exit 1; \
-	  rm -rf build/tuning/$$corner && mkdir -p build/tuning/$$corner; \
-	  cp $(TUNING_RUN)/$$corner/ramp_b*.dat build/tuning/$$corner/ || exit 1; \
-	done
-	$(PYTHON) scripts/plot_tuning.py tt=build/tuning/tt ss=build/tuning/ss ff=build/tuning/ff \
+	signoff sim signoff/cadquadclock.toml qvco --corner tt,ss,ff -j 1
+	$(PYTHON) scripts/plot_tuning.py tt=$(TUNING_RUN)/tt ss=$(TUNING_RUN)/ss ff=$(TUNING_RUN)/ff \
 	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, schematic netlists'
 
 test: deps netlists
