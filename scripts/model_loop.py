@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural loop of cadquadclock, fitted to its blocks at the sign-off corner.
-
-Command benches of signoff: `model` prints the phase margin and the loss-of-lock
-and lock times of the fitted model, and `settle` compares the model with the
-settling run (transistor detector, pump, filter and bias around the fitted
-oscillator and dividers) on a reference phase step.
-"""
+"""Behavioural loop of cadquadclock, fitted to its transistor blocks at the sign-off corner."""
 
 import argparse
 import math
@@ -19,9 +13,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_fit import (FitError, all_crossings, read_table, crossings, divider_delay, cycle_frequency, cycle_means,  # noqa: E402
-                       derivative, evaluate, first_after, fit_polynomial, fit_tuning, phase_margin,
-                       local_fit, ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
+from model_fit import (FitError, all_crossings, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
+                       evaluate, first_after, fit_polynomial, fit_tuning, local_fit, phase_margin,
+                       ramp_capacitance, read_table, response_error_pct, stage_delay, tuning_frequency, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 125e6
@@ -225,7 +219,7 @@ tran 2p 22n 0 5p
     reference_up, reference_down = np.interp(middle, voltages, up), np.interp(middle, voltages, down)
     if reference_up <= 0 or reference_down <= 0:
         raise BenchError(f"pump currents at vdd/2 are {reference_up:g} A up and {reference_down:g} A down")
-    # fitted range: where both currents stay within 10 % of their values at vdd/2
+    # the fitted range is where both currents stay within 10 % of their values at vdd/2
     good = (np.abs(up / reference_up - 1) < 0.1) & (np.abs(down / reference_down - 1) < 0.1)
     centre = int(np.argmin(np.abs(voltages - middle)))
     if not good[centre]:
@@ -634,7 +628,7 @@ def settle_bench(corner):
     preset = control_at(corner, blocks, code)
     pfd, divider = blocks["pfd"], blocks["divider"]
     period = 1 / FREF
-    step, before, after = 400e-12, 0.8e-6, 1.6e-6
+    step, before, after = 400e-12, 0.6e-6, 1.2e-6
     log(f"settling run on band {code}, vctrl preset {preset:.3f} V, phase step {step * 1e12:.0f} ps")
     bits = " ".join(f"{{{(code >> bit) & 1}*vsupply}}" for bit in range(3))
 
