@@ -109,7 +109,9 @@ module sequencer #(
   assign settle_end = (state == SETTLE) && (timer == 8'(SETTLE_CYCLES - 1));
   assign count_end = (state == COUNT) && (timer == 8'(WINDOW_CYCLES - 1));
   assign window_end = ((state == TRACK) || (state == MANUAL)) && (timer == 8'(WINDOW_CYCLES - 1));
-  assign enter_manual = manual && (state != BIAS) && (state != MANUAL);
+  // manual set during the bias wait takes over at its last cycle, so park never closes
+  assign enter_manual = manual && (state != MANUAL)
+      && ((state != BIAS) || (timer == 8'(BIAS_CYCLES - 1)));
 
   // with relock set, a failed search or time-out restarts at the next window end,
   // so cal_fail is still seen for one window

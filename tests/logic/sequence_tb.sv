@@ -653,7 +653,10 @@ module sequence_tb;
     expect_true(band == 3'd5, $sformatf("band %0d in manual mode, expected 5", band));
     holds(PARK, 1'b0, 3.0 * WINDOW_NS, held);
     expect_true(held, "park closed in manual mode");
-    expect_true(lock === 1'b1, "no lock on a reachable manual band");
+
+    // the first window spans the loop closing, and lock reaches reg_clk a few cycles after its window
+    wait_probe(LOCK, 1'b1, WINDOW_NS, waited);
+    expect_true(waited >= 0.0, "no lock on a reachable manual band");
     read_register(4'h2, data);
     expect_true(data[2] == 1'b0, "search running in manual mode");
     write_register(4'h1, 8'h02);
