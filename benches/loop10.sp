@@ -1,6 +1,7 @@
 cadquadclock ten reference cycles on transistors, started in lock
 
 .include $ROOT/benches/loop_common.sp
+.include $ROOT/benches/loop_search.sp
 
 .param tref=200n
 
@@ -10,14 +11,26 @@ set wr_singlescale
 set wr_vecnames
 
 * free-running start, reference held off, to find the first feedback edge
+reset
 save v(xip.fb) v(xip.vctrl) v(vdd)
 tran 5p 24n 0 5p
-if abs(v(xip.vctrl)[0] - 1.07) > 1m
+if abs(v(xip.vctrl)[0] - $vctrl_preset) gt 1m
   echo "error: the operating point dropped the preset"
   quit 1
 end
 let fbn = v(xip.fb)/v(vdd)
+let tfirst = -1
 meas tran tfirst when fbn=0.5 rise=1
+
+* an edge within 2 ns leaves no room for the reference ahead of it, so the next one is taken
+if tfirst gt 0 & tfirst lt 2n
+  let tfirst = -1
+  meas tran tfirst when fbn=0.5 rise=2
+end
+if tfirst lt 0
+  echo "error: no feedback edge in the free-running start"
+  quit 1
+end
 let tlate = tfirst + 50p
 let tearly = tfirst - 50p
 let tend = tfirst + 81n
@@ -31,7 +44,7 @@ alterparam tref = $base
 reset
 save v(ref_buf) v(xip.fb) v(xip.vc1) v(xip.vctrl) v(li_p) v(li_n) v(vdd) i(vdd)
 tran 5p $stop 0 5p
-if abs(v(xip.vctrl)[0] - 1.07) > 1m
+if abs(v(xip.vctrl)[0] - $vctrl_preset) gt 1m
   echo "error: the operating point dropped the preset"
   quit 1
 end
@@ -49,7 +62,7 @@ alterparam tref = $late
 reset
 save v(ref_buf) v(xip.fb) v(xip.vc1) v(xip.vctrl) v(vdd)
 tran 5p $stop 0 5p
-if abs(v(xip.vctrl)[0] - 1.07) > 1m
+if abs(v(xip.vctrl)[0] - $vctrl_preset) gt 1m
   echo "error: the operating point dropped the preset"
   quit 1
 end
@@ -62,7 +75,7 @@ alterparam tref = $early
 reset
 save v(ref_buf) v(xip.fb) v(xip.vc1) v(xip.vctrl) v(vdd)
 tran 5p $stop 0 5p
-if abs(v(xip.vctrl)[0] - 1.07) > 1m
+if abs(v(xip.vctrl)[0] - $vctrl_preset) gt 1m
   echo "error: the operating point dropped the preset"
   quit 1
 end

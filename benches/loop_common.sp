@@ -4,8 +4,8 @@
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/analog_top.spice
 
-* band register code at each corner, the one the band search would return, so vctrl starts near 1.07 V
-.param band={vdd < 1.75 ? 2 : vdd > 1.85 ? 6 : 4}
+* band, logic levels and filter preset, all set again by the control block
+.param band=0 park_on=0 pump_on=1 vpreset={vdd/2} trelease=1p
 .param lcoil=2n qcoil=10 fcoil=4g ccoil=30f
 
 vdd vdd 0 {vdd}
@@ -19,8 +19,8 @@ crefpad refpad 0 1p
 vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
 vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2_drive 0 {vdd*floor(band/4)}
-vpark park_drive 0 0
-vcpen cp_en_drive 0 {vdd}
+vpark park_drive 0 {vdd*park_on}
+vcpen cp_en_drive 0 {vdd*pump_on}
 vqmon qmon_drive 0 0
 rband0 band0_drive band0 2k
 rband1 band1_drive band1 2k
@@ -59,12 +59,23 @@ xip vdd 0 refpad ck_i ck_ib ck_q ck_qb li_p li_n lq_p lq_n band0 band1 band2 par
 + qmon_en qmon_chop qmon_exchange qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4 qmon_strobe
 + clk_logic ref_buf qmon_out cadquadclock_analog
 
-* designed start, numbers only because ngspice drops an .ic that holds an expression
-* I tank kicked, Q at rest, filter and pump dump node preset, halver latch set, detector reset.
-* Without the detector and dump states the operating point fails to converge, and ngspice then
-* falls back to a transient operating point that drops every .ic, so the decks check the preset.
+* filter preset
+* ngspice drops an .ic that holds an expression, so a bench source sets the filter
+* and pump dump nodes through switches that open trelease after the operating point.
+* Open, each switch is 1 Tohm, which leaks 1 pA into nodes that the 400 uA pump drives.
+vpreset preset 0 {vpreset}
+vrelease release 0 pwl(0 1 {trelease} 1 {trelease+1p} 0)
+spreset_vcp xip.vcp preset release 0 preset_switch
+spreset_vc1 xip.vc1 preset release 0 preset_switch
+spreset_vctrl xip.vctrl preset release 0 preset_switch
+spreset_dump xip.xpump.dump preset release 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+
+* designed start: I tank kicked, Q at rest, halver latch set, detector reset
+* Without the detector and dump states the operating point fails to converge, and ngspice
+* then falls back to a transient operating point that drops every .ic, so the decks check
+* that the preset took.
 .ic v(li_p)=1.025 v(li_n)=0.975 v(lq_p)=1.0 v(lq_n)=1.0
-.ic v(xip.vcp)=1.07 v(xip.vc1)=1.07 v(xip.vctrl)=1.07 v(xip.xpump.dump)=1.07
 .ic v(xip.xdivider.xhalf.mp)=1.7 v(xip.xdivider.xhalf.mn)=1.3
 .ic v(xip.up)=0 v(xip.upb)=1.8 v(xip.xpfd.up_n)=1.8 v(xip.xpfd.hold_up)=1.8
 .ic v(xip.dn)=0 v(xip.dnb)=1.8 v(xip.xpfd.dn_n)=1.8 v(xip.xpfd.hold_dn)=1.8
