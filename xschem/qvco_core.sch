@@ -773,7 +773,7 @@ T {ratio only, so the levels follow vdd} 1470 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1700 0 0 {name=CD1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1670 0 0 {name=l227 lab=vb1}
 C {devices/lab_pin.sym} 1840 1730 0 0 {name=l228 lab=vss}
-T {0.5 pF, so a vctrl step coupled onto the gates settles in about 15 ns, well outside the loop band} 1870 1690 0 0 0.2 0.2 {}
+T {0.5 pF holds the tap while the gates recover from a vctrl or tank step, about 35 ns at ss} 1870 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1700 0 0 {name=CD2 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 1670 0 0 {name=l229 lab=vb2}
 C {devices/lab_pin.sym} 2240 1730 0 0 {name=l230 lab=vss}

@@ -6,6 +6,6 @@ The varactors are now coupled to the tank through 0.7 pF MIM capacitors, and eac
 
 With source and drain on vctrl, the varactor also inverts when the gate falls about 0.5 V below the well. At ss that came inside the window, and the top of the tuning curve turned back (Kvco of -20 MHz/V at 1.3 V). Source and drain are now on vss, which keeps their junctions reverse biased and leaves no source of holes for a channel. The capacitance then keeps falling into deep depletion (0.05 pF for 30 um2 of gate), where the varactor Q at 4 GHz is 30 to 50.
 
-The gates are AC-coupled, so a step of vctrl moves them by about Cv/(Cc+Cv), near 0.13 of the step, until the bias network drains the charge. With the 19 kOhm gate resistors on a first ladder of 67 kOhm at its taps, the time constant works out at about 120 ns, which would put a pole-zero pair near 1.3 MHz, inside the loop band. The ladder now draws 56 uA and each tap has 0.5 pF to vss, which brings the estimate to about 15 ns.
+The gates are AC-coupled, so a step of vctrl moves them by about Cv/(Cc+Cv), near 0.13 of the step, until the bias network drains the charge. With the 19 kOhm gate resistors on a first ladder of 67 kOhm at its taps, the time constant works out at about 120 ns by hand, which would put a pole-zero pair near 1.3 MHz, inside the loop band. The ladder now draws 56 uA and each tap has 0.5 pF to vss. After the tank level stepped at start-up, the gates then settled with a time constant of about 35 ns at ss. That leaves a pole-zero pair near 4.5 MHz with a depth of about 13 %, which costs the loop at most about 4 degrees of phase.
 
 The varactor is still lossy in accumulation (Q about 7 at 4 GHz). The tank swing is therefore about 20 % lower at the bottom of the window than at the top, as before.
