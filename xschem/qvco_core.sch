@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l221 lab=vbn}
 C {devices/lab_pin.sym} 660 -300 0 1 {name=l222 lab=vss}
 T {30 units, 0.6 mA, so the coupling pairs take nothing from the switching pairs} 700 -310 0 0 0.2 0.2 {}
 T {fixed tank capacitor} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=13.25 L=13.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
 T {puts band 4 at 4 GHz} 1870 -310 0 0 0.2 0.2 {}
@@ -508,10 +508,10 @@ C {devices/capa.sym} 840 840 0 0 {name=Cw4 m=1 value=8f footprint=1206 device="w
 C {devices/lab_pin.sym} 840 810 0 0 {name=l131 lab=injn}
 C {devices/lab_pin.sym} 840 870 0 0 {name=l132 lab=vss}
 T {route from the other core} 870 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 840 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1040 840 0 0 {name=Cw5 m=1 value=12f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1040 810 0 0 {name=l133 lab=vctrl}
 C {devices/lab_pin.sym} 1040 870 0 0 {name=l134 lab=vss}
-T {six varactor wells} 1070 830 0 0 0.2 0.2 {}
+T {eight varactor wells} 1070 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1240 840 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1240 810 0 0 {name=l135 lab=band0}
 C {devices/lab_pin.sym} 1240 870 0 0 {name=l136 lab=vss}
@@ -542,35 +542,38 @@ C {devices/lab_pin.sym} 2840 870 0 0 {name=l224 lab=vss}
 C {devices/capa.sym} 3040 840 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3040 810 0 0 {name=l225 lab=mdn}
 C {devices/lab_pin.sym} 3040 870 0 0 {name=l226 lab=vss}
+C {devices/capa.sym} 3240 840 0 0 {name=Cw16 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3240 810 0 0 {name=l256 lab=vb4}
+C {devices/lab_pin.sym} 3240 870 0 0 {name=l257 lab=vss}
 T {varactors, gates coupled from the tank, wells on vctrl} 200 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1070 0 0 {name=l145 lab=outp}
 C {devices/lab_pin.sym} 240 1130 0 0 {name=l146 lab=vg1p}
-T {0.7 pF, passes 0.85 of the tank swing} 270 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=CC1N model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+T {0.56 pF, passes 0.85 of the tank swing or more} 270 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=CC1N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1070 0 0 {name=l147 lab=outn}
 C {devices/lab_pin.sym} 640 1130 0 0 {name=l148 lab=vg1n}
 T {as CC1P} 670 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=CC2P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=CC2P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1070 0 0 {name=l149 lab=outp}
 C {devices/lab_pin.sym} 1040 1130 0 0 {name=l150 lab=vg2p}
 T {as CC1P} 1070 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1100 0 0 {name=CC2N model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1100 0 0 {name=CC2N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1070 0 0 {name=l151 lab=outn}
 C {devices/lab_pin.sym} 1440 1130 0 0 {name=l152 lab=vg2n}
 T {as CC1P} 1470 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1100 0 0 {name=CC3P model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1100 0 0 {name=CC3P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1070 0 0 {name=l153 lab=outp}
 C {devices/lab_pin.sym} 1840 1130 0 0 {name=l154 lab=vg3p}
 T {as CC1P} 1870 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1100 0 0 {name=CC3N model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1100 0 0 {name=CC3N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 1070 0 0 {name=l155 lab=outn}
 C {devices/lab_pin.sym} 2240 1130 0 0 {name=l156 lab=vg3n}
 T {as CC1P} 2270 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1300 0 0 {name=MV1P
 L=0.5
-W=32
-nf=16
+W=26
+nf=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -586,8 +589,8 @@ C {devices/lab_pin.sym} 260 1300 0 1 {name=l160 lab=vctrl}
 T {source and drain on vss, so no channel forms and C keeps falling as vctrl rises} 300 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MV1N
 L=0.5
-W=32
-nf=16
+W=26
+nf=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -603,8 +606,8 @@ C {devices/lab_pin.sym} 660 1300 0 1 {name=l164 lab=vctrl}
 T {as MV1P} 700 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=MV2P
 L=0.5
-W=32
-nf=16
+W=26
+nf=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -620,8 +623,8 @@ C {devices/lab_pin.sym} 1060 1300 0 1 {name=l168 lab=vctrl}
 T {as MV1P} 1100 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1300 0 0 {name=MV2N
 L=0.5
-W=32
-nf=16
+W=26
+nf=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -637,8 +640,8 @@ C {devices/lab_pin.sym} 1460 1300 0 1 {name=l172 lab=vctrl}
 T {as MV1P} 1500 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 1300 0 0 {name=MV3P
 L=0.5
-W=32
-nf=16
+W=26
+nf=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -654,8 +657,8 @@ C {devices/lab_pin.sym} 1860 1300 0 1 {name=l176 lab=vctrl}
 T {as MV1P} 1900 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 1300 0 0 {name=MV3N
 L=0.5
-W=32
-nf=16
+W=26
+nf=13
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -669,7 +672,7 @@ C {devices/lab_pin.sym} 2260 1330 0 1 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 2220 1300 0 0 {name=l179 lab=vg3n}
 C {devices/lab_pin.sym} 2260 1300 0 1 {name=l180 lab=vctrl}
 T {as MV1P} 2300 1290 0 0 0.2 0.2 {}
-T {varactor gate bias, three levels spread the steep part over the window} 200 1400 0 0 0.2 0.2 {}
+T {varactor gate bias, four levels spread the steep part over the window} 200 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1500 0 0 {name=RB1P
 W=0.35
 L=20
@@ -732,44 +735,44 @@ C {devices/lab_pin.sym} 2220 1500 0 0 {name=l198 lab=vss}
 T {as RB1P} 2270 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1700 0 0 {name=RL1
 W=0.35
-L=13
+L=12.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 240 1670 0 0 {name=l199 lab=vb1}
 C {devices/lab_pin.sym} 240 1730 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 220 1700 0 0 {name=l201 lab=vss}
-T {vb1 at 0.4 vdd, 56 uA down the ladder to keep the taps stiff} 270 1690 0 0 0.2 0.2 {}
+T {vb1 at 0.38 vdd, 56 uA down the ladder to keep the taps stiff} 270 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 1700 0 0 {name=RL2
 W=0.35
-L=6
+L=4.95
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 640 1670 0 0 {name=l202 lab=vb2}
 C {devices/lab_pin.sym} 640 1730 0 0 {name=l203 lab=vb1}
 C {devices/lab_pin.sym} 620 1700 0 0 {name=l204 lab=vss}
-T {vb2 at 0.6 vdd} 670 1690 0 0 0.2 0.2 {}
+T {vb2 at 0.55 vdd} 670 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1700 0 0 {name=RL3
 W=0.35
-L=6
+L=4.95
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 1670 0 0 {name=l205 lab=vb3}
 C {devices/lab_pin.sym} 1040 1730 0 0 {name=l206 lab=vb2}
 C {devices/lab_pin.sym} 1020 1700 0 0 {name=l207 lab=vss}
-T {vb3 at 0.8 vdd} 1070 1690 0 0 0.2 0.2 {}
+T {vb3 at 0.72 vdd} 1070 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 1700 0 0 {name=RL4
 W=0.35
-L=6
+L=4.95
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1440 1670 0 0 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 1440 1670 0 0 {name=l208 lab=vb4}
 C {devices/lab_pin.sym} 1440 1730 0 0 {name=l209 lab=vb3}
 C {devices/lab_pin.sym} 1420 1700 0 0 {name=l210 lab=vss}
-T {ratio only, so the levels follow vdd} 1470 1690 0 0 0.2 0.2 {}
+T {vb4 at 0.89 vdd} 1470 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1700 0 0 {name=CD1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1670 0 0 {name=l227 lab=vb1}
 C {devices/lab_pin.sym} 1840 1730 0 0 {name=l228 lab=vss}
@@ -782,3 +785,79 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1700 0 0 {name=CD3 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 2640 1670 0 0 {name=l231 lab=vb3}
 C {devices/lab_pin.sym} 2640 1730 0 0 {name=l232 lab=vss}
 T {as CD1} 2670 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 1700 0 0 {name=CD4 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 1670 0 0 {name=l233 lab=vb4}
+C {devices/lab_pin.sym} 3040 1730 0 0 {name=l234 lab=vss}
+T {as CD1} 3070 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 1900 0 0 {name=RL5
+W=0.35
+L=2.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 1870 0 0 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 240 1930 0 0 {name=l236 lab=vb4}
+C {devices/lab_pin.sym} 220 1900 0 0 {name=l237 lab=vss}
+T {ratio only, so the levels follow vdd} 270 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1100 0 0 {name=CC4P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2640 1070 0 0 {name=l238 lab=outp}
+C {devices/lab_pin.sym} 2640 1130 0 0 {name=l239 lab=vg4p}
+T {as CC1P} 2670 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 1100 0 0 {name=CC4N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 1070 0 0 {name=l240 lab=outn}
+C {devices/lab_pin.sym} 3040 1130 0 0 {name=l241 lab=vg4n}
+T {as CC1P} 3070 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 1300 0 0 {name=MV4P
+L=0.5
+W=26
+nf=13
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 1270 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 2660 1330 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 2620 1300 0 0 {name=l244 lab=vg4p}
+C {devices/lab_pin.sym} 2660 1300 0 1 {name=l245 lab=vctrl}
+T {as MV1P} 2700 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1300 0 0 {name=MV4N
+L=0.5
+W=26
+nf=13
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 1270 0 1 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 3060 1330 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 3020 1300 0 0 {name=l248 lab=vg4n}
+C {devices/lab_pin.sym} 3060 1300 0 1 {name=l249 lab=vctrl}
+T {as MV1P} 3100 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2640 1500 0 0 {name=RB4P
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2640 1470 0 0 {name=l250 lab=vg4p}
+C {devices/lab_pin.sym} 2640 1530 0 0 {name=l251 lab=vb4}
+C {devices/lab_pin.sym} 2620 1500 0 0 {name=l252 lab=vss}
+T {as RB1P} 2670 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3040 1500 0 0 {name=RB4N
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3040 1470 0 0 {name=l253 lab=vg4n}
+C {devices/lab_pin.sym} 3040 1530 0 0 {name=l254 lab=vb4}
+C {devices/lab_pin.sym} 3020 1500 0 0 {name=l255 lab=vss}
+T {as RB1P} 3070 1490 0 0 0.2 0.2 {}
