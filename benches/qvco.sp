@@ -104,7 +104,7 @@ end
 echo "start-up band $choice"
 
 * start-up runs at vdd/2 on that band
-* the lead runs get 14 ns because Q takes up to about 7 ns, at ss, to swing round from leading to lagging
+* the lead runs are longer because Q must first swing round from leading to lagging, which has taken up to 7 ns at ss
 alterparam band = $choice
 set stops = ( 9n 6n 6n 6n 14n 14n 10n )
 set run = 1

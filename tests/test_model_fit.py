@@ -7,10 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from model_fit import (FitError, crossings, cycle_frequency, cycle_means, divider_delay, fit_polynomial,  # noqa: E402
-                       fit_tuning, first_after, local_fit, phase_margin, ramp_capacitance, read_table,
-                       response_error_pct,
-                       stage_delay, tuning_frequency, worst)
+from model_fit import (FitError, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
+                       fit_polynomial, fit_tuning, first_after, local_fit, phase_margin, ramp_capacitance,
+                       read_table, response_error_pct, stage_delay, tuning_frequency, worst)
 
 NDIV = 32
 KVCO = 250e6

@@ -2,7 +2,7 @@
 
 Bench `qvco` (`benches/qvco.sp`) holds the QVCO with the loads it has in the IP. The I tank drives the feedback divider (div_inbuf into div2_cml and the TSPC chain) and the Q tank drives the dummy div_inbuf. Each tank also drives two clkbuf instances into 120 fF each, with the inputs swapped for the complements. Bias comes from bias_cgm. The coils are the pi models of the loop benches (2 nH, Q = 10 at 4 GHz, 30 fF a side, the Q coil 0.2 % above the I coil). The band bits are driven through 2 kohm, and vctrl comes from a bench source, since in the IP it is the filter's output.
 
-The deck runs one vctrl ramp for each band code and then seven start-up runs. `scripts/qvco_measure.py` reads the files they write in the run folder and prints the figures below. It takes about 4.5 CPU minutes at tt.
+The deck runs one vctrl ramp for each band code and then seven start-up runs. `scripts/qvco_measure.py` reads the files they write in the run folder and prints the figures below. A corner takes 3 to 5 CPU minutes (ff is the slowest).
 
 ## Tuning ramps
 
@@ -36,7 +36,7 @@ The deck measures each ramp's frequency over four cycles at vdd/2 and runs the s
 | lead_small | +40 fC at 160 ps | +40 fC at 100 ps | 14 |
 | rest_unequal | +4 fC at 100 ps | +2 fC at 100 ps | 10 |
 
-The lead runs kick Q about a quarter period before I, so Q starts out leading. At tt it swings round to lagging about 7 ns later, and the lead runs are longer for that reason.
+The lead runs kick Q about a quarter period before I, so Q starts out leading. They are longer than the others because Q must first swing round to lagging, which has taken between 3 and 7 ns.
 
 The lag of a run is taken over its last eight I cycles, from each rising crossing of I to the next rising crossing of Q, as a fraction of that I cycle. The circular mean is given in degrees between −180 and 180. Q lags I when the lag lies strictly between 0 and 180 degrees. A run in which either tank has made no crossing in the last two periods counts as not lagging.
 
