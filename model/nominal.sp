@@ -8,7 +8,7 @@
 .param pump_vmid=0.9 pump_vlow=0.4 pump_vhigh=1.4 pump_edge=20p
 .param pump_iup0=396u pump_iup1=0 pump_iup2=0 pump_idn0=400u pump_idn1=0 pump_idn2=0
 
-.param filter_r1=4.73k filter_c1=69.8p filter_c2=1.75p filter_r3=1.22k filter_cctrl=20f
+.param filter_r1=6.38k filter_c1=84.0p filter_c2=0.90p filter_r3=1.22k filter_cctrl=20f
 
 .param park_v=0.9 park_rctrl=1k park_rc1=1k
 
