@@ -49,7 +49,7 @@ tuning-plot: deps netlists
 	$(PYTHON) scripts/plot_tuning.py tt=$(TUNING_RUN)/tt ss=$(TUNING_RUN)/ss ff=$(TUNING_RUN)/ff \
 	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, schematic netlists'
 
-test: deps netlists
+test: deps netlists logic-cosim
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -57,7 +57,8 @@ test: deps netlists
 	done
 
 RTL := $(wildcard rtl/*.sv)
-VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+# vlnggen ships with ngspice, in the share folder beside its bin folder
+VLNGGEN ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/vlnggen)
 LOGIC_COSIM := build/logic/cadquadclock_logic_cosim.so
 
 .PHONY: logic-synth logic-cosim
