@@ -121,3 +121,12 @@ def differential_crossings(time, positive, negative, hysteresis=DEFAULT_HYSTERES
     if rising:
         return rising_edges(time, difference, 0.0, hysteresis)
     return falling_edges(time, difference, 0.0, hysteresis)
+
+
+def format_results(results):
+    """Figures as the "name = number" lines that sign-off reads, integers as they are."""
+    lines = []
+    for name, value in results.items():
+        text = str(value) if isinstance(value, int) else f"{value:.3f}"
+        lines.append(f"{name} = {text}")
+    return "\n".join(lines)

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from edges import (DEFAULT_HYSTERESIS, WaveformError, differential_crossings,  # noqa: E402
+from edges import (DEFAULT_HYSTERESIS, WaveformError, format_results, differential_crossings,  # noqa: E402
                    read_wrdata, rising_edges)
 
 LAST_CYCLES = 10
@@ -174,14 +174,6 @@ def measure_correction(base_path, plus_path, minus_path, ref, fb, threshold, cha
         "shift_plus_ps": plus_shift * 1e12,
         "shift_minus_ps": minus_shift * 1e12,
     }
-
-
-def format_results(results):
-    lines = []
-    for name, value in results.items():
-        text = str(value) if isinstance(value, int) else f"{value:.3f}"
-        lines.append(f"{name} = {text}")
-    return "\n".join(lines)
 
 
 def build_parser():

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from edges import (DEFAULT_HYSTERESIS, WaveformError, falling_edges, read_wrdata,  # noqa: E402
+from edges import (DEFAULT_HYSTERESIS, WaveformError, format_results, falling_edges, read_wrdata,  # noqa: E402
                    rising_edges)
 
 BANDS = 8
@@ -247,14 +247,6 @@ def measure_cv(curve, step=CV_STEP):
         label = f"{vctrl:.1f}".replace(".", "p")
         results[f"cv_{label}_pf"] = curve.control_capacitance(vctrl) * 1e12
     return results
-
-
-def format_results(results):
-    lines = []
-    for name, value in results.items():
-        text = str(value) if isinstance(value, int) else f"{value:.3f}"
-        lines.append(f"{name} = {text}")
-    return "\n".join(lines)
 
 
 def build_parser():
