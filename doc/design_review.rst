@@ -24,8 +24,12 @@ column says so.
      - The varactors are the third-pole capacitor behind R3. The filter impedance is scaled down to
        Icp 400 uA, R1 about 5 kohm, C1 about 70 pF, C2 = C1/40, R3 1 to 2 kohm. The model will take the
        control-port C-V from the QVCO bench. The park divider drives the C1 node as well as vctrl.
-     - ``filter`` and ``park`` built to these values and run in bench ``loop`` (rows ``lock_tt``,
-       ``lock``). Rows ``phase_margin`` and ``model_agreement`` come with the model and are pending.
+     - ``filter`` and ``park`` built and run in bench ``loop`` (rows ``lock_tt``, ``lock``). Bench
+       ``model`` takes the varactors' control-port C-V from the QVCO at each corner as C3 (row
+       ``phase_margin``), and bench ``settle`` compares the model with the transistor filter and pump
+       (row ``model_agreement``). The filter was later resized to R1 6.5 kohm, C1 84 pF, C2 0.88 pF and
+       R3 1.2 kohm for the QVCO's gain at the window edges (note "Filter: phase margin over the control
+       window").
    * - 2
      - The constant-gm bias makes Icp go as 1/(mu R^2), so Icp R1 C1 follows the passive corners.
        At ss and 125 C the crossover moves to 2.7 times nominal and the first filter had 45 to 48 degrees
@@ -33,17 +37,16 @@ column says so.
      - blocks ``phase_margin`` at ss
      - The loop is budgeted over the whole spread with C1/C2 = 40, about 54 degrees at worst, sampling
        delay included. The model must include that delay.
-     - Row ``lock`` runs bench ``loop`` at ss and ff. It misses at ss (43 ps against 40 after 1.2 us, still
-       settling), where the QVCO's gain near the lock point is about 110 MHz/V, below the 150 MHz/V of the
-       budget. Row ``phase_margin`` at ss and ff comes with the model and is pending.
+     - Row ``lock`` runs bench ``loop`` at tt, ss and ff, and row ``phase_margin`` runs bench ``model``
+       at the three corners, the PFD's sampling delay and the divider's delay included.
    * - 3
      - The band search kept the nearer of its last two trials, so codes 100 and 000 were never chosen.
        A die 0.5 to 1.7 % fast ends on a band 72 MHz off against a 60 MHz reach.
      - loop fails to lock
      - Every trial's count is stored, and the search chooses between its result r and r+1. A result of
        000 gets a fourth trial.
-     - Logic bench cases with the target between each pair of adjacent bands and beyond both end bands.
-       The logic is not built yet, so rows ``logic_bench`` and ``logic_cases`` are pending.
+     - Logic bench cases ``band_0_1`` to ``band_6_7``, ``beyond_band_0`` and ``beyond_band_7`` (rows
+       ``logic_bench`` and ``logic_cases``), and the planted nearer-trial fault ``fault_logic``.
    * - 4
      - The status thresholds did not match a band's reach and the lock wait had no end. A railed loop
        counting 254.7 was neither locked nor unlocked, and a band 73 MHz low was declared locked while
@@ -52,8 +55,8 @@ column says so.
      - cal_fail when the chosen count is more than 3 off, each band reaches at least 70 MHz on either side,
        loss of lock also on a four-window running sum beyond 2 counts, no lock while cal_fail is set, and
        cal_fail after eight windows without lock.
-     - Row ``band_reach`` (QVCO bench) and logic bench cases for an out-of-range target, a slipping loop
-       and the time-out. Both benches come later and their rows are pending.
+     - Row ``band_reach`` (bench ``qvco``) and logic bench cases ``out_of_range_high``,
+       ``out_of_range_low``, ``slip`` and ``lock_timeout``.
    * - 5
      - A transistor lock run from reset collides with the sequencer, which closes park after 1.02 us and
        walks the phase by 3.4 ns. Holding reset instead leaves one band, which misses 4 GHz at ss.
@@ -61,8 +64,9 @@ column says so.
      - A register bit manual holds the loop closed on the band register's code with park open and the
        pump on. The transistor benches hold the logic outputs at those levels through a gate-like
        impedance.
-     - Benches ``loop`` and ``loop10`` drive band, park and cp_en at the manual-mode levels. A logic bench
-       case for manual mode comes with the logic.
+     - Benches ``loop`` and ``loop10`` drive band, park and cp_en at the manual-mode levels, and logic
+       bench case ``manual`` checks that manual mode holds the register's band with park open and the pump
+       on, with no park pulse on entering it.
    * - 6
      - The monitor's chop switches delay I but not Q. Half the difference of the two chop readings is the
        skew plus that delay, which reads 2.9 degrees even for a 2 ps switch delay.
@@ -94,8 +98,8 @@ column says so.
      - A search starts only after a full window has counted at least 200 reference edges, with cal_fail
        shown meanwhile. With relock set, cal_fail is cleared and the search repeated after each failed
        attempt.
-     - Logic bench cases for a stopped and a late reference with relock set. The logic is not built yet,
-       so the case is listed in ``signoff/pending``.
+     - Logic bench cases ``reference_loss_relock`` (reference lost for 30 us with relock set) and
+       ``reference_late`` (reference starting after rst_n), each ending locked on the right band.
    * - 10
      - lock and cal_fail are reg_clk-domain outputs, and so is the watchdog for a dead VCO. A host that
        gates reg_clk after seeing lock never sees it fall when the reference stops, against a limit of
@@ -103,5 +107,5 @@ column says so.
      - wrong status
      - The port table requires reg_clk to run continuously at 5 MHz or more whenever lock is used. The
        loss-of-lock and watchdog cases run at that minimum reg_clk.
-     - Rows ``lol_step`` and ``lol_stop``, and logic bench cases at 5 MHz reg_clk. The logic is not built
-       yet, so the case is listed in ``signoff/pending``.
+     - Rows ``lol_step`` and ``lol_stop`` (bench ``model``), and logic bench case ``reg_clk_5mhz``, in
+       which the host clock runs at 5 MHz.

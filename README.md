@@ -12,33 +12,51 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic, the behavioural model, the quadrature monitor and the drawn divider are not built yet, and `signoff/pending` lists them.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The quadrature monitor, the drawn divider, the noise budget and the reference-spur bench are not built yet, and `signoff/pending` lists them.
 
 ## Results
 
-Every figure below comes from a noiseless transient of the schematic netlists in ngspice, run by `signoff run` from `.ci/run` on a clean clone, on bench `loop` or `loop10`, with the coils as pi models outside the IP. No figure comes from the model or an extracted layout yet.
+The figures below come from `signoff sim signoff/cadquadclock.toml BENCH --corner tt,ss,ff` of each bench on the schematic netlists of this revision, run while it was designed; `signoff run` in `.ci/run` repeats every one of them. "Schematic" means the transistor netlists with the coils as pi models outside the IP; "model" means the behavioural loop of `model/`, fitted at that corner to the schematic netlists by the same run. No figure comes from an extracted layout yet.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| lock error, last ten cycles (ps) | 3.6 | 43.0 (missed) | 0.7 | 40 | `loop` |
-| phase error at the first comparison (ps) | 696 | 669 | 718 | at least 500 | `loop` |
-| supply power, buffers loaded, monitor off (mW) | 23.0 | 19.1 | 27.6 | 36 at tt | `loop10` |
-| VCO cycles between feedback edges | 32 | 32 | 32 | 32 | `loop10` |
-| correction sign for a 50 ps offset of each sign | 1 | 1 | 1 | 1 | `loop10` |
+| Figure | tt | ss | ff | Limit | Run | From |
+|---|---|---|---|---|---|---|
+| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 10.0 | 12.0 | 12.5 | at most 40 | `loop` | schematic |
+| phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | schematic |
+| band code that the search in the run picks | 4 | 2 | 6 | | `loop` | schematic |
+| supply power, buffers loaded, monitor off (mW), row `power` | 25.0 | 20.0 | 29.5 | at most 36 at tt | `loop10` | schematic |
+| VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | schematic |
+| correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | schematic |
+| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.688 | 3.551 | 3.855 | at most 3.90 | `qvco` | schematic |
+| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.447 | 4.307 | 4.602 | at least 4.10 | `qvco` | schematic |
+| smallest overlap of adjacent bands (MHz), row `band_overlap` | 131 | 99.6 | 148 | at least 0 | `qvco` | schematic |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 85.9 | 75.0 | 86.1 | at least 70 | `qvco` | schematic |
+| start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | schematic |
+| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 60.9 | 55.6 | 55.9 | at least 50 | `model` | model fitted to the schematic |
+| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
+| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.0 | 1.1 | at most 10 | `model` | model |
+| lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.6 | 13.2 | at most 20 | `model` | model |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 8.0 | 7.1 | 6.4 | at most 20 | `settle` | schematic and model |
+| logic bench cases failed, of 21, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
+| logic outputs unknown after reset, row `logic_reset` | 0 | | | 0 | `logic` (Icarus) | RTL |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). At ss the loop settles about five times more slowly than at tt, and its offset is still falling through 43 ps at the end of the 1.2 us run, so the lock row misses there and stands in `signoff/pending` (see `doc/notes/loop-slow-corner.md`).
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The logic rows run once, without corners, because the logic runs in Verilator and the model. In the model's loss-of-lock runs the step or the stop comes 1 us after lock is first asserted and is flagged at the next window end; an event just after a window end would wait up to one window (2.05 us) longer.
+
+Bench `qvco` also prints, without a row: Kvco where the bands cross 4 GHz (220 to 238 MHz/V at tt, 224 to 254 at ss and 152 to 218 at ff), the control-port capacitance over the window (0.83 to 1.45 pF at tt), and the I-Q phase error that the 0.2 % coil mismatch alone leaves (1.36 degrees at tt, 1.71 at ss and 1.24 at ff, against 2.0 in the plan's budget).
 
 ![lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is bench `loop` at tt from that run, plotted by `scripts/plot_lock.py`. `make lock-run` runs the bench again and remakes the plot.
+The lock transient above is bench `loop` at tt, plotted by `scripts/plot_lock.py`. `make lock-run` runs the bench again and remakes the plot.
+
+![tuning curves at tt, ss and ff](doc/tuning_curves.png)
+
+The tuning curves above are bench `qvco` at the three corners, plotted by `scripts/plot_tuning.py` from the ramps that the bench writes. `make tuning-plot` runs the bench again and remakes the plot.
 
 ## Block figures
 
-These come from the block testbenches in `benches/dev/`, run once at tt on the schematic netlists outside sign-off. Where a testbench stands in for a neighbouring block, the figure depends on that stand-in, as the notes in `doc/notes/` say.
+These come from the block testbenches in `benches/dev/`, run once at tt on the schematic netlists outside sign-off, before the QVCO core and the filter were reworked for the corners. Where a testbench stands in for a neighbouring block, the figure depends on that stand-in, as the notes in `doc/notes/` say.
 
 | Block | Figure at tt | First-cut target |
 |---|---|---|
-| qvco | 3.70 to 4.44 GHz in 8 bands over vctrl 0.4 to 1.4 V, Kvco 270 to 290 MHz/V near 4 GHz, 3.15 mA for both cores, 0.69 V peak differential swing, Q lagging I by 93.6 degrees with the 0.2 % coil mismatch (`qvco_tb.sp`, tank loads as plain capacitors) | 0.9 V swing, Kvco 150 to 300 MHz/V over the window |
 | pump | 396 uA up and 400 uA down at 0.9 V, mismatch at most 0.85 % over 0.4 to 1.4 V, 1.02 mA (`pump_tb.sp`) | 3 % |
 | pfd_tspc | reset pulse 184 ps, no dead zone down to 20 ps of offset, 69 uA (`pfd_tb.sp`) | 120 to 200 ps |
 | detector and pump | zero-charge offset +3.0 ps at vcp 1.07 V (`offset_tb.sp`) | |
@@ -46,11 +64,11 @@ These come from the block testbenches in `benches/dev/`, run once at tt on the s
 | clkbuf | 40 ps edge into 120 fF, 97 ps delay, 2.19 mA, 45 fF a input (`clkbuf_tb.sp`) | 45 ps edge, 60 ps delay |
 | bias_cgm | 20.2 uA in the nfet unit on vbn, 19.5 uA in the pfet unit on vbp (`pump_tb.sp`) | 20 uA |
 
-Three first-cut targets of the plan are missed without touching a row yet: the clock buffer's delay, the QVCO's swing, and its gain near the ends of the control window. The QVCO's quadrature error from the coil mismatch alone is 3.6 degrees against 2.0 in the plan's budget, which the quadrature rows will have to absorb.
+The clock buffer's delay and the QVCO's swing (0.69 V peak differential on the first core, against 0.9 V) miss first-cut targets of the plan without touching a row yet. The QVCO's gain falls to about 70 MHz/V at the bottom of the window in band 7 at ff, against the plan's 150 MHz/V, and its control port reaches 1.8 pF against the plan's 1.2 pF; the filter was resized for both (note "Filter: phase margin over the control window").
 
 ## Tools
 
-The project needs the following on the PATH: `signoff`, the sign-off command that judges every row of the specification (only a run whose last line is `SIGNOFF PASS` is signed off), ngspice 45, xschem, GNU make and Python 3 with the packages in `requirements.txt`. The SKY130 PDK must be under `$PDK_ROOT` (default `/opt/pdk`).
+The project needs the following on the PATH: `signoff`, the sign-off command that judges every row of the specification (only a run whose last line is `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code models and d_cosim, xschem, OpenVAF (`openvaf`), Verilator, Icarus Verilog, Yosys with read_slang, GNU make and Python 3 with the packages in `requirements.txt`. The SKY130 PDK must be under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Use
 
@@ -59,20 +77,24 @@ On a fresh machine, two commands do all the set-up and work:
 | Command | What it does |
 |---|---|
 | `make lock-run` | netlists every schematic, runs bench `loop` at tt and plots `doc/lock_transient.png` |
-| `make test` | netlists every schematic, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | netlists every schematic, builds the logic's d_cosim library, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-Both install the Python packages of `requirements.txt` through `make deps` before they run.
+Both install the Python packages of `requirements.txt` through `make deps` before they run. `make logic-synth` reads the logic into Yosys and fails on any warning, and `make tuning-plot` remakes the tuning-curve plot.
 
 ## Benches
 
 | Bench | Holds | Prints |
 |---|---|---|
-| `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (band preset, park open, pump on), the filter preset to 1.07 V and the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.2 us | `lock_error_ps`, `start_error_ps` |
+| `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.2 us | `lock_error_ps`, `start_error_ps` |
 | `loop10` | the same deck started in phase for ten reference cycles, then with the reference 50 ps late and 50 ps early | `power_mw`, `divide_ratio`, `correction_sign` |
+| `qvco` | the QVCO with its real loads (div_inbuf and the divider on I, the dummy div_inbuf on Q, two clkbufs into 120 fF on each tank), bias_cgm and the coils of the loop benches; a vctrl ramp across the window for each band code, then seven start-up runs from different kicks of both tanks | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `reach_mhz`, `wrong_sense_starts`, Kvco at each band's lock point, the control-port C-V and `iq_error_deg` |
+| `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands, and runs the model with the logic from reset, then a 10 % reference step or a stopped reference | `phase_margin_deg`, `lol_step_us`, `lol_stop_us`, `lock_time_us` |
+| `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
+| `logic` | the logic through d_cosim in the behavioural loop: 14 runs of 12 to 70 us at an 80 ps step, 21 named cases, plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 
-The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. The band code is the one that the band search would return at each corner (4 at tt, 2 at ss, 6 at ff). A short free-running run first finds the first feedback edge, and the reference phase is set from it. `scripts/loop_measure.py` measures the waveforms that the decks write, and `tests/` holds its tests.
+The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the first feedback edge, and the reference phase is set from it. `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. The planted fault `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch.
 
-Block benches used while designing are in `benches/dev/`. They include the corner files there and run outside sign-off.
+Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
 ## Ports
 
@@ -89,9 +111,24 @@ Block benches used while designing are in `benches/dev/`. They include the corne
 
 The analog top takes band[2:0], park, cp_en, qmon_en, qmon_chop, qmon_exchange, qmon_code[4:0] and qmon_strobe from the logic, and gives it clk_logic, ref_buf and qmon_out. The monitor pins are not connected inside until the monitor is built.
 
-## Logic sequences still to be built
+## Logic
 
-The band search starts only after a full window has counted at least 200 reference edges, and shows cal_fail meanwhile, so a missing or late reference never reads as a fast VCO. With relock set, cal_fail is cleared and the search repeated after each failed attempt. These rules and the reg_clk requirement in the port table come from the design review in `doc/design_review.rst`.
+The logic (`rtl/cadquadclock_logic.sv` and the modules beside it) runs the plan's sequences on clk_logic: 64 cycles of bias wait, park closed for 1 us, then a band search from the top bit, each trial counting reference edges over 256 feedback cycles. Every trial's count is stored, and the search keeps whichever of its result r and r+1 counted nearer 256 (a fourth trial when r is 000). A search starts only after a full window has counted at least 200 reference edges, and shows cal_fail meanwhile. cal_fail is set when the chosen count is more than 3 off or lock is not declared within eight windows. Lock is declared after two windows within ±1 count, never with cal_fail; loss of lock is one window beyond 4 counts or a four-window running sum beyond ±2. With relock set, a loss of lock or a failed search starts the search again. A host-domain watchdog clears lock when clk_logic stops. The frequency monitor keeps the last window's feedback count, and the monitor sequencer runs the quadrature monitor's four conversions.
+
+reg_clk must run continuously at 5 MHz or more whenever lock is used. The register file leaves reset through its own synchroniser, so writes in the first two reg_clk cycles after rst_n rises are ignored; a host waits three reg_clk cycles. reg_rdata is registered: it shows the register addressed in the previous reg_clk cycle.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 manual, 1 relock, 2 monitor start (reads busy), 3 recalibrate | read and write; bits 2 and 3 are commands | 0 | manual holds the loop on the band register's code with park open and the pump on; relock restarts the search after a loss of lock or a failed search; writing 1 to bit 2 starts a monitor conversion, to bit 3 a new band search |
+| 0x1 | band | 2:0 | read and write | 0 | band code for manual mode |
+| 0x2 | status | 0 lock, 1 cal_fail, 2 search running, 3 busy, 6:4 band in use | read | 0 | |
+| 0x3, 0x4 | frequency | 0x3 bits 7:0, 0x4 bit 0 (bit 8) | read | 0 | feedback count of the last window, 256 at 4.000 GHz |
+| 0x5 | trial select | 2:0 | read and write | 0 | band code whose trial count 0x6 and 0x7 show |
+| 0x6, 0x7 | trial count | 0x6 bits 7:0, 0x7 bit 0 (bit 8), 0x7 bit 1 trialled | read | 0 | the stored count of that band's last trial, and whether it was trialled |
+| 0x8 | monitor skew | 7:0, signed | read | 0 | mean of the four signed monitor readings (readings with chop high count negative), in quarter steps of the ladder |
+| 0x9 to 0xC | monitor codes 0 to 3 | 4:0 | read | 0 | the four conversions' codes: 0 chop and exchange low, 1 exchange high, 2 chop high, 3 both high |
+| 0xD | state | 2:0 | read | 0 | sequencer state: 0 bias, 1 park, 2 settle, 3 count, 4 choose, 5 track, 6 manual |
+| 0xE, 0xF | | | read | 0 | read as 0 |
 
 ## Layout of the repository
 
@@ -100,7 +137,9 @@ The band search starts only after a full window has counted at least 200 referen
 | `xschem/` | one schematic for each leaf cell |
 | `spice/` | hand-written levels above the leaves |
 | `benches/` | sign-off benches; `benches/dev/` block benches |
-| `scripts/` | edge and phase measurement, lock plot |
+| `rtl/` | SystemVerilog logic and its d_cosim wrapper |
+| `model/` | behavioural loop: Verilog-A QVCO and XSPICE divider, PFD, pump and filter |
+| `scripts/` | measurement, model fit and logic bench scripts, plots |
 | `signoff/` | configuration, locked limits, open items |
 | `doc/` | design review, design notes, plots |
-| `tests/` | measurement tests; `tests/cases/` inputs written for them |
+| `tests/` | measurement tests and logic tests; `tests/cases/` inputs written for them, `tests/faults/` planted faults |

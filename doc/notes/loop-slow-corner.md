@@ -7,3 +7,5 @@ vctrl settles near 1.03 V at ss, against the 1.07 V preset. Free-running runs of
 The next step is the QVCO bench's tuning table at ss and a varactor that keeps at least 150 MHz/V around the lock point at every corner, for example a larger varactor share of the tank with a smaller fixed capacitor, or a band code and preset at ss that put vctrl on the steep part of the curve.
 
 An earlier ss run that reported 23 ps had been made with the supply fixed at 1.8 V by mistake, and is not a figure of this corner.
+
+Outcome: the QVCO core was reworked so that the varactors sit on the steep part of their C-V at vdd/2 at every corner (notes "qvco_core: varactor centre moving with the corner" and "qvco: band reach at the slow and fast corners"), which puts Kvco where the bands cross 4 GHz at 224 to 254 MHz/V at ss, and the filter was then resized for the window edges (note "Filter: phase margin over the control window"). Bench `loop` (signoff sim, 1.2 us, unchanged length) then gave 10.0 ps at tt, 12.0 ps at ss and 12.5 ps at ff, and row `lock` is met at the three corners.
