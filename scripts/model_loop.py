@@ -345,7 +345,6 @@ wrdata divider.dat tank tank2 feedback feedback2 logic
         residues.append(stage_delay(crossings(time, wave.column(tank), 0.0, True), edges, 1))
     delay = divider_delay(residues[0], 1 / FTARGET, residues[1], 1 / second)
     logic = crossings(time, wave.column("logic"), 0.5, True)
-    feedback = crossings(time, wave.column("feedback"), 0.5, True)
     halver = stage_delay(all_crossings(time, wave.column("feedback"), 0.5),
                          all_crossings(time, wave.column("logic"), 0.5), 0)
     rise_10 = crossings(time, wave.column("feedback"), 0.1, True)
@@ -630,7 +629,7 @@ def settle_bench(corner):
     period = 1 / FREF
     step, before, after = 400e-12, 0.6e-6, 1.2e-6
     log(f"settling run on band {code}, vctrl preset {preset:.3f} V, phase step {step * 1e12:.0f} ps")
-    bits = " ".join(f"{{{(code >> bit) & 1}*vsupply}}" for bit in range(3))
+    bits = [f"{{{(code >> bit) & 1}*vsupply}}" for bit in range(3)]
 
     # first feedback edge of the free-running model, which the reference then meets
     probe = f"""first feedback edge of the model
@@ -638,9 +637,9 @@ def settle_bench(corner):
 .include "{ROOT / 'model' / 'loop_model.sp'}"
 .option method=trap
 vref ref 0 0
-vbits b0 0 {bits.split()[0]}
-vbits1 b1 0 {bits.split()[1]}
-vbits2 b2 0 {bits.split()[2]}
+vbits b0 0 {bits[0]}
+vbits1 b1 0 {bits[1]}
+vbits2 b2 0 {bits[2]}
 vhigh high 0 {{vsupply}}
 vlow low 0 0
 alevels [b0 b1 b2 high low] [band0 band1 band2 one zero] probe_input
@@ -685,9 +684,9 @@ rrefsrc refsrc refpad 50
 crefpad refpad 0 1p
 
 * band and logic levels
-vb0 b0 0 {bits.split()[0]}
-vb1 b1 0 {bits.split()[1]}
-vb2 b2 0 {bits.split()[2]}
+vb0 b0 0 {bits[0]}
+vb1 b1 0 {bits[1]}
+vb2 b2 0 {bits[2]}
 vhigh high 0 {{vdd}}
 vlow low 0 0
 alevels [b0 b1 b2 high low] [band0 band1 band2 one zero] settle_input
