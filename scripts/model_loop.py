@@ -3,8 +3,6 @@
 
 import argparse
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,9 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from bench_run import BenchError, Corner, log, ngspice, printed, table  # noqa: E402
 from model_fit import (FitError, all_crossings, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
                        evaluate, first_after, fit_polynomial, fit_tuning, local_fit, phase_margin,
-                       ramp_capacitance, read_table, response_error_pct, stage_delay, tuning_frequency, worst)
+                       ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 125e6
@@ -39,69 +38,6 @@ rcoil_q coil_q lq_n {6.2832*4g*1.002*2n/10}
 ccoil_qp lq_p 0 30f
 ccoil_qn lq_n 0 30f
 """
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class Corner:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{' '.join(missing)} not set; run through signoff")
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "unknown")
-
-    def includes(self, *spice):
-        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{ROOT / "spice" / name}"' for name in spice]
-        return "\n".join(lines)
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def ngspice(corner, name, deck, osdi=None):
-    """Run one deck in the corner's folder and return its log text."""
-    # the folder holds no deck named like a model block, so the includes of
-    # model/loop_model.sp never find one of these first
-    path = corner.folder / f"run_{name}.sp"
-    control = ["set num_threads=1"] + ([f"pre_osdi {osdi}"] if osdi else [])
-    deck = deck.replace(".control\n", ".control\n" + "\n".join(control) + "\n", 1)
-    path.write_text(deck)
-    with open(path.with_suffix(".log"), "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=output,
-                              stderr=subprocess.STDOUT, check=False)
-    text = path.with_suffix(".log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation interrupted|"
-                         r"failed!|no such vector|undefined parameter).*$", text)
-    # a transient halted by its own stop condition reports itself as interrupted
-    if "pause requested" in text:
-        trouble = [line for line in trouble if line.strip() != "tran simulation interrupted"]
-    if done.returncode != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise BenchError(f"{name}: ngspice failed: {reason} (see {path.with_suffix('.log')})")
-    return text
-
-
-def table(corner, name):
-    return read_table(corner.folder / name)
-
-
-def printed(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"no value of {name} in the log")
-    value = float(found[-1])
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {value}")
-    return value
 
 
 # block measurements
