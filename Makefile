@@ -49,12 +49,40 @@ tuning-plot: deps netlists
 	$(PYTHON) scripts/plot_tuning.py tt=$(TUNING_RUN)/tt ss=$(TUNING_RUN)/ss ff=$(TUNING_RUN)/ff \
 	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, schematic netlists'
 
-test: deps netlists logic-cosim
+.PHONY: noise-plot
+
+NOISE_RUN := build/signoff/cadquadclock.sim.model/spec/model/ss
+
+noise-plot: deps netlists logic-cosim
+	signoff sim signoff/cadquadclock.toml model --corner ss
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/noise.csv --out doc/phase_noise.png \
+	  --title 'bench model at ss, schematic netlists, estimate from simulated sensitivities and device noise'
+
+test: deps netlists logic-cosim layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+.PHONY: layout layout-plot
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/div_inbuf.gds build/layout/div2_cml.gds
+
+layout: $(LAYOUT)
+
+# magic exits 0 after a script error, so the log is searched as well
+$(LAYOUT) &: layout/frontend.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || (cat build/layout/magic.log; exit 1)
+	@if grep -q -e '^Error' -e 'invalid command' build/layout/magic.log; then cat build/layout/magic.log; exit 1; fi
+	@for gds in $(LAYOUT); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py $(LAYOUT) --out doc/divider_layout.png
 
 RTL := $(wildcard rtl/*.sv)
 # vlnggen ships with ngspice, in the share folder beside its bin folder

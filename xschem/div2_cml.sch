@@ -291,11 +291,3 @@ C {devices/lab_pin.sym} 300 170 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l67 lab=outn}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l68 lab=vss}
 T {as RB1} 360 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l69 lab=outp}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l70 lab=vss}
-T {short run to cml2cmos} 780 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 200 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1140 170 0 1 {name=l71 lab=outn}
-C {devices/lab_pin.sym} 1140 230 0 1 {name=l72 lab=vss}
-T {as Cw1} 1200 190 0 0 0.2 0.2 {}

@@ -174,11 +174,3 @@ C {devices/lab_pin.sym} 720 -150 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l44 lab=top}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l45 lab=vss}
 T {shifts output down for the clock pairs} 780 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 -120 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1140 -150 0 1 {name=l46 lab=outp}
-C {devices/lab_pin.sym} 1140 -90 0 1 {name=l47 lab=vss}
-T {short run to div2_cml} 1200 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 -120 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1560 -150 0 1 {name=l48 lab=outn}
-C {devices/lab_pin.sym} 1560 -90 0 1 {name=l49 lab=vss}
-T {as Cw1} 1620 -130 0 0 0.2 0.2 {}
