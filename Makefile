@@ -53,10 +53,9 @@ tuning-plot: deps netlists
 
 NOISE_RUN := build/signoff/cadquadclock.sim.model/spec/model/ss
 
-noise-plot: deps netlists logic-cosim
+noise-plot: deps netlists logic-cosim layout
 	signoff sim signoff/cadquadclock.toml model --corner ss
-	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/noise.csv --out doc/phase_noise.png \
-	  --title 'bench model at ss, schematic netlists, estimate from simulated sensitivities and device noise'
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/noise.csv --out doc/phase_noise.png --run 'bench model at ss'
 
 test: deps netlists logic-cosim layout
 	$(PYTHON) -m pytest -q tests

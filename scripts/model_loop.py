@@ -15,6 +15,7 @@ from bench_run import BenchError, Corner, log, ngspice, printed, table  # noqa: 
 from model_fit import (FitError, all_crossings, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
                        evaluate, first_after, fit_polynomial, fit_tuning, local_fit, phase_margin,
                        ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
+from noise_budget import noise_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 125e6
@@ -697,6 +698,9 @@ def model_bench(corner):
     print(f"lol_step_us = {lost_step * 1e6:.3f}", flush=True)
     print(f"lol_stop_us = {lost_stop * 1e6:.3f}", flush=True)
     print(f"lock_time_us = {max(lock_step, lock_stop) * 1e6:.3f}", flush=True)
+
+    code = blocks["centre"]
+    noise_bench(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN)
 
 
 def main():

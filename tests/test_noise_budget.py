@@ -1,0 +1,197 @@
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+from bench_run import BenchError  # noqa: E402
+from model_fit import FitError  # noqa: E402
+from noise_budget import (SOURCES, checked_source, grid_error, integrated, jitter, lock_point, log_grid,  # noqa: E402
+                          output_spectra, pump_current, source_module, transfers, write_table)
+
+CARRIER = 4e9
+OFFSETS = log_grid(10e3, 62.5e6)
+
+# filter and gain near the fitted slow corner
+LOOP = dict(icp=375e-6, kvco=240e6, r1=7.63e3, c1=93.8e-12, c2=1.01e-12, r3=1.45e3, c3=1.1e-12, ndiv=32,
+            fref=125e6, delay=4e-9 + 0.84e-9 + 0.27e-9)
+
+
+def white_jitter(level, low, high):
+    return math.sqrt(level * (high - low)) / (2 * math.pi * CARRIER)
+
+
+# integration
+
+def test_white_phase_noise_gives_known_jitter():
+    density = np.full(OFFSETS.size, 1e-12)
+    assert jitter(OFFSETS, density, CARRIER) == pytest.approx(314.55e-15, rel=1e-3, abs=0)
+    assert jitter(OFFSETS, density, CARRIER) == pytest.approx(white_jitter(1e-12, 10e3, 62.5e6), rel=1e-9, abs=0)
+
+
+def test_factor_of_two_is_caught():
+    reference = white_jitter(1e-12, 10e3, 62.5e6)
+    doubled = jitter(OFFSETS, np.full(OFFSETS.size, 2e-12), CARRIER)
+    assert doubled == pytest.approx(math.sqrt(2) * reference, rel=1e-6, abs=0)
+    assert doubled != pytest.approx(reference, rel=0.1, abs=0)
+    wide = log_grid(10e3, 125e6)
+    assert jitter(wide, np.full(wide.size, 1e-12), CARRIER) != pytest.approx(reference, rel=0.1, abs=0)
+
+
+def test_grid_ends_on_the_band_edges():
+    assert OFFSETS[0] == pytest.approx(10e3, rel=1e-9, abs=0)
+    assert OFFSETS[-1] == pytest.approx(62.5e6, rel=1e-9, abs=0)
+    assert np.log10(OFFSETS[1] / OFFSETS[0]) <= 1 / 50 + 1e-12
+
+
+def test_power_laws_integrate_exactly():
+    low, high = OFFSETS[0], OFFSETS[-1]
+    assert integrated(OFFSETS, 1e-6 / OFFSETS) == pytest.approx(1e-6 * math.log(high / low), rel=1e-9, abs=0)
+    assert integrated(OFFSETS, 1e-3 / OFFSETS ** 2) == pytest.approx(1e-3 * (1 / low - 1 / high), rel=1e-9, abs=0)
+    assert grid_error(OFFSETS, 1e-3 / OFFSETS ** 2, CARRIER) < 1e-9
+
+
+def test_integration_refuses_bad_densities():
+    with pytest.raises(BenchError):
+        integrated(OFFSETS, np.zeros(OFFSETS.size))
+    with pytest.raises(BenchError):
+        integrated(OFFSETS[::-1], np.ones(OFFSETS.size))
+    with pytest.raises(BenchError):
+        integrated(OFFSETS, np.ones(OFFSETS.size - 1))
+
+
+# loop transfer
+
+def test_reference_sources_pass_inside_the_loop_band():
+    reference, control, vco = transfers(LOOP, np.array([1e3, 1e9]))
+    assert reference[0] == pytest.approx(32 ** 2, rel=0.01, abs=0)
+    assert vco[0] < 1e-3
+    assert reference[1] < 1e-3 * 32 ** 2
+    assert vco[1] == pytest.approx(1, rel=0.01, abs=0)
+
+
+def test_control_voltage_reaches_the_output_through_kvco():
+    _, control, _ = transfers(LOOP, np.array([1e9]))
+    assert control[0] == pytest.approx((240e6 / 1e9) ** 2, rel=0.01, abs=0)
+
+
+def test_sources_are_referred_with_their_own_gains():
+    ones = {name: np.full(2, 1e-20) for name in SOURCES}
+    spectra = output_spectra(LOOP, np.array([1e3, 1e9]), ones)
+    # inside the band the pump current is referred through 2*pi/Icp and then N
+    assert spectra["pump"][0] == pytest.approx(1e-20 * (2 * math.pi / 375e-6) ** 2 * 32 ** 2, rel=0.01, abs=0)
+    assert spectra["divider"][0] == pytest.approx(1e-20 * 32 ** 2, rel=0.01, abs=0)
+    assert spectra["refbuf"][0] == pytest.approx(1e-20 * 32 ** 2, rel=0.01, abs=0)
+    assert spectra["qvco"][1] == pytest.approx(1e-20, rel=0.01, abs=0)
+    assert spectra["filter"][1] == pytest.approx(1e-20 * (240e6 / 1e9) ** 2, rel=0.01, abs=0)
+
+
+def test_pump_states_are_weighted_by_duty():
+    combined = pump_current(np.array([1e-24]), np.array([1e-21]), 200e-12, 125e6)
+    assert combined[0] == pytest.approx(0.975 * 1e-24 + 0.025 * 1e-21, rel=1e-9, abs=0)
+    swapped = pump_current(np.array([1e-21]), np.array([1e-24]), 200e-12, 125e6)
+    assert swapped[0] != pytest.approx(combined[0], rel=0.1, abs=0)
+    with pytest.raises(BenchError):
+        pump_current(np.array([1e-24]), np.array([1e-21]), 9e-9, 125e6)
+
+
+def test_lock_point_takes_the_local_slope():
+    voltage = np.linspace(0.3, 1.4, 60)
+    band = dict(vctrl=voltage, frequency=4e9 + 240e6 * (voltage - 0.8), cv_voltage=voltage,
+                cv_capacitance=1e-12 + 0.5e-12 * (voltage - 0.8))
+    blocks = dict(bands={2: band}, pump=dict(up_fit=np.array([370e-6, 0, 0]), down_fit=np.array([380e-6, 0, 0])),
+                  pfd=dict(reset_pulse=190e-12, clock_delay=0.27e-9), divider=dict(delay=0.84e-9))
+    parameters = dict(filter_cctrl=20e-15, filter_r1=7.63e3, filter_c1=93.8e-12, filter_c2=1.01e-12, filter_r3=1.45e3)
+    loop = lock_point(SimpleNamespace(vdd=1.71), blocks, parameters, 2, 0.9, 125e6, 32, 0.1)
+    assert loop["kvco"] == pytest.approx(240e6, rel=1e-6, abs=0)
+    assert loop["icp"] == pytest.approx(375e-6, rel=1e-9, abs=0)
+    assert loop["port"] == pytest.approx(1.05e-12, rel=1e-6, abs=0)
+    assert loop["c3"] == pytest.approx(1.07e-12, rel=1e-6, abs=0)
+    assert loop["delay"] == pytest.approx(4e-9 + 0.84e-9 + 0.27e-9, rel=1e-9, abs=0)
+
+
+# source answers
+
+def good_answer():
+    return {"offsets": OFFSETS.copy(), "s_phi": np.full(OFFSETS.size, 1e-14), "jitter_s": 1e-14}
+
+
+def test_good_source_is_taken():
+    assert np.all(checked_source("divider", good_answer(), OFFSETS) == 1e-14)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "short", "no_density", "no_offsets", "shifted", "zero"])
+def test_garbled_source_fails(garble):
+    answer = good_answer()
+    if garble == "nan":
+        answer["s_phi"][5] = float("nan")
+    elif garble == "negative":
+        answer["s_phi"][5] = -1e-14
+    elif garble == "zero":
+        answer["s_phi"][5] = 0.0
+    elif garble == "short":
+        answer["s_phi"] = answer["s_phi"][:-1]
+    elif garble == "no_density":
+        del answer["s_phi"]
+    elif garble == "no_offsets":
+        del answer["offsets"]
+    else:
+        answer["offsets"] = answer["offsets"] * 2
+    with pytest.raises(BenchError):
+        checked_source("divider", answer, OFFSETS)
+
+
+def test_source_that_is_not_a_dict_fails():
+    with pytest.raises(BenchError):
+        checked_source("qvco", None, OFFSETS)
+
+
+def test_missing_source_module_fails():
+    with pytest.raises(BenchError):
+        source_module("noise_of_no_block")
+
+
+# table
+
+def test_table_holds_single_sideband_levels(tmp_path):
+    offsets = np.array([1e4, 1e5])
+    spectra = {name: np.array([2e-12, 2e-13]) for name in SOURCES}
+    path = tmp_path / "noise.csv"
+    write_table(path, offsets, spectra, np.array([1e-11, 1e-12]))
+    lines = path.read_text().split("\n")
+    assert lines[0] == ("offset_hz,pump_dbc_hz,filter_dbc_hz,qvco_dbc_hz,divider_dbc_hz,refbuf_dbc_hz,"
+                        "total_dbc_hz")
+    first = [float(field) for field in lines[1].split(",")]
+    assert first[0] == pytest.approx(1e4, rel=1e-9, abs=0)
+    assert first[1] == pytest.approx(-120.0, abs=1e-3)
+    assert first[-1] == pytest.approx(-113.010, abs=1e-3)
+
+
+def test_plot_reads_the_table_it_is_given(tmp_path):
+    from plot_noise import read_noise
+    path = tmp_path / "noise.csv"
+    write_table(path, np.array([1e4, 1e5]), {name: np.array([2e-12, 2e-13]) for name in SOURCES},
+                np.array([1e-11, 1e-12]))
+    assert read_noise(path)["pump_dbc_hz"] == pytest.approx([-120.0, -130.0], abs=1e-3)
+    path.write_text(path.read_text().replace("-120.000", "x"))
+    with pytest.raises(FitError):
+        read_noise(path)
+    with pytest.raises(FitError):
+        read_noise(tmp_path / "none.csv")
+
+
+def test_plot_title_names_the_extracted_cells(tmp_path):
+    from plot_noise import netlists
+    path = tmp_path / "spec" / "model" / "ss" / "noise.csv"
+    path.parent.mkdir(parents=True)
+    with pytest.raises(FitError):
+        netlists(path)
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "pump.schematic.spice").write_text("")
+    assert netlists(path) == "schematic netlists"
+    (tmp_path / "netlists" / "div2_cml.spice").write_text("")
+    assert netlists(path) == "div2_cml extracted, other cells schematic"
