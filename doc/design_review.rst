@@ -109,3 +109,12 @@ column says so.
        loss-of-lock and watchdog cases run at that minimum reg_clk.
      - Rows ``lol_step`` and ``lol_stop`` (bench ``model``), and logic bench case ``reg_clk_5mhz``, in
        which the host clock runs at 5 MHz.
+
+The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
+range at ss, and found them sound. Rows now cover all three. Bench ``model`` estimates the jitter from
+simulated sensitivities and device noise at each corner (row ``jitter``, 0.62 ps at ss, above the review's
+sum because the pump and the divider take more than their shares; note "Noise budget"). Bench ``pump``
+measures the reference spur of the locked pump and filter with the QVCO's own gain (rows ``ref_spur`` and
+``ref_spur_mismatch``, -75 dBc at worst against the review's -64 dBc, since the locked loop cancels the
+pump's mismatch charge with a few picoseconds of phase). Bench ``frontend`` drives the drawn and extracted
+input buffer and halver (row ``divider_range``, 5.5 GHz at ss).

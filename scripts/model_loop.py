@@ -40,6 +40,27 @@ ccoil_qp lq_p 0 30f
 ccoil_qn lq_n 0 30f
 """
 
+# pump pulses of up alone, then down alone
+PUMP_PULSES = """vhigh high 0 {vdd}
+vup up 0 pwl(0 0 12n 0 12.03n {vdd} 15n {vdd} 15.03n 0)
+vupb upb 0 pwl(0 {vdd} 12n {vdd} 12.03n 0 15n 0 15.03n {vdd})
+vdn dn 0 pwl(0 0 18n 0 18.03n {vdd} 21n {vdd} 21.03n 0)
+vdnb dnb 0 pwl(0 {vdd} 18n {vdd} 18.03n 0 21n 0 21.03n {vdd})"""
+
+# detector driven from the reference pad, its pump held at mid-supply
+DETECTOR_BENCH = """xbias vdd 0 vbn vbp bias_cgm
+vrefsrc refsrc 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
+rrefsrc refsrc refpad 50
+crefpad refpad 0 1p
+xrefbuf vdd 0 refpad ref_buf refbuf
+vfbsrc fbsrc 0 pulse(0 {vdd} 4.15n 60p 60p 3.94n 8n)
+rfb fbsrc fb 1k
+xpfd vdd 0 ref_buf fb up upb dn dnb pfd_tspc
+ven en 0 {vdd}
+xpump vdd 0 up upb dn dnb en vbn vbp out pump
+vout out 0 {vdd/2}"""
+
+
 
 # block measurements
 
@@ -136,11 +157,7 @@ def measure_pump(corner):
 {corner.includes()}
 .option method=trap
 vdd vdd 0 {{vdd}}
-vhigh high 0 {{vdd}}
-vup up 0 pwl(0 0 12n 0 12.03n {{vdd}} 15n {{vdd}} 15.03n 0)
-vupb upb 0 pwl(0 {{vdd}} 12n {{vdd}} 12.03n 0 15n 0 15.03n {{vdd}})
-vdn dn 0 pwl(0 0 18n 0 18.03n {{vdd}} 21n {{vdd}} 21.03n 0)
-vdnb dnb 0 pwl(0 {{vdd}} 18n {{vdd}} 18.03n 0 21n 0 21.03n {{vdd}})
+{PUMP_PULSES}
 {chr(10).join(copies)}
 .control
 tran 2p 22n 0 5p
@@ -182,17 +199,7 @@ def measure_pfd(corner):
 {corner.includes()}
 .option method=trap
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vbn vbp bias_cgm
-vrefsrc refsrc 0 pulse(0 {{vdd}} 4n 100p 100p 3.9n 8n)
-rrefsrc refsrc refpad 50
-crefpad refpad 0 1p
-xrefbuf vdd 0 refpad ref_buf refbuf
-vfbsrc fbsrc 0 pulse(0 {{vdd}} 4.15n 60p 60p 3.94n 8n)
-rfb fbsrc fb 1k
-xpfd vdd 0 ref_buf fb up upb dn dnb pfd_tspc
-ven en 0 {{vdd}}
-xpump vdd 0 up upb dn dnb en vbn vbp out pump
-vout out 0 {{vdd/2}}
+{DETECTOR_BENCH}
 .control
 tran 1p 30n 0 2p
 set wr_singlescale

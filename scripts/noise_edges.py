@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench_run import BenchError, log, ngspice, table  # noqa: E402
 from model_fit import FitError, crossings  # noqa: E402
-from model_loop import FREF, FTARGET, divider_tanks, measure_tank_load  # noqa: E402
+from model_loop import DETECTOR_BENCH, FREF, FTARGET, divider_tanks, measure_tank_load  # noqa: E402
 
 PERIOD = 1 / FREF
 SLOT = 2 / FTARGET
@@ -646,17 +646,7 @@ def refbuf_phase_noise(corner, offsets):
     # the detector and its pump load ref_buf as in the loop, fb arriving 150 ps after ref
     circuit = f"""{corner.includes()}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vbn vbp bias_cgm
-vrefsrc refsrc 0 pulse(0 {{vdd}} 4n 100p 100p 3.9n 8n)
-rrefsrc refsrc refpad 50
-crefpad refpad 0 1p
-xrefbuf vdd 0 refpad ref_buf refbuf
-vfbsrc fbsrc 0 pulse(0 {{vdd}} 4.15n 60p 60p 3.94n 8n)
-rfb fbsrc fb 1k
-xpfd vdd 0 ref_buf fb up upb dn dnb pfd_tspc
-ven en 0 {{vdd}}
-xpump vdd 0 up upb dn dnb en vbn vbp out pump
-vout out 0 {{vdd/2}}"""
+{DETECTOR_BENCH}"""
     # the 50 ohm source belongs to the reference, so it has a holder of its own and is logged apart
     noise_circuit = f"""{corner.includes()}
 vdd vdd 0 {{vdd}}

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench_run import BenchError, Corner, log, ngspice, printed, table  # noqa: E402
 from model_fit import FitError, crossings, cycle_frequency, local_fit, ramp_capacitance  # noqa: E402
-from model_loop import COILS, FREF, FTARGET, measure_tank_load  # noqa: E402
+from model_loop import COILS, FREF, FTARGET, PUMP_PULSES, measure_tank_load  # noqa: E402
 
 PERIOD = 1 / FREF
 WINDOW_EDGE = 0.4
@@ -219,11 +219,7 @@ def pump_currents(corner, voltage):
 {corner.includes()}
 .option method=trap
 vdd vdd 0 {{vdd}}
-vhigh high 0 {{vdd}}
-vup up 0 pwl(0 0 12n 0 12.03n {{vdd}} 15n {{vdd}} 15.03n 0)
-vupb upb 0 pwl(0 {{vdd}} 12n {{vdd}} 12.03n 0 15n 0 15.03n {{vdd}})
-vdn dn 0 pwl(0 0 18n 0 18.03n {{vdd}} 21n {{vdd}} 21.03n 0)
-vdnb dnb 0 pwl(0 {{vdd}} 18n {{vdd}} 18.03n 0 21n 0 21.03n {{vdd}})
+{PUMP_PULSES}
 xbias vdd 0 vbn vbp bias_cgm
 xpump vdd 0 up upb dn dnb high vbn vbp out pump
 vout out 0 {voltage:.6f}

@@ -50,7 +50,7 @@ The phase margin is taken at 21 points of the control window (0.4 V to vdd - 0.4
 
 | Bench | Run | Prints |
 |---|---|---|
-| `model` | measurements and fit, then two closed-loop runs from reset through the logic. In each run the reference is stepped up 10 % (or stopped) 1 us after lock is first asserted, and the run halts when lock falls. | `phase_margin_deg`, `lol_step_us`, `lol_stop_us`, `lock_time_us` |
+| `model` | measurements and fit, then two closed-loop runs from reset through the logic. In each run the reference is stepped up 10 % (or stopped) 1 us after lock is first asserted, and the run halts when lock falls. Last, the noise budget at the lock point (note "Noise budget"). | `phase_margin_deg`, `lol_step_us`, `lol_stop_us`, `lock_time_us`, `jitter_ps` |
 | `settle` | measurements and fit, then one run with two loops on the same reference. One is the settling run (refbuf, pfd_tspc, pump, filter, park and bias_cgm on transistors around the fitted QVCO and divider), the other is the model. Both start in lock on the band nearest 4.000 GHz and see a 400 ps reference phase step at 1.2 us. | `model_error_pct` |
 
 `model_error_pct` is the largest difference of the two vctrl responses, each averaged over every reference period of the 2 us after the step, as a share of the peak of the settling run's response.
