@@ -71,8 +71,8 @@ spreset_vctrl xip.vctrl preset release 0 preset_switch
 spreset_dump xip.xpump.dump preset release 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* designed start: I tank kicked, Q at rest, halver latch set, detector reset
-* Without the detector and dump states the operating point fails to converge, and ngspice
+* designed start: I tank kicked, Q at rest, halver latch set, detector and tspc outputs reset
+* Without the detector, tspc and dump states the operating point fails to converge, and ngspice
 * then falls back to a transient operating point that drops every .ic, so the decks check
 * that the preset took.
 .ic v(li_p)=1.025 v(li_n)=0.975 v(lq_p)=1.0 v(lq_n)=1.0
@@ -80,5 +80,7 @@ spreset_dump xip.xpump.dump preset release 0 preset_switch
 .ic v(xip.up)=0 v(xip.upb)=1.8 v(xip.xpfd.up_n)=1.8 v(xip.xpfd.hold_up)=1.8
 .ic v(xip.dn)=0 v(xip.dnb)=1.8 v(xip.xpfd.dn_n)=1.8 v(xip.xpfd.hold_dn)=1.8
 .ic v(xip.xpfd.reset_raw)=0 v(xip.xpfd.reset)=0
+.ic v(xip.xdivider.xdiv16.q1)=0 v(xip.xdivider.xdiv16.q2)=0 v(xip.xdivider.xdiv16.q3)=0
+.ic v(xip.xdivider.xdiv16.q4)=0 v(xip.xdivider.xdiv2.q)=0
 
 .option method=trap
