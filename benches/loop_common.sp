@@ -80,7 +80,12 @@ spreset_dump xip.xpump.dump preset release 0 preset_switch
 .ic v(xip.up)=0 v(xip.upb)=1.8 v(xip.xpfd.up_n)=1.8 v(xip.xpfd.hold_up)=1.8
 .ic v(xip.dn)=0 v(xip.dnb)=1.8 v(xip.xpfd.dn_n)=1.8 v(xip.xpfd.hold_dn)=1.8
 .ic v(xip.xpfd.reset_raw)=0 v(xip.xpfd.reset)=0
-.ic v(xip.xdivider.xdiv16.q1)=0 v(xip.xdivider.xdiv16.q2)=0 v(xip.xdivider.xdiv16.q3)=0
-.ic v(xip.xdivider.xdiv16.q4)=0 v(xip.xdivider.xdiv2.q)=0
+* each tspc flip-flop is set to q low, first stage low, second stage high, which holds with
+* its clock at either level, so no feedback edge comes before the tank has run
+.ic v(xip.xdivider.xdiv16.q1)=0 v(xip.xdivider.xdiv16.n11)=0 v(xip.xdivider.xdiv16.n12)=1.8
+.ic v(xip.xdivider.xdiv16.q2)=0 v(xip.xdivider.xdiv16.n21)=0 v(xip.xdivider.xdiv16.n22)=1.8
+.ic v(xip.xdivider.xdiv16.q3)=0 v(xip.xdivider.xdiv16.n31)=0 v(xip.xdivider.xdiv16.n32)=1.8
+.ic v(xip.xdivider.xdiv16.q4)=0 v(xip.xdivider.xdiv16.n41)=0 v(xip.xdivider.xdiv16.n42)=1.8
+.ic v(xip.xdivider.xdiv2.q)=0 v(xip.xdivider.xdiv2.n11)=0 v(xip.xdivider.xdiv2.n12)=1.8
 
 .option method=trap
