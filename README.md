@@ -12,36 +12,41 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The quadrature monitor, the drawn divider, the noise budget and the reference-spur bench are not built yet, and `signoff/pending` lists them.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor, the quadrature bench and the logic's OpenROAD flow are not built yet, and `signoff/pending` lists them.
 
 ## Results
 
-The figures below come from `signoff sim signoff/cadquadclock.toml BENCH --corner tt,ss,ff` of each bench on the schematic netlists of this revision, run while it was designed; `signoff run` in `.ci/run` repeats every one of them. "Schematic" means the transistor netlists with the coils as pi models outside the IP; "model" means the behavioural loop of `model/`, fitted at that corner to the schematic netlists by the same run. No figure comes from an extracted layout yet.
+The figures below come from the sign-off benches of this revision, run on a clean clone by `.ci/run` (`signoff run`), except where the Run column names `signoff sim`. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 10.0 | 12.0 | 12.5 | at most 40 | `loop` | schematic |
-| phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | schematic |
-| band code that the search in the run picks | 4 | 2 | 6 | | `loop` | schematic |
-| supply power, buffers loaded, monitor off (mW), row `power` | 25.0 | 20.0 | 29.5 | at most 36 at tt | `loop10` | schematic |
-| VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | schematic |
-| correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | schematic |
-| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.688 | 3.551 | 3.855 | at most 3.90 | `qvco` | schematic |
-| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.447 | 4.307 | 4.602 | at least 4.10 | `qvco` | schematic |
-| smallest overlap of adjacent bands (MHz), row `band_overlap` | 131 | 99.6 | 148 | at least 0 | `qvco` | schematic |
-| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 85.9 | 75.0 | 86.1 | at least 70 | `qvco` | schematic |
-| start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | schematic |
-| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 60.9 | 55.6 | 55.9 | at least 50 | `model` | model fitted to the schematic |
+| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | LOCK_TT | LOCK_SS | LOCK_FF | at most 40 | `loop`, signoff sim | transistors |
+| phase error at the first comparison (ps), row `lock_start` | START_TT | START_SS | START_FF | at least 500 | `loop`, signoff sim | transistors |
+| band code that the search in the run picks | BAND_TT | BAND_SS | BAND_FF | | `loop`, signoff sim | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | POWER_TT | POWER_SS | POWER_FF | at most 36 at tt | `loop10`, signoff sim | transistors |
+| VCO cycles between feedback edges, row `loop10_count` | COUNT_TT | COUNT_SS | COUNT_FF | 32 | `loop10`, signoff sim | transistors |
+| correction sign for a 50 ps offset of each sign, row `loop10_correction` | SIGN_TT | SIGN_SS | SIGN_FF | 1 | `loop10`, signoff sim | transistors |
+| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.685 | 3.548 | 3.851 | at most 3.90 | `qvco` | transistors |
+| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.441 | 4.301 | 4.596 | at least 4.10 | `qvco` | transistors |
+| smallest overlap of adjacent bands (MHz), row `band_overlap` | 131 | 99.4 | 147 | at least 0 | `qvco` | transistors |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 85.7 | 74.8 | 85.8 | at least 70 | `qvco` | transistors |
+| start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
+| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 60.9 | 55.6 | 55.8 | at least 50 | `model` | model fitted to the transistors |
+| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | 0.573 | 0.617 | 0.599 | at most 1.5 at ss (stretch 1.2) | `model` | model estimate |
 | loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
-| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.0 | 1.1 | at most 10 | `model` | model |
-| lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.6 | 13.2 | at most 20 | `model` | model |
-| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 8.0 | 7.1 | 6.4 | at most 20 | `settle` | schematic and model |
+| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.1 | 1.1 | at most 10 | `model` | model |
+| lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.5 | 13.2 | at most 20 | `model` | model |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 6.4 | 6.9 | 6.0 | at most 20 | `settle` | transistors and model |
+| reference spur at 125 MHz (dBc), row `ref_spur` | -76.4 | -75.4 | -78.1 | at most -42 | `pump` | transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.5 | | | at most -42 | `pump` | transistors |
+| highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.5 | 6.0 (top of the sweep) | at least 4.4 | `frontend`, signoff sim | extracted |
+| area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | `signoff run --only drc,lvs` | layout |
 | logic bench cases failed, of 21, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
 | logic outputs unknown after reset, row `logic_reset` | 0 | | | 0 | `logic` (Icarus) | RTL |
 
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The logic rows run once, without corners, because the logic runs in Verilator and the model. In the model's loss-of-lock runs the step or the stop comes 1 us after lock is first asserted and is flagged at the next window end; an event just after a window end would wait up to one window (2.05 us) longer.
 
-Bench `qvco` also prints, without a row: Kvco where the bands cross 4 GHz (220 to 238 MHz/V at tt, 224 to 254 at ss and 152 to 218 at ff), the control-port capacitance over the window (0.83 to 1.45 pF at tt), and the I-Q phase error that the 0.2 % coil mismatch alone leaves (1.36 degrees at tt, 1.71 at ss and 1.24 at ff, against 2.0 in the plan's budget).
+Bench `qvco` also prints, without a row: Kvco at each band's lock point (199 to 279 MHz/V at tt, 193 to 284 at ss and 194 to 270 at ff), the control-port C-V, and the I-Q phase error that the 0.2 % coil mismatch alone leaves (1.38 degrees at tt, 1.71 at ss and 1.28 at ff, against 2.0 in the plan's budget).
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -50,6 +55,56 @@ The lock transient above is bench `loop` at tt, plotted by `scripts/plot_lock.py
 ![tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
 The tuning curves above are bench `qvco` at the three corners, plotted by `scripts/plot_tuning.py` from the ramps that the bench writes. `make tuning-plot` runs the bench again and remakes the plot.
+
+## Divider front end
+
+The front end of the feedback divider is the IP's one layout. `layout/frontend.tcl` draws div_inbuf and div2_cml in Magic from the PDK's device generators, places them and wires them by coordinates, and `make layout` writes their GDS into `build/layout/`. Each differential pair is drawn as a mirror image, apart from the crossing of the two latches in div2_cml, and the tails of the halver share one bias bar. Substrate taps are on vss alone. The coils stay outside the cells as pi models.
+
+| Cell | Area (um2) | Wiring capacitance (fF) | DRC (KLayout deck and Magic) | LVS |
+|---|---|---|---|---|
+| div_inbuf | 614 | 60.6 | no violation | 14 devices and 7 ports match |
+| div2_cml | 595 | 62.9 | no violation | 18 devices and 7 ports match |
+
+`signoff/cadquadclock_divider.toml` holds the two cells and bench `frontend`. The bench drives the extracted buffer and halver from a tank at 0.2 V a side, loads the halver with cml2cmos, and sweeps the tank from 3.6 GHz in 0.1 GHz steps. It prints `max_input_ghz`, the highest frequency before the first one that is not divided by exactly two. Extraction is capacitance only. In `signoff/cadquadclock.toml` both cells carry their layout key, so benches `loop`, `loop10`, `qvco`, `model`, `settle` and `pump` simulate them extracted, with every other cell schematic. Their schematics carry no estimated wire loads.
+
+![div_inbuf and div2_cml](doc/divider_layout.png)
+
+The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-plot`).
+
+## Noise and reference spur
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `model` ends with the noise budget (`scripts/noise_budget.py`) at the loop's lock point: the band nearest 4.000 GHz and the vctrl at which it runs there. The pump and filter come from .noise at the bias points of the reference cycle. The QVCO's phase noise comes from its impulse sensitivity function, measured with 25 charge kicks across one transient, and from .noise at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, and the reference buffer come from the same method applied to their edges (`scripts/noise_edges.py`). Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz. The notes "Noise budget", "QVCO phase noise from the impulse sensitivity function" and "Divider edge noise" give the method and its approximations.
+
+| Source, rms jitter (fs) | tt | ss | ff |
+|---|---|---|---|
+| pump | 451 | 494 | 401 |
+| filter resistors | 89 | 106 | 72 |
+| QVCO | 255 | 216 | 416 |
+| divider, front end extracted | 225 | 280 | 137 |
+| reference buffer | 22 | 24 | 16 |
+| total, `jitter_ps` | 573 | 617 | 599 |
+| lock point: band, vctrl | 4, 1.027 V | 2, 0.883 V | 6, 0.976 V |
+| Icp, Kvco, control port | 370 uA, 259 MHz/V, 1.22 pF | 377 uA, 271 MHz/V, 1.14 pF | 370 uA, 229 MHz/V, 1.44 pF |
+
+The table is bench `model` in the `.ci/run` of this revision, all of it an estimate from simulated sensitivities and device noise. The free-running QVCO's phase noise at 1 MHz, from the development runs recorded in the note "QVCO phase noise from the impulse sensitivity function", is -97.0 dBc/Hz at tt, -103.6 at ss and -89.4 at ff. The divider's white edge jitter is 647 fs at tt and 831 fs at ss an edge, most of it from div2_cml (note "Divider edge noise").
+
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `model` and the power of bench `loop10` at the same corner: FOM_TEXT
+
+The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers, so their rework is left to the quadrature bench, which judges that spread. Neither change was made in this revision.
+
+![phase noise by source at ss](doc/phase_noise.png)
+
+The plot is bench `model` at ss, drawn by `scripts/plot_noise.py` (`make noise-plot`).
+
+Bench `pump` measures the reference spur. It runs the QVCO at the corner to find the band nearest 4.000 GHz, the vctrl of 4.000 GHz, Kvco and the control port's capacitance there, then bias, refbuf, pfd_tspc, pump and filter on transistors with that capacitance on vctrl. The feedback edge comes from a source through 1 kohm and is moved until the pump's net charge a cycle is zero, which is where the locked loop sits. The spur is 20 log10(Kvco A / (2 f_ref)) for the 125 MHz component A of vctrl.
+
+| Corner | Band | vctrl at 4.000 GHz | Kvco (MHz/V) | Control port (pF) | fb after ref_buf at lock (ps) | 125 MHz ripple (uV) | Spur at 125, 250, 375 MHz (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.980 V | 243 | 1.18 | 1.05 | 155 | -76.4, -84.4, -90.1 |
+| ss | 2 | 0.834 V | 256 | 1.10 | 2.54 | 167 | -75.4, -84.0, -90.0 |
+| ff | 6 | 0.911 V | 213 | 1.37 | 0.82 | 146 | -78.1, -85.6, -90.9 |
+
+The ten mismatch samples at tt give -77.8 to -75.5 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
 
 ## Block figures
 
@@ -68,7 +123,7 @@ The clock buffer's delay and the QVCO's swing (0.69 V peak differential on the f
 
 ## Tools
 
-The project needs the following on the PATH: `signoff`, the sign-off command that judges every row of the specification (only a run whose last line is `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code models and d_cosim, xschem, OpenVAF (`openvaf`), Verilator, Icarus Verilog, Yosys with read_slang, GNU make and Python 3 with the packages in `requirements.txt`. The SKY130 PDK must be under `$PDK_ROOT` (default `/opt/pdk`).
+The project needs the following on the PATH: `signoff`, the sign-off command that judges every row of the specification (only a run whose last line is `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code models and d_cosim, xschem, Magic, OpenVAF (`openvaf`), Verilator, Icarus Verilog, Yosys with read_slang, GNU make and Python 3 with the packages in `requirements.txt` (KLayout's Python module among them, for the layout plot). `signoff` itself runs KLayout, Magic and Netgen for the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Use
 
@@ -79,7 +134,7 @@ On a fresh machine, two commands do all the set-up and work:
 | `make lock-run` | netlists every schematic, runs bench `loop` at tt and plots `doc/lock_transient.png` |
 | `make test` | netlists every schematic, builds the logic's d_cosim library, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-Both install the Python packages of `requirements.txt` through `make deps` before they run. `make logic-synth` reads the logic into Yosys and fails on any warning, and `make tuning-plot` remakes the tuning-curve plot.
+Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end, `make logic-synth` reads the logic into Yosys and fails on any warning, and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
 
 ## Benches
 
@@ -88,11 +143,13 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 | `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.2 us | `lock_error_ps`, `start_error_ps` |
 | `loop10` | the same deck started in phase for ten reference cycles, then with the reference 50 ps late and 50 ps early | `power_mw`, `divide_ratio`, `correction_sign` |
 | `qvco` | the QVCO with its real loads (div_inbuf and the divider on I, the dummy div_inbuf on Q, two clkbufs into 120 fF on each tank), bias_cgm and the coils of the loop benches; a vctrl ramp across the window for each band code, then seven start-up runs from different kicks of both tanks | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `reach_mhz`, `wrong_sense_starts`, Kvco at each band's lock point, the control-port C-V and `iq_error_deg` |
-| `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands, and runs the model with the logic from reset, then a 10 % reference step or a stopped reference | `phase_margin_deg`, `lol_step_us`, `lol_stop_us`, `lock_time_us` |
+| `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands, runs the model with the logic from reset, then a 10 % reference step or a stopped reference, and ends with the noise budget at the lock point | `phase_margin_deg`, `lol_step_us`, `lol_stop_us`, `lock_time_us`, `jitter_ps` |
 | `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
+| `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
+| `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
 | `logic` | the logic through d_cosim in the behavioural loop: 14 runs of 12 to 70 us at an 80 ps step, 21 named cases, plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 
-The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the first feedback edge, and the reference phase is set from it. `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. The planted fault `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch.
+The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the first feedback edge, and the reference phase is set from it. `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. Four planted faults, each a patch that sign-off applies to a copy, must be caught. `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch. `fault_circuit_model` (`tests/faults/filter_short_r1.patch`) draws R1 a tenth of its length, which row `phase_margin` must catch. `fault_circuit` (`tests/faults/pump_dump_source_on_out.patch`) ties a dump-buffer device of the pump to the pump output, about 120 uA into the filter, which row `ref_spur` must catch. `fault_layout` (`tests/faults/div2_cml_open_mp_via.patch`) leaves out the via that joins the halver's master node mp to its crossing track, which LVS must catch.
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
@@ -140,6 +197,7 @@ reg_clk must run continuously at 5 MHz or more whenever lock is used. The regist
 | `rtl/` | SystemVerilog logic and its d_cosim wrapper |
 | `model/` | behavioural loop: Verilog-A QVCO and XSPICE divider, PFD, pump and filter |
 | `scripts/` | measurement, model fit and logic bench scripts, plots |
-| `signoff/` | configuration, locked limits, open items |
+| `layout/` | Magic script of the divider front end |
+| `signoff/` | configurations, locked limits, open items |
 | `doc/` | design review, design notes, plots |
 | `tests/` | measurement tests and logic tests; `tests/cases/` inputs written for them, `tests/faults/` planted faults |
