@@ -2,7 +2,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := bias_cgm refbuf pfd_tspc pump filter park qvco_core div_inbuf div2_cml cml2cmos tspc_div16 tspc_div2 clkbuf
+CELLS := bias_cgm refbuf pfd_tspc pump filter park qvco_core div_inbuf div2_cml cml2cmos tspc_div16 tspc_div2 clkbuf \
+  qmon_swap qmon_gilbert qmon_rc qmon_cmp qmon_ladder
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PHONY: all deps netlists lock-run test clean
@@ -111,6 +112,54 @@ $(LOGIC_COSIM): rtl/cadquadclock_logic_cosim.v $(RTL) | build/logic
 
 build/logic:
 	mkdir -p $@
+
+QMON_COSIM := build/qmon/qmon_bench_cosim.so
+QMON_RTL := rtl/monitor_sequencer.sv rtl/bit_synchronizer.sv
+
+.PHONY: qmon-cosim
+
+# the monitor sequencer alone, for the monitor's bench
+qmon-cosim: $(QMON_COSIM)
+
+$(QMON_COSIM): rtl/qmon_bench_cosim.v $(QMON_RTL)
+	@mkdir -p build/qmon
+	rm -rf $@ build/qmon/qmon_bench_cosim_obj_dir
+	cd build/qmon && ngspice -b $(VLNGGEN) $(CURDIR)/rtl/qmon_bench_cosim.v \
+	  $(addprefix $(CURDIR)/,$(QMON_RTL)) >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	@test -f $@ || (cat build/qmon/vlnggen.log; exit 1)
+
+
+.PHONY: crossings
+
+CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSINGS_IP := signoff/crossings/cadquadclock_crossings.toml
+CROSSINGS_DIVIDER := signoff/crossings/cadquadclock_divider_crossings.toml
+
+# Each sim empties its own out folder, so each bench and crossing gets one. A miss
+# does not stop the other runs, and the target fails at the end. --samples 0 keeps
+# the mismatch rows out, which would otherwise run at every crossing.
+crossings: deps netlists layout
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in qvco pump quad; do \
+	    signoff sim $(CROSSINGS_IP) $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/$$bench.$$corner || status=1; \
+	  done; \
+	  signoff sim $(CROSSINGS_DIVIDER) frontend --corner $$corner --samples 0 -j 1 \
+	    --out build/crossings/frontend.$$corner || status=1; \
+	done; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim $(CROSSINGS_IP) loop10 --corner $$corner --samples 0 -j 1 \
+	    --out build/crossings/loop10.$$corner || status=1; \
+	done; \
+	for bench in qvco pump quad frontend loop10; do cat build/crossings/$$bench.*/spec/table.md; done; \
+	exit $$status
+
+.PHONY: flow
+
+# the logic through the stock OpenROAD flow, which bench flow runs in sign-off
+flow:
+	bash scripts/flow.sh
 
 clean:
 	rm -rf build

@@ -30,6 +30,7 @@ COARSE_STEP = 20e-12
 FINE_STEP = 5e-12
 SETTLED = 0.1
 FIRST_EDGE = 4e-9
+MIN_SWING = 0.2
 
 
 # record measurements
@@ -154,11 +155,21 @@ wrdata {name}.dat tank
 """
     ngspice(corner, name, deck)
     wave = table(corner, f"{name}.dat")
-    late = wave.scale > 4e-9
-    _, frequency = cycle_frequency(wave.scale[late], wave.column("tank")[late])
+    frequency = steady_frequency(wave.scale, wave.column("tank"), code)
+    log(f"band {code} at vdd/2: {frequency / 1e9:.4f} GHz")
+    return frequency
+
+
+def steady_frequency(time, tank, code):
+    """Mean frequency after the kick, from a tank that swings and holds its period."""
+    late = time > 4e-9
+    # a dead tank still crosses zero in its nanovolt residue, so the swing is checked first
+    swing = float(np.ptp(tank[late])) if late.any() else 0.0
+    if swing < MIN_SWING:
+        raise BenchError(f"band {code} swings {swing * 1e3:.3g} mV differential at vdd/2, so it does not oscillate")
+    _, frequency = cycle_frequency(time[late], tank[late])
     if frequency.size < 10 or np.ptp(frequency) > 0.01 * np.mean(frequency):
         raise BenchError(f"band {code} does not run steadily at vdd/2")
-    log(f"band {code} at vdd/2: {np.mean(frequency) / 1e9:.4f} GHz")
     return float(np.mean(frequency))
 
 

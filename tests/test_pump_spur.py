@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from model_fit import FitError, read_table  # noqa: E402
-from pump_spur import PERIOD, mean_difference, ripple_harmonics, spur_dbc, tuning_point  # noqa: E402
+from bench_run import BenchError  # noqa: E402
+from pump_spur import PERIOD, mean_difference, ripple_harmonics, spur_dbc, steady_frequency, tuning_point  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "pump_spur.py"
 
@@ -171,3 +172,18 @@ def test_search_keeps_inside_a_bracket():
     runs = [dict(delay=0.0, drop=-1e-3), dict(delay=10e-12, drop=1e-3), dict(delay=9e-12, drop=0.99e-3)]
     delay, _ = next_delay(runs)
     assert 0.0 < delay < 9e-12
+
+
+def test_band_frequency_of_a_running_tank():
+    time = np.arange(0, 10e-9, 2e-12)
+    tank = 0.8 * np.sin(2 * np.pi * 4.1e9 * time)
+    assert steady_frequency(time, tank, 4) == pytest.approx(4.1e9, rel=1e-3)
+    slower = 0.8 * np.sin(2 * np.pi * 2.05e9 * time)
+    assert steady_frequency(time, slower, 4) == pytest.approx(2.05e9, rel=1e-3)
+
+
+def test_dead_tank_gives_no_band_frequency():
+    time = np.arange(0, 10e-9, 2e-12)
+    residue = 36e-9 * np.sin(2 * np.pi * 4.1e9 * time)
+    with pytest.raises(BenchError, match="does not oscillate"):
+        steady_frequency(time, residue, 4)

@@ -134,11 +134,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -870 0 1 {name=l28 lab=pcore}
+C {devices/lab_pin.sym} 900 -870 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 900 -810 0 1 {name=l29 lab=ncore}
 C {devices/lab_pin.sym} 860 -840 0 0 {name=l30 lab=start}
 C {devices/lab_pin.sym} 900 -840 0 1 {name=l31 lab=vss}
-T {kicks the core out of zero current} 940 -800 0 0 0.2 0.2 {}
+T {feeds ncore from vdd until the core runs; drawn to pcore it held the core off at ss, -40 C and 1.71 V} 940 -800 0 0 0.2 0.2 {}
 T {vbn output} 160 -755 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M8
 L=1

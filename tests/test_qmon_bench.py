@@ -1,0 +1,261 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import qmon_bench as bench  # noqa: E402
+from bench_run import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def codes(c00, c01, c10, c11):
+    return {"c00": c00, "c01": c01, "c10": c10, "c11": c11}
+
+
+# synthetic records of the sequencer's outputs
+
+def trials(final):
+    """Codes the successive approximation presents on its way to final."""
+    presented = []
+    code = 0b10000
+    for bit in range(bench.CODE_BITS - 1, -1, -1):
+        presented.append(code)
+        kept = code if final & (1 << bit) else code & ~(1 << bit)
+        code = kept | ((1 << bit) >> 1)
+    return presented
+
+
+def write_record(path, finals, finish=True):
+    names = ["busy", "strobe"] + [f"code{k}" for k in range(bench.CODE_BITS)]
+    names += [f"{name}_{k}" for name in bench.CONVERSIONS for k in range(bench.CODE_BITS)]
+    symbols = {name: chr(33 + index) for index, name in enumerate(names)}
+    events = [(0, name, 0) for name in names]
+
+    def bus(time, prefix, value):
+        events.extend((time, f"{prefix}{k}", (value >> k) & 1) for k in range(bench.CODE_BITS))
+
+    time = 10
+    events.append((time, "busy", 1))
+    for name, final in zip(bench.CONVERSIONS, finals):
+        for code in trials(final):
+            time += 4
+            bus(time, "code", code)
+            events.append((time + 1, "strobe", 1))
+            events.append((time + 4, "strobe", 0))
+            time += 4
+        bus(time, f"{name}_", final)
+    if finish:
+        events.append((time + 2, "busy", 0))
+
+    lines = ["$timescale 1 ns $end"]
+    lines += [f"$var wire 1 {symbols[name]} {name} $end" for name in names]
+    lines += ["$enddefinitions $end"]
+    current = None
+    for time, name, level in sorted(events, key=lambda event: event[0]):
+        if time != current:
+            lines.append(f"#{time}")
+            current = time
+        lines.append(f"{level}{symbols[name]}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# reading
+
+def test_reading_of_known_codes():
+    assert bench.reading(codes(21, 19, 11, 9)) == pytest.approx(5.0)
+    assert bench.reading(codes(26, 26, 6, 6)) == pytest.approx(10.0)
+    assert bench.reading(codes(16, 16, 16, 16)) == pytest.approx(0.0)
+
+
+def test_offsets_and_port_term_cancel():
+    skew, offset, port = -3, 2, 1
+    c00 = 16 + skew + offset + port
+    c01 = 16 + skew + offset - port
+    c10 = 16 - skew + offset + port
+    c11 = 16 - skew + offset - port
+    assert bench.reading(codes(c00, c01, c10, c11)) == pytest.approx(skew)
+
+
+def test_swapped_chop_sign_reads_differently():
+    right = bench.reading(codes(21, 19, 11, 9))
+    swapped = bench.reading(codes(11, 9, 21, 19))
+    assert swapped == pytest.approx(-5.0)
+    assert bench.worst_error({5: right})[0] == pytest.approx(0.0)
+    assert bench.worst_error({5: swapped})[0] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("bad", [
+    {"c00": 16, "c01": 16, "c10": 16},
+    codes(16, 32, 16, 16),
+    codes(16, -1, 16, 16),
+    codes(16, 16.5, 16, 16),
+])
+def test_bad_codes_fail(bad):
+    with pytest.raises(BenchError):
+        bench.reading(bad)
+
+
+def test_worst_error_in_both_orders():
+    readings = [(-10, -9.5), (5, 6.25), (0, 0.0)]
+    assert bench.worst_error(dict(readings)) == (pytest.approx(1.25), 5)
+    assert bench.worst_error(dict(reversed(readings))) == (pytest.approx(1.25), 5)
+
+
+def test_worst_error_needs_readings():
+    with pytest.raises(BenchError):
+        bench.worst_error({})
+    with pytest.raises(BenchError):
+        bench.worst_error({5: float("nan")})
+
+
+# records
+
+def test_record_from_ngspice():
+    assert bench.read_codes(CASES / "qmon_codes.vcd") == codes(27, 17, 8, 15)
+
+
+def test_synthetic_record_reads_back(tmp_path):
+    finals = [21, 19, 11, 9]
+    assert bench.read_codes(write_record(tmp_path / "codes.vcd", finals)) == codes(*finals)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.read_codes(tmp_path / "absent.vcd")
+
+
+def test_garbled_record_fails(tmp_path):
+    text = (CASES / "qmon_codes.vcd").read_text()
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text(text.replace("#", "@", 3))
+    with pytest.raises(BenchError):
+        bench.read_codes(garbled)
+
+    cut = tmp_path / "cut.vcd"
+    cut.write_text(text[:text.index("$enddefinitions")])
+    with pytest.raises(BenchError):
+        bench.read_codes(cut)
+
+
+def test_unknown_code_fails(tmp_path):
+    path = write_record(tmp_path / "codes.vcd", [21, 19, 11, 9])
+    symbol = re.search(r"\$var wire 1 (\S+) c10_2 ", path.read_text()).group(1)
+    path.write_text(path.read_text() + f"#999\nx{symbol}\n")
+    with pytest.raises(BenchError, match="unknown"):
+        bench.read_codes(path)
+
+
+def test_missing_signal_fails(tmp_path):
+    path = write_record(tmp_path / "codes.vcd", [21, 19, 11, 9])
+    text = path.read_text()
+    symbol = re.search(r"\$var wire 1 (\S+) c11_4 ", text).group(1)
+    lines = [line for line in text.splitlines() if " c11_4 " not in line and line[1:] != symbol]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="c11_4"):
+        bench.read_codes(path)
+
+
+def test_unfinished_sequence_fails(tmp_path):
+    with pytest.raises(BenchError, match="end"):
+        bench.read_codes(write_record(tmp_path / "codes.vcd", [21, 19, 11, 9], finish=False))
+
+
+def test_reversed_bit_order_fails(tmp_path):
+    path = write_record(tmp_path / "codes.vcd", [22, 19, 11, 9])
+    text = path.read_text()
+    for k in range(bench.CODE_BITS):
+        text = text.replace(f" c00_{k} ", f" c00_tmp{bench.CODE_BITS - 1 - k} ")
+    path.write_text(text.replace("c00_tmp", "c00_"))
+    with pytest.raises(BenchError, match="last trial"):
+        bench.read_codes(path)
+
+
+# sequence
+
+def test_bench_timing_matches_wrapper():
+    text = (ROOT / "rtl" / "qmon_bench_cosim.v").read_text()
+    for name in ("ENABLE_CYCLES", "SWITCH_CYCLES", "CODE_CYCLES", "STROBE_CYCLES"):
+        found = re.search(rf"\.{name}\((\d+)\)", text)
+        assert found, name
+        assert int(found.group(1)) == getattr(bench, name), name
+
+
+def test_sequence_cycles():
+    # 10 + (3 + 4 * 5) + 3 * (6 + 3 + 4 * 5) + 1 finishing cycle
+    assert bench.sequence_cycles(enable=10, switch=6, code=2, strobe=3) == 121
+
+
+def test_strobe_cycles():
+    cycles = bench.strobe_cycles(enable=10, switch=6, code=2, strobe=3)
+    assert cycles[0] == [10, 15, 20, 25, 30]
+    assert [row[0] for row in cycles] == [10, 39, 68, 97]
+    assert cycles[-1][-1] + 3 + 1 == bench.sequence_cycles(enable=10, switch=6, code=2, strobe=3)
+
+
+def test_record_gives_presented_codes(tmp_path):
+    finals = [21, 19, 11, 9]
+    _, presented, rises = bench.read_record(write_record(tmp_path / "codes.vcd", finals))
+    assert presented == [trials(final) for final in finals]
+    assert len(rises) == 20
+
+
+# settling
+
+STEP_V = 4.4e-3
+
+
+def ladder_for(presented, offset=0.1):
+    return [[offset + STEP_V * code for code in row] for row in presented]
+
+
+def test_settled_levels():
+    presented = [trials(final) for final in (21, 19, 11, 9)]
+    filter_levels = [[0.05 + 0.3 * STEP_V * bit / 4 for bit in range(5)] for _ in range(4)]
+    drift, error, step = bench.settling(filter_levels, ladder_for(presented), presented)
+    assert drift == pytest.approx(0.3)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert step == pytest.approx(STEP_V)
+
+
+@pytest.mark.parametrize("where", [(0, 1), (3, 4)])
+def test_ladder_off_its_line(where):
+    presented = [trials(final) for final in (21, 19, 11, 9)]
+    ladder = ladder_for(presented)
+    ladder[where[0]][where[1]] += 0.5 * STEP_V
+    filter_levels = [[0.05] * 5 for _ in range(4)]
+    _, error, _ = bench.settling(filter_levels, ladder, presented)
+    assert 0.4 < error < 0.5
+
+
+def test_filter_drift_in_either_conversion():
+    presented = [trials(final) for final in (21, 19, 11, 9)]
+    for index in (0, 3):
+        filter_levels = [[0.05] * 5 for _ in range(4)]
+        filter_levels[index][-1] -= 0.25 * STEP_V
+        drift, _, _ = bench.settling(filter_levels, ladder_for(presented), presented)
+        assert drift == pytest.approx(0.25)
+
+
+def test_bad_settling_levels_fail():
+    presented = [trials(final) for final in (21, 19, 11, 9)]
+    flat = [[0.05] * 5 for _ in range(4)]
+    falling = [[0.1 - STEP_V * code for code in row] for row in presented]
+    with pytest.raises(BenchError, match="falls"):
+        bench.settling(flat, falling, presented)
+    with pytest.raises(BenchError, match="one code"):
+        bench.settling(flat, flat, [[16] * 5] * 4)
+    broken = ladder_for(presented)
+    broken[2][2] = float("nan")
+    with pytest.raises(BenchError):
+        bench.settling(flat, broken, presented)
+
+
+def test_strobes_off_the_windows_fail():
+    with pytest.raises(BenchError, match="cycles"):
+        bench.check_settling("", [[16] * 5] * 4, [])

@@ -12,11 +12,11 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor, the quadrature bench and the logic's OpenROAD flow are not built yet, and `signoff/pending` lists them.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is wired into the analog top, off in every sign-off bench, and its own bench is not in sign-off yet. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 3ca13be on a clean clone, except where the Run column names `signoff sim`. That run stopped when benches `loop` and `loop10` timed out at ff in their operating point, and the loop decks were mended after it (note "loop: operating point at ff lost in the tspc dividers"). Their rows come from `signoff sim` of the mended decks at the three corners, and `frontend` from `signoff sim` of the drawn cells, because the run stopped before it reached the divider's configuration. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit 3ca13be on a clean clone, except where the Run column names `signoff sim`, which ran on 2026-12-21. That run stopped when benches `loop` and `loop10` timed out at ff in their operating point, and the loop decks were mended after it (note "loop: operating point at ff lost in the tspc dividers"). Their rows come from `signoff sim` of the mended decks at the three corners, and `frontend` from `signoff sim` of the drawn cells, because the run stopped before it reached the divider's configuration. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,11 @@ The figures below come from the `.ci/run` of commit 3ca13be on a clean clone, ex
 | reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.5 | | | at most -42 | `pump` | transistors |
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.5 | 6.0 (top of the sweep) | at least 4.4 | `frontend`, signoff sim | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | `signoff run --only drc,lvs` | layout |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.51 | 1.74 | 1.46 | at most 6 | `quad`, signoff sim | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.62 | | | at most 6 | `quad`, signoff sim | transistors |
+| bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 126.6 | 106.1 | 158.1 | at least 60 | `bias`, signoff sim | transistors |
+| routing violations, row `flow_routing` | 0 | | | 0 | `flow`, signoff sim | OpenROAD flow |
+| worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 2.44 and 0.10 | | | at least 0 | `flow`, signoff sim | OpenROAD flow |
 | logic bench cases failed, of 21, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
 | logic outputs unknown after reset, row `logic_reset` | 0 | | | 0 | `logic` (Icarus) | RTL |
 
@@ -90,7 +95,7 @@ The table is bench `model` in the `.ci/run` of commit 3ca13be, all of it an esti
 
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `model` and the power of bench `loop10` at the same corner: -230.9 dB at tt (0.573 ps, 25.0 mW), -231.2 dB at ss (0.617 ps, 20.0 mW) and -229.7 dB at ff (0.599 ps, 29.6 mW). The power comes from `signoff sim` of bench `loop10` with the mended loop decks.
 
-The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers, so their rework is left to the quadrature bench, which judges that spread. Neither change was made in this revision.
+The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers. Bench `quad` puts up to 3.4 degrees of the worst sample's 4.62 on the buffers, and doubling every buffer device halved that term at the cost of about 9.6 mW (note "quad: core and buffer mismatch above their budget lines"), so the buffers were left as they are.
 
 ![phase noise by source at ss](doc/phase_noise.png)
 
@@ -123,7 +128,7 @@ The clock buffer's delay and the QVCO's swing (0.69 V peak differential on the f
 
 ## Tools
 
-The project needs the following on the PATH: `signoff`, the sign-off command that judges every row of the specification (only a run whose last line is `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code models and d_cosim, xschem, Magic, OpenVAF (`openvaf`), Verilator, Icarus Verilog, Yosys with read_slang, GNU make and Python 3 with the packages in `requirements.txt` (KLayout's Python module among them, for the layout plot). `signoff` itself runs KLayout, Magic and Netgen for the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (default `/opt/pdk`).
+The project needs the following on the PATH: `signoff`, the sign-off command that judges every row of the specification (only a run whose last line is `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code models and d_cosim, xschem, Magic, OpenVAF (`openvaf`), Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (bench `flow`), GNU make and Python 3 with the packages in `requirements.txt` (KLayout's Python module among them, for the layout plot). `signoff` itself runs KLayout, Magic and Netgen for the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Use
 
@@ -134,7 +139,7 @@ On a fresh machine, two commands do all the set-up and work:
 | `make lock-run` | netlists every schematic, draws the divider front end, runs bench `loop` at tt and plots `doc/lock_transient.png` |
 | `make test` | netlists every schematic, builds the logic's d_cosim library, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end, `make logic-synth` reads the logic into Yosys and fails on any warning, and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
+Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end, `make logic-synth` reads the logic into Yosys and fails on any warning, `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs the block benches at the crossings of the supply, temperature and passive ranges ("Corner crossings", outside CI), and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
 
 ## Benches
 
@@ -147,45 +152,32 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 | `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
+| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's inputs (off), both tanks started near full swing with Q a quarter period behind I; 14 ns (`scripts/quad_measure.py`) | `quad_error_deg`, the phase of each output pair and of the tanks |
+| `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
+| `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` |
 | `logic` | the logic through d_cosim in the behavioural loop: 14 runs of 12 to 70 us at an 80 ps step, 21 named cases, plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 
 The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the first feedback edge, and the reference phase is set from it. `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. Four planted faults, each a patch that sign-off applies to a copy, must be caught. `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch. `fault_circuit_model` (`tests/faults/filter_short_r1.patch`) draws R1 a tenth of its length, which row `phase_margin` must catch. `fault_circuit` (`tests/faults/pump_dump_source_on_out.patch`) ties a dump-buffer device of the pump to the pump output, about 120 uA into the filter, which row `ref_spur` must catch. `fault_layout` (`tests/faults/div2_cml_open_mp_via.patch`) leaves out the via that joins the halver's master node mp to its crossing track, which LVS must catch.
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
-## Ports
+The monitor's bench (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) drives the monitor's clock inputs through inverters sized like the clkbuf output stage, with the skew on Q, and runs the logic's monitor sequencer through d_cosim with shortened waits. It is not in sign-off yet, because one run takes about 5.4 CPU-hours a corner behind the monitor filter's 45 ns pole (note "qmon bench: run time of a skew").
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V |
-| ref | input | 125 MHz CMOS reference |
-| ck_i, ck_ib, ck_q, ck_qb | output | 4 GHz CMOS clocks, Q lagging I by 90 degrees, 120 fF each |
-| li_p, li_n, lq_p, lq_n | analog | tank nodes of the I and Q cores, to their coils |
-| rst_n | input | asynchronous reset, active low |
-| reg_clk, reg_wr, reg_addr[3:0], reg_wdata[7:0] | input | host register port, up to 50 MHz; reg_clk must run continuously at 5 MHz or more whenever lock is used |
-| reg_rdata[7:0] | output | register read data, reg_clk domain |
-| lock, cal_fail | output | status, reg_clk domain |
+## Ports, registers and logic
 
-The analog top takes band[2:0], park, cp_en, qmon_en, qmon_chop, qmon_exchange, qmon_code[4:0] and qmon_strobe from the logic, and gives it clk_logic, ref_buf and qmon_out. The monitor pins are not connected inside until the monitor is built.
+`doc/datasheet.md` gives the ports, the register map and the operating modes (reset, band search, lock, relock, manual and the monitors). The logic (`rtl/cadquadclock_logic.sv` and the modules beside it) runs on clk_logic, and reg_clk must run continuously at 5 MHz or more whenever lock is used.
 
-## Logic
+Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. Its final stage, in the `signoff sim` of 2026-12-21, gave:
 
-The logic (`rtl/cadquadclock_logic.sv` and the modules beside it) runs the plan's sequences on clk_logic: 64 cycles of bias wait, park closed for 1 us, then a band search from the top bit, each trial counting reference edges over 256 feedback cycles. Every trial's count is stored, and the search keeps whichever of its result r and r+1 counted nearer 256 (a fourth trial when r is 000). A search starts only after a full window has counted at least 200 reference edges, and shows cal_fail meanwhile. cal_fail is set when the chosen count is more than 3 off or lock is not declared within eight windows. Lock is declared after two windows within ±1 count, never with cal_fail; loss of lock is one window beyond 4 counts or a four-window running sum beyond ±2. With relock set, a loss of lock or a failed search starts the search again. A host-domain watchdog clears lock when clk_logic stops. The frequency monitor keeps the last window's feedback count, and the monitor sequencer runs the quadrature monitor's four conversions.
+| Figure | Value |
+|---|---|
+| standard cells, without fill and tap cells | 2,599, of which 589 are flip-flops |
+| core area | 81,979 um2 |
+| cell area, utilisation | 33,055 um2, 40 % |
+| power from report_power, default activity | 2.70 mW at the slow corner (1.60 V), 3.94 mW at the fast corner (1.95 V) |
+| flow time | about 17 minutes on two threads |
 
-reg_clk must run continuously at 5 MHz or more whenever lock is used. The register file leaves reset through its own synchroniser, so writes in the first two reg_clk cycles after rst_n rises are ignored; a host waits three reg_clk cycles. reg_rdata is registered: it shows the register addressed in the previous reg_clk cycle.
-
-| Address | Name | Bits | Access | Reset | Meaning |
-|---|---|---|---|---|---|
-| 0x0 | control | 0 manual, 1 relock, 2 monitor start (reads busy), 3 recalibrate | read and write; bits 2 and 3 are commands | 0 | manual holds the loop on the band register's code with park open and the pump on; relock restarts the search after a loss of lock or a failed search; writing 1 to bit 2 starts a monitor conversion, to bit 3 a new band search |
-| 0x1 | band | 2:0 | read and write | 0 | band code for manual mode |
-| 0x2 | status | 0 lock, 1 cal_fail, 2 search running, 3 busy, 6:4 band in use | read | 0 | |
-| 0x3, 0x4 | frequency | 0x3 bits 7:0, 0x4 bit 0 (bit 8) | read | 0 | feedback count of the last window, 256 at 4.000 GHz |
-| 0x5 | trial select | 2:0 | read and write | 0 | band code whose trial count 0x6 and 0x7 show |
-| 0x6, 0x7 | trial count | 0x6 bits 7:0, 0x7 bit 0 (bit 8), 0x7 bit 1 trialled | read | 0 | the stored count of that band's last trial, and whether it was trialled |
-| 0x8 | monitor skew | 7:0, signed | read | 0 | mean of the four signed monitor readings (readings with chop high count negative), in quarter steps of the ladder |
-| 0x9 to 0xC | monitor codes 0 to 3 | 4:0 | read | 0 | the four conversions' codes: 0 chop and exchange low, 1 exchange high, 2 chop high, 3 both high |
-| 0xD | state | 2:0 | read | 0 | sequencer state: 0 bias, 1 park, 2 settle, 3 count, 4 choose, 5 track, 6 manual |
-| 0xE, 0xF | | | read | 0 | read as 0 |
+The logic's power is reported apart from the analog power row. It is about ten times the 0.3 mW of the plan's budget, and half of it is the clock network at the flow's default activity.
 
 ## Layout of the repository
 

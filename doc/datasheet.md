@@ -1,0 +1,187 @@
+# cadquadclock datasheet
+
+cadquadclock is a 4.000 GHz quadrature clock generator for a four-lane, 8 Gb/s half-rate serial receiver on SKY130. It is an integer-N charge-pump PLL with a 125 MHz reference and a divide ratio of 32. A parallel-coupled quadrature LC VCO makes I and Q directly. Its coupling transistors are driven through series res_high_po resistors that form RC phase shifters with the coupling gates, which brings the coupling phase toward zero. Four CML-to-CMOS buffers drive ck_i, ck_ib, ck_q and ck_qb into 120 fF of clock distribution each. The I phases clock the data samplers and the Q phases the edge samplers.
+
+A synthesised logic block, clocked at 62.5 MHz from the feedback divider, runs the start-up sequence, a binary band search, lock and loss-of-lock detection, a register file and the quadrature monitor. The IP runs from 1.71 to 1.89 V over -40 to 125 C.
+
+```
+ ref -> refbuf -> pfd_tspc -up/dn-> pump -> filter -vctrl-> qvco: core I <-coupling-> core Q
+                     ^                         ^                 | li_p,li_n      | lq_p,lq_n
+                     | fb 125 MHz              | park            +-> clkbuf x2    +-> clkbuf x2 -> ck_i ck_ib ck_q ck_qb
+                     |                         |                 v                v                        |
+ tspc_div16 <- cml2cmos <- div2_cml <- div_inbuf (I)         div_inbuf (Q, dummy load)                     v
+     | tspc_div2                                                       qmon: swap cells, Gilbert cell, RC filter,
+     v clk_logic 62.5 MHz to the logic                                       StrongARM comparator, ladder
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| ref | input | 125 MHz CMOS reference |
+| ck_i, ck_ib, ck_q, ck_qb | output | 4.000 GHz CMOS clocks, Q lagging I by 90 degrees, 120 fF each |
+| li_p, li_n, lq_p, lq_n | analog | tank nodes of the I and Q cores, to their coils (about 2 nH differential, Q of 10) |
+| rst_n | input | asynchronous reset, active low |
+| reg_clk, reg_wr, reg_addr[3:0], reg_wdata[7:0] | input | host register port, up to 50 MHz |
+| reg_rdata[7:0] | output | register read data, reg_clk domain |
+| lock, cal_fail | output | status, reg_clk domain |
+
+reg_clk must run continuously at 5 MHz or more whenever lock is used, because a watchdog in the reg_clk domain clears lock when clk_logic stops. The register file leaves reset through its own synchroniser, so writes in the first two reg_clk cycles after rst_n rises are ignored. reg_rdata is registered and shows the register addressed in the previous reg_clk cycle.
+
+Between the logic and the analog top run band[2:0], park, cp_en, qmon_en, qmon_chop, qmon_exchange, qmon_code[4:0] and qmon_strobe from the logic, and clk_logic, ref_buf and qmon_out into it. Every logic output is a flip-flop output in the clk_logic domain.
+
+## Operating modes
+
+### Reset and start-up
+
+While rst_n is low every register holds its reset value, the band is 000, park is open and the pump is off. The VCO starts from bias_cgm alone, so clk_logic runs shortly after power-up whatever the logic does. After rst_n rises the sequencer waits 64 clk_logic cycles for the bias, then closes park, which pulls vctrl and the C1 node to vdd/2 through a poly divider, disables the pump, and waits 1 us.
+
+### Band search
+
+The search starts once a full window has counted at least 200 reference edges, and cal_fail is shown meanwhile. Each bit is set from the top. A trial waits 16 clk_logic cycles, then counts reference edges over 256 feedback cycles with a Gray-coded counter in the reference domain. Fewer than 256 edges means the VCO is fast, so the bit is kept. Every trial's count is stored, and the search keeps whichever of its result r and r+1 counted nearer 256 (code 000 gets a fourth trial). One count is 0.39 %, about 16 MHz, and a band step about 5 counts. If the chosen count is more than 3 counts off, no band reaches the target, so cal_fail is set and the loop is closed on that band.
+
+### Lock
+
+After the search park opens and the pump is enabled. Lock is declared after two successive windows within 1 count of 256, and never while cal_fail is set. If lock is not declared within eight windows, cal_fail is set. Loss of lock is one window more than 4 counts off, or a running sum of (count - 256) over the last four windows beyond 2, which catches a loop slipping a cycle every few microseconds. A stopped reference counts zero in a window that clk_logic still closes.
+
+### Relock
+
+With the register bit relock set, a loss of lock or a failed search starts the band search again at the next window end. Writing 1 to control bit 3 starts a new search at any time outside manual mode.
+
+### Manual
+
+The register bit manual holds the loop closed on the band register's code, with park open and the pump on. Entering manual during the bias wait takes over at its last cycle, so park never closes. Lock and loss of lock are still judged in manual mode. The transistor lock benches hold the logic's outputs at the manual-mode levels.
+
+### Monitors
+
+Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. One code step is 1 degree, and code 16 is 90 degrees. A conversion sequence takes about 460 clk_logic cycles (7.4 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
+
+The frequency monitor keeps the feedback count of the last window (256 at 4.000 GHz, one count 15.6 MHz).
+
+## Registers
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 manual, 1 relock, 2 monitor start (reads busy), 3 recalibrate | read and write; bits 2 and 3 are commands | 0 | manual holds the loop on the band register's code with park open and the pump on; relock restarts the search after a loss of lock or a failed search; writing 1 to bit 2 starts a monitor conversion, to bit 3 a new band search |
+| 0x1 | band | 2:0 | read and write | 0 | band code for manual mode |
+| 0x2 | status | 0 lock, 1 cal_fail, 2 search running, 3 busy, 6:4 band in use | read | 0 | |
+| 0x3, 0x4 | frequency | 0x3 bits 7:0, 0x4 bit 0 (bit 8) | read | 0 | feedback count of the last window, 256 at 4.000 GHz |
+| 0x5 | trial select | 2:0 | read and write | 0 | band code whose trial count 0x6 and 0x7 show |
+| 0x6, 0x7 | trial count | 0x6 bits 7:0, 0x7 bit 0 (bit 8), 0x7 bit 1 trialled | read | 0 | the stored count of that band's last trial, and whether it was trialled |
+| 0x8 | monitor skew | 7:0, signed | read | 0 | sum of the four signed monitor readings, in quarter degrees |
+| 0x9 to 0xC | monitor codes 0 to 3 | 4:0 | read | 0 | the four conversions' codes: 0 chop and exchange low, 1 exchange high, 2 chop high, 3 both high |
+| 0xD | state | 2:0 | read | 0 | sequencer state: 0 bias, 1 park, 2 settle, 3 count, 4 choose, 5 track, 6 manual |
+| 0xE, 0xF | | | read | 0 | read as 0 |
+
+## Performance
+
+"Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Runs named "CI" are the `.ci/run` of commit 3ca13be on a clean clone, 2026-12-21. Runs named "sim" are `signoff sim` of the same benches, 2026-12-21, as the Run column gives.
+
+| Figure | Limit | tt | ss | ff | From | Run |
+|---|---|---|---|---|---|---|
+| lowest frequency of continuous coverage up to 4 GHz (GHz) | at most 3.90 | 3.685 | 3.548 | 3.851 | transistors | `qvco`, CI |
+| highest frequency of continuous coverage from 4 GHz (GHz) | at least 4.10 | 4.441 | 4.301 | 4.596 | transistors | `qvco`, CI |
+| smallest overlap of adjacent bands (MHz) | at least 0 | 131 | 99.4 | 147 | transistors | `qvco`, CI |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 85.7 | 74.8 | 85.8 | transistors | `qvco`, CI |
+| start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | 0.573 | 0.617 | 0.599 | model estimate, divider extracted | `model`, CI |
+| reference spur at 125 MHz (dBc) | at most -42 | -76.4 | -75.4 | -78.1 | transistors | `pump`, CI |
+| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.5 | | | transistors | `pump`, CI |
+| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.51 | 1.74 | 1.46 | transistors | `quad`, sim |
+| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.62 | | | transistors | `quad`, sim |
+| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 60.9 | 55.6 | 55.8 | model | `model`, CI |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.0 | 20.0 | 29.6 | transistors | `loop10`, sim |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | not met | not run | not run | transistors | `qmon`, outside sign-off |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | not run | | | transistors | `qmon`, outside sign-off |
+| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
+| loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
+| lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
+| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.4 | 6.9 | 6.0 | model and transistors | `settle`, CI |
+| lock error over the last ten reference cycles (ps) | at most 40 | 10.0 | 12.0 | 13.7 | transistors | `loop`, sim |
+| phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, sim |
+| VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, sim |
+| correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, sim |
+| highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.5 | 6.0 | extracted | `frontend`, sim |
+| bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 126.6 | 106.1 | 158.1 | transistors | `bias`, sim |
+| logic bench cases failed, of 21 | 0 | 0 | | | logic in the model | `logic`, CI |
+| logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
+| routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, sim |
+| worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 2.44 and 0.10 | | | flow | `flow`, sim |
+
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.9 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `model` and the power of `loop10` at the same corner.
+
+Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's inputs, off. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles after 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 1.68 degrees (0.5 in the plan's budget) and the buffers add up to 3.40 degrees (2.6 in the budget). The worst sample read 4.79 degrees in a 40 ns run, so the 14 ns run reads about 0.2 degrees low where the buffer term is large.
+
+## Quadrature monitor
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| detector slope, four chop and exchange states (mV/deg) | 3.99 | 4.07 | 3.61 |
+| ladder step (mV) | 3.63 | 4.35 | 3.16 |
+| scale (deg per step) | 0.91 | 1.07 | 0.88 |
+| comparator offset (uV) | 66 | 42 | 86 |
+| filter settling after a chop or exchange change, to 0.1 step (ns) | 256 | 343 | 190 |
+
+These come from the block testbenches in `benches/dev/` on the schematics. The ladder and the Gilbert loads are the same res_high_po, fed from the same bias, so the scale does not follow the resistor corner. It does follow the transistor corner through the detector's gain, and a 10 degree skew reads 11.0, 9.4 and 11.4 steps at tt, ss and ff. The monitor draws 354 uA at tt when on, and the buffers supply about 0.71 mA more to charge its inputs. Off, its inputs load each clock with 9.9 fF. The logic's switch wait of 1.02 us after each chop or exchange change leaves the filter settled. Bench `qmon`, which runs the monitor on transistors through the logic's conversion sequence, is not in sign-off yet. With waits cut to what the filter needs, one skew still takes about 65 CPU-minutes, and its one finished run, at tt and -10 degrees on an earlier version of the cells, read codes 0 0 0 0. The reading rows stay open.
+
+## Power by block
+
+| Block (mW) | tt | ss | ff |
+|---|---|---|---|
+| bias_cgm | 0.21 | 0.20 | 0.22 |
+| refbuf and pfd_tspc | 0.19 | 0.18 | 0.22 |
+| pump and park | 1.66 | 1.59 | 1.93 |
+| qvco, two cores | 6.31 | 5.72 | 6.79 |
+| divider, front end extracted | 2.83 | 2.53 | 3.11 |
+| clkbuf x4 into 120 fF | 14.65 | 10.67 | 18.51 |
+| total, monitor off | 25.84 | 20.90 | 30.80 |
+| quadrature monitor, on (its own supply) | 0.64 | | |
+
+The block figures come from `benches/dev/power_blocks.sp` (`signoff sim` of 2026-12-21, transistors with the front end extracted), which gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. Charging the four 120 fF loads at 4 GHz alone takes 6.2 mW at tt.
+
+## Divider front end
+
+div_inbuf and div2_cml are drawn by `layout/frontend.tcl` in Magic and extracted for capacitance.
+
+| Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
+|---|---|---|---|---|
+| div_inbuf | 614 | 60.6 | no violation (KLayout deck and Magic) | 14 devices match |
+| div2_cml | 595 | 62.9 | no violation (KLayout deck and Magic) | 18 devices match |
+
+## Logic
+
+The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run.
+
+| Figure | Value |
+|---|---|
+| standard cells, without fill and tap cells | 2,599, of which 589 are flip-flops |
+| core area | 81,979 um2 |
+| cell area, utilisation | 33,055 um2, 40 % |
+| power from the flow's report_power, default activity | 2.70 mW at the slow corner, 3.94 mW at the fast corner |
+
+The logic's power is reported apart from the analog power row. It is well above the 0.3 mW of the plan's budget, and about half of it is the clock network at the flow's default switching activity.
+
+## Corner crossings
+
+The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`), and the results are in "Corner crossings". bias_cgm did not start at ss, -40 C and 1.71 V. Its start-up device now feeds ncore from vdd, and row `bias_start` holds the case at both ends of the supply and temperature ranges at every corner. Three cases remain open:
+
+| Crossing | Block | Effect |
+|---|---|---|
+| ss, 1.71 V, -40 C, passives high | cml2cmos | no output, so the feedback divider stops |
+| ss, 1.71 V, -40 C, passives high | clkbuf | outputs swing 0.48 to 0.81 V, so no clock edge reaches the samplers |
+| ff and ss at -40 C, passives high | qvco_core | band 7 reaches 63.7 to 67.1 MHz below its frequency at vdd/2, against 70 |
+
+## Plots
+
+![tuning curves at tt, ss and ff](tuning_curves.png)
+
+![lock transient at tt](lock_transient.png)
+
+![phase noise by source at ss](phase_noise.png)
+
+![div_inbuf and div2_cml](divider_layout.png)
+
+The tuning curves are bench `qvco` at the three corners, the lock transient bench `loop` at tt, the phase noise bench `model` at ss (an estimate from simulated sensitivities and device noise), and the layout is drawn from the GDS.
