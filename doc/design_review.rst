@@ -73,14 +73,18 @@ column says so.
      - blocks ``qmon_read``
      - An identical swap cell on Q, held straight, a second pair of conversions with I and Q exchanged
        between the Gilbert cell's ports, and equal load on all four clocks.
-     - Rows ``qmon_read`` and ``qmon_read_mismatch``. The monitor is not built yet, so both are pending.
+     - Rows ``qmon_read`` and ``qmon_read_mismatch``. The monitor is built with four identical swap cells,
+       so every clock passes one closed gate, and its inputs load each clock with 9.9 fF off and 24.6 fF on
+       in every chop and exchange state. Its bench is not in sign-off yet, so both rows are pending.
    * - 7
      - The quadrature budget counted one buffer and the best coupling ratio. A pair of buffers at 0.6 ps
        each and m = 0.3 give 6.4 degrees, over the limit for a quarter of seed draws.
      - blocks ``quad_error``
      - sigma(delay) at most 0.4 ps for each clkbuf, coupling ratio at least 0.4 with residual coupling
        phase at most 20 degrees, and equal monitor loading. The budget is 5.4 degrees.
-     - Rows ``quad_error`` and ``quad_error_corners`` come with the quadrature bench and are pending.
+     - Rows ``quad_error`` and ``quad_error_corners`` (bench ``quad``): 1.46 to 1.74 degrees at the corners
+       and 4.62 degrees worst of 20 samples. The core and buffer terms measure 1.68 and 3.40 degrees against
+       0.5 and 2.6 in the budget (note "quad: core and buffer mismatch above their budget lines").
    * - 8
      - The bench table came to 246 to 267 CPU-minutes, at least 31 minutes on eight cores, with the
        20-minute loop runs started late.
