@@ -2,7 +2,6 @@
 
 .include $ROOT/spice/qvco.spice
 .include $ROOT/spice/divider.spice
-.include $ROOT/spice/qmon.spice
 .include $ROOT/spice/analog_top.spice
 
 * band, logic levels and filter preset, all set again by the control block

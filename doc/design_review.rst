@@ -75,7 +75,8 @@ column says so.
        between the Gilbert cell's ports, and equal load on all four clocks.
      - Rows ``qmon_read`` and ``qmon_read_mismatch``. The monitor is built with four identical swap cells,
        so every clock passes one closed gate, and its inputs load each clock with 9.9 fF off and 24.6 fF on
-       in every chop and exchange state. Its bench is not in sign-off yet, so both rows are pending.
+       in every chop and exchange state. It is not yet instanced in the analog top, and its bench is not in
+       sign-off yet, so both rows are pending.
    * - 7
      - The quadrature budget counted one buffer and the best coupling ratio. A pair of buffers at 0.6 ps
        each and m = 0.3 give 6.4 degrees, over the limit for a quarter of seed draws.

@@ -12,7 +12,7 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is wired into the analog top, off in every sign-off bench, and its own bench is not in sign-off yet. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is built and loads the four clocks in bench `quad`. It is not yet instanced in the analog top, because bench `loop` ran about twice as slow with it and passed its 60-minute time-out (note "loop: run time with the monitor in the analog top"), and its own bench is not in sign-off yet. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
 
 ## Results
 

@@ -125,7 +125,7 @@ Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extra
 | comparator offset (uV) | 66 | 42 | 86 |
 | filter settling after a chop or exchange change, to 0.1 step (ns) | 256 | 343 | 190 |
 
-These come from the block testbenches in `benches/dev/` on the schematics. The ladder and the Gilbert loads are the same res_high_po, fed from the same bias, so the scale does not follow the resistor corner. It does follow the transistor corner through the detector's gain, and a 10 degree skew reads 11.0, 9.4 and 11.4 steps at tt, ss and ff. The monitor draws 354 uA at tt when on, and the buffers supply about 0.71 mA more to charge its inputs. Off, its inputs load each clock with 9.9 fF. The logic's switch wait of 1.02 us after each chop or exchange change leaves the filter settled. Bench `qmon`, which runs the monitor on transistors through the logic's conversion sequence, is not in sign-off yet. With waits cut to what the filter needs, one skew still takes about 65 CPU-minutes, and its one finished run, at tt and -10 degrees on an earlier version of the cells, read codes 0 0 0 0. The reading rows stay open.
+These come from the block testbenches in `benches/dev/` on the schematics. The ladder and the Gilbert loads are the same res_high_po, fed from the same bias, so the scale does not follow the resistor corner. It does follow the transistor corner through the detector's gain, and a 10 degree skew reads 11.0, 9.4 and 11.4 steps at tt, ss and ff. The monitor draws 354 uA at tt when on, and the buffers supply about 0.71 mA more to charge its inputs. Off, its inputs load each clock with 9.9 fF. The monitor is not yet instanced in the analog top, because the whole-loop bench ran about twice as slow with it. Bench `quad` holds it as the load of the four clocks. The logic's switch wait of 1.02 us after each chop or exchange change leaves the filter settled. Bench `qmon`, which runs the monitor on transistors through the logic's conversion sequence, is not in sign-off yet. With waits cut to what the filter needs, one skew still takes about 65 CPU-minutes, and its one finished run, at tt and -10 degrees on an earlier version of the cells, read codes 0 0 0 0. The reading rows stay open.
 
 ## Power by block
 
