@@ -89,6 +89,17 @@ def tank_edges(waveform, cycles, hysteresis):
     return {name: checked_edges(f"tank {name}", edges, time, cycles) for name, edges in found.items()}
 
 
+def output_swings(waveform, edges, cycles):
+    """Peak-to-peak swing (V) of each output over the two windows that the phases use."""
+    time = waveform.time
+    swings = {}
+    for name in ("i", "q", "ib", "qb"):
+        inside = time >= edges[name][-2 * cycles - 2]
+        value = waveform.column(f"ck_{name}")[inside]
+        swings[name] = float(value.max() - value.min())
+    return swings
+
+
 def measure(waveform, cycles=WINDOW_CYCLES, tolerance=SETTLE_TOLERANCE_DEG, hysteresis=DEFAULT_HYSTERESIS):
     for name in COLUMNS:
         waveform.column(name)
@@ -110,6 +121,11 @@ def measure(waveform, cycles=WINDOW_CYCLES, tolerance=SETTLE_TOLERANCE_DEG, hyst
     results["tank_quad_error_deg"] = worst_error(tank_phases)
     results.update({f"tank_phase_{key}_deg": value for key, value in tank_phases.items()})
     results["settle_change_deg"] = change
+
+    supply = float(np.median(waveform.column("supply")))
+    swings = output_swings(waveform, outputs, cycles)
+    results["swing_pct"] = 100 * min(swings.values()) / supply
+    results.update({f"swing_{name}_v": value for name, value in swings.items()})
     results["freq_ghz"] = 1e-9 / period
     return results
 

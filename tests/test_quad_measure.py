@@ -32,15 +32,16 @@ def square(time, frequency, delay, edge=EDGE):
     return VDD * level
 
 
-def clocks(path, phases, tank=(0.0, 90.0), frequency=FREQUENCY, length=LENGTH, stop=None):
+def clocks(path, phases, tank=(0.0, 90.0), frequency=FREQUENCY, length=LENGTH, stop=None, swings=(1, 1, 1, 1)):
     """Outputs rising at the given phases (deg) of i, q, ib and qb, tanks at the given phases of i and q.
 
-    With stop set, ck_qb is held low from that time on.
+    Each output spans the given share of vdd, centred on vdd/2. With stop set, ck_qb is held
+    low from that time on.
     """
     time = np.arange(0, length + STEP / 2, STEP)
     columns = {"time": time}
-    for name, phase in zip(("ck_i", "ck_q", "ck_ib", "ck_qb"), phases):
-        wave = square(time, frequency, phase / 360 / frequency)
+    for name, phase, swing in zip(("ck_i", "ck_q", "ck_ib", "ck_qb"), phases, swings):
+        wave = VDD / 2 + swing * (square(time, frequency, phase / 360 / frequency) - VDD / 2)
         if stop is not None and name == "ck_qb":
             wave = np.where(time < stop, wave, 0.0)
         columns[name] = wave
@@ -123,6 +124,30 @@ def test_cli_prints_figure(tmp_path):
     results = parse(done.stdout)
     assert results["quad_error_deg"] == pytest.approx(3, abs=0.05)
     assert set(results) >= {"phase_i_q_deg", "phase_q_ib_deg", "phase_ib_qb_deg", "phase_qb_i_deg"}
+
+
+def test_swing_is_the_smallest_output_share_of_vdd(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), swings=(1.0, 0.62, 0.9, 0.8))
+    results = measure(read_wrdata(path))
+    assert results["swing_pct"] == pytest.approx(62, abs=0.1)
+    assert results["swing_q_v"] == pytest.approx(0.62 * VDD, rel=1e-3)
+    assert results["swing_i_v"] == pytest.approx(VDD, rel=1e-3)
+
+
+def test_swing_smallest_in_both_orders(tmp_path):
+    first = measure(read_wrdata(clocks(tmp_path / "a.dat", (0, 90, 180, 270), swings=(0.5, 0.95, 0.95, 0.95))))
+    second = measure(read_wrdata(clocks(tmp_path / "b.dat", (0, 90, 180, 270), swings=(0.95, 0.95, 0.95, 0.5))))
+    assert first["swing_pct"] == pytest.approx(50, abs=0.1)
+    assert second["swing_pct"] == pytest.approx(50, abs=0.1)
+
+
+def test_swing_ignores_the_start(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), swings=(0.9, 0.9, 0.9, 0.9))
+    data = np.loadtxt(path, skiprows=1)
+    # an overshoot of ck_i to 2.5 V in the first nanosecond lies outside the windows
+    data[data[:, 0] < 1e-9, 1] = 2.5
+    np.savetxt(path, data, fmt="%.12e", header="time ck_i ck_q ck_ib ck_qb di dq supply", comments="")
+    assert measure(read_wrdata(path))["swing_pct"] == pytest.approx(90, abs=0.1)
 
 
 # failures
