@@ -50,13 +50,18 @@ tuning-plot: deps netlists layout
 	$(PYTHON) scripts/plot_tuning.py tt=$(TUNING_RUN)/tt ss=$(TUNING_RUN)/ss ff=$(TUNING_RUN)/ff \
 	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, divider front end extracted'
 
-.PHONY: noise-plot
+.PHONY: noise-plot noise-corners
 
-NOISE_RUN := build/signoff/cadquadclock.sim.model/spec/model/ss
+NOISE_RUN := build/signoff/cadquadclock.sim.noise/spec/noise
 
-noise-plot: deps netlists logic-cosim layout
-	signoff sim signoff/cadquadclock.toml model --corner ss
-	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/noise.csv --out doc/phase_noise.png --run 'bench model at ss'
+noise-plot: deps netlists layout
+	signoff sim signoff/cadquadclock.toml noise --corner ss
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/ss/noise.csv --out doc/phase_noise.png --run 'bench noise at ss'
+
+# the jitter rows run at ss alone, so the tt and ff figures of the datasheet come from here
+noise-corners: deps netlists layout
+	signoff sim signoff/cadquadclock.toml noise --corner tt,ss,ff
+	cat $(NOISE_RUN)/../table.md
 
 test: deps netlists logic-cosim layout
 	$(PYTHON) -m pytest -q tests

@@ -213,12 +213,15 @@ def open_loop_gain(frequency, icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0):
     return icp * filter_impedance(s, r1, c1, c2, r3, c3) * kvco / (ndiv * s) * np.exp(-s * delay)
 
 
-def phase_margin(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e3, high=1e10):
-    """Phase margin (deg) and unity-gain frequency (Hz) of the charge-pump loop."""
-    values = dict(icp=icp, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, kvco=kvco, ndiv=ndiv, delay=delay)
+def checked_loop(what, **values):
     for name, value in values.items():
         if not math.isfinite(value) or value < 0 or (value == 0 and name not in ("c3", "r3", "delay")):
-            raise FitError(f"phase margin: {name} = {value} is not a usable value")
+            raise FitError(f"{what}: {name} = {value} is not a usable value")
+
+
+def phase_margin(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e3, high=1e10):
+    """Phase margin (deg) and unity-gain frequency (Hz) of the charge-pump loop."""
+    checked_loop("phase margin", icp=icp, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, kvco=kvco, ndiv=ndiv, delay=delay)
 
     def magnitude(frequency):
         return abs(open_loop_gain(frequency, icp, r1, c1, c2, r3, c3, kvco, ndiv, delay)) - 1.0
@@ -243,6 +246,31 @@ def phase_margin(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e3, high=1
     while margin > 180.0:
         margin -= 360.0
     return margin, crossover
+
+
+def closed_loop_bandwidth(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e3, high=1e10):
+    """Frequency (Hz) where the closed-loop transfer G/(1+G) falls 3 dB below its low-frequency value."""
+    checked_loop("closed-loop bandwidth", icp=icp, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, kvco=kvco, ndiv=ndiv,
+                 delay=delay)
+
+    def excess(frequency):
+        gain = open_loop_gain(frequency, icp, r1, c1, c2, r3, c3, kvco, ndiv, delay)
+        return abs(gain / (1 + gain)) ** 2 - 0.5
+
+    grid = np.logspace(math.log10(low), math.log10(high), 400)
+    above = np.array([excess(f) for f in grid]) > 0
+    if not above[0] or above[-1]:
+        raise FitError(f"the closed loop does not fall 3 dB between {low:g} and {high:g} Hz")
+    # the last fall through -3 dB, so a dip between peaks is not taken for the band edge
+    fall = int(np.flatnonzero(above[:-1] & ~above[1:])[-1])
+    lower, upper = grid[fall], grid[fall + 1]
+    for _ in range(80):
+        middle = math.sqrt(lower * upper)
+        if excess(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    return math.sqrt(lower * upper)
 
 
 def worst(results):

@@ -12,10 +12,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench_run import BenchError, Corner, log, ngspice, printed, table  # noqa: E402
-from model_fit import (FitError, all_crossings, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
-                       evaluate, first_after, fit_polynomial, fit_tuning, local_fit, phase_margin,
-                       ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
-from noise_budget import noise_bench  # noqa: E402
+from model_fit import (FitError, all_crossings, closed_loop_bandwidth, crossings, cycle_frequency,  # noqa: E402
+                       cycle_means, divider_delay, evaluate, first_after, fit_polynomial, fit_tuning, local_fit,
+                       phase_margin, ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
+from noise_budget import lock_point, noise_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 125e6
@@ -698,6 +698,16 @@ def model_bench(corner):
     log(f"worst phase margin {margin:.2f} deg, {where}")
     print(f"phase_margin_deg = {margin:.3f}", flush=True)
 
+    code = blocks["centre"]
+    loop = lock_point(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN)
+    values = [loop[name] for name in ("icp", "r1", "c1", "c2", "r3", "c3", "kvco", "ndiv", "delay")]
+    _, crossover = phase_margin(*values)
+    bandwidth = closed_loop_bandwidth(*values)
+    log(f"lock point band {code}, vctrl {loop['vctrl']:.3f} V: Icp {loop['icp'] * 1e6:.1f} uA, "
+        f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, C3 {loop['c3'] * 1e12:.3f} pF")
+    print(f"crossover_mhz = {crossover / 1e6:.4f}", flush=True)
+    print(f"bandwidth_3db_mhz = {bandwidth / 1e6:.4f}", flush=True)
+
     osdi = osdi_library(corner)
     lock_step, lost_step = lock_run(corner, fitted, osdi, "lock_step", "step")
     lock_stop, lost_stop = lock_run(corner, fitted, osdi, "lock_stop", "stop")
@@ -706,17 +716,24 @@ def model_bench(corner):
     print(f"lol_stop_us = {lost_stop * 1e6:.3f}", flush=True)
     print(f"lock_time_us = {max(lock_step, lock_stop) * 1e6:.3f}", flush=True)
 
+
+def noise_run(corner):
+    blocks = measure_blocks(corner)
+    parameters, _ = fit_model(corner, blocks)
     code = blocks["centre"]
     noise_bench(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN)
 
 
+BENCHES = {"model": model_bench, "settle": settle_bench, "noise": noise_run}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("model", "settle"))
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
     try:
         corner = Corner()
-        (model_bench if arguments.bench == "model" else settle_bench)(corner)
+        BENCHES[arguments.bench](corner)
     except (BenchError, FitError) as error:
         print(f"model_loop: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from model_fit import (FitError, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
+from model_fit import (FitError, closed_loop_bandwidth, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
                        fit_polynomial, fit_tuning, first_after, local_fit, phase_margin, ramp_capacitance,
                        read_table, response_error_pct, stage_delay, tuning_frequency, worst)
 
@@ -59,6 +59,60 @@ def test_margin_falls_with_third_pole():
     icp, _, expected = textbook_loop()
     margin, _ = phase_margin(icp, R1, C1, C2, 1.5e3, 1.2e-12, KVCO, NDIV)
     assert 0 < margin < expected - 1
+
+
+# closed-loop bandwidth
+
+def second_order_loop(damping, natural):
+    """R1-C1 filter alone (C2 negligible), so G = (2 zeta wn s + wn^2)/s^2."""
+    c1 = 100e-12
+    omega = 2 * math.pi * natural
+    r1 = 2 * damping / (omega * c1)
+    icp = 100e-6
+    kvco = omega ** 2 * c1 * NDIV / icp
+    return dict(icp=icp, r1=r1, c1=c1, c2=1e-18, r3=0.0, c3=0.0, kvco=kvco, ndiv=NDIV)
+
+
+def test_bandwidth_known_answer():
+    # second-order type-2 loop, 3 dB at wn*sqrt(1 + 2z^2 + sqrt((1 + 2z^2)^2 + 1)), and unity gain
+    # at wn*sqrt(2z^2 + sqrt(4z^4 + 1))
+    damping = 1 / math.sqrt(2)
+    loop = second_order_loop(damping, 1e6)
+    squared = 1 + 2 * damping ** 2
+    assert closed_loop_bandwidth(**loop) == pytest.approx(1e6 * math.sqrt(squared + math.sqrt(squared ** 2 + 1)),
+                                                          rel=0.005)
+    _, crossover = phase_margin(**loop)
+    assert crossover == pytest.approx(1e6 * math.sqrt(2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1)),
+                                      rel=0.005)
+
+
+def test_bandwidth_catches_factor_of_two():
+    loop = second_order_loop(1 / math.sqrt(2), 1e6)
+    nominal = closed_loop_bandwidth(**loop)
+    for scale in (2.0, 0.5):
+        scaled = dict(loop, kvco=loop["kvco"] * scale)
+        assert abs(closed_loop_bandwidth(**scaled) / nominal - 1) > 0.2
+
+
+def test_bandwidth_above_crossover_with_peaking():
+    icp, crossover, _ = textbook_loop()
+    bandwidth = closed_loop_bandwidth(icp, R1, C1, C2, 0.0, 0.0, KVCO, NDIV)
+    assert crossover < bandwidth < 3 * crossover
+
+
+def test_bandwidth_refuses_a_loop_that_never_falls():
+    loop = second_order_loop(1 / math.sqrt(2), 1e6)
+    with pytest.raises(FitError, match="does not fall"):
+        closed_loop_bandwidth(**loop, high=1e5)
+
+
+@pytest.mark.parametrize("name", ["icp", "r1", "c1", "kvco"])
+def test_bandwidth_refuses_bad_values(name):
+    values = dict(icp=400e-6, r1=R1, c1=C1, c2=C2, r3=1.5e3, c3=1e-12, kvco=KVCO, ndiv=NDIV)
+    for bad in (0.0, -1.0, float("nan")):
+        values[name] = bad
+        with pytest.raises(FitError):
+            closed_loop_bandwidth(**values)
 
 
 @pytest.mark.parametrize("name", ["icp", "r1", "c1", "kvco"])

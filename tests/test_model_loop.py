@@ -19,6 +19,12 @@ def test_fails_outside_signoff():
     assert "= " not in done.stdout
 
 
+def test_noise_fails_outside_signoff():
+    done = run("noise")
+    assert done.returncode != 0
+    assert "jitter_ps" not in done.stdout
+
+
 def test_fails_on_missing_netlist(tmp_path):
     done = run("settle", SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "none.spice"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
