@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/qvco.spice
 .include $ROOT/spice/divider.spice
+.include $ROOT/benches/qmon_loads.sp
 .include $ROOT/spice/analog_top.spice
 
 * band, logic levels and filter preset, all set again by the control block

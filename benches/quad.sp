@@ -2,7 +2,7 @@ cadquadclock quadrature error at the four clock buffer outputs, no trim
 
 .include $ROOT/spice/qvco.spice
 .include $ROOT/spice/divider.spice
-.include $ROOT/spice/qmon.spice
+.include $ROOT/benches/qmon_loads.sp
 
 * the band that the search picks at each corner, keyed on the supply, with vctrl at vdd/2
 .param band={vdd < 1.75 ? 2 : vdd > 1.85 ? 6 : 4}

@@ -29,4 +29,8 @@ xbuf_ib vdd vss li_n li_p ck_ib vbn clkbuf
 xbuf_q vdd vss lq_p lq_n ck_q vbn clkbuf
 xbuf_qb vdd vss lq_n lq_p ck_qb vbn clkbuf
 
+* quadrature monitor on the four clocks
+xqmon vdd vss ck_i ck_ib ck_q ck_qb vbn vbp qmon_en qmon_chop qmon_exchange
++ qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4 qmon_strobe qmon_out qmon
+
 .ends
