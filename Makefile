@@ -63,12 +63,20 @@ noise-corners: deps netlists layout
 	signoff sim signoff/cadquadclock.toml noise --corner tt,ss,ff
 	cat $(NOISE_RUN)/../table.md
 
+# The configurations run side by side, so the divider's fills the cores that the main one
+# leaves idle in its last loop runs. Each log is printed whole when both have ended.
 test: deps netlists logic-cosim layout
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config >build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 .PHONY: layout layout-plot
 

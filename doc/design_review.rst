@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
 corner and recomputing its budgets. Every fault below was shown with a failing case, and the plan was
-fixed without easing a requirement. A second review of the plan added the last two rows. Where the part
-that a finding concerns is not built yet, the covering row stands in ``signoff/pending`` and the last
-column says so.
+fixed without easing a requirement. A second review of the plan added rows 9 and 10, and a review of the
+built loop rows 11 and 12. Where the part that a finding concerns is not built yet, the covering row
+stands in ``signoff/pending`` and the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +114,25 @@ column says so.
        loss-of-lock and watchdog cases run at that minimum reg_clk.
      - Rows ``lol_step`` and ``lol_stop`` (bench ``model``), and logic bench case ``reg_clk_5mhz``, in
        which the host clock runs at 5 MHz.
+   * - 11
+     - The built sign-off took about two hours on eight cores against CI's limit of 7,200 s, before the
+       monitor's rows were added. The noise budget took 14 of bench ``model``'s 21 minutes at every corner
+       though its rows run at ss alone, the powered-down monitor doubled the loop decks' run time, and one
+       run of bench ``qmon`` cost 5.4 CPU-hours.
+     - every landing
+     - The noise budget in its own bench ``noise``, run at ss. The loop decks and bench ``quad`` hold the
+       monitor's swap cells alone, with its powered-down core left out and its current printed by bench
+       ``qmon``. The two configurations run side by side. A two-section monitor filter with a hold.
+     - The elapsed time that ``.ci/run`` prints at every landing; rows ``qmon_read`` and
+       ``qmon_read_mismatch``.
+   * - 12
+     - At the ss sign-off corner the clock outputs swing 0.27 to 1.33 V on 1.71 V, and at ss, -40 C and
+       1.71 V cml2cmos and clkbuf give no output, because their self-biased inverters need Vthn + abs(Vthp)
+       close to the supply. No row saw the swing.
+     - no clock at a legal operating point
+     - A clock path without self-biased input inverters, with full swing at every corner and crossing.
+     - Row ``clock_swing`` (bench ``quad``, at least 90 % of vdd at every corner), pending at ss, and the
+       corner crossings.
 
 The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
 range at ss, and found them sound. Rows now cover all three. Bench ``model`` estimates the jitter from

@@ -12,7 +12,7 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is built and loads the four clocks in bench `quad`. It is not yet instanced in the analog top, because bench `loop` ran about twice as slow with it and passed its 60-minute time-out (note "loop: run time with the monitor in the analog top"), and its own bench is not in sign-off yet. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is instanced in the analog top on the four clocks. With qmon_en low its core (Gilbert cell, filter, comparator and ladder) draws no current and its swap cells are open. The loop decks and bench `quad` therefore hold the monitor as its four swap cells alone (`benches/qmon_loads.sp`), which load the clocks as the whole monitor does, and leave the powered-down core out. The whole monitor made a 3 ns piece of bench `quad` run 76 % longer (18.0 against 10.2 s at tt), and bench `loop` about twice as slow (note "loop: run time with the monitor in the analog top"). Bench `qmon` runs the whole monitor and prints the current of the core that the other benches leave out. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
 
 ## Results
 
@@ -78,7 +78,7 @@ The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-plot`).
 
 ## Noise and reference spur
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `model` ends with the noise budget (`scripts/noise_budget.py`) at the loop's lock point: the band nearest 4.000 GHz and the vctrl at which it runs there. The pump and filter come from .noise at the bias points of the reference cycle. The QVCO's phase noise comes from its impulse sensitivity function, measured with 25 charge kicks across one transient, and from .noise at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, and the reference buffer come from the same method applied to their edges (`scripts/noise_edges.py`). Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz. The notes "Noise budget", "QVCO phase noise from the impulse sensitivity function" and "Divider and reference edge noise" give the method and its approximations.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `noise` measures the blocks and fits the loop as bench `model` does, then runs the noise budget (`scripts/noise_budget.py`) at the loop's lock point: the band nearest 4.000 GHz and the vctrl at which it runs there. The pump and filter come from .noise at the bias points of the reference cycle. The QVCO's phase noise comes from its impulse sensitivity function, measured with 25 charge kicks across one transient, and from .noise at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, and the reference buffer come from the same method applied to their edges (`scripts/noise_edges.py`). Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz. The notes "Noise budget", "QVCO phase noise from the impulse sensitivity function" and "Divider and reference edge noise" give the method and its approximations.
 
 | Source, rms jitter (fs) | tt | ss | ff |
 |---|---|---|---|
@@ -99,7 +99,7 @@ The pump sets the jitter at every corner. Its figure is an upper bound, because 
 
 ![phase noise by source at ss](doc/phase_noise.png)
 
-The plot is bench `model` at ss, drawn by `scripts/plot_noise.py` (`make noise-plot`).
+The plot is bench `noise` at ss in `signoff sim` of 2026-12-21 (0.617 ps), drawn by `scripts/plot_noise.py`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
 
 Bench `pump` measures the reference spur. It runs the QVCO at the corner to find the band nearest 4.000 GHz, the vctrl of 4.000 GHz, Kvco and the control port's capacitance there, then bias, refbuf, pfd_tspc, pump and filter on transistors with that capacitance on vctrl. The feedback edge comes from a source through 1 kohm and is moved until the pump's net charge a cycle is zero, which is where the locked loop sits. The spur is 20 log10(Kvco A / (2 f_ref)) for the 125 MHz component A of vctrl.
 
@@ -145,14 +145,15 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 
 | Bench | Holds | Prints |
 |---|---|---|
-| `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.2 us | `lock_error_ps`, `start_error_ps` |
+| `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.1 us | `lock_error_ps`, `start_error_ps` |
 | `loop10` | the same deck started in phase for ten reference cycles, then with the reference 50 ps late and 50 ps early | `power_mw`, `divide_ratio`, `correction_sign` |
 | `qvco` | the QVCO with its real loads (div_inbuf and the divider on I, the dummy div_inbuf on Q, two clkbufs into 120 fF on each tank), bias_cgm and the coils of the loop benches; a vctrl ramp across the window for each band code, then seven start-up runs from different kicks of both tanks | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `reach_mhz`, `wrong_sense_starts`, Kvco at each band's lock point, the control-port C-V and `iq_error_deg` |
-| `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands, runs the model with the logic from reset, then a 10 % reference step or a stopped reference, and ends with the noise budget at the lock point | `phase_margin_deg`, `lol_step_us`, `lol_stop_us`, `lock_time_us`, `jitter_ps` |
+| `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands and the loop gain's unity-gain frequency and closed-loop 3 dB bandwidth at the lock point, then runs the model with the logic from reset, followed by a 10 % reference step or a stopped reference | `phase_margin_deg`, `crossover_mhz`, `bandwidth_3db_mhz`, `lol_step_us`, `lol_stop_us`, `lock_time_us` |
+| `noise` | the same block measurements and fit as `model`, then the noise budget at the lock point: .noise of the pump and filter, charge kicks and .noise along the cycle of the QVCO, the divider and the reference buffer (`scripts/noise_budget.py`); run at ss alone in sign-off, where the jitter rows are | `jitter_ps` and the term of each source |
 | `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
-| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's inputs (off), both tanks started near full swing with Q a quarter period behind I; 14 ns (`scripts/quad_measure.py`) | `quad_error_deg`, the phase of each output pair and of the tanks |
+| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
 | `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` |
 | `logic` | the logic through d_cosim in the behavioural loop: 14 runs of 12 to 70 us at an 80 ps step, 21 named cases, plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
