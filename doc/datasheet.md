@@ -87,12 +87,15 @@ Runs named "CI" are the `.ci/run` of commit 3ca13be on a clean clone, 2026-12-21
 | smallest overlap of adjacent bands (MHz) | at least 0 | 131 | 99.4 | 147 | transistors | `qvco`, CI |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 85.7 | 74.8 | 85.8 | transistors | `qvco`, CI |
 | start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | 0.573 | 0.617 | 0.599 | model estimate, divider extracted | `model`, CI |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | 0.573 | 0.617 | 0.599 | model estimate, divider extracted | `noise`, sim |
 | reference spur at 125 MHz (dBc) | at most -42 | -76.4 | -75.4 | -78.1 | transistors | `pump`, CI |
 | reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.5 | | | transistors | `pump`, CI |
-| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.51 | 1.74 | 1.46 | transistors | `quad`, sim |
+| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.52 | 1.74 | 1.46 | transistors | `quad`, sim |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 91.3 | 61.9 (not met) | 101.6 | transistors | `quad`, sim |
 | quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.62 | | | transistors | `quad`, sim |
 | phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 60.9 | 55.6 | 55.8 | model | `model`, CI |
+| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.89 (not met) | 3.55 | 2.18 | model | `model`, sim |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | | 4.81 | 6.33 | 3.35 | model | `model`, sim |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.0 | 20.0 | 29.6 | transistors | `loop10`, sim |
 | monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | not met | not run | not run | transistors | `qmon`, outside sign-off |
 | monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | not run | | | transistors | `qmon`, outside sign-off |
@@ -111,9 +114,9 @@ Runs named "CI" are the `.ci/run` of commit 3ca13be on a clean clone, 2026-12-21
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, sim |
 | worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 2.44 and 0.10 | | | flow | `flow`, sim |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.9 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `model` and the power of `loop10` at the same corner.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.9 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `noise` and the power of `loop10` at the same corner.
 
-Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's inputs, off. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles after 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 1.68 degrees (0.5 in the plan's budget) and the buffers add up to 3.40 degrees (2.6 in the budget). The worst sample read 4.79 degrees in a 40 ns run, so the 14 ns run reads about 0.2 degrees low where the buffer term is large.
+Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles after 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 1.68 degrees (0.5 in the plan's budget) and the buffers add up to 3.40 degrees (2.6 in the budget). The worst sample read 4.79 degrees in a 40 ns run, so the 14 ns run reads about 0.2 degrees low where the buffer term is large.
 
 ## Quadrature monitor
 
@@ -125,7 +128,7 @@ Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extra
 | comparator offset (uV) | 66 | 42 | 86 |
 | filter settling after a chop or exchange change, to 0.1 step (ns) | 256 | 343 | 190 |
 
-These come from the block testbenches in `benches/dev/` on the schematics. The ladder and the Gilbert loads are the same res_high_po, fed from the same bias, so the scale does not follow the resistor corner. It does follow the transistor corner through the detector's gain, and a 10 degree skew reads 11.0, 9.4 and 11.4 steps at tt, ss and ff. The monitor draws 354 uA at tt when on, and the buffers supply about 0.71 mA more to charge its inputs. Off, its inputs load each clock with 9.9 fF. The monitor is not yet instanced in the analog top, because the whole-loop bench ran about twice as slow with it. Bench `quad` holds it as the load of the four clocks. The logic's switch wait of 1.02 us after each chop or exchange change leaves the filter settled. Bench `qmon`, which runs the monitor on transistors through the logic's conversion sequence, is not in sign-off yet. With waits cut to what the filter needs, one skew still takes about 65 CPU-minutes, and its one finished run, at tt and -10 degrees on an earlier version of the cells, read codes 0 0 0 0. The reading rows stay open.
+These come from the block testbenches in `benches/dev/` on the schematics. The ladder and the Gilbert loads are the same res_high_po, fed from the same bias, so the scale does not follow the resistor corner. It does follow the transistor corner through the detector's gain, and a 10 degree skew reads 11.0, 9.4 and 11.4 steps at tt, ss and ff. The monitor draws 354 uA at tt when on, and the buffers supply about 0.71 mA more to charge its inputs. Off, its inputs load each clock with 9.9 fF. The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current, so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out, which made a piece of bench `quad` run 43 % faster at the same time points. The logic's switch wait of 1.02 us after each chop or exchange change leaves the filter settled. Bench `qmon`, which runs the monitor on transistors through the logic's conversion sequence, is not in sign-off yet. With waits cut to what the filter needs, one skew still takes about 65 CPU-minutes, and its one finished run, at tt and -10 degrees on an earlier version of the cells, read codes 0 0 0 0. The reading rows stay open.
 
 ## Power by block
 
@@ -184,4 +187,4 @@ The specification allows any supply from 1.71 to 1.89 V and any temperature from
 
 ![div_inbuf and div2_cml](divider_layout.png)
 
-The tuning curves are bench `qvco` at the three corners, the lock transient bench `loop` at tt, the phase noise bench `model` at ss (an estimate from simulated sensitivities and device noise), and the layout is drawn from the GDS.
+The tuning curves are bench `qvco` at the three corners, the lock transient bench `loop` at tt, the phase noise bench `noise` at ss (an estimate from simulated sensitivities and device noise), and the layout is drawn from the GDS.
