@@ -219,6 +219,23 @@ def checked_loop(what, **values):
             raise FitError(f"{what}: {name} = {value} is not a usable value")
 
 
+def falls_through_zero(function, grid):
+    """Indices k where function is above zero at grid[k] and not above it at grid[k + 1]."""
+    above = np.array([function(value) for value in grid]) > 0
+    return np.flatnonzero(above[:-1] & ~above[1:]), above
+
+
+def geometric_bisection(function, lower, upper, steps=80):
+    """Point between lower (function above zero) and upper (not above) where it falls through zero."""
+    for _ in range(steps):
+        middle = math.sqrt(lower * upper)
+        if function(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    return math.sqrt(lower * upper)
+
+
 def phase_margin(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e3, high=1e10):
     """Phase margin (deg) and unity-gain frequency (Hz) of the charge-pump loop."""
     checked_loop("phase margin", icp=icp, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, kvco=kvco, ndiv=ndiv, delay=delay)
@@ -227,18 +244,10 @@ def phase_margin(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e3, high=1
         return abs(open_loop_gain(frequency, icp, r1, c1, c2, r3, c3, kvco, ndiv, delay)) - 1.0
 
     grid = np.logspace(math.log10(low), math.log10(high), 400)
-    above = np.array([magnitude(f) for f in grid]) > 0
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    falls, above = falls_through_zero(magnitude, grid)
     if falls.size != 1 or not above[0]:
         raise FitError(f"the loop gain crosses unity {falls.size} times between {low:g} and {high:g} Hz")
-    lower, upper = grid[falls[0]], grid[falls[0] + 1]
-    for _ in range(80):
-        middle = math.sqrt(lower * upper)
-        if magnitude(middle) > 0:
-            lower = middle
-        else:
-            upper = middle
-    crossover = math.sqrt(lower * upper)
+    crossover = geometric_bisection(magnitude, grid[falls[0]], grid[falls[0] + 1])
     gain = open_loop_gain(crossover, icp, r1, c1, c2, r3, c3, kvco, ndiv, delay)
     # the delay term wraps the angle, so the phase is taken from its parts
     angle = np.angle(gain * np.exp(2j * math.pi * crossover * delay)) - 2 * math.pi * crossover * delay
@@ -258,19 +267,11 @@ def closed_loop_bandwidth(icp, r1, c1, c2, r3, c3, kvco, ndiv, delay=0.0, low=1e
         return abs(gain / (1 + gain)) ** 2 - 0.5
 
     grid = np.logspace(math.log10(low), math.log10(high), 400)
-    above = np.array([excess(f) for f in grid]) > 0
+    falls, above = falls_through_zero(excess, grid)
     if not above[0] or above[-1]:
         raise FitError(f"the closed loop does not fall 3 dB between {low:g} and {high:g} Hz")
     # the last fall through -3 dB, so a dip between peaks is not taken for the band edge
-    fall = int(np.flatnonzero(above[:-1] & ~above[1:])[-1])
-    lower, upper = grid[fall], grid[fall + 1]
-    for _ in range(80):
-        middle = math.sqrt(lower * upper)
-        if excess(middle) > 0:
-            lower = middle
-        else:
-            upper = middle
-    return math.sqrt(lower * upper)
+    return geometric_bisection(excess, grid[falls[-1]], grid[falls[-1] + 1])
 
 
 def worst(results):

@@ -106,22 +106,14 @@ def test_bandwidth_refuses_a_loop_that_never_falls():
         closed_loop_bandwidth(**loop, high=1e5)
 
 
+@pytest.mark.parametrize("function", [phase_margin, closed_loop_bandwidth])
 @pytest.mark.parametrize("name", ["icp", "r1", "c1", "kvco"])
-def test_bandwidth_refuses_bad_values(name):
+def test_loop_figures_refuse_bad_values(function, name):
     values = dict(icp=400e-6, r1=R1, c1=C1, c2=C2, r3=1.5e3, c3=1e-12, kvco=KVCO, ndiv=NDIV)
     for bad in (0.0, -1.0, float("nan")):
         values[name] = bad
         with pytest.raises(FitError):
-            closed_loop_bandwidth(**values)
-
-
-@pytest.mark.parametrize("name", ["icp", "r1", "c1", "kvco"])
-def test_margin_refuses_bad_values(name):
-    values = dict(icp=400e-6, r1=R1, c1=C1, c2=C2, r3=1.5e3, c3=1e-12, kvco=KVCO, ndiv=NDIV)
-    for bad in (0.0, -1.0, float("nan")):
-        values[name] = bad
-        with pytest.raises(FitError):
-            phase_margin(**values)
+            function(**values)
 
 
 # fits
