@@ -139,7 +139,7 @@ On a fresh machine, two commands do all the set-up and work:
 | `make lock-run` | netlists every schematic, draws the divider front end, runs bench `loop` at tt and plots `doc/lock_transient.png` |
 | `make test` | netlists every schematic, builds the logic's d_cosim library, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end, `make logic-synth` reads the logic into Yosys and fails on any warning, `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs the block benches at the crossings of the supply, temperature and passive ranges ("Corner crossings", outside CI), and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
+Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end, `make logic-synth` reads the logic into Yosys and fails on any warning, `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs the block benches at the crossings of the supply, temperature and passive ranges ("Corner crossings", outside CI), `make noise-corners` runs bench `noise` at tt, ss and ff (the jitter rows run at ss alone), and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
 
 ## Benches
 
