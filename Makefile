@@ -65,7 +65,7 @@ noise-corners: deps netlists layout
 
 # The configurations run side by side, so the divider's fills the cores that the main one
 # leaves idle in its last loop runs. Each log is printed whole when both have ended.
-test: deps netlists logic-cosim layout
+test: deps netlists logic-cosim qmon-cosim layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/signoff
 	@pids=""; \

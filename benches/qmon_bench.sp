@@ -1,8 +1,16 @@
 * quadrature monitor between clock drivers and the monitor sequencer
-* The run deck sets skew (deg), period, edge, logic_period and start_time, and
-* defines the d_cosim model monitor_logic with the path of its library.
+* The run deck sets logic_period and start_time, defines the d_cosim model monitor_logic
+* with the path of its library, and drives in_i, in_ib, in_q and in_qb with the clock
+* sources, Q lagging I by 90 deg plus the injected skew.
+*
+* The clock sources stop, resting high, from 1 ns after each edge that closes the
+* monitor's hold until 1 ns before the next track phase, so the successive approximation
+* runs without the 4 GHz clocks. With every clock input low the detector output is
+* balanced. The coupling of the running clocks into the held level is therefore not
+* simulated in this bench.
 
 vsupply vdd 0 {vdd}
+vmonitor vddm 0 {vdd}
 xbias vdd 0 vbn vbp bias_cgm
 
 * clock driver, sized as the output stage of clkbuf
@@ -14,16 +22,6 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20 ad='int((nf+1)/2) * 
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
-
-* clock phases
-* The drivers invert, so each source runs half a period ahead of its clock.
-* Q lags I by 90 deg plus the injected skew.
-.param phase_i = {period}
-.param phase_q = {period*(1 + (90 + skew)/360)}
-vi in_i 0 pulse(0 {vdd} {phase_i + period/2} {edge} {edge} {period/2 - edge} {period})
-vib in_ib 0 pulse(0 {vdd} {phase_i} {edge} {edge} {period/2 - edge} {period})
-vq in_q 0 pulse(0 {vdd} {phase_q + period/2} {edge} {edge} {period/2 - edge} {period})
-vqb in_qb 0 pulse(0 {vdd} {phase_q} {edge} {edge} {period/2 - edge} {period})
 
 xdrive_i in_i ck_i vdd 0 qmon_clock_driver
 xdrive_ib in_ib ck_ib vdd 0 qmon_clock_driver
@@ -69,5 +67,5 @@ rcode3 code3_s qmon_code3 2k
 rcode4 code4_s qmon_code4 2k
 rstrobe strobe_s qmon_strobe 2k
 
-xmonitor vdd 0 ck_i ck_ib ck_q ck_qb vbn vbp qmon_en qmon_chop qmon_exchange
+xmonitor vddm 0 ck_i ck_ib ck_q ck_qb vbn vbp qmon_en qmon_chop qmon_exchange
 + qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4 qmon_strobe qmon_out qmon

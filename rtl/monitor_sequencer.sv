@@ -18,11 +18,17 @@ module monitor_sequencer #(
     output logic [7:0]      skew
 );
 
-  typedef enum logic [1:0] {
-    IDLE   = 2'd0,
-    WAIT   = 2'd1,
-    STROBE = 2'd2,
-    FINISH = 2'd3
+  // The monitor's filter tracks while qmon_code is zero and holds otherwise, so the
+  // code is zero exactly while the filter settles. During a conversion the code
+  // changes one bit at an edge (DROP clears a rejected bit an edge after the next
+  // trial bit is set) and never passes through zero, which keeps the hold closed.
+  typedef enum logic [2:0] {
+    IDLE   = 3'd0,
+    TRACK  = 3'd1,
+    WAIT   = 3'd2,
+    STROBE = 3'd3,
+    DROP   = 3'd4,
+    FINISH = 3'd5
   } state_t;
 
   state_t     state;
@@ -32,6 +38,7 @@ module monitor_sequencer #(
   logic       decision;
   logic [4:0] trial_bit;
   logic [4:0] kept;
+  logic [4:0] rejected;
 
   bit_synchronizer comparator_synchronizer (
       .clk(clk),
@@ -61,20 +68,31 @@ module monitor_sequencer #(
       qmon_exchange <= 1'b0;
       qmon_code     <= '0;
       qmon_strobe   <= 1'b0;
+      rejected      <= '0;
       codes         <= '0;
       skew          <= '0;
     end else begin
       case (state)
         IDLE: begin
           if (start) begin
-            state         <= WAIT;
+            state         <= TRACK;
             timer         <= 8'(ENABLE_CYCLES - 1);
             conversion    <= 2'd0;
             bit_index     <= 3'd4;
             qmon_en       <= 1'b1;
             qmon_chop     <= 1'b0;
             qmon_exchange <= 1'b0;
-            qmon_code     <= 5'b10000;
+            qmon_code     <= '0;
+          end
+        end
+
+        TRACK: begin
+          if (timer == 8'd0) begin
+            state     <= WAIT;
+            timer     <= 8'(CODE_CYCLES - 1);
+            qmon_code <= 5'b10000;
+          end else begin
+            timer <= timer - 8'd1;
           end
         end
 
@@ -91,16 +109,17 @@ module monitor_sequencer #(
         STROBE: begin
           if (timer == 8'd0) begin
             qmon_strobe <= 1'b0;
-            state       <= WAIT;
 
             if (bit_index != 3'd0) begin
-              qmon_code <= kept | (trial_bit >> 1);
+              state     <= DROP;
+              qmon_code <= qmon_code | (trial_bit >> 1);
+              rejected  <= decision ? 5'b00000 : trial_bit;
               bit_index <= bit_index - 3'd1;
-              timer     <= 8'(CODE_CYCLES - 1);
             end else begin
+              state             <= TRACK;
               codes[conversion] <= kept;
               bit_index         <= 3'd4;
-              qmon_code         <= 5'b10000;
+              qmon_code         <= '0;
               timer             <= 8'(SWITCH_CYCLES - 1);
               conversion        <= conversion + 2'd1;
               {qmon_chop, qmon_exchange} <= conversion + 2'd1;
@@ -109,6 +128,12 @@ module monitor_sequencer #(
           end else begin
             timer <= timer - 8'd1;
           end
+        end
+
+        DROP: begin
+          state     <= WAIT;
+          timer     <= 8'(CODE_CYCLES - 1);
+          qmon_code <= qmon_code & ~rejected;
         end
 
         FINISH: begin

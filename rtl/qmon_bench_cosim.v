@@ -8,15 +8,14 @@ module qmon_bench_cosim (
     output wire [29:0] dout
 );
 
-  // Run at 500 MHz with waits of 300 ns after enable and after each switch and
-  // 26 ns after each code. The detector filter settles with 45 ns and the ladder
-  // tap with 5.5 ns, so a step of 70 codes on the filter and 8 codes on the
-  // ladder are both within 0.1 code at the strobe. The bench checks both before
-  // every strobe and fails a run that has not settled.
+  // Run at 500 MHz. The monitor's filter tracks for 30 ns after each switch (24 ns
+  // after the enable) and settles a 35-step reversal to a tenth of a step in about
+  // 18 ns at tt; the ladder tap settles in the 8 ns after each code. The bench checks
+  // both before every hold and strobe and fails a run that has not settled.
   monitor_sequencer #(
-      .ENABLE_CYCLES(150),
-      .SWITCH_CYCLES(150),
-      .CODE_CYCLES(13),
+      .ENABLE_CYCLES(12),
+      .SWITCH_CYCLES(15),
+      .CODE_CYCLES(4),
       .STROBE_CYCLES(3)
   ) monitor (
       .clk(din[3]),

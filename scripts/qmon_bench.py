@@ -21,15 +21,16 @@ LIBRARY = Path("build/qmon/qmon_bench_cosim.so")
 
 FREQUENCY = 4e9
 EDGE = 30e-12
-STEP = 5e-12
+STEP = 10e-12
+MAX_STEP = 200e-12
 SKEWS = (-10, 10, -5, 5, 0)
 LSB_DEG = 1.0
 
 # sequencer timing, as set in rtl/qmon_bench_cosim.v
 LOGIC_PERIOD = 2e-9
-ENABLE_CYCLES = 150
-SWITCH_CYCLES = 150
-CODE_CYCLES = 13
+ENABLE_CYCLES = 12
+SWITCH_CYCLES = 15
+CODE_CYCLES = 4
 STROBE_CYCLES = 3
 START_CYCLE = 4
 
@@ -38,26 +39,57 @@ CONVERSIONS = ("c00", "c01", "c10", "c11")
 CHOP_SIGN = {"c00": 1, "c01": 1, "c10": -1, "c11": -1}
 CODE_BITS = 5
 
-# settling, read on the monitor's own filter and ladder nets before each strobe
+# settling, read on the monitor's own held filter and ladder nets
 FILTER = ("xmonitor.filt_p", "xmonitor.filt_n")
 LADDER = ("xmonitor.ref_p", "xmonitor.ref_n")
 WINDOW = 1e-9
+TRACK_WINDOW = 2e-9
 SETTLED_CODES = 0.2
+# Settled, the detector's average still wanders by up to 0.16 codes between two windows
+# at ff; 0.25 codes bounds the filter's residual at the hold to about 0.2 codes.
+TRACKED_CODES = 0.25
+
+# The clock sources run from CLOCK_LEAD before each track phase to CLOCK_TAIL after the
+# edge that closes the hold, and rest high otherwise, which leaves every clock input low.
+CLOCK_LEAD = 1e-9
+CLOCK_TAIL = 1e-9
+
+# monitor supply with qmon_en low, clocks at rest, before the start
+OFF_WINDOW = (-5e-9, -1e-9)
+
+# The comparator regenerates in a few tens of ps, which steps of up to MAX_STEP resolve
+# wrongly: a -9 code input once decided high. A source on its own node puts a corner
+# every GUARD_STEP for GUARD_SPAN after each strobe edge, and ngspice steps on every corner.
+GUARD_SPAN = 0.5e-9
+GUARD_STEP = 10e-12
 
 
 # conversion sequence
 
+def strobe_cycles(enable=ENABLE_CYCLES, switch=SWITCH_CYCLES, code=CODE_CYCLES, strobe=STROBE_CYCLES):
+    """Logic cycles from the start edge to each rising strobe, conversion by conversion.
+
+    Each conversion tracks with code 0, loads code 16 and strobes after code cycles; after
+    each strobe one edge sets the next trial bit and the next clears a rejected bit.
+    """
+    rows = []
+    first = enable + code
+    for _ in CONVERSIONS:
+        rows.append([first + bit * (strobe + 1 + code) for bit in range(CODE_BITS)])
+        first = rows[-1][-1] + strobe + switch + code
+    return rows
+
+
 def sequence_cycles(enable=ENABLE_CYCLES, switch=SWITCH_CYCLES, code=CODE_CYCLES, strobe=STROBE_CYCLES):
     """Logic cycles from the start edge to the edge that loads the skew register."""
-    conversion = strobe + (CODE_BITS - 1) * (code + strobe)
-    return enable + conversion + (len(CONVERSIONS) - 1) * (switch + conversion) + 1
+    return strobe_cycles(enable, switch, code, strobe)[-1][-1] + strobe + 1
 
 
-def strobe_cycles(enable=ENABLE_CYCLES, switch=SWITCH_CYCLES, code=CODE_CYCLES, strobe=STROBE_CYCLES):
-    """Logic cycles from the start edge to each rising strobe, conversion by conversion."""
-    conversion = strobe + (CODE_BITS - 1) * (code + strobe)
-    first = [enable + index * (conversion + switch) for index in range(len(CONVERSIONS))]
-    return [[start + bit * (code + strobe) for bit in range(CODE_BITS)] for start in first]
+def track_cycles(enable=ENABLE_CYCLES, switch=SWITCH_CYCLES, code=CODE_CYCLES, strobe=STROBE_CYCLES):
+    """For each conversion, the edge that sets code 0 (track) and the edge that sets code 16 (hold)."""
+    rows = strobe_cycles(enable, switch, code, strobe)
+    starts = [0] + [row[-1] + strobe for row in rows[:-1]]
+    return [(begin, row[0] - code) for begin, row in zip(starts, rows)]
 
 
 def start_time(period=LOGIC_PERIOD):
@@ -66,6 +98,56 @@ def start_time(period=LOGIC_PERIOD):
 
 def stop_time(period=LOGIC_PERIOD):
     return start_time(period) + (sequence_cycles() + 2) * period
+
+
+def edge_time(cycle, period=LOGIC_PERIOD):
+    return start_time(period) + cycle * period
+
+
+def clock_windows(period=LOGIC_PERIOD):
+    return [(edge_time(begin, period) - CLOCK_LEAD, edge_time(hold, period) + CLOCK_TAIL)
+            for begin, hold in track_cycles()]
+
+
+def clock_points(delay, period, edge, windows, high):
+    """Corners of a gated clock source: the pulse train of period, rising at delay + k period
+    and falling half a period later, inside each window, and high outside.
+
+    A window starts on the first falling edge inside it and ends on the last completed
+    rising edge, so the source never jumps.
+    """
+    if period <= 0 or not 0 < edge < period / 2:
+        raise BenchError(f"clock period {period} and edge {edge} do not make a pulse train")
+    points = [(0.0, high)]
+    previous = 0.0
+    for begin, end in windows:
+        if not previous <= begin < end:
+            raise BenchError(f"clock windows out of order at {begin:.4g} s")
+        previous = end
+        fall = delay + period / 2 + math.ceil((begin - delay - period / 2) / period) * period
+        while fall + period / 2 + edge <= end:
+            rise = fall + period / 2
+            points += [(fall, high), (fall + edge, 0.0), (rise, 0.0), (rise + edge, high)]
+            fall += period
+    return points
+
+
+def guard_points(edges, span=GUARD_SPAN, step=GUARD_STEP):
+    """Corners every step for span after each edge, alternating 0 and 1 mV."""
+    count = int(round(span / step))
+    times = sorted({edge + k * step for edge in edges for k in range(count + 1)})
+    if not times or times[0] <= 0:
+        raise BenchError("step guard: no edges, or an edge at or before zero")
+    return [(0.0, 0.0)] + [(time, 1e-3 * (index % 2)) for index, time in enumerate(times)]
+
+
+def pwl_text(name, node, points):
+    pairs = [f"{time:.12g} {level:.6g}" for time, level in points]
+    lines = [f"{name} {node} 0 pwl("]
+    for k in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[k:k + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 # reading
@@ -123,6 +205,15 @@ def read_record(path):
         presented = [[trial.at(time - 1e-13) for time in strobes[k:k + CODE_BITS]]
                      for k in range(0, strobes.size, CODE_BITS)]
         rises = traces["strobe"].rises()
+        if rises.size != strobes.size:
+            raise BenchError(f"{path}: {rises.size} strobes rose and {strobes.size} fell")
+
+        # the monitor tracks while the code is 0, so from the first strobe of a conversion
+        # to a cycle after its last, which covers the last decision, the code never may be
+        for first, last in zip(rises[::CODE_BITS], rises[CODE_BITS - 1::CODE_BITS] + LOGIC_PERIOD):
+            if trial.ever(0, first, last):
+                raise BenchError(f"{path}: the code passed through 0 between {first * 1e9:.2f} and "
+                                 f"{last * 1e9:.2f} ns, which opens the hold")
         codes = {}
         for index, name in enumerate(CONVERSIONS):
             bits = [traces[f"{name}_{k}"] for k in range(CODE_BITS - 1, -1, -1)]
@@ -142,7 +233,7 @@ def read_record(path):
 
 
 def settling(filter_levels, ladder_levels, trial_codes):
-    """Worst drift of the filter within a conversion and worst ladder error, both in codes.
+    """Worst drift of the held filter within a conversion and worst ladder error, both in codes.
 
     Each argument holds one row a conversion and one column a strobe. The ladder's step comes from
     a straight line through its levels against the codes presented, so a tap that has not settled
@@ -165,32 +256,72 @@ def settling(filter_levels, ladder_levels, trial_codes):
     return float(filter_drift), float(ladder_error), float(step)
 
 
+def tracking(early, late, step):
+    """Worst change of the filter between the last two TRACK_WINDOW before each hold, in codes."""
+    early = np.asarray(early, dtype=float)
+    late = np.asarray(late, dtype=float)
+    if early.size != len(CONVERSIONS) or late.size != early.size:
+        raise BenchError("tracking needs two filter levels before every hold")
+    if not (np.all(np.isfinite(early)) and np.all(np.isfinite(late))) or not step > 0:
+        raise BenchError("tracking: a level or the step is not finite")
+    return float(np.max(np.abs(late - early)) / step)
+
+
+def off_current(text):
+    """Monitor supply current with qmon_en low, in uA; the supply source sinks it."""
+    try:
+        return -printed(text, "monitor_off") * 1e6
+    except ValueError:
+        raise BenchError("monitor_off is not a number") from None
+
+
 # simulation
 
 def deck_text(corner, monitor, library, skew):
     recorded = ["busy", "strobe"] + [f"code{k}" for k in range(CODE_BITS)]
     recorded += [f"{name}_{k}" for name in CONVERSIONS for k in range(CODE_BITS)]
+    period = 1 / FREQUENCY
+    phase_i = period
+    phase_q = period * (1 + (90 + skew) / 360)
+    windows = clock_windows()
+    # the drivers invert, so each source runs half a period ahead of its clock
+    sources = [("vi", "in_i", phase_i + period / 2), ("vib", "in_ib", phase_i),
+               ("vq", "in_q", phase_q + period / 2), ("vqb", "in_qb", phase_q)]
     lines = [f"quadrature monitor bench, skew {skew:+g} deg",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
              f'.include "{monitor}"',
-             f".param skew={skew:g} period={1 / FREQUENCY:.6g} edge={EDGE:.6g}",
              f".param logic_period={LOGIC_PERIOD:.6g} start_time={start_time():.6g}",
              f'.include "{ROOT / BENCH_DECK}"',
-             f'.model monitor_logic d_cosim simulation="{library}" delay=100p',
-             # xspice lowers trtol to 1 for the whole circuit; the default of 7 takes
-             # about 30% fewer analog steps and matches the benches without xspice
-             ".option method=trap xtrtol=7",
-             ".control",
-             f"save v(qmon_out) {' '.join(f'v({net})' for net in FILTER + LADDER)}",
-             f"tran {STEP:.3g} {stop_time():.6g}",
-             f"eprvcd {' '.join(recorded)} > {vcd_name(skew)}",
-             f"let filter = v({FILTER[0]}) - v({FILTER[1]})",
-             f"let ladder = v({LADDER[0]}) - v({LADDER[1]})"]
+             f"* clock sources, Q {90 + skew:g} deg behind I, resting high while the hold is closed"]
+    lines += [pwl_text(name, node, clock_points(delay, period, EDGE, windows, corner.vdd))
+              for name, node, delay in sources]
+    strobes = [edge_time(cycle) for cycles in strobe_cycles() for cycle in cycles]
+    lines += ["* step guard at every strobe, on a node of its own",
+              pwl_text("vguard", "guard", guard_points(strobes))]
+    lines += [f'.model monitor_logic d_cosim simulation="{library}" delay=100p',
+              # xspice lowers trtol to 1 for the whole circuit; the default of 7 takes
+              # about 30% fewer analog steps and matches the benches without xspice
+              ".option method=trap xtrtol=7",
+              ".control",
+              f"save v(qmon_out) i(vmonitor) {' '.join(f'v({net})' for net in FILTER + LADDER)}",
+              f"tran {STEP:.3g} {stop_time():.6g} 0 {MAX_STEP:.3g}",
+              f"eprvcd {' '.join(recorded)} > {vcd_name(skew)}",
+              f"let filter = v({FILTER[0]}) - v({FILTER[1]})",
+              f"let ladder = v({LADDER[0]}) - v({LADDER[1]})",
+              f"meas tran monitor_off avg i(vmonitor) from={start_time() + OFF_WINDOW[0]:.6g} "
+              f"to={start_time() + OFF_WINDOW[1]:.6g}"]
+    for index, (_, hold) in enumerate(track_cycles()):
+        edge = edge_time(hold)
+        # the detector's average wanders by about 0.5 mV from one ns to the next at ff, so
+        # each window spans two
+        lines += [f"meas tran tracked_{index}_early avg filter from={edge - 2 * TRACK_WINDOW:.6g} "
+                  f"to={edge - TRACK_WINDOW:.6g}",
+                  f"meas tran tracked_{index}_late avg filter from={edge - TRACK_WINDOW:.6g} to={edge:.6g}"]
     for index, cycles in enumerate(strobe_cycles()):
         for bit, cycle in enumerate(cycles):
             # the window closes on the clock edge, ahead of the strobe and its kickback
-            edge = start_time() + cycle * LOGIC_PERIOD
+            edge = edge_time(cycle)
             span = f"from={edge - WINDOW:.6g} to={edge:.6g}"
             lines += [f"meas tran filter_{index}_{bit} avg filter {span}",
                       f"meas tran ladder_{index}_{bit} avg ladder {span}"]
@@ -213,7 +344,7 @@ def children_seconds():
 
 
 def check_settling(text, presented, rises):
-    edges = [start_time() + cycle * LOGIC_PERIOD for cycles in strobe_cycles() for cycle in cycles]
+    edges = [edge_time(cycle) for cycles in strobe_cycles() for cycle in cycles]
     if len(rises) != len(edges) or any(not edge < rise < edge + LOGIC_PERIOD / 2
                                        for edge, rise in zip(edges, rises)):
         raise BenchError("the strobes do not rise on the cycles that the settling windows assume")
@@ -221,25 +352,32 @@ def check_settling(text, presented, rises):
     filter_levels = [[printed(text, f"filter_{i}_{b}") for b in range(shape[1])] for i in range(shape[0])]
     ladder_levels = [[printed(text, f"ladder_{i}_{b}") for b in range(shape[1])] for i in range(shape[0])]
     drift, error, step = settling(filter_levels, ladder_levels, presented)
-    if drift > SETTLED_CODES or error > SETTLED_CODES:
-        raise BenchError(f"not settled at the strobes: the filter moved {drift:.2f} codes within a conversion "
-                         f"and the ladder stood {error:.2f} codes off its line, against {SETTLED_CODES}")
-    return drift, error, step
+    moved = tracking([printed(text, f"tracked_{i}_early") for i in range(shape[0])],
+                     [printed(text, f"tracked_{i}_late") for i in range(shape[0])], step)
+    if drift > SETTLED_CODES or error > SETTLED_CODES or moved > TRACKED_CODES:
+        raise BenchError(f"not settled: the filter moved {moved:.2f} codes between the last two "
+                         f"{TRACK_WINDOW * 1e9:g} ns of tracking (against {TRACKED_CODES}) and "
+                         f"{drift:.2f} codes while held, and the ladder stood {error:.2f} codes off "
+                         f"its line (both against {SETTLED_CODES})")
+    return drift, error, step, moved
 
 
 def measure(corner, monitor, library, skews):
     readings = {}
+    currents = []
     for skew in skews:
         before = children_seconds()
         text = ngspice(corner, run_name(skew), deck_text(corner, monitor, library, skew))
         codes, presented, rises = read_record(corner.folder / vcd_name(skew))
-        drift, error, step = check_settling(text, presented, rises)
+        drift, error, step, moved = check_settling(text, presented, rises)
+        currents.append(off_current(text))
         readings[skew] = reading(codes)
         listed = " ".join(f"{name} {codes[name]}" for name in CONVERSIONS)
         print(f"skew {skew:+g} deg: {listed}, reads {readings[skew]:+.2f} deg, "
-              f"cpu {children_seconds() - before:.0f} s; filter drift {drift:.3f} codes, "
-              f"ladder {error:.3f} codes off its line of {step * 1e3:.3f} mV a code", flush=True)
-    return readings
+              f"cpu {children_seconds() - before:.0f} s; filter moved {moved:.3f} codes before the hold "
+              f"and {drift:.3f} codes while held, ladder {error:.3f} codes off its line of "
+              f"{step * 1e3:.3f} mV a code", flush=True)
+    return readings, max(currents)
 
 
 def main(argv=None):
@@ -261,7 +399,8 @@ def main(argv=None):
         # every skew runs the same library and top, even if either is rebuilt meanwhile
         for path in (monitor, library):
             shutil.copyfile(path, corner.folder / path.name)
-        readings = measure(corner, corner.folder / monitor.name, corner.folder / library.name, args.skews)
+        readings, current = measure(corner, corner.folder / monitor.name, corner.folder / library.name,
+                                    args.skews)
         error, skew = worst_error(readings)
     except BenchError as error:
         log(f"qmon_bench: {error}")
@@ -269,6 +408,7 @@ def main(argv=None):
 
     log(f"worst reading error at skew {skew:+g} deg, cpu {children_seconds():.0f} s in all")
     print(f"read_error_deg = {error:.3f}")
+    print(f"off_current_ua = {current:.4f}")
     return 0
 
 

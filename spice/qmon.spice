@@ -11,10 +11,13 @@ xdirect_q vdd vss ck_q ck_qb vss enable_direct r_p r_n qmon_swap
 xexchange_i vdd vss ck_i ck_ib qmon_chop enable_exchange r_p r_n qmon_swap
 xexchange_q vdd vss ck_q ck_qb vss enable_exchange p_p p_n qmon_swap
 
-* detector and filter
+* detector, filter and hold
+* The filter's second section holds while any code bit is high, so the successive
+* approximation runs on a held level and the sequencer's code 0 opens it to track.
 xgilbert vdd vss p_p p_n r_p r_n qmon_en qmon_exchange vbn det_p det_n
 + enable_direct enable_exchange qmon_gilbert
-xfilter vss det_p det_n filt_p filt_n qmon_rc
+xfilter vdd vss qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4 det_p det_n filt_p filt_n
++ qmon_rc
 
 * threshold and decision
 xladder vdd vss qmon_en vbn qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4

@@ -30,7 +30,7 @@ def trials(final):
     return presented
 
 
-def write_record(path, finals, finish=True):
+def write_record(path, finals, finish=True, glitch=False):
     names = ["busy", "strobe"] + [f"code{k}" for k in range(bench.CODE_BITS)]
     names += [f"{name}_{k}" for name in bench.CONVERSIONS for k in range(bench.CODE_BITS)]
     symbols = {name: chr(33 + index) for index, name in enumerate(names)}
@@ -42,9 +42,12 @@ def write_record(path, finals, finish=True):
     time = 10
     events.append((time, "busy", 1))
     for name, final in zip(bench.CONVERSIONS, finals):
-        for code in trials(final):
+        for index, code in enumerate(trials(final)):
             time += 4
             bus(time, "code", code)
+            if glitch and name == "c10" and index == 2:
+                bus(time + 2, "code", 0)
+                bus(time + 3, "code", code)
             events.append((time + 1, "strobe", 1))
             events.append((time + 4, "strobe", 0))
             time += 4
@@ -166,6 +169,11 @@ def test_unfinished_sequence_fails(tmp_path):
         bench.read_codes(write_record(tmp_path / "codes.vcd", [21, 19, 11, 9], finish=False))
 
 
+def test_code_through_zero_in_a_conversion_fails(tmp_path):
+    with pytest.raises(BenchError, match="through 0"):
+        bench.read_codes(write_record(tmp_path / "codes.vcd", [21, 19, 11, 9], glitch=True))
+
+
 def test_reversed_bit_order_fails(tmp_path):
     path = write_record(tmp_path / "codes.vcd", [22, 19, 11, 9])
     text = path.read_text()
@@ -187,15 +195,68 @@ def test_bench_timing_matches_wrapper():
 
 
 def test_sequence_cycles():
-    # 10 + (3 + 4 * 5) + 3 * (6 + 3 + 4 * 5) + 1 finishing cycle
-    assert bench.sequence_cycles(enable=10, switch=6, code=2, strobe=3) == 121
+    # tracking 10, code 2, then per conversion 4 * (3 + 1 + 2) and the last strobe of 3;
+    # switch 6 and code 2 between conversions, one finishing cycle
+    assert bench.sequence_cycles(enable=10, switch=6, code=2, strobe=3) == 145
 
 
 def test_strobe_cycles():
     cycles = bench.strobe_cycles(enable=10, switch=6, code=2, strobe=3)
-    assert cycles[0] == [10, 15, 20, 25, 30]
-    assert [row[0] for row in cycles] == [10, 39, 68, 97]
+    assert cycles[0] == [12, 18, 24, 30, 36]
+    assert [row[0] for row in cycles] == [12, 47, 82, 117]
     assert cycles[-1][-1] + 3 + 1 == bench.sequence_cycles(enable=10, switch=6, code=2, strobe=3)
+
+
+def test_track_cycles():
+    assert bench.track_cycles(enable=10, switch=6, code=2, strobe=3) == [(0, 10), (39, 45), (74, 80), (109, 115)]
+
+
+# gated clock sources
+
+def test_clock_points_in_one_window():
+    points = bench.clock_points(0.0, 1.0, 0.1, [(0.2, 2.7)], 1.8)
+    expected = [(0.0, 1.8), (0.5, 1.8), (0.6, 0.0), (1.0, 0.0), (1.1, 1.8),
+                (1.5, 1.8), (1.6, 0.0), (2.0, 0.0), (2.1, 1.8)]
+    assert [time for time, _ in points] == pytest.approx([time for time, _ in expected])
+    assert [level for _, level in points] == [level for _, level in expected]
+
+
+def test_clock_points_follow_the_phase():
+    early = bench.clock_points(0.0, 1.0, 0.1, [(0.2, 2.7)], 1.8)
+    late = bench.clock_points(0.25, 1.0, 0.1, [(0.2, 2.7)], 1.8)
+    assert [time for time, _ in late[1:]] == pytest.approx([time + 0.25 for time, _ in early[1:]])
+    assert [level for _, level in late] == [level for _, level in early]
+
+
+def test_clock_points_rest_high_between_windows():
+    points = bench.clock_points(0.0, 1.0, 0.1, [(0.2, 1.2), (5.2, 6.2)], 1.0)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert [time for time, level in points if level == 0.0] == pytest.approx([0.6, 1.0, 5.6, 6.0])
+    assert points[-1][1] == 1.0
+
+
+@pytest.mark.parametrize("windows", [[(2.0, 1.0)], [(3.0, 4.0), (1.0, 2.0)]])
+def test_clock_windows_out_of_order_fail(windows):
+    with pytest.raises(BenchError):
+        bench.clock_points(0.0, 1.0, 0.1, windows, 1.8)
+
+
+def test_clock_windows_hold_every_hold_edge():
+    for (begin, end), (start, hold) in zip(bench.clock_windows(), bench.track_cycles()):
+        assert begin < bench.edge_time(start) < bench.edge_time(hold) < end
+        assert bench.edge_time(hold) - 2 * bench.TRACK_WINDOW > bench.edge_time(start)
+    windows = bench.clock_windows()
+    assert all(first[1] < second[0] for first, second in zip(windows, windows[1:]))
+
+
+def test_pwl_text_keeps_every_point():
+    # a Q edge late in the run, where six digits would round 69.4 ps of phase to whole ps
+    points = [(3e-7 + 69.444e-12 + k * 125e-12, k % 2 * 1.8) for k in range(19)]
+    text = bench.pwl_text("vi", "in_i", points)
+    numbers = [float(word) for line in text.splitlines()[1:-1] for word in line[2:].split()]
+    assert numbers[0::2] == pytest.approx([time for time, _ in points], rel=0, abs=1e-16)
+    assert numbers[1::2] == pytest.approx([level for _, level in points])
 
 
 def test_record_gives_presented_codes(tmp_path):
@@ -259,3 +320,51 @@ def test_bad_settling_levels_fail():
 def test_strobes_off_the_windows_fail():
     with pytest.raises(BenchError, match="cycles"):
         bench.check_settling("", [[16] * 5] * 4, [])
+
+
+# tracking before the hold
+
+def test_tracking_in_both_orders():
+    early = [0.010, 0.020, -0.030, 0.000]
+    late = [0.010 + 0.05 * STEP_V, 0.020, -0.030 - 0.12 * STEP_V, 0.000]
+    assert bench.tracking(early, late, STEP_V) == pytest.approx(0.12)
+    assert bench.tracking(early[::-1], late[::-1], STEP_V) == pytest.approx(0.12)
+
+
+def test_bad_tracking_levels_fail():
+    with pytest.raises(BenchError):
+        bench.tracking([0.0] * 3, [0.0] * 3, STEP_V)
+    with pytest.raises(BenchError):
+        bench.tracking([0.0, float("nan"), 0.0, 0.0], [0.0] * 4, STEP_V)
+    with pytest.raises(BenchError):
+        bench.tracking([0.0] * 4, [0.0] * 4, 0.0)
+
+
+# supply current with the monitor off
+
+def test_off_current_from_the_log():
+    assert bench.off_current("monitor_off = -2.500000e-08\n") == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("text", ["", "monitor_off = nan\n", "monitor_off = failed\n"])
+def test_missing_off_current_fails(text):
+    with pytest.raises(BenchError):
+        bench.off_current(text)
+
+
+# step guard
+
+def test_guard_points_cover_each_strobe():
+    points = bench.guard_points([10e-9, 20e-9], span=1e-10, step=5e-12)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert len(points) == 1 + 2 * 21
+    assert times[1] == pytest.approx(10e-9) and times[21] == pytest.approx(10.1e-9)
+    assert times[22] == pytest.approx(20e-9)
+    assert max(b - a for a, b in zip(times[1:21], times[2:22])) == pytest.approx(5e-12)
+    assert {level for _, level in points} == {0.0, 1e-3}
+
+
+def test_guard_without_edges_fails():
+    with pytest.raises(BenchError):
+        bench.guard_points([])

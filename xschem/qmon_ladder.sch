@@ -21,17 +21,17 @@ W=1
 L=5
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l2 lab=top1}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l3 lab=vss}
-T {head of the string, three units put tap 16 near the detector common mode} 340 -455 0 0 0.2 0.2 {}
+T {head of the string, three units of two in parallel put tap 16 near the detector common mode} 340 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=RT2
 W=1
 L=5
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l4 lab=top1}
 C {devices/lab_pin.sym} 600 -470 0 0 {name=l5 lab=top2}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l6 lab=vss}
@@ -41,7 +41,7 @@ W=1
 L=5
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 900 -530 0 0 {name=l7 lab=top2}
 C {devices/lab_pin.sym} 900 -470 0 0 {name=l8 lab=tap[31]}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l9 lab=vss}
@@ -51,14 +51,14 @@ W=1
 L=5
 model=res_high_po
 spiceprefix=X
-mult=11}
+mult=26}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l10 lab=tap[31:1]}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l11 lab=tap[30:0]}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l12 lab=vss}
-T {step, eleven Gilbert load units in parallel, 20 uA gives about one degree} 1240 -455 0 0 0.2 0.2 {}
+T {step, 26 Gilbert load units in parallel; with MK this gives one degree midway between the ss and ff readings, and about half the string impedance of 20 uA into 11 units, so a tap settles faster} 1240 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=MKS
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,10 +72,10 @@ C {devices/lab_pin.sym} 1520 -530 0 1 {name=l13 lab=tap[0]}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} 1520 -470 0 1 {name=l15 lab=kmir}
 C {devices/lab_pin.sym} 1520 -500 0 1 {name=l16 lab=vss}
-T {drain switch as in the Gilbert tail, taps rise to vdd when off} 1540 -455 0 0 0.2 0.2 {}
+T {drain switch as in the Gilbert tail, taps rise to vdd when off; twice the old width for twice the current} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MK
 L=1
-W=4
+W=8.1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1820 -530 0 1 {name=l17 lab=kmir}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l20 lab=vss}
-T {one vbn unit, 20 uA} 1840 -455 0 0 0.2 0.2 {}
+T {two vbn units and 1 %, about 40 uA; the width trims the step between whole numbers of units} 1840 -455 0 0 0.2 0.2 {}
 T {code inverters} 160 -295 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MCN[4:0]
 L=0.15
@@ -125,10 +125,11 @@ C {devices/lab_pin.sym} 580 -240 0 0 {name=l26 lab=code4,code3,code2,code1,code0
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l27 lab=codeb[4:0]}
 C {devices/lab_pin.sym} 620 -240 0 1 {name=l28 lab=vdd}
 T {static} 640 -195 0 0 0.2 0.2 {}
-T {tap tree, pfet switches because the taps sit 0.1 to 0.3 V below vdd} 160 -35 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 20 0 0 {name=MA4[15:0]
+T {coarse tap to refp: taps 0, 8, 16 and 24 by code4 and code3} 160 -35 0 0 0.3 0.3 {}
+T {pfet switches because the taps sit 0.1 to 0.3 V below vdd; refp - refn = (code - 16) steps} 160 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MC3A[1:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,14 +139,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -10 0 1 {name=l29 lab=tap[15:0]}
-C {devices/lab_pin.sym} 280 20 0 0 {name=l30 lab=code4}
-C {devices/lab_pin.sym} 320 50 0 1 {name=l31 lab=n1[15:0]}
-C {devices/lab_pin.sym} 320 20 0 1 {name=l32 lab=vdd}
-T {lower half} 340 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 20 0 0 {name=MB4[15:0]
+C {devices/lab_pin.sym} 320 50 0 1 {name=l29 lab=tap[16],tap[0]}
+C {devices/lab_pin.sym} 280 80 0 0 {name=l30 lab=code3}
+C {devices/lab_pin.sym} 320 110 0 1 {name=l31 lab=coarse[1:0]}
+C {devices/lab_pin.sym} 320 80 0 1 {name=l32 lab=vdd}
+T {2 um, about 1.5 k on, same size at every level} 340 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 80 0 0 {name=MC3B[1:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,14 +156,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -10 0 1 {name=l33 lab=tap[31:16]}
-C {devices/lab_pin.sym} 580 20 0 0 {name=l34 lab=codeb[4]}
-C {devices/lab_pin.sym} 620 50 0 1 {name=l35 lab=n1[15:0]}
-C {devices/lab_pin.sym} 620 20 0 1 {name=l36 lab=vdd}
-T {upper half} 640 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 20 0 0 {name=MA3[7:0]
+C {devices/lab_pin.sym} 620 50 0 1 {name=l33 lab=tap[24],tap[8]}
+C {devices/lab_pin.sym} 580 80 0 0 {name=l34 lab=codeb[3]}
+C {devices/lab_pin.sym} 620 110 0 1 {name=l35 lab=coarse[1:0]}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l36 lab=vdd}
+T {same} 640 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=MC4A
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,14 +173,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -10 0 1 {name=l37 lab=n1[7:0]}
-C {devices/lab_pin.sym} 880 20 0 0 {name=l38 lab=code3}
-C {devices/lab_pin.sym} 920 50 0 1 {name=l39 lab=n2[7:0]}
-C {devices/lab_pin.sym} 920 20 0 1 {name=l40 lab=vdd}
-T {same size at every level} 940 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 20 0 0 {name=MB3[7:0]
+C {devices/lab_pin.sym} 920 50 0 1 {name=l37 lab=coarse[0]}
+C {devices/lab_pin.sym} 880 80 0 0 {name=l38 lab=code4}
+C {devices/lab_pin.sym} 920 110 0 1 {name=l39 lab=coarse2}
+C {devices/lab_pin.sym} 920 80 0 1 {name=l40 lab=vdd}
+T {same} 940 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 80 0 0 {name=MC4B
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -189,14 +190,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -10 0 1 {name=l41 lab=n1[15:8]}
-C {devices/lab_pin.sym} 1180 20 0 0 {name=l42 lab=codeb[3]}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l43 lab=n2[7:0]}
-C {devices/lab_pin.sym} 1220 20 0 1 {name=l44 lab=vdd}
-T {same} 1240 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 20 0 0 {name=MA2[3:0]
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l41 lab=coarse[1]}
+C {devices/lab_pin.sym} 1180 80 0 0 {name=l42 lab=codeb[4]}
+C {devices/lab_pin.sym} 1220 110 0 1 {name=l43 lab=coarse2}
+C {devices/lab_pin.sym} 1220 80 0 1 {name=l44 lab=vdd}
+T {same} 1240 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 0 {name=MCD
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -206,14 +207,15 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -10 0 1 {name=l45 lab=n2[3:0]}
-C {devices/lab_pin.sym} 1480 20 0 0 {name=l46 lab=code2}
-C {devices/lab_pin.sym} 1520 50 0 1 {name=l47 lab=n3[3:0]}
-C {devices/lab_pin.sym} 1520 20 0 1 {name=l48 lab=vdd}
-T {same} 1540 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 20 0 0 {name=MB2[3:0]
+C {devices/lab_pin.sym} 1520 50 0 1 {name=l45 lab=coarse2}
+C {devices/lab_pin.sym} 1480 80 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1520 110 0 1 {name=l47 lab=refp}
+C {devices/lab_pin.sym} 1520 80 0 1 {name=l48 lab=vdd}
+T {held on, three switches in each path like refn} 1540 125 0 0 0.2 0.2 {}
+T {fine tap to refn: tap 16 - code[2:0], taps 16 down to 9} 160 285 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 340 0 0 {name=MF0A[3:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,14 +225,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -10 0 1 {name=l49 lab=n2[7:4]}
-C {devices/lab_pin.sym} 1780 20 0 0 {name=l50 lab=codeb[2]}
-C {devices/lab_pin.sym} 1820 50 0 1 {name=l51 lab=n3[3:0]}
-C {devices/lab_pin.sym} 1820 20 0 1 {name=l52 lab=vdd}
-T {same} 1840 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 280 0 0 {name=MA1[1:0]
+C {devices/lab_pin.sym} 320 310 0 1 {name=l49 lab=tap[10],tap[12],tap[14],tap[16]}
+C {devices/lab_pin.sym} 280 340 0 0 {name=l50 lab=code0}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l51 lab=fine1[3:0]}
+C {devices/lab_pin.sym} 320 340 0 1 {name=l52 lab=vdd}
+T {same as the coarse switches} 340 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MF0B[3:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -240,14 +242,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 250 0 1 {name=l53 lab=n3[1:0]}
-C {devices/lab_pin.sym} 280 280 0 0 {name=l54 lab=code1}
-C {devices/lab_pin.sym} 320 310 0 1 {name=l55 lab=n4[1:0]}
-C {devices/lab_pin.sym} 320 280 0 1 {name=l56 lab=vdd}
-T {same} 340 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 280 0 0 {name=MB1[1:0]
+C {devices/lab_pin.sym} 620 310 0 1 {name=l53 lab=tap[9],tap[11],tap[13],tap[15]}
+C {devices/lab_pin.sym} 580 340 0 0 {name=l54 lab=codeb[0]}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l55 lab=fine1[3:0]}
+C {devices/lab_pin.sym} 620 340 0 1 {name=l56 lab=vdd}
+T {same} 640 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=MF1A[1:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -257,14 +259,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 250 0 1 {name=l57 lab=n3[3:2]}
-C {devices/lab_pin.sym} 580 280 0 0 {name=l58 lab=codeb[1]}
-C {devices/lab_pin.sym} 620 310 0 1 {name=l59 lab=n4[1:0]}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l60 lab=vdd}
-T {same} 640 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 280 0 0 {name=MA0
+C {devices/lab_pin.sym} 920 310 0 1 {name=l57 lab=fine1[2],fine1[0]}
+C {devices/lab_pin.sym} 880 340 0 0 {name=l58 lab=code1}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l59 lab=fine2[1:0]}
+C {devices/lab_pin.sym} 920 340 0 1 {name=l60 lab=vdd}
+T {same} 940 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 340 0 0 {name=MF1B[1:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -274,14 +276,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 250 0 1 {name=l61 lab=n4[0]}
-C {devices/lab_pin.sym} 880 280 0 0 {name=l62 lab=code0}
-C {devices/lab_pin.sym} 920 310 0 1 {name=l63 lab=refp}
-C {devices/lab_pin.sym} 920 280 0 1 {name=l64 lab=vdd}
-T {same} 940 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 280 0 0 {name=MB0
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l61 lab=fine1[3],fine1[1]}
+C {devices/lab_pin.sym} 1180 340 0 0 {name=l62 lab=codeb[1]}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l63 lab=fine2[1:0]}
+C {devices/lab_pin.sym} 1220 340 0 1 {name=l64 lab=vdd}
+T {same} 1240 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 340 0 0 {name=MF2A
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -291,15 +293,14 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 250 0 1 {name=l65 lab=n4[1]}
-C {devices/lab_pin.sym} 1180 280 0 0 {name=l66 lab=codeb[0]}
-C {devices/lab_pin.sym} 1220 310 0 1 {name=l67 lab=refp}
-C {devices/lab_pin.sym} 1220 280 0 1 {name=l68 lab=vdd}
-T {same} 1240 325 0 0 0.2 0.2 {}
-T {reference tap 16 through five switches held on, to match the tree} 160 485 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MD[4:0]
+C {devices/lab_pin.sym} 1520 310 0 1 {name=l65 lab=fine2[0]}
+C {devices/lab_pin.sym} 1480 340 0 0 {name=l66 lab=code2}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l67 lab=refn}
+C {devices/lab_pin.sym} 1520 340 0 1 {name=l68 lab=vdd}
+T {same} 1540 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 340 0 0 {name=MF2B
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -309,17 +310,17 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 510 0 1 {name=l69 lab=tap[16],dm[4:1]}
-C {devices/lab_pin.sym} 280 540 0 0 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l71 lab=dm[4:1],refn}
-C {devices/lab_pin.sym} 320 540 0 1 {name=l72 lab=vdd}
-T {same as the tree switches} 340 585 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 310 0 1 {name=l69 lab=fine2[1]}
+C {devices/lab_pin.sym} 1780 340 0 0 {name=l70 lab=codeb[2]}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l71 lab=refn}
+C {devices/lab_pin.sym} 1820 340 0 1 {name=l72 lab=vdd}
+T {same} 1840 385 0 0 0.2 0.2 {}
 T {hold capacitors} 160 745 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=CP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=CP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l73 lab=refp}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l74 lab=vss}
-T {about 200 fF against the strobe kickback, settles in a few ns through the tree} 340 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=CN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {about 0.1 pF against the strobe kickback, settles in a few ns through the tree} 340 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=CN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 770 0 0 {name=l75 lab=refn}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l76 lab=vss}
 T {same as CP} 640 845 0 0 0.2 0.2 {}

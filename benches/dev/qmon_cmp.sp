@@ -1,5 +1,7 @@
 quadrature monitor comparator testbench: offset and decision time against the ladder
-* Run from a folder that holds the corner's header.spice and cells.spice.
+* Run from a folder that holds the corner's header.spice and cells.spice, with signoff's
+* start-up file (set ngbehavior=hsa) found through SPICE_USERINIT_DIR.
+* The filter's code lines are tied low, so its hold stays open and the ramp reaches the comparator.
 * The detector is replaced by its Thevenin source behind its two load units and the filter.
 * Gear integration, because trap stopped with a time step too small at the first strobe.
 .include header.spice
@@ -22,7 +24,7 @@ xrp1 tp mp vdd sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
 xrp2 mp detp vdd sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
 xrn1 tn mn vdd sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
 xrn2 mn detn vdd sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
-xfilter 0 detp detn filtp filtn qmon_rc
+xfilter vdd 0 0 0 0 0 0 detp detn filtp filtn qmon_rc
 
 * code bits from logic gates, 16 during the ramp, then 15 and 17 in turn every 64 ns from 2.5 us
 .subckt qmon_gate in out vdd vss

@@ -1,5 +1,6 @@
 quadrature monitor threshold ladder testbench: tap voltage against code, and code settling
-* Run from a folder that holds the corner's header.spice and cells.spice.
+* Run from a folder that holds the corner's header.spice and cells.spice, with signoff's
+* start-up file (set ngbehavior=hsa) found through SPICE_USERINIT_DIR.
 .include header.spice
 .include cells.spice
 .include ../../build/netlist/qmon_ladder.spice
