@@ -32,7 +32,9 @@ The figures below come from the `.ci/run` of commit 3ca13be on a clean clone, ex
 | smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 85.7 | 74.8 | 85.8 | at least 70 | `qvco` | transistors |
 | start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
 | phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 60.9 | 55.6 | 55.8 | at least 50 | `model` | model fitted to the transistors |
-| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | 0.573 | 0.617 | 0.599 | at most 1.5 at ss (stretch 1.2) | `model` | model estimate |
+| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 2.89 (not met) | 3.55 | 2.18 | 1.5 to 2.5 at tt | `model`, signoff sim | model fitted to the transistors |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | 4.81 | 6.33 | 3.35 | | `model`, signoff sim | model fitted to the transistors |
+| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | 0.573 | 0.617 | 0.599 | at most 1.5 at ss (stretch 1.2) | `noise`, signoff sim | model estimate |
 | loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
 | loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.1 | 1.1 | at most 10 | `model` | model |
 | lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.5 | 13.2 | at most 20 | `model` | model |
@@ -42,6 +44,9 @@ The figures below come from the `.ci/run` of commit 3ca13be on a clean clone, ex
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.5 | 6.0 (top of the sweep) | at least 4.4 | `frontend`, signoff sim | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | `signoff run --only drc,lvs` | layout |
 | quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.51 | 1.74 | 1.46 | at most 6 | `quad`, signoff sim | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 91.3 | 61.9 (not met) | 101.6 | at least 90 | `quad`, signoff sim | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 1.00 | 1.00 | 1.50 | at most 2.5 | `qmon`, signoff sim | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 7.50 (not met, 4 of 10 above 2.5) | | | at most 2.5 | `qmon`, signoff sim | transistors |
 | quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.62 | | | at most 6 | `quad`, signoff sim | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 126.6 | 106.1 | 158.1 | at least 60 | `bias`, signoff sim | transistors |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow`, signoff sim | OpenROAD flow |
@@ -154,6 +159,7 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
 | `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks |
+| `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, the four codes and the reading of each skew |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
 | `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` |
 | `logic` | the logic through d_cosim in the behavioural loop: 14 runs of 12 to 70 us at an 80 ps step, 21 named cases, plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
@@ -162,7 +168,7 @@ The loop benches drive the logic pins through 2 kohm, the output resistance of a
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
-The monitor's bench (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) drives the monitor's clock inputs through inverters sized like the clkbuf output stage, with the skew on Q, and runs the logic's monitor sequencer through d_cosim with shortened waits. It is not in sign-off yet, because one run takes about 5.4 CPU-hours a corner behind the monitor filter's 45 ns pole (note "qmon bench: run time of a skew").
+Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. A run took 418 to 463 s of CPU alone at tt, ss and ff (note "qmon bench: run time of a skew").
 
 ## Ports, registers and logic
 

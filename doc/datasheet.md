@@ -55,7 +55,7 @@ The register bit manual holds the loop closed on the band register's code, with 
 
 ### Monitors
 
-Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. One code step is 1 degree, and code 16 is 90 degrees. A conversion sequence takes about 460 clk_logic cycles (7.4 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
+Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. One code step is 1 degree, and code 16 is 90 degrees. A conversion sequence takes 477 clk_logic cycles (7.6 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
 
 The frequency monitor keeps the feedback count of the last window (256 at 4.000 GHz, one count 15.6 MHz).
 
@@ -97,8 +97,9 @@ Runs named "CI" are the `.ci/run` of commit 3ca13be on a clean clone, 2026-12-21
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.89 (not met) | 3.55 | 2.18 | model | `model`, sim |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 4.81 | 6.33 | 3.35 | model | `model`, sim |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.0 | 20.0 | 29.6 | transistors | `loop10`, sim |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | not met | not run | not run | transistors | `qmon`, outside sign-off |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | not run | | | transistors | `qmon`, outside sign-off |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 1.00 | 1.00 | 1.50 | transistors | `qmon`, sim |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 7.50 (not met, 4 of 10 above 2.5) | | | transistors | `qmon`, sim |
+| monitor core current with qmon_en low (uA) | | 0.012 | 0.21 | 0.002 | transistors | `qmon`, sim |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
@@ -120,15 +121,20 @@ Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extra
 
 ## Quadrature monitor
 
+The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string of about 40 uA, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| detector slope, four chop and exchange states (mV/deg) | 3.99 | 4.07 | 3.61 |
-| ladder step (mV) | 3.63 | 4.35 | 3.16 |
-| scale (deg per step) | 0.91 | 1.07 | 0.88 |
-| comparator offset (uV) | 66 | 42 | 86 |
-| filter settling after a chop or exchange change, to 0.1 step (ns) | 256 | 343 | 190 |
+| detector slope, four chop and exchange states (mV/deg) | 3.35 | 3.18 | 2.94 |
+| ladder step (mV) | 3.20 | 3.86 | 2.73 |
+| reading of a 10 degree skew (deg) | 11.0 | 9.0 | 11.5 |
+| scale error at 10 degrees (deg) | +1.00 | -1.00 | +1.40 |
+| largest quantisation distance from the fitted line (deg) | 0.00 | 0.40 | 0.20 |
+| offset residue (deg) | 0.00 | -0.10 | 0.00 |
 
-These come from the block testbenches in `benches/dev/` on the schematics. The ladder and the Gilbert loads are the same res_high_po, fed from the same bias, so the scale does not follow the resistor corner. It does follow the transistor corner through the detector's gain, and a 10 degree skew reads 11.0, 9.4 and 11.4 steps at tt, ss and ff. The monitor draws 354 uA at tt when on, and the buffers supply about 0.71 mA more to charge its inputs. Off, its inputs load each clock with 9.9 fF. The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current, so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out, which made a piece of bench `quad` run 43 % faster at the same time points. The logic's switch wait of 1.02 us after each chop or exchange change leaves the filter settled. Bench `qmon`, which runs the monitor on transistors through the logic's conversion sequence, is not in sign-off yet. With waits cut to what the filter needs, one skew still takes about 65 CPU-minutes, and its one finished run, at tt and -10 degrees on an earlier version of the cells, read codes 0 0 0 0. The reading rows stay open.
+These come from bench `qmon` in `signoff sim` of 2026-12-21 on the schematics, with the scale and residue fitted as a straight line over the five skews. The detector slope hardly moves with the corner, but the ladder step follows the resistors, so the scale error sets the reading error. The quantisation of four rounded codes is bounded by 0.5 degrees, because the two exchange states of each chop state round alike, and the held level moved by at most 0.06 codes within a conversion. The worst case adds to about 1.97 degrees at ff against 2.5. Over the 10 mismatch samples at tt, detector and comparator offsets of up to about 23 and 29 mV push conversions off the 32 codes in three samples, and a term that reverses with the chop reads -2.0 degrees at skew 0 in a fourth, so the mismatch row is not met (note "qmon: offsets against the code range").
+
+The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current (0.012, 0.21 and 0.002 uA at tt, ss and ff in bench `qmon`), so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out. That made a piece of bench `quad` run 43 % faster at the same time points. Bench `qmon` stops its 4 GHz clock sources while the hold is closed, so the coupling of running clocks into the held level is not simulated.
 
 ## Power by block
 
@@ -141,7 +147,7 @@ These come from the block testbenches in `benches/dev/` on the schematics. The l
 | divider, front end extracted | 2.83 | 2.53 | 3.11 |
 | clkbuf x4 into 120 fF | 14.65 | 10.67 | 18.51 |
 | total, monitor off | 25.84 | 20.90 | 30.80 |
-| quadrature monitor, on (its own supply) | 0.64 | | |
+| quadrature monitor, on (its own supply), cells before the filter and ladder rework | 0.64 | | |
 
 The block figures come from `benches/dev/power_blocks.sp` (`signoff sim` of 2026-12-21, transistors with the front end extracted), which gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. Charging the four 120 fF loads at 4 GHz alone takes 6.2 mW at tt.
 
