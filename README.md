@@ -16,41 +16,41 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 3ca13be on a clean clone, except where the Run column names `signoff sim`, which ran on 2026-12-21. That run stopped when benches `loop` and `loop10` timed out at ff in their operating point, and the loop decks were mended after it (note "loop: operating point at ff lost in the tspc dividers"). Their rows come from `signoff sim` of the mended decks at the three corners, and `frontend` from `signoff sim` of the drawn cells, because the run stopped before it reached the divider's configuration. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit daf7a01 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-21, except where the Run column names `signoff sim` of the same day. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 10.0 | 12.0 | 13.7 | at most 40 | `loop`, signoff sim | transistors |
-| phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop`, signoff sim | transistors |
-| band code that the search in the run picks | 4 | 2 | 6 | | `loop`, signoff sim | transistors |
-| supply power, buffers loaded, monitor off (mW), row `power` | 25.0 | 20.0 | 29.6 | at most 36 at tt | `loop10`, signoff sim | transistors |
-| VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10`, signoff sim | transistors |
-| correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10`, signoff sim | transistors |
+| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 12.8 | 14.1 | 20.3 | at most 40 | `loop` | transistors |
+| phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
+| band code that the search in the run picks | 4 | 2 | 6 | | `loop` | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | 25.3 | 20.1 | 30.1 | at most 36 at tt | `loop10` | transistors |
+| VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
+| correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
 | lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.685 | 3.548 | 3.851 | at most 3.90 | `qvco` | transistors |
 | highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.441 | 4.301 | 4.596 | at least 4.10 | `qvco` | transistors |
 | smallest overlap of adjacent bands (MHz), row `band_overlap` | 131 | 99.4 | 147 | at least 0 | `qvco` | transistors |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 85.7 | 74.8 | 85.8 | at least 70 | `qvco` | transistors |
 | start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
 | phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 60.9 | 55.6 | 55.8 | at least 50 | `model` | model fitted to the transistors |
-| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 2.89 (not met) | 3.55 | 2.18 | 1.5 to 2.5 at tt | `model`, signoff sim | model fitted to the transistors |
+| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 2.89 (not met) | 3.55 | 2.18 | 1.5 to 2.5 at tt | `model`; ss and ff from `signoff sim` | model fitted to the transistors |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | 4.81 | 6.33 | 3.35 | | `model`, signoff sim | model fitted to the transistors |
-| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | 0.573 | 0.617 | 0.599 | at most 1.5 at ss (stretch 1.2) | `noise`, signoff sim | model estimate |
+| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | 0.573 | 0.617 | 0.599 | at most 1.5 at ss (stretch 1.2) | `noise`; tt and ff from `signoff sim` | model estimate |
 | loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
 | loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.1 | 1.1 | at most 10 | `model` | model |
 | lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.5 | 13.2 | at most 20 | `model` | model |
-| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 6.4 | 6.9 | 6.0 | at most 20 | `settle` | transistors and model |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 6.4 | 6.9 | 5.8 | at most 20 | `settle` | transistors and model |
 | reference spur at 125 MHz (dBc), row `ref_spur` | -76.4 | -75.4 | -78.1 | at most -42 | `pump` | transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.5 | | | at most -42 | `pump` | transistors |
-| highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.5 | 6.0 (top of the sweep) | at least 4.4 | `frontend`, signoff sim | extracted |
-| area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | `signoff run --only drc,lvs` | layout |
-| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.51 | 1.74 | 1.46 | at most 6 | `quad`, signoff sim | transistors |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 91.3 | 61.9 (not met) | 101.6 | at least 90 | `quad`, signoff sim | transistors |
-| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 1.00 | 1.00 | 1.50 | at most 2.5 | `qmon`, signoff sim | transistors |
-| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 7.50 (not met, 4 of 10 above 2.5) | | | at most 2.5 | `qmon`, signoff sim | transistors |
-| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.62 | | | at most 6 | `quad`, signoff sim | transistors |
-| bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 126.6 | 106.1 | 158.1 | at least 60 | `bias`, signoff sim | transistors |
-| routing violations, row `flow_routing` | 0 | | | 0 | `flow`, signoff sim | OpenROAD flow |
-| worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 2.44 and 0.10 | | | at least 0 | `flow`, signoff sim | OpenROAD flow |
+| highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.5 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
+| area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.52 | 1.74 | 1.46 | at most 6 | `quad` | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.56 | | | at most 6 | `quad` | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 91.3 | 61.9 (not met) | 101.6 | at least 90 | `quad` | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 1.0 | 1.0 | 1.5 | at most 2.5 | `qmon` | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 7.5 (not met, 4 of 10 above 2.5) | | | at most 2.5 | `qmon` | transistors |
+| bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
+| routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
+| worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 2.20 and 0.10 | | | at least 0 | `flow` | OpenROAD flow |
 | logic bench cases failed, of 21, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
 | logic outputs unknown after reset, row `logic_reset` | 0 | | | 0 | `logic` (Icarus) | RTL |
 
@@ -98,7 +98,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The table is bench `model` in the `.ci/run` of commit 3ca13be, all of it an estimate from simulated sensitivities and device noise. The free-running QVCO's phase noise at 1 MHz, from the development runs recorded in the note "QVCO phase noise from the impulse sensitivity function", is -97.0 dBc/Hz at tt, -103.6 at ss and -89.4 at ff. The divider's white edge jitter is 647 fs at tt and 831 fs at ss an edge, most of it from div2_cml (note "Divider and reference edge noise").
 
-The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `model` and the power of bench `loop10` at the same corner: -230.9 dB at tt (0.573 ps, 25.0 mW), -231.2 dB at ss (0.617 ps, 20.0 mW) and -229.7 dB at ff (0.599 ps, 29.6 mW). The power comes from `signoff sim` of bench `loop10` with the mended loop decks.
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -230.8 dB at tt (0.573 ps, 25.3 mW), -231.2 dB at ss (0.617 ps, 20.1 mW) and -229.7 dB at ff (0.599 ps, 30.1 mW). The power comes from the `.ci/run` of commit daf7a01, the jitter at ss from the same run and at tt and ff from `signoff sim` of bench `noise` on 2026-12-21.
 
 The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers. Bench `quad` puts up to 3.4 degrees of the worst sample's 4.62 on the buffers, and doubling every buffer device halved that term at the cost of about 9.6 mW (note "quad: core and buffer mismatch above their budget lines"), so the buffers were left as they are.
 
@@ -170,18 +170,37 @@ Block benches used while designing are in `benches/dev/`. They run outside sign-
 
 Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. A run took 418 to 463 s of CPU alone at tt, ss and ff (note "qmon bench: run time of a skew").
 
+### Sign-off run time
+
+The `.ci/run` of commit daf7a01 on a clean clone beside the shared folder, with an empty HOME, took 2,373 s on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. `make test` runs the two configurations side by side. In the main configuration the rows took 2,047 s and the three planted faults 292 s, and the divider's configuration ended within the main one's rows. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+
+| Bench | Runs | Wall minutes a run |
+|---|---|---|
+| `loop` | 3 | 17.1 to 18.4 |
+| `loop10` | 3 | 6.0 to 6.7 |
+| `qmon` | 13 | 6.4 to 7.0 |
+| `flow` | 1 | 7.0, on two threads |
+| `noise` | 1 | 5.9 |
+| `settle` | 3 | 3.8 to 3.9 |
+| `model` | 3 | 2.6 to 3.6 |
+| `logic` | 1 | 2.3 |
+| `qvco` | 3 | 1.2 to 1.6 |
+| `pump` | 13 | 0.8 to 1.4 |
+| `quad` | 23 | 0.6 to 0.7 |
+| `bias` | 12 | under 0.1 |
+
 ## Ports, registers and logic
 
 `doc/datasheet.md` gives the ports, the register map and the operating modes (reset, band search, lock, relock, manual and the monitors). The logic (`rtl/cadquadclock_logic.sv` and the modules beside it) runs on clk_logic, and reg_clk must run continuously at 5 MHz or more whenever lock is used.
 
-Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. Its final stage, in the `signoff sim` of 2026-12-21, gave:
+Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. Its final stage, in the `.ci/run` of commit daf7a01, gave:
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and tap cells | 2,599, of which 589 are flip-flops |
-| core area | 81,979 um2 |
-| cell area, utilisation | 33,055 um2, 40 % |
-| power from report_power, default activity | 2.70 mW at the slow corner (1.60 V), 3.94 mW at the fast corner (1.95 V) |
+| standard cells, without fill and tap cells | 2,687, of which 595 are flip-flops |
+| core area | 83,820 um2 |
+| cell area, utilisation | 33,790 um2, 40 % |
+| power from report_power, default activity | 2.70 mW at the slow corner (1.60 V); 3.94 mW at the fast corner (1.95 V) in the `signoff sim` of 2026-12-21, before the monitor sequencer's track state was added |
 | flow time | about 17 minutes on two threads |
 
 The logic's power is reported apart from the analog power row. It is about ten times the 0.3 mW of the plan's budget, and half of it is the clock network at the flow's default activity.

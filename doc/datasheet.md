@@ -78,7 +78,7 @@ The frequency monitor keeps the feedback count of the last window (256 at 4.000 
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the `.ci/run` of commit 3ca13be on a clean clone, 2026-12-21. Runs named "sim" are `signoff sim` of the same benches, 2026-12-21, as the Run column gives.
+Runs named "CI" are the `.ci/run` of commit daf7a01 on a clean clone, 2026-12-21. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -87,35 +87,35 @@ Runs named "CI" are the `.ci/run` of commit 3ca13be on a clean clone, 2026-12-21
 | smallest overlap of adjacent bands (MHz) | at least 0 | 131 | 99.4 | 147 | transistors | `qvco`, CI |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 85.7 | 74.8 | 85.8 | transistors | `qvco`, CI |
 | start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | 0.573 | 0.617 | 0.599 | model estimate, divider extracted | `noise`, sim |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | 0.573 | 0.617 | 0.599 | model estimate, divider extracted | `noise`, CI at ss, sim at tt and ff |
 | reference spur at 125 MHz (dBc) | at most -42 | -76.4 | -75.4 | -78.1 | transistors | `pump`, CI |
 | reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.5 | | | transistors | `pump`, CI |
-| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.52 | 1.74 | 1.46 | transistors | `quad`, sim |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 91.3 | 61.9 (not met) | 101.6 | transistors | `quad`, sim |
-| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.62 | | | transistors | `quad`, sim |
+| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.52 | 1.74 | 1.46 | transistors | `quad`, CI |
+| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.56 | | | transistors | `quad`, CI |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 91.3 | 61.9 (not met) | 101.6 | transistors | `quad`, CI |
 | phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 60.9 | 55.6 | 55.8 | model | `model`, CI |
-| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.89 (not met) | 3.55 | 2.18 | model | `model`, sim |
+| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.89 (not met) | 3.55 | 2.18 | model | `model`, CI at tt, sim at ss and ff |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 4.81 | 6.33 | 3.35 | model | `model`, sim |
-| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.0 | 20.0 | 29.6 | transistors | `loop10`, sim |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 1.00 | 1.00 | 1.50 | transistors | `qmon`, sim |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 7.50 (not met, 4 of 10 above 2.5) | | | transistors | `qmon`, sim |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.3 | 20.1 | 30.1 | transistors | `loop10`, CI |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 1.0 | 1.0 | 1.5 | transistors | `qmon`, CI |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 7.5 (not met, 4 of 10 above 2.5) | | | transistors | `qmon`, CI |
 | monitor core current with qmon_en low (uA) | | 0.012 | 0.21 | 0.002 | transistors | `qmon`, sim |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
-| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.4 | 6.9 | 6.0 | model and transistors | `settle`, CI |
-| lock error over the last ten reference cycles (ps) | at most 40 | 10.0 | 12.0 | 13.7 | transistors | `loop`, sim |
-| phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, sim |
-| VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, sim |
-| correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, sim |
-| highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.5 | 6.0 | extracted | `frontend`, sim |
-| bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 126.6 | 106.1 | 158.1 | transistors | `bias`, sim |
+| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.4 | 6.9 | 5.8 | model and transistors | `settle`, CI |
+| lock error over the last ten reference cycles (ps) | at most 40 | 12.8 | 14.1 | 20.3 | transistors | `loop`, CI |
+| phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, CI |
+| VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, CI |
+| correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, CI |
+| highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.5 | 6.0 | extracted | `frontend`, CI |
+| bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 123.3 | 106.1 | 150.3 | transistors | `bias`, CI |
 | logic bench cases failed, of 21 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
-| routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, sim |
-| worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 2.44 and 0.10 | | | flow | `flow`, sim |
+| routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
+| worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 2.20 and 0.10 | | | flow | `flow`, CI |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.9 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `noise` and the power of `loop10` at the same corner.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.8 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `noise` and the power of `loop10` at the same corner.
 
 Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles after 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 1.68 degrees (0.5 in the plan's budget) and the buffers add up to 3.40 degrees (2.6 in the budget). The worst sample read 4.79 degrees in a 40 ns run, so the 14 ns run reads about 0.2 degrees low where the buffer term is large.
 
@@ -162,14 +162,14 @@ div_inbuf and div2_cml are drawn by `layout/frontend.tcl` in Magic and extracted
 
 ## Logic
 
-The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run.
+The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run. The figures are from bench `flow` in the `.ci/run` of commit daf7a01.
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and tap cells | 2,599, of which 589 are flip-flops |
-| core area | 81,979 um2 |
-| cell area, utilisation | 33,055 um2, 40 % |
-| power from the flow's report_power, default activity | 2.70 mW at the slow corner, 3.94 mW at the fast corner |
+| standard cells, without fill and tap cells | 2,687, of which 595 are flip-flops |
+| core area | 83,820 um2 |
+| cell area, utilisation | 33,790 um2, 40 % |
+| power from the flow's report_power, default activity | 2.70 mW at the slow corner; 3.94 mW at the fast corner in the `signoff sim` of 2026-12-21, before the monitor sequencer's track state was added |
 
 The logic's power is reported apart from the analog power row. It is well above the 0.3 mW of the plan's budget, and about half of it is the clock network at the flow's default switching activity.
 
