@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1520 -830 0 1 {name=l135 lab=pp,pn,rp,rn}
 C {devices/lab_pin.sym} 1520 -860 0 1 {name=l136 lab=vdd}
 T {holds the buffer inputs high while the swap cells are open} 1540 -815 0 0 0.2 0.2 {}
 T {two cores always on, A with port p below and r above, B the other way round, so the charge each lower edge pulls from the outputs cancels between them} 160 -375 0 0 0.3 0.3 {}
-T {lower pairs, indices 3 to 0 are A+, A-, B+, B-; twice the upper width so each buffer drives equal gate area} 160 -345 0 0 0.3 0.3 {}
+T {lower pairs, indices 3 to 0 are A+, A-, B+, B-. Every buffer drives one lower and two upper gates} 160 -345 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=ML[3:0]
 L=0.15
 W=1.5
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 320 -210 0 1 {name=l19 lab=taila,taila,tailb,tailb}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l20 lab=vss}
 T {rail-to-rail gates, a switch in triode} 340 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -240 0 0 {name=MU[7:0]
-L=0.15
-W=0.75
+L=0.3
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 620 -270 0 1 {name=l21 lab=outp,outn,outn,outp,outp,outn
 C {devices/lab_pin.sym} 580 -240 0 0 {name=l22 lab=grp,grn,grp,grn,gpp,gpn,gpp,gpn}
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l23 lab=xap,xap,xan,xan,xbp,xbp,xbn,xbn}
 C {devices/lab_pin.sym} 620 -240 0 1 {name=l24 lab=vss}
-T {upper quads, outp pulled down while the two ports agree, so outp-outn rises with the skew} 640 -195 0 0 0.2 0.2 {}
+T {upper quads, four times the minimum area because their offset is not chopped. outp falls while the two ports agree, so outp-outn rises with the skew} 640 -195 0 0 0.2 0.2 {}
 T {tail} 160 -35 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=MT[1:0]
 L=1
