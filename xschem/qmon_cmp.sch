@@ -116,7 +116,335 @@ C {devices/lab_pin.sym} 1780 -760 0 0 {name=l22 lab=clkb}
 C {devices/lab_pin.sym} 1820 -730 0 1 {name=l23 lab=clk}
 C {devices/lab_pin.sym} 1820 -760 0 1 {name=l24 lab=vdd}
 T {same as MG5, p:n 2:1} 1840 -715 0 0 0.2 0.2 {}
-T {strongarm, detector pair and ladder pair on one tail} 160 -555 0 0 0.3 0.3 {}
+T {bias, off while en is low} 160 -2375 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -2320 0 0 {name=MBS
+L=0.15
+W=0.84
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -2350 0 1 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 280 -2320 0 0 {name=l202 lab=enb}
+C {devices/lab_pin.sym} 320 -2290 0 1 {name=l203 lab=biastop}
+C {devices/lab_pin.sym} 320 -2320 0 1 {name=l204 lab=vdd}
+T {supply switch} 340 -2275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -2320 0 0 {name=RB
+W=0.35
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -2350 0 0 {name=l205 lab=biastop}
+C {devices/lab_pin.sym} 600 -2290 0 0 {name=l206 lab=bias}
+C {devices/lab_pin.sym} 580 -2320 0 0 {name=l207 lab=vss}
+T {about 120 k, 8 uA at tt; the monitor does not bring vbn to this cell} 640 -2275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -2320 0 0 {name=MBD
+L=2
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -2350 0 1 {name=l208 lab=bias}
+C {devices/lab_pin.sym} 880 -2320 0 0 {name=l209 lab=bias}
+C {devices/lab_pin.sym} 920 -2290 0 1 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 920 -2320 0 1 {name=l211 lab=vss}
+T {mirror diode, L=2 like the tails} 940 -2275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -2320 0 0 {name=MBO
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -2350 0 1 {name=l212 lab=bias}
+C {devices/lab_pin.sym} 1180 -2320 0 0 {name=l213 lab=enb}
+C {devices/lab_pin.sym} 1220 -2290 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 1220 -2320 0 1 {name=l215 lab=vss}
+T {holds the tails off} 1240 -2275 0 0 0.2 0.2 {}
+T {tails} 160 -2115 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -2060 0 0 {name=MTD
+L=2
+W=4
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -2090 0 1 {name=l216 lab=taild}
+C {devices/lab_pin.sym} 280 -2060 0 0 {name=l217 lab=bias}
+C {devices/lab_pin.sym} 320 -2030 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 320 -2060 0 1 {name=l219 lab=vss}
+T {detector pair, twice MBD (16 uA at tt); a tail of its own keeps its gm off the ladder common level} 340 -2015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -2060 0 0 {name=MTL
+L=2
+W=4
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -2090 0 1 {name=l220 lab=taill}
+C {devices/lab_pin.sym} 580 -2060 0 0 {name=l221 lab=bias}
+C {devices/lab_pin.sym} 620 -2030 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 620 -2060 0 1 {name=l223 lab=vss}
+T {ladder pair, same as MTD} 640 -2015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -2060 0 0 {name=MTA
+L=2
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -2090 0 1 {name=l224 lab=tailamp}
+C {devices/lab_pin.sym} 880 -2060 0 0 {name=l225 lab=bias}
+C {devices/lab_pin.sym} 920 -2030 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 920 -2060 0 1 {name=l227 lab=vss}
+T {second stage, same as MBD} 940 -2015 0 0 0.2 0.2 {}
+T {preamplifier, detector pair and ladder pair summed on one pair of loads} 160 -1855 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1800 0 0 {name=MD1
+L=1
+W=8
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -1830 0 1 {name=l228 lab=kd1}
+C {devices/lab_pin.sym} 280 -1800 0 0 {name=l229 lab=inp}
+C {devices/lab_pin.sym} 320 -1770 0 1 {name=l230 lab=taild}
+C {devices/lab_pin.sym} 320 -1800 0 1 {name=l231 lab=vss}
+T {8 um by 1 um for matching; biased all the time, so it draws no charge from the hold at a strobe} 340 -1755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=MD2
+L=1
+W=8
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -1830 0 1 {name=l232 lab=kd2}
+C {devices/lab_pin.sym} 580 -1800 0 0 {name=l233 lab=inn}
+C {devices/lab_pin.sym} 620 -1770 0 1 {name=l234 lab=taild}
+C {devices/lab_pin.sym} 620 -1800 0 1 {name=l235 lab=vss}
+T {same as MD1} 640 -1755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1800 0 0 {name=ML1
+L=1
+W=8
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1830 0 1 {name=l236 lab=kl1}
+C {devices/lab_pin.sym} 880 -1800 0 0 {name=l237 lab=refn}
+C {devices/lab_pin.sym} 920 -1770 0 1 {name=l238 lab=taill}
+C {devices/lab_pin.sym} 920 -1800 0 1 {name=l239 lab=vss}
+T {same as MD1, so both pairs have one gm; crossed, so the sum compares inp - inn against refp - refn} 940 -1755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1800 0 0 {name=ML2
+L=1
+W=8
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -1830 0 1 {name=l240 lab=kl2}
+C {devices/lab_pin.sym} 1180 -1800 0 0 {name=l241 lab=refp}
+C {devices/lab_pin.sym} 1220 -1770 0 1 {name=l242 lab=taill}
+C {devices/lab_pin.sym} 1220 -1800 0 1 {name=l243 lab=vss}
+T {same as MD1} 1240 -1755 0 0 0.2 0.2 {}
+T {cascodes, gates on vdd} 160 -1595 0 0 0.3 0.3 {}
+T {The sum swings with every ladder code; without the cascodes it reaches the hold capacitors through the gate-drain capacitance of MD1 and MD2.} 160 -1565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1480 0 0 {name=MKD1
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -1510 0 1 {name=l244 lab=sumn}
+C {devices/lab_pin.sym} 280 -1480 0 0 {name=l245 lab=vdd}
+C {devices/lab_pin.sym} 320 -1450 0 1 {name=l246 lab=kd1}
+C {devices/lab_pin.sym} 320 -1480 0 1 {name=l247 lab=vss}
+T {low vt, so the gate on vdd leaves MD1 saturated} 340 -1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1480 0 0 {name=MKD2
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -1510 0 1 {name=l248 lab=sump}
+C {devices/lab_pin.sym} 580 -1480 0 0 {name=l249 lab=vdd}
+C {devices/lab_pin.sym} 620 -1450 0 1 {name=l250 lab=kd2}
+C {devices/lab_pin.sym} 620 -1480 0 1 {name=l251 lab=vss}
+T {same as MKD1} 640 -1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1480 0 0 {name=MKL1
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1510 0 1 {name=l252 lab=sumn}
+C {devices/lab_pin.sym} 880 -1480 0 0 {name=l253 lab=vdd}
+C {devices/lab_pin.sym} 920 -1450 0 1 {name=l254 lab=kl1}
+C {devices/lab_pin.sym} 920 -1480 0 1 {name=l255 lab=vss}
+T {same as MKD1, so both pairs see one drain voltage} 940 -1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1480 0 0 {name=MKL2
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -1510 0 1 {name=l256 lab=sump}
+C {devices/lab_pin.sym} 1180 -1480 0 0 {name=l257 lab=vdd}
+C {devices/lab_pin.sym} 1220 -1450 0 1 {name=l258 lab=kl2}
+C {devices/lab_pin.sym} 1220 -1480 0 1 {name=l259 lab=vss}
+T {same as MKD1} 1240 -1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -1480 0 0 {name=RL1
+W=1
+L=90
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 -1510 0 0 {name=l260 lab=vdd}
+C {devices/lab_pin.sym} 1500 -1450 0 0 {name=l261 lab=sump}
+C {devices/lab_pin.sym} 1480 -1480 0 0 {name=l262 lab=vss}
+T {about 30 k, 0.5 V down at 16 uA leaves the cascodes saturated at ss} 1540 -1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 -1480 0 0 {name=RL2
+W=1
+L=90
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 -1510 0 0 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 1800 -1450 0 0 {name=l264 lab=sumn}
+C {devices/lab_pin.sym} 1780 -1480 0 0 {name=l265 lab=vss}
+T {same as RL1} 1840 -1435 0 0 0.2 0.2 {}
+T {second stage, drives the strongarm and takes its kickback} 160 -1275 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1220 0 0 {name=MA1
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -1250 0 1 {name=l266 lab=driven}
+C {devices/lab_pin.sym} 280 -1220 0 0 {name=l267 lab=sump}
+C {devices/lab_pin.sym} 320 -1190 0 1 {name=l268 lab=tailamp}
+C {devices/lab_pin.sym} 320 -1220 0 1 {name=l269 lab=vss}
+T {its offset is divided by the first stage's gain} 340 -1175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1220 0 0 {name=MA2
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -1250 0 1 {name=l270 lab=drivep}
+C {devices/lab_pin.sym} 580 -1220 0 0 {name=l271 lab=sumn}
+C {devices/lab_pin.sym} 620 -1190 0 1 {name=l272 lab=tailamp}
+C {devices/lab_pin.sym} 620 -1220 0 1 {name=l273 lab=vss}
+T {same as MA1} 640 -1175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -1220 0 0 {name=RA1
+W=0.35
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -1250 0 0 {name=l274 lab=vdd}
+C {devices/lab_pin.sym} 900 -1190 0 0 {name=l275 lab=drivep}
+C {devices/lab_pin.sym} 880 -1220 0 0 {name=l276 lab=vss}
+T {about 50 k} 940 -1175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -1220 0 0 {name=RA2
+W=0.35
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -1250 0 0 {name=l277 lab=vdd}
+C {devices/lab_pin.sym} 1200 -1190 0 0 {name=l278 lab=driven}
+C {devices/lab_pin.sym} 1180 -1220 0 0 {name=l279 lab=vss}
+T {same as RA1} 1240 -1175 0 0 0.2 0.2 {}
+T {strongarm} 160 -555 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=MC0
 L=0.15
 W=4
@@ -147,10 +475,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l29 lab=p}
-C {devices/lab_pin.sym} 580 -500 0 0 {name=l30 lab=inp}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l30 lab=drivep}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l31 lab=s}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l32 lab=vss}
-T {L=0.3 for matching, all four input devices alike so both pairs have one gm} 640 -455 0 0 0.2 0.2 {}
+T {L=0.3 for matching, its offset is divided by the preamplifier} 640 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=M2
 L=0.3
 W=2
@@ -164,44 +492,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -530 0 1 {name=l33 lab=q}
-C {devices/lab_pin.sym} 880 -500 0 0 {name=l34 lab=inn}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l34 lab=driven}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l35 lab=s}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l36 lab=vss}
 T {same as M1} 940 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=M3
-L=0.3
-W=2
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -530 0 1 {name=l37 lab=p}
-C {devices/lab_pin.sym} 1180 -500 0 0 {name=l38 lab=refn}
-C {devices/lab_pin.sym} 1220 -470 0 1 {name=l39 lab=s}
-C {devices/lab_pin.sym} 1220 -500 0 1 {name=l40 lab=vss}
-T {ladder pair crossed, so p compares inp-inn against refp-refn} 1240 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=M4
-L=0.3
-W=2
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -530 0 1 {name=l41 lab=q}
-C {devices/lab_pin.sym} 1480 -500 0 0 {name=l42 lab=refp}
-C {devices/lab_pin.sym} 1520 -470 0 1 {name=l43 lab=s}
-C {devices/lab_pin.sym} 1520 -500 0 1 {name=l44 lab=vss}
-T {same as M3} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=M5
 L=0.15
 W=1
@@ -563,3 +857,15 @@ C {devices/capa.sym} 1200 1060 0 0 {name=Cw4 m=1 value=10f footprint=1206 device
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l147 lab=out}
 C {devices/lab_pin.sym} 1200 1090 0 0 {name=l148 lab=vss}
 T {route to the logic} 1240 1105 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1260 0 0 {name=Cw5[1:0] m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l149 lab=sump,sumn}
+C {devices/lab_pin.sym} 300 1290 0 0 {name=l150 lab=vss}
+T {loads, cascodes and second stage} 340 1305 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1260 0 0 {name=Cw6[1:0] m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l151 lab=drivep,driven}
+C {devices/lab_pin.sym} 600 1290 0 0 {name=l152 lab=vss}
+T {to the strongarm} 640 1305 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1260 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l153 lab=bias}
+C {devices/lab_pin.sym} 900 1290 0 0 {name=l154 lab=vss}
+T {bias line to three tails} 940 1305 0 0 0.2 0.2 {}

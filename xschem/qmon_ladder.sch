@@ -15,6 +15,69 @@ C {devices/ipin.sym} 40 -760 0 0 {name=p8 lab=code3}
 C {devices/ipin.sym} 40 -740 0 0 {name=p9 lab=code4}
 C {devices/opin.sym} 40 -720 0 0 {name=p10 lab=refp}
 C {devices/opin.sym} 40 -700 0 0 {name=p11 lab=refn}
+T {string current, two sinks weighted so that the step follows the detector slope over the corners} 160 -1095 0 0 0.3 0.3 {}
+T {The step from the vbn part follows the resistor corner, and the step from the part set by RK follows vdd less a gate-source voltage. The Gilbert cell follows neither, and MK:MKR of 2.75:5.66 puts the scale within about 2 % of one degree a code at tt, ss and ff.} 160 -1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -980 0 0 {name=RK
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -1010 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 300 -950 0 0 {name=l80 lab=refhead}
+C {devices/lab_pin.sym} 280 -980 0 0 {name=l81 lab=vss}
+T {about 100 k, 8 uA at tt} 340 -935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -980 0 0 {name=MKE
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -1010 0 1 {name=l82 lab=refhead}
+C {devices/lab_pin.sym} 580 -980 0 0 {name=l83 lab=en}
+C {devices/lab_pin.sym} 620 -950 0 1 {name=l84 lab=mirror}
+C {devices/lab_pin.sym} 620 -980 0 1 {name=l85 lab=vss}
+T {off with en low, then the diode pulls the mirror gates to vss} 640 -935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -980 0 0 {name=MKD
+L=1
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1010 0 1 {name=l86 lab=mirror}
+C {devices/lab_pin.sym} 880 -980 0 0 {name=l87 lab=mirror}
+C {devices/lab_pin.sym} 920 -950 0 1 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 920 -980 0 1 {name=l89 lab=vss}
+T {diode, L=1 as MK} 940 -935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -980 0 0 {name=MKR
+L=1
+W=5.66
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -1010 0 1 {name=l90 lab=kmir}
+C {devices/lab_pin.sym} 1180 -980 0 0 {name=l91 lab=mirror}
+C {devices/lab_pin.sym} 1220 -950 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 1220 -980 0 1 {name=l93 lab=vss}
+T {about 25 uA at tt, beside MK on kmir} 1240 -935 0 0 0.2 0.2 {}
 T {string} 160 -555 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RT1
 W=1
@@ -55,7 +118,7 @@ mult=26}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l10 lab=tap[31:1]}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l11 lab=tap[30:0]}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l12 lab=vss}
-T {step, 26 Gilbert load units in parallel; with MK this gives one degree midway between the ss and ff readings, and about half the string impedance of 20 uA into 11 units, so a tap settles faster} 1240 -455 0 0 0.2 0.2 {}
+T {step, 26 Gilbert load units in parallel, about half the string impedance of 20 uA into 11 units, so a tap settles faster} 1240 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=MKS
 L=0.15
 W=1.68
@@ -75,7 +138,7 @@ C {devices/lab_pin.sym} 1520 -500 0 1 {name=l16 lab=vss}
 T {drain switch as in the Gilbert tail, taps rise to vdd when off; twice the old width for twice the current} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MK
 L=1
-W=8.1
+W=2.75
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +152,7 @@ C {devices/lab_pin.sym} 1820 -530 0 1 {name=l17 lab=kmir}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l20 lab=vss}
-T {two vbn units and 1 %, about 40 uA; the width trims the step between whole numbers of units} 1840 -455 0 0 0.2 0.2 {}
+T {vbn part of the string current, about 13 uA at tt} 1840 -455 0 0 0.2 0.2 {}
 T {code inverters} 160 -295 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MCN[4:0]
 L=0.15
@@ -328,3 +391,7 @@ C {devices/capa.sym} 900 800 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="w
 C {devices/lab_pin.sym} 900 770 0 0 {name=l77 lab=vbn}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l78 lab=vss}
 T {bias line} 940 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l94 lab=mirror}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l95 lab=vss}
+T {mirror gates} 1240 845 0 0 0.2 0.2 {}
