@@ -15,35 +15,35 @@ C {devices/ipin.sym} 40 -760 0 0 {name=p8 lab=code3}
 C {devices/ipin.sym} 40 -740 0 0 {name=p9 lab=code4}
 C {devices/opin.sym} 40 -720 0 0 {name=p10 lab=refp}
 C {devices/opin.sym} 40 -700 0 0 {name=p11 lab=refn}
-T {string current, two sinks weighted so that the step follows the detector slope over the corners} 160 -1095 0 0 0.3 0.3 {}
-T {The step from the vbn part follows the resistor corner, and the step from the part set by RK follows vdd less a gate-source voltage. The Gilbert cell follows neither, and MK:MKR of 2.75:5.66 puts the scale within about 2 % of one degree a code at tt, ss and ff.} 160 -1065 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -980 0 0 {name=RK
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 -1010 0 0 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 300 -950 0 0 {name=l80 lab=refhead}
-C {devices/lab_pin.sym} 280 -980 0 0 {name=l81 lab=vss}
-T {about 100 k, 8 uA at tt} 340 -935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -980 0 0 {name=MKE
+T {string current from a local reference} 160 -1095 0 0 0.3 0.3 {}
+T {The step is the string current times a load unit, so with the current set by RK it follows vdd less a gate-source voltage instead of the resistor corner. The Gilbert cell's slope moves the same way from ss to ff, which keeps the scale within about 5 % of one degree a code at tt, ss and ff. vbn is not used in this cell; the pin stays for the monitor's netlist.} 160 -1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -980 0 0 {name=MKE
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -1010 0 1 {name=l82 lab=refhead}
-C {devices/lab_pin.sym} 580 -980 0 0 {name=l83 lab=en}
-C {devices/lab_pin.sym} 620 -950 0 1 {name=l84 lab=mirror}
-C {devices/lab_pin.sym} 620 -980 0 1 {name=l85 lab=vss}
-T {off with en low, then the diode pulls the mirror gates to vss} 640 -935 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -1010 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 280 -980 0 0 {name=l80 lab=enb}
+C {devices/lab_pin.sym} 320 -950 0 1 {name=l81 lab=rtop}
+C {devices/lab_pin.sym} 320 -980 0 1 {name=l82 lab=vdd}
+T {supply switch; a pfet, because an nfet with its gate on en dropped up to 0.4 V and set the current by its own threshold} 340 -935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -980 0 0 {name=RK
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -1010 0 0 {name=l83 lab=rtop}
+C {devices/lab_pin.sym} 600 -950 0 0 {name=l84 lab=mirror}
+C {devices/lab_pin.sym} 580 -980 0 0 {name=l85 lab=vss}
+T {about 100 k, 9 uA at tt} 640 -935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -980 0 0 {name=MKD
 L=1
 W=2
@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 920 -1010 0 1 {name=l86 lab=mirror}
 C {devices/lab_pin.sym} 880 -980 0 0 {name=l87 lab=mirror}
 C {devices/lab_pin.sym} 920 -950 0 1 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 920 -980 0 1 {name=l89 lab=vss}
-T {diode, L=1 as MK} 940 -935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -980 0 0 {name=MKR
-L=1
-W=5.66
+T {diode, L=1 as MK; at L=4 the mirror gates took some 6 ns to recover from each code change} 940 -935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -980 0 0 {name=MEN
+L=0.15
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,11 +73,28 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -1010 0 1 {name=l90 lab=kmir}
-C {devices/lab_pin.sym} 1180 -980 0 0 {name=l91 lab=mirror}
+C {devices/lab_pin.sym} 1220 -1010 0 1 {name=l90 lab=enb}
+C {devices/lab_pin.sym} 1180 -980 0 0 {name=l91 lab=en}
 C {devices/lab_pin.sym} 1220 -950 0 1 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 1220 -980 0 1 {name=l93 lab=vss}
-T {about 25 uA at tt, beside MK on kmir} 1240 -935 0 0 0.2 0.2 {}
+T {en inverter, static, minimum} 1240 -935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -980 0 0 {name=MEP
+L=0.15
+W=0.84
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -1010 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 1480 -980 0 0 {name=l97 lab=en}
+C {devices/lab_pin.sym} 1520 -950 0 1 {name=l98 lab=enb}
+C {devices/lab_pin.sym} 1520 -980 0 1 {name=l99 lab=vdd}
+T {p:n 2:1} 1540 -935 0 0 0.2 0.2 {}
 T {string} 160 -555 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RT1
 W=1
@@ -138,7 +155,7 @@ C {devices/lab_pin.sym} 1520 -500 0 1 {name=l16 lab=vss}
 T {drain switch as in the Gilbert tail, taps rise to vdd when off; twice the old width for twice the current} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MK
 L=1
-W=2.75
+W=7
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -149,10 +166,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l17 lab=kmir}
-C {devices/lab_pin.sym} 1780 -500 0 0 {name=l18 lab=vbn}
+C {devices/lab_pin.sym} 1780 -500 0 0 {name=l18 lab=mirror}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l20 lab=vss}
-T {vbn part of the string current, about 13 uA at tt} 1840 -455 0 0 0.2 0.2 {}
+T {string sink, 3.5 times MKD, about 34 uA at tt} 1840 -455 0 0 0.2 0.2 {}
 T {code inverters} 160 -295 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MCN[4:0]
 L=0.15
