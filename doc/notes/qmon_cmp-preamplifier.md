@@ -60,3 +60,22 @@ Bench qmon (`signoff sim signoff/cadquadclock.toml qmon --corner C --samples 0 -
 | CPU of a run, three runs and one testbench sharing the machine (s) | 473 | 436 | 467 |
 
 The held level moved by at most 0.014 codes over the five strobes of a conversion, against 0.06 codes with the StrongARM on the hold capacitors. The scale error at ±10° is at most 0.5° before quantisation.
+
+## Mismatch samples
+
+The ten mismatch samples of bench qmon (`signoff sim signoff/cadquadclock.toml qmon --corner tt --samples 10 -j 4`) read the following, so row qmon_read_mismatch is met in every sample. The run folders hold the logs (`tt_sample_N/command.log`).
+
+| Sample | read_error_deg | at skew (deg) | readings at -10, -5, 0, 5, 10° | codes c00, c01, c10, c11 at 0° | CPU (s) |
+|---|---|---|---|---|---|
+| 1 | 2.00 | +10 | -8.75, -4.75, -0.25, +3.75, +8.00 | 12, 16, 15, 14 | 473 |
+| 2 | 1.25 | +10 | -9.00, -4.50, +0.00, +4.50, +8.75 | 15, 17, 17, 15 | 476 |
+| 3 | 0.75 | -10 | -9.25, -4.25, +0.75, +5.75, +10.25 | 19, 23, 20, 19 | 474 |
+| 4 | 2.25 | +10 | -10.50, -5.00, +0.50, +6.50, +12.25 | 15, 16, 15, 14 | 485 |
+| 5 | 1.25 | -10 | -11.25, -6.25, -0.50, +5.25, +10.00 | 16, 23, 22, 19 | 479 |
+| 6 | 1.00 | -10 | -11.00, -6.00, -0.25, +5.00, +10.25 | 15, 15, 13, 18 | 482 |
+| 7 | 2.25 | -5 | -12.00, -7.25, -2.25, +3.50, +8.75 | 15, 17, 22, 19 | 488 |
+| 8 | 1.50 | +10 | -11.00, -5.25, +0.25, +5.75, +11.50 | 13, 16, 17, 11 | 468 |
+| 9 | 1.00 | -10 | -9.00, -4.25, +0.75, +5.75, +10.75 | 13, 16, 13, 13 | 471 |
+| 10 | 2.25 | +10 | -11.50, -5.75, +0.25, +6.25, +12.25 | 16, 16, 14, 17 | 466 |
+
+Every sample stays within the codes at skew 0 (11 to 23), and the mean of the four codes there lies within 4.25 codes of 16. The largest errors now come from the scale. The held levels at ±10° give detector slopes from 2.49 to 3.26 mV/deg over the samples (3.04 nominal), while the ladder step moves only from 2.78 to 2.99 mV, so the spread of the scale (0.83 to 1.17) is the detector's. Sample 7 still reads -2.25° at skew 0, where its chop-low conversions read 15 and 17 and its chop-high ones 22 and 19, the term that reverses with the chop and is not an offset. The ten runs shared the machine four at a time.
