@@ -59,7 +59,7 @@ Bench qmon (`signoff sim signoff/cadquadclock.toml qmon --corner C --samples 0 -
 | held level moved during a conversion (codes, largest) | 0.012 | 0.009 | 0.014 |
 | CPU of a run, three runs and one testbench sharing the machine (s) | 473 | 436 | 467 |
 
-The held level moved by at most 0.014 codes over the five strobes of a conversion, against 0.06 codes with the StrongARM on the hold capacitors. The scale error at ±10° is at most 0.5° before quantisation.
+The held level moved by at most 0.014 codes over the five strobes of a conversion, against 0.06 codes with the StrongARM on the hold capacitors. The scale error at ±10° is at most 0.5° before quantisation. Run alone on the machine, bench qmon at tt cost 463 s of CPU, as it did with the earlier comparator, which is above the 450 s aimed at.
 
 ## Mismatch samples
 
