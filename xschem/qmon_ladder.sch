@@ -7,7 +7,6 @@ E {}
 C {devices/iopin.sym} 40 -900 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -880 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -860 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} 40 -840 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} 40 -820 0 0 {name=p5 lab=code0}
 C {devices/ipin.sym} 40 -800 0 0 {name=p6 lab=code1}
 C {devices/ipin.sym} 40 -780 0 0 {name=p7 lab=code2}
@@ -16,7 +15,7 @@ C {devices/ipin.sym} 40 -740 0 0 {name=p9 lab=code4}
 C {devices/opin.sym} 40 -720 0 0 {name=p10 lab=refp}
 C {devices/opin.sym} 40 -700 0 0 {name=p11 lab=refn}
 T {string current from a local reference} 160 -1095 0 0 0.3 0.3 {}
-T {The step is the string current times a load unit, so with the current set by RK it follows vdd less a gate-source voltage instead of the resistor corner. The Gilbert cell's slope moves the same way from ss to ff, which keeps the scale within about 5 % of one degree a code at tt, ss and ff. vbn is not used in this cell; the pin stays for the monitor's netlist.} 160 -1065 0 0 0.2 0.2 {}
+T {The step is the string current times a load unit, so with the current set by RK it follows vdd less a gate-source voltage instead of the resistor corner. The Gilbert cell's slope moves the same way from ss to ff, which keeps the scale within about 5 % of one degree a code at tt, ss and ff.} 160 -1065 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -980 0 0 {name=MKE
 L=0.15
 W=1
@@ -404,10 +403,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=CN model=cap_mim_m3_1 W=7 L=
 C {devices/lab_pin.sym} 600 770 0 0 {name=l75 lab=refn}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l76 lab=vss}
 T {same as CP} 640 845 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 800 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 770 0 0 {name=l77 lab=vbn}
-C {devices/lab_pin.sym} 900 830 0 0 {name=l78 lab=vss}
-T {bias line} 940 845 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l94 lab=mirror}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l95 lab=vss}

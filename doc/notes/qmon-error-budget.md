@@ -20,3 +20,5 @@ Scale is the largest term. The detector slope moves by only -5 and -12 % from tt
 The mean of four codes resolves a quarter degree, but the two exchange states of each chop state quantise alike whenever they hold nearly the same level, as they did at every skew (port term within 0.08 codes), so the quantisation error is bounded by 0.5° rather than 0.25°. The offsets of the detector and the comparator cancel in the reading as long as no conversion leaves the 32 codes. With the nominal devices the common offset stayed within 0.05 codes and the intercepts within 0.1°. The held level moved by at most 0.06 codes over the five strobes of a conversion, and the sampled ripple is at most 0.035 steps.
 
 Summed at the worst corner (ff at ±10°), scale 1.40, quantisation up to 0.50, offset 0.05 and hold 0.02 give 1.97° against the 2.5° limit, with 1.50° read. The mismatch samples are another matter, see the note on offsets against the code range.
+
+The comparator, the ladder's bias and the Gilbert cell's upper quads have since changed (note "qmon: offsets against the code range", third attempt), which removed the comparator's 5 % and moved the corner scales to 1.05, 0.95 and 1.05. The datasheet gives the terms of the present cells.

@@ -17,3 +17,9 @@ The offsets were traced at tt before the cells were changed, in scratch copies o
 The upper quads of qmon_gilbert were made 1.5 µm by 0.3 µm, four times the area, which brought the detector's common offset to 3.0 mV (standard deviation, same 12 draws) and lowered its slope at tt by 8 %. In qmon_cmp the tail became 1 µm by 0.15 µm, the four input devices 4 µm by 0.3 µm and the cross-coupled nfets 2 µm by 0.3 µm, which gave 10.5 mV in the ramp testbench (one of 20 draws beyond the ramp) and decisions of up to 1.06 ns near the threshold. The monitor bench therefore forces its 10 ps steps for 1 ns after each strobe edge instead of 0.5 ns.
 
 Bench qmon (`signoff sim signoff/cadquadclock.toml qmon --corner tt --samples 10 -j 4` and `--corner tt,ss,ff --samples 0 -j 2`, both at once) read the ten samples with errors of 1.00, 0.75, 0.75, 2.00, 2.00, 1.75, 2.75, 1.25, 1.50 and 2.50°, so row qmon_read_mismatch misses in sample 7 alone. Every sample now reads codes between 5 and 22 at skew 0, and samples 1 and 5 no longer run off the codes there, but sample 7 still reads -2.0° at skew 0 from the term that reverses with the chop. The corners read 1.50, 1.50 and 3.25° at tt, ss and ff, so row qmon_read fails at ff. The scale grew to 1.15 at tt, 0.85 at ss and 1.325 at ff. The likely cause is that the input pairs at low overdrive make the comparator's gain depend more on the common level of the ladder, which follows the code. The held level moved by up to 0.14 codes over a conversion (0.06 before). A run cost 601 to 686 s of CPU with three to six runs sharing the machine, above the 600 s allowed, and was not timed alone. The detector change is worth keeping. The comparator needs its offset lowered without the low overdrive, for example a preamplifier ahead of the StrongARM or a larger cross-coupled pair alone.
+
+## Third attempt
+
+The third attempt kept the second attempt's upper quads in qmon_gilbert and left the StrongARM's input stage alone. The comparator got a continuous two-stage preamplifier, whose detector and ladder pairs each run on a tail of their own, so the StrongARM's offset is divided by a gain of about 15 and the hold capacitors no longer see its kickback (note "qmon_cmp: preamplifier ahead of the StrongARM"). Over 20 draws of the kit's mismatch models in the comparator testbench its offset has a standard deviation of 3.6 mV, against about 36 mV before. The larger upper quads lowered the detector slope at ss more than elsewhere, so the ladder's string current now comes from a resistor reference of its own instead of vbn, which centres the scale at the three corners (note "qmon_ladder: step over the corners").
+
+Bench qmon read 0.50° at tt, ss and ff, and the ten mismatch samples at tt read 2.00, 1.25, 0.75, 2.25, 1.25, 1.00, 2.25, 1.50, 1.00 and 2.25°, so both rows are met. No conversion left the codes. Two terms remain. Sample 7 still reads -2.25° at skew 0, which is the delay mismatch of the swap cells (note "qmon: clock path mismatch through the swap cells"). The scale moves from 0.83 to 1.17 over the samples, because the detector slope follows the bias cell's current and the ladder no longer does. Over the ten samples of the closing sign-off run, with the vbn ladder, the slope and the step moved together and the scale stayed between 1.00 and 1.06. The ladder's own reference was kept, since the vbn ladder cannot centre the scale over the corners with the new detector, and the trade leaves about 0.25° of margin in three samples.

@@ -2,7 +2,7 @@
 
 With the new comparator and the ladder string carrying two vbn units through units of 26 load resistors, bench qmon read ±9.5° at tt, ±6.5° at ss and ±11.5° at ff for skews of ±10°, so row qmon_read failed at ss (3.5°). The comparator no longer adds its own 5 to 10 % (note "qmon: reading error terms"), and the Gilbert cell's larger upper quads cut its slope at ss more than at tt. The held levels gave detector slopes of 3.03, 2.66 and 3.09 mV/deg at tt, ss and ff against steps of 3.21, 3.87 and 2.74 mV, an analog scale of 0.945, 0.687 and 1.129. The step follows the resistor corner, because vbn holds the string current at about 42 µA at every corner, while the detector does not. The ratio of 1.64 between ff and ss leaves about ±2.4° at ±10° with the best number of units, before quantisation, so the units alone cannot centre it.
 
-The string current now comes from a reference of the ladder's own, about 9 µA at tt from vdd through MKE and RK (100 kΩ) into MKD, mirrored 3.5 times by MK on kmir. The step is that current times a load unit, so it no longer follows the resistor corner but vdd less a gate-source voltage, which is low at ss (1.71 V, 125 °C) and high at ff, as the detector slope is. vbn is no longer used in the cell. The pin stays, because `spice/qmon.spice` wires it.
+The string current now comes from a reference of the ladder's own, about 9 µA at tt from vdd through MKE and RK (100 kΩ) into MKD, mirrored 3.5 times by MK on kmir. The step is that current times a load unit, so it no longer follows the resistor corner but vdd less a gate-source voltage, which is low at ss (1.71 V, 125 °C) and high at ff, as the detector slope is. vbn is no longer used in the cell, and its pin was removed.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
