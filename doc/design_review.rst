@@ -75,8 +75,9 @@ stands in ``signoff/pending`` and the last column says so.
        between the Gilbert cell's ports, and equal load on all four clocks.
      - Rows ``qmon_read`` and ``qmon_read_mismatch``. The monitor is built with four identical swap cells,
        so every clock passes one closed gate, and its inputs load each clock with 9.9 fF off and 24.6 fF on
-       in every chop and exchange state. It is not yet instanced in the analog top, and its bench is not in
-       sign-off yet, so both rows are pending.
+       in every chop and exchange state. Bench ``qmon`` runs it in sign-off, and both rows are met. The
+       swap cells' own delay mismatch still reads as a skew, 2.25 degrees at skew 0 in one of the ten
+       samples (note "qmon: clock path mismatch through the swap cells").
    * - 7
      - The quadrature budget counted one buffer and the best coupling ratio. A pair of buffers at 0.6 ps
        each and m = 0.3 give 6.4 degrees, over the limit for a quarter of seed draws.
@@ -123,8 +124,8 @@ stands in ``signoff/pending`` and the last column says so.
      - The noise budget in its own bench ``noise``, run at ss. The loop decks and bench ``quad`` hold the
        monitor's swap cells alone, with its powered-down core left out and its current printed by bench
        ``qmon``. The two configurations run side by side. A two-section monitor filter with a hold.
-     - The elapsed time that ``.ci/run`` prints at every landing (2,373 s on a clean clone of commit
-       daf7a01); rows ``qmon_read`` (met) and ``qmon_read_mismatch`` (pending).
+     - The elapsed time that ``.ci/run`` prints at every landing (2,494 s on a clean clone of commit
+       7ccf3de); rows ``qmon_read`` and ``qmon_read_mismatch`` (both met).
    * - 12
      - At the ss sign-off corner the clock outputs swing 0.27 to 1.33 V on 1.71 V, and at ss, -40 C and
        1.71 V cml2cmos and clkbuf give no output, because their self-biased inverters need Vthn + abs(Vthp)

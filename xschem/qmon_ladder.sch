@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1520 -530 0 1 {name=l13 lab=tap[0]}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} 1520 -470 0 1 {name=l15 lab=kmir}
 C {devices/lab_pin.sym} 1520 -500 0 1 {name=l16 lab=vss}
-T {drain switch as in the Gilbert tail, taps rise to vdd when off; twice the old width for twice the current} 1540 -455 0 0 0.2 0.2 {}
+T {drain switch as in the Gilbert tail, taps rise to vdd when off} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MK
 L=1
 W=7

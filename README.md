@@ -16,7 +16,7 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit daf7a01 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-21, except where the Run column names `signoff sim` of the same day. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit 7ccf3de on a clean clone beside the shared folder, with an empty HOME, on 2026-12-21, except where the Run column names `signoff sim` of the same day. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ The figures below come from the `.ci/run` of commit daf7a01 on a clean clone bes
 | quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.52 | 1.74 | 1.46 | at most 6 | `quad` | transistors |
 | quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.56 | | | at most 6 | `quad` | transistors |
 | smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 91.3 | 61.9 (not met) | 101.6 | at least 90 | `quad` | transistors |
-| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 1.0 | 1.0 | 1.5 | at most 2.5 | `qmon` | transistors |
-| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 7.5 (not met, 4 of 10 above 2.5) | | | at most 2.5 | `qmon` | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon` | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 2.25 | | | at most 2.5 | `qmon` | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
 | worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 2.20 and 0.10 | | | at least 0 | `flow` | OpenROAD flow |
@@ -98,7 +98,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The table is bench `model` in the `.ci/run` of commit 3ca13be, all of it an estimate from simulated sensitivities and device noise. The free-running QVCO's phase noise at 1 MHz, from the development runs recorded in the note "QVCO phase noise from the impulse sensitivity function", is -97.0 dBc/Hz at tt, -103.6 at ss and -89.4 at ff. The divider's white edge jitter is 647 fs at tt and 831 fs at ss an edge, most of it from div2_cml (note "Divider and reference edge noise").
 
-The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -230.8 dB at tt (0.573 ps, 25.3 mW), -231.2 dB at ss (0.617 ps, 20.1 mW) and -229.7 dB at ff (0.599 ps, 30.1 mW). The power comes from the `.ci/run` of commit daf7a01, the jitter at ss from the same run and at tt and ff from `signoff sim` of bench `noise` on 2026-12-21.
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -230.8 dB at tt (0.573 ps, 25.3 mW), -231.2 dB at ss (0.617 ps, 20.1 mW) and -229.7 dB at ff (0.599 ps, 30.1 mW). The power comes from the `.ci/run` of commit 7ccf3de, the jitter at ss from the same run and at tt and ff from `signoff sim` of bench `noise` on 2026-12-21.
 
 The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers. Bench `quad` puts up to 3.4 degrees of the worst sample's 4.62 on the buffers, and doubling every buffer device halved that term at the cost of about 9.6 mW (note "quad: core and buffer mismatch above their budget lines"), so the buffers were left as they are.
 
@@ -168,32 +168,32 @@ The loop benches drive the logic pins through 2 kohm, the output resistance of a
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
-Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. A run took 418 to 463 s of CPU alone at tt, ss and ff (note "qmon bench: run time of a skew").
+Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. In the `.ci/run` of commit 7ccf3de, with every core busy, a run took 451, 412 and 440 s of CPU at tt, ss and ff and 457 to 491 s for each mismatch sample, and a `signoff sim` at tt alone took 463 s (notes "qmon bench: run time of a skew" and "qmon_cmp: preamplifier ahead of the StrongARM").
 
 ### Sign-off run time
 
-The `.ci/run` of commit daf7a01 on a clean clone beside the shared folder, with an empty HOME, took 2,373 s on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. `make test` runs the two configurations side by side. In the main configuration the rows took 2,047 s and the three planted faults 292 s, and the divider's configuration ended within the main one's rows. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+The `.ci/run` of commit 7ccf3de on a clean clone beside the shared folder, with an empty HOME, took 2,494 s on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. `make test` runs the two configurations side by side. In the main configuration the rows took 2,140 s and the three planted faults 316 s, and the divider's configuration ended within the main one's rows. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
 | Bench | Runs | Wall minutes a run |
 |---|---|---|
-| `loop` | 3 | 17.1 to 18.4 |
-| `loop10` | 3 | 6.0 to 6.7 |
-| `qmon` | 13 | 6.4 to 7.0 |
-| `flow` | 1 | 7.0, on two threads |
-| `noise` | 1 | 5.9 |
-| `settle` | 3 | 3.8 to 3.9 |
-| `model` | 3 | 2.6 to 3.6 |
+| `loop` | 3 | 16.4 to 18.1 |
+| `loop10` | 3 | 6.3 to 7.0 |
+| `qmon` | 13 | 6.9 to 8.2 |
+| `flow` | 1 | 7.2, on two threads |
+| `noise` | 1 | 6.0 |
+| `settle` | 3 | 3.7 to 3.8 |
+| `model` | 3 | 2.7 to 3.6 |
 | `logic` | 1 | 2.3 |
 | `qvco` | 3 | 1.2 to 1.6 |
 | `pump` | 13 | 0.8 to 1.4 |
-| `quad` | 23 | 0.6 to 0.7 |
+| `quad` | 23 | 0.5 to 0.6 |
 | `bias` | 12 | under 0.1 |
 
 ## Ports, registers and logic
 
 `doc/datasheet.md` gives the ports, the register map and the operating modes (reset, band search, lock, relock, manual and the monitors). The logic (`rtl/cadquadclock_logic.sv` and the modules beside it) runs on clk_logic, and reg_clk must run continuously at 5 MHz or more whenever lock is used.
 
-Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. Its final stage, in the `.ci/run` of commit daf7a01, gave:
+Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. Its final stage, in the `.ci/run` of commit 7ccf3de, gave:
 
 | Figure | Value |
 |---|---|

@@ -78,7 +78,7 @@ The frequency monitor keeps the feedback count of the last window (256 at 4.000 
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the `.ci/run` of commit daf7a01 on a clean clone, 2026-12-21. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
+Runs named "CI" are the `.ci/run` of commit 7ccf3de on a clean clone, 2026-12-21. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -97,9 +97,9 @@ Runs named "CI" are the `.ci/run` of commit daf7a01 on a clean clone, 2026-12-21
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.89 (not met) | 3.55 | 2.18 | model | `model`, CI at tt, sim at ss and ff |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 4.81 | 6.33 | 3.35 | model | `model`, sim |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.3 | 20.1 | 30.1 | transistors | `loop10`, CI |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 1.0 | 1.0 | 1.5 | transistors | `qmon`, CI |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 7.5 (not met, 4 of 10 above 2.5) | | | transistors | `qmon`, CI |
-| monitor core current with qmon_en low (uA) | | 0.012 | 0.21 | 0.002 | transistors | `qmon`, sim |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, CI |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.25 | | | transistors | `qmon`, CI |
+| monitor core current with qmon_en low (uA) | | 0.012 | 0.22 | 0.002 | transistors | `qmon`, CI |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
@@ -121,18 +121,21 @@ Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extra
 
 ## Quadrature monitor
 
-The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string of about 40 uA, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction.
+The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction. The string current (about 34 uA at tt) is mirrored from a resistor reference inside the ladder, so the step follows vdd less a gate-source voltage, as the detector slope does, and not the resistor corner.
+
+The comparator is a StrongARM behind a continuous two-stage preamplifier. The first stage sums the detector pair and the ladder pair, each on a tail of its own, so the two pairs have the same gain at any common level of the ladder, and the held level sees no strobe kickback. Its input-referred offset is 3.6 mV (standard deviation over 20 draws of the kit's mismatch models at tt in `benches/dev/qmon_cmp_mismatch.sp`, run outside sign-off), against about 5 codes of range that the four conversions leave for offsets at 10 degrees.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| detector slope, four chop and exchange states (mV/deg) | 3.35 | 3.18 | 2.94 |
-| ladder step (mV) | 3.20 | 3.86 | 2.73 |
-| reading of a 10 degree skew (deg) | 11.0 | 9.0 | 11.5 |
-| scale error at 10 degrees (deg) | +1.00 | -1.00 | +1.40 |
-| largest quantisation distance from the fitted line (deg) | 0.00 | 0.40 | 0.20 |
-| offset residue (deg) | 0.00 | -0.10 | 0.00 |
+| detector slope, four chop and exchange states (mV/deg) | 3.02 | 2.65 | 3.11 |
+| ladder step (mV) | 2.89 | 2.81 | 2.96 |
+| readings at -10, -5, 0, 5 and 10 degrees (deg) | -10.5, -5.5, 0.0, 5.5, 10.5 | -9.5, -4.75, 0.0, 4.5, 9.5 | -10.5, -4.5, 0.5, 4.5, 10.5 |
+| scale error at 10 degrees, fitted line (deg) | +0.60 | -0.55 | +0.20 |
+| largest distance of a reading from the fitted line (deg) | 0.20 | 0.18 | 0.70 |
+| offset residue (deg) | 0.00 | -0.05 | +0.10 |
+| reading error, row `qmon_read` (deg) | 0.50 | 0.50 | 0.50 |
 
-These come from bench `qmon` in `signoff sim` of 2026-12-21 on the schematics, with the scale and residue fitted as a straight line over the five skews. The detector slope hardly moves with the corner, but the ladder step follows the resistors, so the scale error sets the reading error. The quantisation of four rounded codes is bounded by 0.5 degrees, because the two exchange states of each chop state round alike, and the held level moved by at most 0.06 codes within a conversion. The worst case adds to about 1.97 degrees at ff against 2.5. Over the 10 mismatch samples at tt, detector and comparator offsets of up to about 23 and 29 mV push conversions off the 32 codes in three samples, and a term that reverses with the chop reads -2.0 degrees at skew 0 in a fourth, so the mismatch row is not met (note "qmon: offsets against the code range").
+These come from bench `qmon` on the schematics (CI), with the scale and residue fitted as a straight line over the five skews. The held level moved by at most 0.015 codes within a conversion. Over the 10 mismatch samples at tt the reading error is 0.75 to 2.25 degrees, and every conversion stays within the 32 codes. Two terms set it there. The detector slope follows the bias cell's current, which the ladder's own reference does not, so the scale moves from 0.83 to 1.16 over the samples. The delay mismatch of the swap cells reads as a skew of the clocks, up to -2.25 degrees at skew 0 in one sample (note "qmon: clock path mismatch through the swap cells").
 
 The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current (0.012, 0.21 and 0.002 uA at tt, ss and ff in bench `qmon`), so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out. That made a piece of bench `quad` run 43 % faster at the same time points. Bench `qmon` stops its 4 GHz clock sources while the hold is closed, so the coupling of running clocks into the held level is not simulated.
 
@@ -147,9 +150,9 @@ The monitor is instanced in the analog top. With qmon_en low its swap cells are 
 | divider, front end extracted | 2.83 | 2.53 | 3.11 |
 | clkbuf x4 into 120 fF | 14.65 | 10.67 | 18.51 |
 | total, monitor off | 25.84 | 20.90 | 30.80 |
-| quadrature monitor, on (its own supply), cells before the filter and ladder rework | 0.64 | | |
+| quadrature monitor, on (its own supply) | 0.86 | 0.68 | 0.98 |
 
-The block figures come from `benches/dev/power_blocks.sp` (`signoff sim` of 2026-12-21, transistors with the front end extracted), which gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. Charging the four 120 fF loads at 4 GHz alone takes 6.2 mW at tt.
+The block figures come from `benches/dev/power_blocks.sp` (`signoff sim` of 2026-12-21, transistors with the front end extracted), which gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. Charging the four 120 fF loads at 4 GHz alone takes 6.2 mW at tt. The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high.
 
 ## Divider front end
 

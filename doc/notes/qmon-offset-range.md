@@ -22,4 +22,4 @@ Bench qmon (`signoff sim signoff/cadquadclock.toml qmon --corner tt --samples 10
 
 The third attempt kept the second attempt's upper quads in qmon_gilbert and left the StrongARM's input stage alone. The comparator got a continuous two-stage preamplifier, whose detector and ladder pairs each run on a tail of their own, so the StrongARM's offset is divided by a gain of about 15 and the hold capacitors no longer see its kickback (note "qmon_cmp: preamplifier ahead of the StrongARM"). Over 20 draws of the kit's mismatch models in the comparator testbench its offset has a standard deviation of 3.6 mV, against about 36 mV before. The larger upper quads lowered the detector slope at ss more than elsewhere, so the ladder's string current now comes from a resistor reference of its own instead of vbn, which centres the scale at the three corners (note "qmon_ladder: step over the corners").
 
-Bench qmon read 0.50° at tt, ss and ff, and the ten mismatch samples at tt read 2.00, 1.25, 0.75, 2.25, 1.25, 1.00, 2.25, 1.50, 1.00 and 2.25°, so both rows are met. No conversion left the codes. Two terms remain. Sample 7 still reads -2.25° at skew 0, which is the delay mismatch of the swap cells (note "qmon: clock path mismatch through the swap cells"). The scale moves from 0.83 to 1.17 over the samples, because the detector slope follows the bias cell's current and the ladder no longer does. Over the ten samples of the closing sign-off run, with the vbn ladder, the slope and the step moved together and the scale stayed between 1.00 and 1.06. The ladder's own reference was kept, since the vbn ladder cannot centre the scale over the corners with the new detector, and the trade leaves about 0.25° of margin in three samples.
+In the `.ci/run` of commit 7ccf3de bench qmon read 0.50° at tt, ss and ff, and the ten mismatch samples at tt read 2.00, 1.25, 0.75, 2.25, 1.25, 1.25, 2.25, 1.50, 1.00 and 2.25°, so both rows are met. No conversion left the codes. Two terms remain. Sample 7 still reads -2.25° at skew 0, which is the delay mismatch of the swap cells (note "qmon: clock path mismatch through the swap cells"). The scale moves from 0.83 to 1.16 over the samples, because the detector slope follows the bias cell's current and the ladder no longer does. Over the ten samples of the closing sign-off run, with the vbn ladder, the slope and the step moved together and the scale stayed between 1.00 and 1.06. The ladder's own reference was kept, since the vbn ladder cannot centre the scale over the corners with the new detector, and the trade leaves about 0.25° of margin in three samples.
