@@ -172,22 +172,22 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit 7ccf3de on a clean clone beside the shared folder, with an empty HOME, took 2,494 s on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. `make test` runs the two configurations side by side. In the main configuration the rows took 2,140 s and the three planted faults 316 s, and the divider's configuration ended within the main one's rows. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+The `.ci/run` of commit cfe99a3 on a clean clone beside the shared folder, with an empty HOME, took 3,019 s on this eight-core machine with nothing else running, against CI's limit of 7,200 s and the project's budget of 90 minutes. The same run of commit 7ccf3de, whose cells are the same and which gave the same figures, took 2,494 s, and every bench ran about a quarter faster in it. `make test` runs the two configurations side by side. In the main configuration the rows took 2,657 s (2,140 s) and the three planted faults 310 s (316 s), and the divider's configuration ended within the main one's rows. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
-| Bench | Runs | Wall minutes a run |
-|---|---|---|
-| `loop` | 3 | 16.4 to 18.1 |
-| `loop10` | 3 | 6.3 to 7.0 |
-| `qmon` | 13 | 6.9 to 8.2 |
-| `flow` | 1 | 7.2, on two threads |
-| `noise` | 1 | 6.0 |
-| `settle` | 3 | 3.7 to 3.8 |
-| `model` | 3 | 2.7 to 3.6 |
-| `logic` | 1 | 2.3 |
-| `qvco` | 3 | 1.2 to 1.6 |
-| `pump` | 13 | 0.8 to 1.4 |
-| `quad` | 23 | 0.5 to 0.6 |
-| `bias` | 12 | under 0.1 |
+| Bench | Runs | Wall minutes a run, cfe99a3 | Wall minutes a run, 7ccf3de |
+|---|---|---|---|
+| `loop` | 3 | 21.2 to 23.0 | 16.4 to 18.1 |
+| `loop10` | 3 | 8.5 to 9.2 | 6.3 to 7.0 |
+| `qmon` | 13 | 8.5 to 10.6 | 6.9 to 8.2 |
+| `flow` | 1 | 7.8, on two threads | 7.2, on two threads |
+| `noise` | 1 | 7.4 | 6.0 |
+| `settle` | 3 | 4.5 to 4.6 | 3.7 to 3.8 |
+| `model` | 3 | 3.3 to 4.5 | 2.7 to 3.6 |
+| `logic` | 1 | 2.6 | 2.3 |
+| `qvco` | 3 | 1.4 to 1.8 | 1.2 to 1.6 |
+| `pump` | 13 | 0.9 to 1.9 | 0.8 to 1.4 |
+| `quad` | 23 | 0.7 to 1.1 | 0.5 to 0.6 |
+| `bias` | 12 | under 0.1 | under 0.1 |
 
 ## Ports, registers and logic
 
