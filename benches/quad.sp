@@ -1,4 +1,4 @@
-cadquadclock quadrature error at the four clock buffer outputs, no trim
+cadquadclock quadrature error and supply step delay at the four clock buffer outputs, no trim
 
 .include $ROOT/spice/qvco.spice
 .include $ROOT/spice/divider.spice
@@ -9,7 +9,9 @@ cadquadclock quadrature error at the four clock buffer outputs, no trim
 .param vctrl_held={vdd/2}
 .param lcoil=2n qcoil=10 fcoil=4g ccoil=30f
 
-vdd vdd 0 {vdd}
+* supply up by 10 mV once the phases are read, for the delay change of each output
+.param supply_step=10m supply_step_at=14n supply_step_edge=20p
+vdd vdd 0 pwl(0 {vdd} {supply_step_at} {vdd} {supply_step_at+supply_step_edge} {vdd+supply_step})
 vctl vctrl 0 {vctrl_held}
 
 * band bits, each through a gate's output resistance
@@ -81,7 +83,7 @@ set wr_vecnames
 
 * one step limit for the whole run, 200 points a 250 ps cycle
 save v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(li_p) v(li_n) v(lq_p) v(lq_n) v(vdd) v(band0) v(band1) v(band2)
-tran 1.25p 14n 1n 1.25p
+tran 1.25p 16n 1n 1.25p
 
 let code = v(band0)[0]/v(vdd)[0] + 2*v(band1)[0]/v(vdd)[0] + 4*v(band2)[0]/v(vdd)[0]
 let band_code = floor(code + 0.5)

@@ -1,29 +1,47 @@
 #!/usr/bin/env python3
-"""Quadrature error of the four clock outputs and of the tanks, from the waveforms of bench quad."""
+"""Quadrature error of the four clock outputs and of the tanks, and the delay change of each
+output on the supply step at the end of the run, from the waveforms of bench quad."""
 
 import argparse
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from edges import (DEFAULT_HYSTERESIS, WaveformError, falling_edges, format_results, read_wrdata,  # noqa: E402
-                   rising_edges)
+from edges import (DEFAULT_HYSTERESIS, Waveform, WaveformError, falling_edges, format_results,  # noqa: E402
+                   read_wrdata, rising_edges)
 
 WINDOW_CYCLES = 12
 SETTLE_TOLERANCE_DEG = 0.05
 STOP_PERIODS = 2
 MISSING_EDGE_RATIO = 1.5
 
+# supply step
+MIN_STEP = 1e-3
+STEP_TOLERANCE = 0.05
+MAX_STEP_EDGE = 100e-12
+STEP_SETTLE = 0.5e-9
+DELAY_CYCLES = 4
+MAX_DELAY_SPREAD = 0.1
+
 # each output against the one that should follow it a quarter period later
 PAIRS = (("i", "q"), ("q", "ib"), ("ib", "qb"), ("qb", "i"))
 COLUMNS = ("ck_i", "ck_q", "ck_ib", "ck_qb", "di", "dq", "supply")
 
+# tank crossing that each output follows
+TANK_CROSSINGS = {"i": ("di", rising_edges), "q": ("dq", rising_edges),
+                  "ib": ("di", falling_edges), "qb": ("dq", falling_edges)}
+
 
 class MeasureError(ValueError):
     pass
+
+
+# first sample off the starting supply, edge start and end (s), supply either side (V)
+SupplyStep = namedtuple("SupplyStep", "first_moved start end before after")
 
 
 def checked_edges(name, edges, time, cycles):
@@ -82,10 +100,8 @@ def output_edges(waveform, cycles, hysteresis):
 
 def tank_edges(waveform, cycles, hysteresis):
     time = waveform.time
-    di = waveform.column("di")
-    dq = waveform.column("dq")
-    found = {"i": rising_edges(time, di, 0.0, hysteresis), "q": rising_edges(time, dq, 0.0, hysteresis),
-             "ib": falling_edges(time, di, 0.0, hysteresis), "qb": falling_edges(time, dq, 0.0, hysteresis)}
+    found = {name: edges(time, waveform.column(tank), 0.0, hysteresis)
+             for name, (tank, edges) in TANK_CROSSINGS.items()}
     return {name: checked_edges(f"tank {name}", edges, time, cycles) for name, edges in found.items()}
 
 
@@ -100,9 +116,80 @@ def output_swings(waveform, edges, cycles):
     return swings
 
 
-def measure(waveform, cycles=WINDOW_CYCLES, tolerance=SETTLE_TOLERANCE_DEG, hysteresis=DEFAULT_HYSTERESIS):
-    for name in COLUMNS:
-        waveform.column(name)
+def supply_step(waveform):
+    """The one supply step of the run.
+
+    The supply must hold its first value up to a single monotonic edge and its last value
+    from the end of that edge on.
+    """
+    time = waveform.time
+    supply = waveform.column("supply")
+    before, after = float(supply[0]), float(supply[-1])
+    size = after - before
+    if abs(size) < MIN_STEP:
+        raise MeasureError(f"{waveform.path}: the supply moves by {size * 1e3:.3f} mV over the run, "
+                           f"no supply step (need at least {MIN_STEP * 1e3:.0f} mV)")
+
+    band = STEP_TOLERANCE * abs(size)
+    leave = int(np.flatnonzero(np.abs(supply - before) > band)[0])
+    arrive = int(np.flatnonzero(np.abs(supply - after) > band)[-1]) + 1
+    edge = supply[leave - 1:arrive + 1]
+    if np.any(np.sign(size) * np.diff(edge) < 0):
+        raise MeasureError(f"{waveform.path}: the supply turns back between {time[leave - 1] * 1e9:.3f} and "
+                           f"{time[arrive] * 1e9:.3f} ns, not a single step")
+    if time[arrive] - time[leave - 1] > MAX_STEP_EDGE:
+        raise MeasureError(f"{waveform.path}: the supply takes {(time[arrive] - time[leave - 1]) * 1e12:.0f} ps "
+                           f"to step, more than {MAX_STEP_EDGE * 1e12:.0f} ps")
+    return SupplyStep(leave, float(time[leave - 1]), float(time[arrive]), before, after)
+
+
+def output_delays(waveform, hysteresis):
+    """Each output's tank crossings and the delay from each to the output's next rising crossing
+    of half the local supply, in s."""
+    time = waveform.time
+    half = waveform.column("supply") / 2
+    delays = {}
+    for name, (tank, edges) in TANK_CROSSINGS.items():
+        starts = edges(time, waveform.column(tank), 0.0, hysteresis)
+        ends = rising_edges(time, waveform.column(f"ck_{name}") - half, 0.0, hysteresis)
+        following = np.searchsorted(ends, starts)
+        paired = following < ends.size
+        delays[name] = (starts[paired], ends[following[paired]] - starts[paired])
+    return delays
+
+
+def window_delay(name, starts, delays, period):
+    spread = float(delays.max() - delays.min())
+    if spread > MAX_DELAY_SPREAD * period:
+        raise MeasureError(f"ck_{name}: delay spreads by {spread * 1e12:.1f} ps in a window, an edge is missing")
+    return float(delays.mean())
+
+
+def step_sensitivity(waveform, step, hysteresis):
+    """Delay change of each output on the supply step, in ps/mV, and its delay before the step (ps)."""
+    change_mv = (step.after - step.before) * 1e3
+    results = {"supply_step_mv": change_mv}
+    sensitivity = {}
+    for name, (starts, delays) in output_delays(waveform, hysteresis).items():
+        period = float(np.median(np.diff(starts)))
+        late = starts >= step.end + STEP_SETTLE
+        count = int(late.sum())
+        if count < DELAY_CYCLES:
+            raise MeasureError(f"ck_{name}: {count} cycle(s) from {STEP_SETTLE * 1e9:.1f} ns after the supply "
+                               f"step to the end of the run, need {DELAY_CYCLES}")
+        early = np.flatnonzero(starts + delays <= step.start)[-DELAY_CYCLES:]
+        if early.size < DELAY_CYCLES:
+            raise MeasureError(f"ck_{name}: {early.size} cycle(s) before the supply step, need {DELAY_CYCLES}")
+        settled = window_delay(name, starts[early], delays[early], period)
+        stepped = window_delay(name, starts[late], delays[late], period)
+        results[f"delay_{name}_ps"] = settled * 1e12
+        sensitivity[name] = (stepped - settled) * 1e12 / change_mv
+    results.update({f"supply_ps_per_mv_{name}": value for name, value in sensitivity.items()})
+    results["supply_ps_per_mv"] = max(sensitivity.values(), key=abs)
+    return results
+
+
+def quadrature(waveform, cycles, tolerance, hysteresis):
     outputs = output_edges(waveform, cycles, hysteresis)
     tanks = tank_edges(waveform, cycles, hysteresis)
 
@@ -127,6 +214,18 @@ def measure(waveform, cycles=WINDOW_CYCLES, tolerance=SETTLE_TOLERANCE_DEG, hyst
     results["swing_pct"] = 100 * min(swings.values()) / supply
     results.update({f"swing_{name}_v": value for name, value in swings.items()})
     results["freq_ghz"] = 1e-9 / period
+    return results
+
+
+def measure(waveform, cycles=WINDOW_CYCLES, tolerance=SETTLE_TOLERANCE_DEG, hysteresis=DEFAULT_HYSTERESIS):
+    for name in COLUMNS:
+        waveform.column(name)
+    step = supply_step(waveform)
+
+    # phases and swing from the run up to the step
+    before_step = Waveform(waveform.path, waveform.names, waveform.data[:step.first_moved])
+    results = quadrature(before_step, cycles, tolerance, hysteresis)
+    results.update(step_sensitivity(waveform, step, hysteresis))
     return results
 
 

@@ -17,6 +17,8 @@ FREQUENCY = 4e9
 STEP = 1.25e-12
 EDGE = 30e-12
 LENGTH = 10e-9
+SUPPLY_STEP = 0.01
+SUPPLY_EDGE = 20e-12
 
 
 # synthetic waveforms
@@ -32,26 +34,45 @@ def square(time, frequency, delay, edge=EDGE):
     return VDD * level
 
 
-def clocks(path, phases, tank=(0.0, 90.0), frequency=FREQUENCY, length=LENGTH, stop=None, swings=(1, 1, 1, 1)):
+def clocks(path, phases, tank=(0.0, 90.0), frequency=FREQUENCY, length=LENGTH, stop=None, swings=(1, 1, 1, 1),
+           step=SUPPLY_STEP, after=None, shifts=(0, 0, 0, 0), tank_offset=0.0):
     """Outputs rising at the given phases (deg) of i, q, ib and qb, tanks at the given phases of i and q.
 
-    Each output spans the given share of vdd, centred on vdd/2. With stop set, ck_qb is held
-    low from that time on.
+    Each output spans the given share of the local supply, centred on half of it. The supply
+    steps by step at length, over SUPPLY_EDGE, and the run goes on for after (8 cycles unless
+    given). Across the step each output's delay grows by its shift (s), and di and dq move by
+    tank_offset (V). With stop set, ck_qb is held low from that time on.
     """
-    time = np.arange(0, length + STEP / 2, STEP)
+    if after is None:
+        after = 8 / frequency
+    time = np.arange(0, length + after + STEP / 2, STEP)
+    ramp = np.clip((time - length) / SUPPLY_EDGE, 0.0, 1.0)
+    level = VDD + step * ramp
     columns = {"time": time}
-    for name, phase, swing in zip(("ck_i", "ck_q", "ck_ib", "ck_qb"), phases, swings):
-        wave = VDD / 2 + swing * (square(time, frequency, phase / 360 / frequency) - VDD / 2)
+    for name, phase, swing, shift in zip(("ck_i", "ck_q", "ck_ib", "ck_qb"), phases, swings, shifts):
+        delay = phase / 360 / frequency + shift * ramp
+        wave = (VDD / 2 + swing * (square(time, frequency, delay) - VDD / 2)) * level / VDD
         if stop is not None and name == "ck_qb":
             wave = np.where(time < stop, wave, 0.0)
         columns[name] = wave
     omega = 2 * np.pi * frequency
-    columns["di"] = 0.4 * np.sin(omega * time - np.radians(tank[0]))
-    columns["dq"] = 0.4 * np.sin(omega * time - np.radians(tank[1]))
-    columns["supply"] = np.full(time.size, VDD)
+    columns["di"] = 0.4 * np.sin(omega * time - np.radians(tank[0])) + tank_offset * ramp
+    columns["dq"] = 0.4 * np.sin(omega * time - np.radians(tank[1])) + tank_offset * ramp
+    columns["supply"] = level
     names = list(columns)
     np.savetxt(path, np.column_stack([columns[n] for n in names]), fmt="%.12e",
                header=" ".join(names), comments="")
+    return path
+
+
+def rewrite(path, column, values):
+    """The file with one column replaced by values(time, old column)."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    index = names.index(column)
+    data[:, index] = values(data[:, 0], data[:, index])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(names), comments="")
     return path
 
 
@@ -150,12 +171,80 @@ def test_swing_ignores_the_start(tmp_path):
     assert measure(read_wrdata(path))["swing_pct"] == pytest.approx(90, abs=0.1)
 
 
+def test_supply_step_gives_known_delay_changes(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (3, 95, 181, 272), shifts=(-3e-12, -5e-12, -2e-12, -4e-12))
+    results = measure(read_wrdata(path))
+    assert results["supply_step_mv"] == pytest.approx(10, abs=1e-6)
+    assert results["supply_ps_per_mv_i"] == pytest.approx(-0.3, abs=0.005)
+    assert results["supply_ps_per_mv_q"] == pytest.approx(-0.5, abs=0.005)
+    assert results["supply_ps_per_mv_ib"] == pytest.approx(-0.2, abs=0.005)
+    assert results["supply_ps_per_mv_qb"] == pytest.approx(-0.4, abs=0.005)
+    assert results["supply_ps_per_mv"] == pytest.approx(-0.5, abs=0.005)
+
+    # half an edge plus each output's lag behind its tank crossing
+    period_ps = 1e12 / FREQUENCY
+    for name, lag in zip(("i", "q", "ib", "qb"), (3, 5, 1, 2)):
+        assert results[f"delay_{name}_ps"] == pytest.approx(EDGE * 1e12 / 2 + lag / 360 * period_ps, abs=0.01)
+
+
+def test_step_leaves_the_phases_alone(tmp_path):
+    plain = measure(read_wrdata(clocks(tmp_path / "plain.dat", (0, 93, 181, 268))))
+    shifted = measure(read_wrdata(clocks(tmp_path / "shifted.dat", (0, 93, 181, 268),
+                                         shifts=(10e-12, -10e-12, 5e-12, 0))))
+    assert shifted["quad_error_deg"] == pytest.approx(plain["quad_error_deg"], abs=1e-9)
+    assert shifted["swing_pct"] == pytest.approx(plain["swing_pct"], abs=1e-9)
+    assert shifted["supply_ps_per_mv_i"] == pytest.approx(1, abs=0.005)
+
+
+def test_step_down_keeps_the_sign(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), step=-0.01, shifts=(3e-12, 3e-12, 3e-12, 3e-12))
+    results = measure(read_wrdata(path))
+    assert results["supply_step_mv"] == pytest.approx(-10, abs=1e-6)
+    assert results["supply_ps_per_mv"] == pytest.approx(-0.3, abs=0.005)
+
+
+def test_tank_crossings_of_each_sense(tmp_path):
+    # an offset on di and dq moves their rising crossings earlier and their falling ones later
+    offset = 0.02
+    moved_ps = np.arcsin(offset / 0.4) / (2 * np.pi * FREQUENCY) * 1e12
+    results = measure(read_wrdata(clocks(tmp_path / "quad.dat", (0, 90, 180, 270), tank_offset=offset)))
+    assert results["supply_ps_per_mv_i"] == pytest.approx(moved_ps / 10, abs=0.005)
+    assert results["supply_ps_per_mv_q"] == pytest.approx(moved_ps / 10, abs=0.005)
+    assert results["supply_ps_per_mv_ib"] == pytest.approx(-moved_ps / 10, abs=0.005)
+    assert results["supply_ps_per_mv_qb"] == pytest.approx(-moved_ps / 10, abs=0.005)
+
+
+def test_threshold_follows_the_supply(tmp_path):
+    # outputs that swing to the new supply without moving; a threshold held at the old
+    # vdd/2 would read about 0.008 ps/mV
+    results = measure(read_wrdata(clocks(tmp_path / "quad.dat", (0, 90, 180, 270))))
+    for name in ("i", "q", "ib", "qb"):
+        assert abs(results[f"supply_ps_per_mv_{name}"]) < 1e-3
+
+
+@pytest.mark.parametrize("shifts, worst", [((-5, 3, -1, 2), -0.5),
+                                           ((2, -1, 3, -5), -0.5),
+                                           ((5, -3, 1, -2), 0.5),
+                                           ((-2, 1, -3, 5), 0.5)])
+def test_supply_worst_in_both_orders(tmp_path, shifts, worst):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), shifts=tuple(1e-12 * shift for shift in shifts))
+    assert measure(read_wrdata(path))["supply_ps_per_mv"] == pytest.approx(worst, abs=0.005)
+
+
+def test_cli_prints_supply_figures(tmp_path):
+    done = run_cli(clocks(tmp_path / "quad.dat", (0, 90, 180, 270), shifts=(-2e-12, -4e-12, -3e-12, -1e-12)))
+    assert done.returncode == 0, done.stderr
+    results = parse(done.stdout)
+    assert results["supply_ps_per_mv_q"] == pytest.approx(-0.4, abs=0.005)
+    assert results["supply_ps_per_mv"] == pytest.approx(-0.4, abs=0.005)
+
+
 # failures
 
 def test_drifting_phase_is_not_settled(tmp_path):
-    time = np.arange(0, LENGTH + STEP / 2, STEP)
     path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270))
     data = np.loadtxt(path, skiprows=1)
+    time = data[:, 0]
     # Q delayed by a further 0.5 deg a nanosecond
     lag = (90 + 0.5 * time * 1e9) / 360 / FREQUENCY
     data[:, 2] = square(time, FREQUENCY, lag)
@@ -187,3 +276,43 @@ def test_stopped_clock_fails(tmp_path):
     assert done.returncode != 0
     assert "stopped" in done.stderr
     assert "quad_error_deg" not in done.stdout
+
+
+def assert_fails(path, reason):
+    done = run_cli(path)
+    assert done.returncode != 0
+    assert reason in done.stderr
+    assert "supply_ps_per_mv" not in done.stdout
+
+
+def test_no_supply_step_fails(tmp_path):
+    assert_fails(clocks(tmp_path / "quad.dat", (0, 90, 180, 270), step=0.0), "no supply step")
+
+
+def test_step_too_late_fails(tmp_path):
+    assert_fails(clocks(tmp_path / "quad.dat", (0, 90, 180, 270), after=0.6e-9), "after the supply step")
+
+
+def test_supply_glitch_fails(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270))
+    rewrite(path, "supply", lambda time, supply: np.where((time > 5e-9) & (time < 5.1e-9), supply - 0.01, supply))
+    assert_fails(path, "not a single step")
+
+
+def test_supply_in_two_steps_fails(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), step=0.005)
+    rewrite(path, "supply", lambda time, supply: np.where(time > 6e-9, supply + 0.005, supply))
+    assert_fails(path, "to step")
+
+
+def test_missing_edge_after_the_step_fails(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270))
+    rewrite(path, "ck_i", lambda time, value: np.where((time > 10.9e-9) & (time < 11.2e-9), 0.0, value))
+    assert_fails(path, "an edge is missing")
+
+
+def test_missing_supply_column_fails(tmp_path):
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert_fails(path, "no column 'supply'")
