@@ -20,10 +20,10 @@ xbias vdd 0 vbn vbp bias_cgm
 
 * clock drivers, the output stage of clkbuf, each with the 120 fF it drives
 .subckt qmon_driver in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=14 nf=7 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20 ad='int((nf+1)/2) * W/nf * 0.29'
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=18 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
