@@ -148,24 +148,31 @@ CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
 CROSSINGS_IP := signoff/crossings/cadquadclock_crossings.toml
 CROSSINGS_DIVIDER := signoff/crossings/cadquadclock_divider_crossings.toml
 
-# Each sim empties its own out folder, so each bench and crossing gets one. A miss
-# does not stop the other runs, and the target fails at the end. --samples 0 keeps
-# the mismatch rows out, which would otherwise run at every crossing.
-crossings: deps netlists layout
-	@status=0; \
+# Each sim empties its own out folder, so each bench and crossing gets one. The four
+# crossings run side by side, each with its benches one after another and loop10 last.
+# A miss does not stop the other runs, and the target fails at the end. --samples 0
+# keeps the mismatch rows out, which would otherwise run at every crossing.
+crossings: deps netlists layout qmon-cosim
+	@mkdir -p build/crossings
+	@pids=""; \
 	for corner in $(CROSSINGS); do \
-	  for bench in qvco pump quad; do \
-	    signoff sim $(CROSSINGS_IP) $$bench --corner $$corner --samples 0 -j 1 \
-	      --out build/crossings/$$bench.$$corner || status=1; \
+	  ( status=0; \
+	    for bench in qvco pump quad qmon; do \
+	      signoff sim $(CROSSINGS_IP) $$bench --corner $$corner --samples 0 -j 1 \
+	        --out build/crossings/$$bench.$$corner >build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    done; \
+	    signoff sim $(CROSSINGS_DIVIDER) frontend --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/frontend.$$corner >build/crossings/frontend.$$corner.log 2>&1 || status=1; \
+	    signoff sim $(CROSSINGS_IP) loop10 --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/loop10.$$corner >build/crossings/loop10.$$corner.log 2>&1 || status=1; \
+	    exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in qvco pump quad qmon frontend loop10; do \
+	  for corner in $(CROSSINGS); do \
+	    cat build/crossings/$$bench.$$corner/spec/table.md 2>/dev/null || echo "$$bench at $$corner: no table, see build/crossings/$$bench.$$corner.log"; \
 	  done; \
-	  signoff sim $(CROSSINGS_DIVIDER) frontend --corner $$corner --samples 0 -j 1 \
-	    --out build/crossings/frontend.$$corner || status=1; \
 	done; \
-	for corner in $(CROSSINGS); do \
-	  signoff sim $(CROSSINGS_IP) loop10 --corner $$corner --samples 0 -j 1 \
-	    --out build/crossings/loop10.$$corner || status=1; \
-	done; \
-	for bench in qvco pump quad frontend loop10; do cat build/crossings/$$bench.*/spec/table.md; done; \
 	exit $$status
 
 .PHONY: flow

@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1520 -500 0 1 {name=l16 lab=vss}
 T {drain switch as in the Gilbert tail, taps rise to vdd when off} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MK
 L=1
-W=7
+W=6
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1820 -530 0 1 {name=l17 lab=kmir}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l18 lab=mirror}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l20 lab=vss}
-T {string sink, 3.5 times MKD, about 34 uA at tt} 1840 -455 0 0 0.2 0.2 {}
+T {string sink, 3 times MKD, about 29 uA at tt; the ratio sets the step against the detector slope} 1840 -455 0 0 0.2 0.2 {}
 T {code inverters} 160 -295 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MCN[4:0]
 L=0.15

@@ -18,3 +18,7 @@ The first reference had an nfet switch (0.42 µm) between RK and MKD with its ga
 ## Mirror length
 
 A mirror of 4 µm long devices (MKD 4 µm, MK 15.2 µm wide) matched the step to 0.5 % over the same draws, but its gates carry about 0.4 pF behind the diode's 14 kΩ, some 6 ns. Each code change moves kmir, which reaches the mirror gates through MK's gate-drain capacitance, and at ss the ladder then stood 0.24 codes off its line at the strobes, against the bench's 0.2, so that run stopped at its first skew. MKD and MK are 1 µm long, as the vbn mirror was.
+
+## Clock edges
+
+The rebuilt clkbuf drives its output with an nfet_01v8_lvt of 14 um against a pfet_01v8 of 36 um, where the former driver was 12 um against 40 um of standard devices, so the falling edge is now faster than the rising one. With the monitor bench's clock drivers changed to the new output stage and the ladder unchanged, bench qmon read ±8.50° at tt, ±8.50° at ss and -9.00 and +9.25° at ff for skews of ±10° (signoff sim, 2026-12-22), a scale of about 0.85 to 0.91 where it had been 0.95 to 1.06. The detector slope fell with the edge shape at every corner by about the same share, so the ladder's string sink MK was narrowed from 7 to 6 µm (3 times MKD instead of 3.5), which lowers the step by 14 %.

@@ -27,3 +27,9 @@ Two fixes were tried in copies of the cells, at the nominal point and on the sam
 | every clkbuf device twice as wide | 2 | 2.99 | buffer 1.62 and −1.69 | 3.914 | |
 
 The figures come from `signoff sim` of bench `quad` with 20 samples at tt (div_inbuf and div2_cml extracted, every other cell from its schematic), and from copies of its sample decks with the changes above.
+
+## Rebuilt buffer
+
+With the CML pre-amplifier, the AC-coupled inverter and the 14 / 36 um driver, the worst of the 20 samples is 3.97 degrees (sample 3, tank term 2.59), and the buffer term has a standard deviation of 1.05 degrees for a pair and 0.55 ps for one buffer, worst 3.25 degrees (`signoff sim` of bench `quad` with 20 samples at tt, 2026-12-22). The buffer term fell by about 13 %, not by half, so the aim of 3.5 degrees for the worst sample is not met.
+
+Crossing times inside one buffer over 21 draws of the kit's mismatch models at tt (development testbench, Norton tank model) show where the spread builds up. The pre-amplifier output crosses with a standard deviation of 0.39 ps, the self-biased inverter's output with 0.33 ps, the second inverter's with 0.46 ps and the driver's with 0.54 ps. The input pair's offset of about 6 mV against a tank slope of 16 V/ns accounts for the first figure, and the second inverter and the driver, whose trip points are not self-aligned, add about 0.3 ps each. Pre-amplifier loads of four times the area gave 0.41 ps at the output and an input pair of twice the width 0.50 ps over 14 draws, no better than the adopted cell within the scatter of so few draws. Halving the term would take about four times the area in the pre-amplifier pair, the second inverter and the driver, which would raise the tank load and the buffer power further (note "clkbuf: power against full swing at ss").
