@@ -69,6 +69,14 @@ meas tran ga_min min v(xconv.ga) from=$&tstart to=$&tstop
 meas tran ga_max max v(xconv.ga) from=$&tstart to=$&tstop
 let ga_swing = ga_max - ga_min
 
-print fin cycles stage_cycles duty current out_min out_max half_swing ga_swing
+* slopes in V/ps, the self-biased inverter trips near the mean of its gate
+meas tran ga_mid avg v(xconv.ga) from=$&tstart to=$&tstop
+let ga_deriv = deriv(v(xconv.ga))
+meas tran ga_rise find ga_deriv when v(xconv.ga)=$&ga_mid rise=4 from=$&tstart
+meas tran ga_fall find ga_deriv when v(xconv.ga)=$&ga_mid fall=4 from=$&tstart
+let rise_slope = ga_rise / 1e12
+let fall_slope = -ga_fall / 1e12
+
+print fin cycles stage_cycles duty current out_min out_max half_swing ga_swing rise_slope fall_slope
 .endc
 .end
