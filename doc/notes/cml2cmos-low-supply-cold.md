@@ -18,7 +18,7 @@ The schematic now places a resistively loaded CML stage ahead of the coupling ca
 | MP5, MP6 and MN5, MN6 | pfet_01v8 and nfet_01v8 | 0.84 / 0.15 and 0.42 / 0.15 | weak latch |
 | MP7 and MN7 | pfet_01v8 and nfet_01v8 | 2 / 0.15 and 1 / 0.15 | output inverter into tspc_div16 |
 
-Two smaller versions gave no output at ss_cold and 4.4 GHz: both lvt inverter pairs at 1.5 and 0.75 um, and the former pfet_01v8 inverters behind a CML stage of 100 uA.
+In the copy, two smaller versions gave no output at ss_cold and 4.4 GHz: both lvt inverter pairs at 1.5 and 0.75 um, and the former pfet_01v8 inverters behind a CML stage of 100 uA.
 
 ## Results
 
