@@ -68,5 +68,7 @@ Sign-off benches with the present cell, each a `signoff sim` with `--samples 0` 
 | loop10 | ff_hot_low | power 31.359 mW, loop10_count 32, loop10_correction 1 | 02:23 | 510 |
 | loop10 | ff_rc_high | power 24.022 mW, loop10_count 32, loop10_correction 1 | 02:26 | 520 |
 | loop10 | ss_rc_low | power 25.692 mW, loop10_count 32, loop10_correction 1 | 02:32 | 458 |
+| qvco | tt | tuning_low 3.685 GHz, tuning_high 4.441 GHz, band_overlap 130.7 MHz, band_reach 85.7 MHz, quadrature_sense 0 | 02:40 | 111 |
+| qvco | ss_cold | tuning_low 3.525 GHz, tuning_high 4.277 GHz, band_overlap 92.4 MHz, band_reach 63.7 MHz (missed), quadrature_sense 0 | 02:40 | 99 |
 
-All runs are of 2026-12-22. At ss_cold the first feedback edge of the free-running start came at 18.5 ns against 5.1 ns at tt, and the pump then corrected a 50 ps offset of either sign to 11 ps in ten cycles. The power at ss_cold is about half that at ss. loop10 does not judge the clock buffers, which give no clock edge at ss_cold (document "Corner crossings", section "Open cases").
+All runs are of 2026-12-22. At ss_cold the first feedback edge of the free-running start came at 18.5 ns against 5.1 ns at tt, and the pump then corrected a 50 ps offset of either sign to 11 ps in ten cycles. Bench qvco holds cml2cmos as a load of div2_cml, and its figures are those of the former cell. The band_reach miss at ss_cold is the open case of note "qvco: band reach at -40 C with the capacitors high". The power at ss_cold is about half that at ss. loop10 does not judge the clock buffers, which give no clock edge at ss_cold (document "Corner crossings", section "Open cases").
