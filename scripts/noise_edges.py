@@ -58,7 +58,8 @@ def divider_links():
     front = dict(group=0, observe="half", spacing=2, reach=True)
     links = [
         Link("ck", "xdiv.ck_p", 0.3e-15, feeds="half_cml", partner="xdiv.ck_n", kicks=20, **front),
-        Link("half_cml", "xdiv.half_p", 0.3e-15, feeds="xa", partner="xdiv.half_n", kicks=20, **front),
+        Link("half_cml", "xdiv.half_p", 0.3e-15, feeds="pre", partner="xdiv.half_n", kicks=20, **front),
+        Link("pre", "xdiv.xconv.pre_p", 0.3e-15, feeds="xa", partner="xdiv.xconv.pre_n", kicks=14, **front),
         Link("xa", "xdiv.xconv.xa", 0.3e-15, feeds="ya", kicks=16, **front),
         Link("xb", "xdiv.xconv.xb", 0.3e-15, feeds="yb", kicks=14, **front),
         # yb only holds ya through the weak latch and crosses after it
@@ -79,10 +80,10 @@ def divider_links():
     return links
 
 
-# divider chain from the tank to fb. tspc_div16 is a ripple counter and cml2cmos a chain of
-# inverters, so their inner nets are on the path and are kicked and held by their schematic names.
+# divider chain from the tank to fb. tspc_div16 is a ripple counter and cml2cmos a CML stage ahead of
+# a chain of inverters, so their inner nets are on the path and are kicked and held by their schematic names.
 DIVIDER_LINKS = divider_links()
-DIVIDER_CELLS = {"div_inbuf": ["ck"], "div2_cml": ["half_cml"], "cml2cmos": ["xa", "xb", "yb", "ya", "half"],
+DIVIDER_CELLS = {"div_inbuf": ["ck"], "div2_cml": ["half_cml"], "cml2cmos": ["pre", "xa", "xb", "yb", "ya", "half"],
                  "tspc_div16": ["q1", "c2", "q2", "c3", "q3", "c4", "n42", "q4", "qb", "fb"]}
 # the ac-coupled gates of cml2cmos and the dynamic nodes of the flops are held as well, so that
 # the bias points find the states the transient has rather than a balanced or floating one
@@ -90,7 +91,7 @@ DIVIDER_TANK = ["div_ip", "div_in", "div_qp", "div_qn"]
 DIVIDER_HELD = DIVIDER_TANK + ["xdiv.xconv.ga", "xdiv.xconv.gb"] + \
     [f"xdiv.xdiv16.n{flop}{stage}" for flop in range(1, 5) for stage in (1, 2) if (flop, stage) != (4, 2)]
 DIVIDER_SETTLE = 3
-DIVIDER_KICK_PERIODS = 28
+DIVIDER_KICK_PERIODS = 32
 DIVIDER_STEP = 4e-12
 
 REFBUF_LINKS = [

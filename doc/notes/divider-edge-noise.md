@@ -4,12 +4,13 @@ The timing noise that the feedback divider adds to fb, and that refbuf adds to r
 
 ## Edge path
 
-tspc_div16 is a ripple counter. Each flop is clocked by the buffered output of the one before it, and only the first by the halved clock, so no flop retimes fb and the noise of every flop and buffer reaches the fb edge. cml2cmos is a chain of inverters behind AC-coupled inputs, with a weak latch between its two sides. The rising fb edge is traced back through the reference transient, each node's edge being the last one before the edge it feeds. yb crosses after ya, which it only holds through the latch, so its nearest edge is taken.
+tspc_div16 is a ripple counter. Each flop is clocked by the buffered output of the one before it, and only the first by the halved clock, so no flop retimes fb and the noise of every flop and buffer reaches the fb edge. cml2cmos is a resistively loaded CML stage followed by a chain of inverters behind AC-coupled inputs, with a weak latch between its two sides. The rising fb edge is traced back through the reference transient, each node's edge being the last one before the edge it feeds. yb crosses after ya, which it only holds through the latch, so its nearest edge is taken.
 
 | Link | Node | Cell | Edge on the path | Same edge every |
 |---|---|---|---|---|
 | ck | ck_p, ck_n | div_inbuf | differential crossing | 1 ns |
 | half_cml | half_p, half_n | div2_cml | differential crossing | 1 ns |
+| pre | pre_p, pre_n | cml2cmos | differential crossing | 1 ns |
 | xa, xb, yb, ya | inner nets | cml2cmos | inverter outputs | 1 ns |
 | half | half | cml2cmos | rising | 1 ns |
 | q1, c2 | inner nets | tspc_div16 | q1 falling, c2 rising | 2 ns |
@@ -27,14 +28,14 @@ The divider runs as in the model bench: the subcircuit divider on four tanks dri
 
 ## Sensitivity
 
-Two transients of each bench run with method=trap: an unkicked one to trace the path, and a kicked one of 28 periods (refbuf 24) after three (refbuf two) periods of start-up. The step is 4 ps for the divider and 20 ps for refbuf. A kick is a triangular current pulse of 4 ps base from a bench source into one node, 0.2 to 1 fC on the divider nodes and 20 fC on the pad. Each kick is read as the shift of the next node's edge less the shift of the node's own input edge, against the unkicked run carried on by whole periods. This reads several kicks in one period, and it removes what earlier kicks and the slow settling of vbn leave on both edges. Two nodes next to each other on the path are never kicked on the same edge. The shift of an edge goes on to fb unchanged, since every later stage is driven by that edge alone.
+Two transients of each bench run with method=trap: an unkicked one to trace the path, and a kicked one of 32 periods (refbuf 24) after three (refbuf two) periods of start-up. The step is 4 ps for the divider and 20 ps for refbuf. A kick is a triangular current pulse of 4 ps base from a bench source into one node, 0.2 to 1 fC on the divider nodes and 20 fC on the pad. Each kick is read as the shift of the next node's edge less the shift of the node's own input edge, against the unkicked run carried on by whole periods. This reads several kicks in one period, and it removes what earlier kicks and the slow settling of vbn leave on both edges. Two nodes next to each other on the path are never kicked on the same edge. The shift of an edge goes on to fb unchanged, since every later stage is driven by that edge alone.
 
 The AC-coupled input of cml2cmos carries part of an edge's shift into the next three half edges (a kick on xa that moved half by -3.6 ps moved the following half edges by +0.5, +0.6 and +0.2 ps at ss). The links ahead of half are therefore read at half, are kicked at most once in 2 ns, and are kicked from the node's previous edge to the half edge, because their slow nodes act until then.
 
 | Item | Value |
 |---|---|
 | kicks, ck and half_cml | 20 each, p and n alternating |
-| kicks, cml2cmos nodes | 12 to 16 each |
+| kicks, cml2cmos nodes | 12 to 16 each (pre 14, p and n alternating) |
 | kicks, every tspc_div16 node and half | 14 each |
 | kicks, ref_buf | 12 |
 | kicks, pad | 8 |
