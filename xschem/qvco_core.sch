@@ -205,10 +205,10 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l221 lab=vbn}
 C {devices/lab_pin.sym} 660 -300 0 1 {name=l222 lab=vss}
 T {30 units, 0.6 mA, so the coupling pairs take nothing from the switching pairs} 700 -310 0 0 0.2 0.2 {}
 T {fixed tank capacitor} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=12.82 L=12.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
-T {puts band 4 at 4 GHz} 1870 -310 0 0 0.2 0.2 {}
+T {puts band 4 near 4 GHz with the wider section 1} 1870 -310 0 0 0.2 0.2 {}
 T {band bit 0} 200 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -100 0 0 {name=CB0P model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -130 0 0 {name=l53 lab=outp}
@@ -546,34 +546,34 @@ C {devices/capa.sym} 3240 840 0 0 {name=Cw16 m=1 value=3f footprint=1206 device=
 C {devices/lab_pin.sym} 3240 810 0 0 {name=l256 lab=vb4}
 C {devices/lab_pin.sym} 3240 870 0 0 {name=l257 lab=vss}
 T {varactors, gates coupled from the tank, wells on vctrl} 200 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1070 0 0 {name=l145 lab=outp}
 C {devices/lab_pin.sym} 240 1130 0 0 {name=l146 lab=vg1p}
-T {0.56 pF, passes 0.85 of the tank swing or more} 270 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=CC1N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
+T {0.86 pF, in step with MV1P} 270 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=CC1N model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1070 0 0 {name=l147 lab=outn}
 C {devices/lab_pin.sym} 640 1130 0 0 {name=l148 lab=vg1n}
 T {as CC1P} 670 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=CC2P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1070 0 0 {name=l149 lab=outp}
 C {devices/lab_pin.sym} 1040 1130 0 0 {name=l150 lab=vg2p}
-T {as CC1P} 1070 1090 0 0 0.2 0.2 {}
+T {0.56 pF, passes 0.85 of the tank swing or more} 1070 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1100 0 0 {name=CC2N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1070 0 0 {name=l151 lab=outn}
 C {devices/lab_pin.sym} 1440 1130 0 0 {name=l152 lab=vg2n}
-T {as CC1P} 1470 1090 0 0 0.2 0.2 {}
+T {as CC2P} 1470 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1100 0 0 {name=CC3P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1070 0 0 {name=l153 lab=outp}
 C {devices/lab_pin.sym} 1840 1130 0 0 {name=l154 lab=vg3p}
-T {as CC1P} 1870 1090 0 0 0.2 0.2 {}
+T {as CC2P} 1870 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1100 0 0 {name=CC3N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 1070 0 0 {name=l155 lab=outn}
 C {devices/lab_pin.sym} 2240 1130 0 0 {name=l156 lab=vg3n}
-T {as CC1P} 2270 1090 0 0 0.2 0.2 {}
+T {as CC2P} 2270 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1300 0 0 {name=MV1P
 L=0.5
-W=26
-nf=13
+W=40
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -586,11 +586,11 @@ C {devices/lab_pin.sym} 260 1270 0 1 {name=l157 lab=vss}
 C {devices/lab_pin.sym} 260 1330 0 1 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l159 lab=vg1p}
 C {devices/lab_pin.sym} 260 1300 0 1 {name=l160 lab=vctrl}
-T {source and drain on vss, so no channel forms and C keeps falling as vctrl rises} 300 1290 0 0 0.2 0.2 {}
+T {half as wide again as the other sections for the reach below vdd/2 at -40 C} 300 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MV1N
 L=0.5
-W=26
-nf=13
+W=40
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -620,7 +620,7 @@ C {devices/lab_pin.sym} 1060 1270 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 1060 1330 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l167 lab=vg2p}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l168 lab=vctrl}
-T {as MV1P} 1100 1290 0 0 0.2 0.2 {}
+T {source and drain on vss, so no channel forms and C keeps falling as vctrl rises} 1100 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1300 0 0 {name=MV2N
 L=0.5
 W=26
@@ -637,7 +637,7 @@ C {devices/lab_pin.sym} 1460 1270 0 1 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 1460 1330 0 1 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l171 lab=vg2n}
 C {devices/lab_pin.sym} 1460 1300 0 1 {name=l172 lab=vctrl}
-T {as MV1P} 1500 1290 0 0 0.2 0.2 {}
+T {as MV2P} 1500 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 1300 0 0 {name=MV3P
 L=0.5
 W=26
@@ -654,7 +654,7 @@ C {devices/lab_pin.sym} 1860 1270 0 1 {name=l173 lab=vss}
 C {devices/lab_pin.sym} 1860 1330 0 1 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 1820 1300 0 0 {name=l175 lab=vg3p}
 C {devices/lab_pin.sym} 1860 1300 0 1 {name=l176 lab=vctrl}
-T {as MV1P} 1900 1290 0 0 0.2 0.2 {}
+T {as MV2P} 1900 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 1300 0 0 {name=MV3N
 L=0.5
 W=26
@@ -671,7 +671,7 @@ C {devices/lab_pin.sym} 2260 1270 0 1 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 2260 1330 0 1 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 2220 1300 0 0 {name=l179 lab=vg3n}
 C {devices/lab_pin.sym} 2260 1300 0 1 {name=l180 lab=vctrl}
-T {as MV1P} 2300 1290 0 0 0.2 0.2 {}
+T {as MV2P} 2300 1290 0 0 0.2 0.2 {}
 T {varactor gate bias, four levels spread the steep part over the window} 200 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1500 0 0 {name=RB1P
 W=0.35
@@ -802,11 +802,11 @@ T {ratio only, so the levels follow vdd} 270 1890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1100 0 0 {name=CC4P model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2640 1070 0 0 {name=l238 lab=outp}
 C {devices/lab_pin.sym} 2640 1130 0 0 {name=l239 lab=vg4p}
-T {as CC1P} 2670 1090 0 0 0.2 0.2 {}
+T {as CC2P} 2670 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 1100 0 0 {name=CC4N model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3040 1070 0 0 {name=l240 lab=outn}
 C {devices/lab_pin.sym} 3040 1130 0 0 {name=l241 lab=vg4n}
-T {as CC1P} 3070 1090 0 0 0.2 0.2 {}
+T {as CC2P} 3070 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2640 1300 0 0 {name=MV4P
 L=0.5
 W=26
@@ -823,7 +823,7 @@ C {devices/lab_pin.sym} 2660 1270 0 1 {name=l242 lab=vss}
 C {devices/lab_pin.sym} 2660 1330 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 2620 1300 0 0 {name=l244 lab=vg4p}
 C {devices/lab_pin.sym} 2660 1300 0 1 {name=l245 lab=vctrl}
-T {as MV1P} 2700 1290 0 0 0.2 0.2 {}
+T {as MV2P} 2700 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 1300 0 0 {name=MV4N
 L=0.5
 W=26
@@ -840,7 +840,7 @@ C {devices/lab_pin.sym} 3060 1270 0 1 {name=l246 lab=vss}
 C {devices/lab_pin.sym} 3060 1330 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 3020 1300 0 0 {name=l248 lab=vg4n}
 C {devices/lab_pin.sym} 3060 1300 0 1 {name=l249 lab=vctrl}
-T {as MV1P} 3100 1290 0 0 0.2 0.2 {}
+T {as MV2P} 3100 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2640 1500 0 0 {name=RB4P
 W=0.35
 L=20
