@@ -39,6 +39,15 @@ The lowest frequency of band 7 fell by 3 to 28 MHz at every corner, so tuning_lo
 
 ## Cost
 
-Kvco at the lock point rises by 5 to 7 % at tt, ss, ff_hot_low and ss_rc_low and by 19 to 22 % at ff, ss_cold and ff_rc_high, the -40 C corners, where the edge of section 1 reaches up to the lock point. Band 0 at vdd/2 now reaches 323 MHz/V at ss_rc_low (304 MHz/V before). The loop's crossover rises with Kvco, so benches `pump`, `model`, `settle` and `loop` must be rerun with this core at the sign-off corners and the crossings.
+Kvco at the lock point rises by 5 to 7 % at tt, ss, ff_hot_low and ss_rc_low and by 19 to 22 % at ff, ss_cold and ff_rc_high, the -40 C corners, where the edge of section 1 reaches up to the lock point. Band 0 at vdd/2 now reaches 323 MHz/V at ss_rc_low (304 MHz/V before).
+
+Bench `model` at tt locks on band 3 near 0.77 V, lower in the window than band 4 in bench `qvco`, and there Kvco rises by 22 %.
+
+| Core | Lock point | Kvco (MHz/V) | Crossover (MHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| equal sections | band 3, 0.743 V | 232.6 | 2.557 | 61.0 |
+| adopted | band 3, 0.771 V | 283.9 | 3.065 | 57.8 |
+
+Both runs are signoff sim at tt on 2026-12-22 at 02:47 UTC, schematic cells with div_inbuf and div2_cml extracted, the first with a netlist of the core with equal sections. The loop_bandwidth row (at most 2.5 MHz at tt) was already missed and is now missed by 0.57 MHz instead of 0.06 MHz, while the phase margin stays above its 50 degrees. The loop needs a lower pump current or filter gain to match, and benches `pump`, `model`, `settle` and `loop` must be rerun with this core at the sign-off corners and the crossings.
 
 Each gate of section 1 still settles through 19 kOhm, now onto about 1.5 times the capacitance, so by hand its recovery after a vctrl or tank step is about 1.5 times slower than that of the other sections. That lowers the pole-zero pair described in note "qvco_core: varactor centre moving with the corner" for about a third of the varactor. It was not simulated.
