@@ -9,3 +9,5 @@ With source and drain on vctrl, the varactor also inverts when the gate falls ab
 The gates are AC-coupled, so a step of vctrl moves them by about Cv/(Cc+Cv), up to about 0.15 of the step, until the bias network drains the charge. With the 19 kOhm gate resistors on a first ladder of 67 kOhm at its taps, the time constant works out at about 120 ns by hand, which would put a pole-zero pair near 1.3 MHz, inside the loop band. The ladder now draws 56 uA and each tap has 0.5 pF to vss. After the tank level stepped at start-up, the gates then settled with a time constant of about 35 ns at ss. That leaves a pole-zero pair near 4.5 MHz with a depth of about 13 %, which costs the loop at most about 4 degrees of phase.
 
 The varactor is still lossy in accumulation (Q about 7 at 4 GHz). The tank swing is therefore about 20 % lower at the bottom of the window than at the top, as before.
+
+The lowest section (0.38 of vdd) was later made 40 um wide with a 0.86 pF coupling capacitor, half as large again as the other three, for the reach below vdd/2 at -40 C (note "qvco: band reach at -40 C with the capacitors high"). Its gate charge drains through the same 19 kOhm, so that section's time constant is about 1.5 times the others' by hand. This was not simulated on its own. The loop benches run with it.
