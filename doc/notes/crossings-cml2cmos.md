@@ -24,3 +24,5 @@ Diagnostic copies of the netlist were run at 4.4 GHz at this crossing, with the 
 A fourth copy put lvt pfets in the output inverters as well. It lowered the swing at ya at ss_cold and gave a duty of 57 % at tt, outside the 45 to 55 % target.
 
 The proposed mend is a redesign of the input of cml2cmos for the low end of the supply, for example a resistively loaded CML gain stage ahead of the inverters or an inverter chain of pfet_01v8_lvt sized at ss_cold. It costs a new stage in the schematic and some of its 0.15 mA budget, a check of the duty and the tspc_div16 load at every corner and crossing, and reruns of benches `frontend`, `qvco` (as a load) and `loop10`. The cell is not drawn, so no layout changes.
+
+The cell now has the resistively loaded CML stage ahead of its coupling capacitors, with pfet_01v8_lvt in the first two inverter pairs (note "cml2cmos: gain stage for ss, -40 C and 1.71 V"). Bench frontend divides up to 5.0 GHz at ss_cold, and bench loop10 counts 32 there.
