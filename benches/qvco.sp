@@ -59,6 +59,10 @@ cck_q ck_q 0 120f
 cck_qb ck_qb 0 120f
 cclk_logic clk_logic 0 20f
 
+* the converter's weak latch is set, because with its two sides balanced the operating point
+* sits on the latch's unstable point and at ff, -40 C both gmin and source stepping failed there
+.ic v(xdivider.xconv.ya)=0 v(xdivider.xconv.yb)=1.8
+
 .option method=trap
 
 .control

@@ -71,6 +71,9 @@ cclk_logic clk_logic 0 20f
 .ic v(xdivider.xdiv16.q3)=0 v(xdivider.xdiv16.n31)=0 v(xdivider.xdiv16.n32)=1.8
 .ic v(xdivider.xdiv16.q4)=0 v(xdivider.xdiv16.n41)=0 v(xdivider.xdiv16.n42)=1.8
 .ic v(xdivider.xdiv2.q)=0 v(xdivider.xdiv2.n11)=0 v(xdivider.xdiv2.n12)=1.8
+* the converter's weak latch is set, because with its two sides balanced the operating point
+* sits on the latch's unstable point and at ff, -40 C both gmin and source stepping failed there
+.ic v(xdivider.xconv.ya)=0 v(xdivider.xconv.yb)=1.8
 .option method=trap
 
 .control
