@@ -84,9 +84,10 @@ stands in ``signoff/pending`` and the last column says so.
      - blocks ``quad_error``
      - sigma(delay) at most 0.4 ps for each clkbuf, coupling ratio at least 0.4 with residual coupling
        phase at most 20 degrees, and equal monitor loading. The budget is 5.4 degrees.
-     - Rows ``quad_error`` and ``quad_error_corners`` (bench ``quad``): 1.46 to 1.74 degrees at the corners
-       and 4.62 degrees worst of 20 samples. The core and buffer terms measure 1.68 and 3.40 degrees against
-       0.5 and 2.6 in the budget (note "quad: core and buffer mismatch above their budget lines").
+     - Rows ``quad_error`` and ``quad_error_corners`` (bench ``quad``): 1.40 to 1.78 degrees at the corners
+       and 3.97 degrees worst of 20 samples with the rebuilt clock buffer. The buffer term measures 1.05
+       degrees for a pair (0.55 ps for one buffer) and 3.25 degrees at worst, against 2.6 in the budget (note
+       "quad: core and buffer mismatch above their budget lines").
    * - 8
      - The bench table came to 246 to 267 CPU-minutes, at least 31 minutes on eight cores, with the
        20-minute loop runs started late.
@@ -131,9 +132,12 @@ stands in ``signoff/pending`` and the last column says so.
        1.71 V cml2cmos and clkbuf give no output, because their self-biased inverters need Vthn + abs(Vthp)
        close to the supply. No row saw the swing.
      - no clock at a legal operating point
-     - A clock path without self-biased input inverters, with full swing at every corner and crossing.
-     - Row ``clock_swing`` (bench ``quad``, at least 90 % of vdd at every corner), pending at ss, and the
-       corner crossings.
+     - A clock path without self-biased input inverters on the tank, with full swing at every corner and
+       crossing. clkbuf and cml2cmos each put a resistively loaded CML stage between their inputs and
+       their AC-coupled inverters.
+     - Row ``clock_swing`` (bench ``quad``, at least 90 % of vdd at every corner): 102.7, 95.5 and 103.8 %
+       at tt, ss and ff, and 92.5 to 103.9 % at the four crossings, where cml2cmos now divides
+       (document "Corner crossings").
 
 The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
 range at ss, and found them sound. Rows now cover all three. Bench ``model`` estimates the jitter from

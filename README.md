@@ -66,6 +66,20 @@ The lock transient above is bench `loop` at tt, plotted by `scripts/plot_lock.py
 
 The tuning curves above are bench `qvco` at the three corners, plotted by `scripts/plot_tuning.py` from the ramps that the bench writes. `make tuning-plot` runs the bench again and remakes the plot.
 
+## Clock path
+
+Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from a resistor reference of its own, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). The swing of the four outputs into 120 fF is 102.7 % of vdd at tt, 95.5 % at ss and 103.8 % at ff, and 92.5 to 103.9 % at the four crossings. cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters, and its duty cycle stays within 47.9 to 51.8 % at the corners and the crossings.
+
+| Clock buffers | tt | ss | ff | Run |
+|---|---|---|---|---|
+| power of the four, free-running at the lock band (mW) | 17.56 | 14.43 | | `benches/dev/power_blocks.sp` (its operating point did not converge at ff) |
+| delay from the tank crossing to 50 % of the output (ps) | 151.9 | 181.9 | 124.9 | bench `quad`, signoff sim |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.113 | -0.073 | bench `quad`, signoff sim |
+| delay spread, one buffer, standard deviation over 20 mismatch samples (ps) | 0.55 | | | bench `quad`, signoff sim |
+| worst buffer term of the quadrature error over 20 mismatch samples (deg) | 3.25 | | | bench `quad`, signoff sim |
+
+The runs are of 2026-12-22, on the schematics with the divider's front end extracted. The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The buffer term of the quadrature error fell by about 13 % against the former buffer, not by half (note "quad: core and buffer mismatch above their budget lines").
+
 ## Divider front end
 
 The front end of the feedback divider is the IP's one layout. `layout/frontend.tcl` draws div_inbuf and div2_cml in Magic from the PDK's device generators, places them and wires them by coordinates, and `make layout` writes their GDS into `build/layout/`. Each differential pair is drawn as a mirror image, apart from the crossing of the two latches in div2_cml, and the tails of the halver share one bias bar. Substrate taps are on vss alone. The coils stay outside the cells as pi models.
@@ -126,7 +140,7 @@ These come from the block testbenches in `benches/dev/`, run once at tt on the s
 | pfd_tspc | reset pulse 184 ps, no dead zone down to 20 ps of offset, 69 uA (`pfd_tb.sp`) | 120 to 200 ps |
 | detector and pump | zero-charge offset +3.0 ps at vcp 1.07 V (`offset_tb.sp`) | |
 | divider | divides by 32 from 3.6 to 4.4 GHz with the tank down to 55 mV a side (50 to 60 mV at ss and ff), 1.66 mA, I and Q tank loads equal within 0.21 % (`divider_tb.sp`) | equal within 1 % |
-| clkbuf | 40 ps edge into 120 fF, 97 ps delay, 2.19 mA, 45 fF a input (`clkbuf_tb.sp`) | 45 ps edge, 60 ps delay |
+| clkbuf | 39.6 ps rising and 31.7 ps falling edge into 130 fF, 154 ps delay, duty 45.6 %, 2.46 mA, 45 fF an input (`clkbuf_tb.sp`, run again on 2026-12-22 for the rebuilt cell) | 45 ps edge, 60 ps delay |
 | bias_cgm | 20.2 uA in the nfet unit on vbn, 19.5 uA in the pfet unit on vbp (`pump_tb.sp`) | 20 uA |
 
 The clock buffer's delay and the QVCO's swing (0.69 V peak differential on the first core, against 0.9 V) miss first-cut targets of the plan without touching a row yet. The QVCO's gain falls to about 70 MHz/V at the bottom of the window in band 7 at ff, against the plan's 150 MHz/V, and its control port reaches 1.8 pF against the plan's 1.2 pF; the filter was resized for both (note "Filter: phase margin over the control window").
@@ -158,7 +172,7 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 | `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
-| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks |
+| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns, then vdd 10 mV higher for 2 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks, read before the step, and `supply_ps_per_mv`, the delay change of each output from its tank crossing for the step |
 | `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, the four codes and the reading of each skew |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
 | `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` |

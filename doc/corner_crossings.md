@@ -21,91 +21,58 @@ The crossings have their own configurations in signoff/crossings, one for the IP
 |---|---|---|---|
 | qvco | qvco_core (two copies), bias_cgm | div_inbuf ×2, div2_cml, cml2cmos, tspc_div16, tspc_div2, clkbuf ×4 with 120 fF, coils | tuning_low, tuning_high, band_overlap, band_reach, quadrature_sense |
 | pump | bias_cgm, refbuf, pfd_tspc, pump, filter, park (held open) | qvco_core for Kvco and port capacitance, div_inbuf and clkbuf as tank load, tspc_div2 on fb | ref_spur |
+| quad | clkbuf ×4 into 120 fF, qvco_core | the divider, bias_cgm, the monitor's swap cells, coils | clock_swing, quad_error_corners |
+| qmon | the quadrature monitor | bias_cgm, clock drivers of the clkbuf output stage into 120 fF, the monitor sequencer in d_cosim | qmon_read |
 | frontend | div_inbuf, div2_cml (extracted) | bias_cgm, cml2cmos into a MIM load for tspc_div16 | divider_range |
 | loop10 | the whole loop, the only bench for tspc_div16, tspc_div2 and cml2cmos in the feedback chain | logic outputs at manual levels | power, loop10_count, loop10_correction |
 
-Every bench is run with div_inbuf and div2_cml extracted and the other cells on their schematics. The quad and qmon benches are not built yet, so the quadrature error and the monitor reading are left for a later run. The model, settle and loop benches are not block benches and are not run at the crossings.
+Every bench is run with div_inbuf and div2_cml extracted and the other cells on their schematics. The model, noise, settle and loop benches are not block benches and are not run at the crossings.
 
-Each bench is run at each crossing on its own with `signoff sim CONFIG BENCH --corner NAME --samples 0 -j 1 --out build/crossings/BENCH.NAME`. Every call empties its out folder, so each bench and crossing gets a folder of its own, and spec/table.md there holds its table. `--samples 0` leaves out the mismatch row of bench pump, which would otherwise run ten samples at every crossing. loop10 runs last because it is the longest.
+`make crossings` runs the four crossings side by side, each with its benches one after another and loop10 last. Each run is `signoff sim CONFIG BENCH --corner NAME --samples 0 -j 1 --out build/crossings/BENCH.NAME`, so each bench and crossing gets a folder of its own, and spec/table.md there holds its table. `--samples 0` leaves out the mismatch rows of benches pump, quad and qmon, which would otherwise run their samples at every crossing.
 
 ## Results
 
 | Bench | Row | Limit | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|
-| qvco | tuning_low (GHz) | at most 3.90 | stops | 3.878 | 3.512 | 3.881 |
-| qvco | tuning_high (GHz) | at least 4.10 | stops | 4.578 | 4.276 | 4.601 |
-| qvco | band_overlap (MHz) | at least 0 | stops | 126.7 | 105.5 | 137.7 |
-| qvco | band_reach (MHz) | at least 70 | stops | 90.3 | 67.1, missed | 96.6 |
-| qvco | quadrature_sense | at most 0 | stops | 0 | 0 | 0 |
-| pump | ref_spur (dBc) | at most -42 | void | -78.54 | -78.70 | -80.54 |
-| frontend | divider_range (GHz) | at least 4.4 | 0, missed | 6.0 | 6.0 | 6.0 |
-| loop10 | power (mW) | at most 36 | stops | 30.90 | 23.70 | 25.40 |
-| loop10 | loop10_count | exactly 32 | stops | 32 | 32 | 32 |
-| loop10 | loop10_correction | at least 1 | stops | 1 | 1 | 1 |
-| quad | quad_error_corners (deg) | at most 6 | no clock edge, bias mended | 1.188 | 1.635 | 1.289 |
+| qvco | tuning_low (GHz) | at most 3.90 | 3.492 | 3.878 | 3.481 | 3.876 |
+| qvco | tuning_high (GHz) | at least 4.10 | 4.268 | 4.601 | 4.278 | 4.618 |
+| qvco | band_overlap (MHz) | at least 0 | 118.8 | 141.1 | 134.8 | 153.2 |
+| qvco | band_reach (MHz) | at least 70 | 83.1 | 95.4 | 88.8 | 100.2 |
+| qvco | quadrature_sense | at most 0 | 0 | 0 | 0 | 0 |
+| pump | ref_spur (dBc) | at most -42 | -74.09 | -77.99 | -77.13 | -79.50 |
+| quad | clock_swing (%) | at least 90 | 93.4 | 99.1 | 103.9 | 92.5 |
+| quad | quad_error_corners (deg) | at most 6 | 1.77 | 1.14 | 1.67 | 1.30 |
+| qmon | qmon_read (deg) | at most 2.5 | 5.5, missed | 5.5, missed | 2.5 | 3.0, missed |
+| frontend | divider_range (GHz) | at least 4.4 | 5.0 | 6.0 | 6.0 | 6.0 |
+| loop10 | power (mW) | at most 36 | 19.66 | 32.46 | 28.01 | 29.17 |
+| loop10 | loop10_count | exactly 32 | 32 | 32 | 32 | 32 |
+| loop10 | loop10_correction | at least 1 | 1 | 1 | 1 | 1 |
 
-Every value not marked is met. The ss_cold column holds the runs made before the bias mend, except quad, and the section below gives ss_cold after it. A value of 6.0 GHz for the divider is the top of its sweep. "Stops" means that the bench found no oscillation or no feedback edge, and "void" that the bench printed a figure from a dead tank (note "bias_cgm: no start at ss, -40 C and 1.71 V"). The power row is set at tt alone in the sign-off, and it is judged here against the same 36 mW.
+Every value not marked is met, so every block works at every crossing, and the monitor's reading misses its row at three of them. A divider range of 6.0 GHz is the top of its sweep. The power row is set at tt alone in the sign-off, and it is judged here against the same 36 mW.
 
-In loop10 the band search picked band 7 at ff_hot_low and ss_rc_low and band 1 at ff_rc_high, with vctrl preset between 0.83 and 0.92 V. After a 50 ps step of the reference either way, the offset had fallen to under 2.5 ps within ten cycles at ff_hot_low and ss_rc_low and to about 19 ps at ff_rc_high, where the pump current is lowest. The highest power, 30.90 mW at ff_hot_low, is above the 29.6 mW of the sign-off corner ff (signoff sim, 2026-12-21 05:31 UTC) despite the lower supply, and stays within the 36 mW limit.
+Bench quad keys the band on the supply, so with the passives low it runs the tanks at 4.33 GHz (ff_hot_low) and 4.35 GHz (ss_rc_low), above any frequency that the loop locks to, and the swing there is a bound on the swing at 4 GHz. In loop10 the band search picked band 2 at ss_cold, band 7 at ff_hot_low and ss_rc_low, and band 1 at ff_rc_high, with vctrl preset between 0.80 and 0.93 V. Ten cycles after a 50 ps step of the reference either way the offset was 1.4 to 3.6 ps at ff_hot_low and ss_rc_low, 7.9 to 8.2 ps at ss_cold and 12.8 to 12.9 ps at ff_rc_high, where the pump current is lowest.
 
-The lowest frequency of band 7, the top code, is 3.878 GHz at ff_hot_low and 3.881 GHz at ss_rc_low, so the coverage row is met there with 19 to 22 MHz to spare. The pump's current follows the resistor corner, from 243 uA at ff_rc_high to 602 uA at ss_rc_low, with an up and down mismatch of -0.40 to -1.22 %. The phase margin at those currents comes from bench model, which is not run here.
-
-## ss_cold after the bias mend
-
-The start-up device of bias_cgm now feeds ncore from vdd in the schematic (note "bias_cgm: no start at ss, -40 C and 1.71 V"). Every run started from 08:50 on holds that netlist, which gives the same operating point as before at every other corner. qvco, frontend and pump were run again at ss_cold with it.
-
-| Bench | Row | Limit | ss_cold, bias mended | Run |
-|---|---|---|---|---|
-| qvco | tuning_low (GHz) | at most 3.90 | 3.525 | signoff sim, 09:27 |
-| qvco | tuning_high (GHz) | at least 4.10 | 4.277 | signoff sim, 09:27 |
-| qvco | band_overlap (MHz) | at least 0 | 92.4 | signoff sim, 09:27 |
-| qvco | band_reach (MHz) | at least 70 | 63.7, missed | signoff sim, 09:27 |
-| qvco | quadrature_sense | at most 0 | 0 | signoff sim, 09:27 |
-| pump | ref_spur (dBc) | at most -42 | -73.90 | signoff sim, 09:28 |
-| frontend | divider_range (GHz) | at least 4.4 | 0, missed | signoff sim, 09:27 |
-
-Bench quad at ss_cold, with the bias mended and the monitor's inputs as loads (signoff sim, 10:04), ran both tanks, but the four clkbuf outputs swing only from 0.48 to 0.81 V, so no output crosses its 50 % level and the bench gives no figure. clkbuf starts with a self-biased inverter like cml2cmos, and it fails at this crossing in the same way.
-
-div_inbuf and div2_cml now divide by two at ss_cold (3.6, 4.4 and 5.5 GHz in hand runs of the frontend deck), and cml2cmos never switches its output. The loop10 deck had found the started bias by itself at ss_cold, and there too no feedback edge appeared, so loop10 at ss_cold waits for cml2cmos.
+The monitor read the injected skews of ±10 degrees as ±4.50 at ss_cold, ±15.50 at ff_hot_low (the codes at their ends), -13.00 and +12.75 at ss_rc_low and ±7.50 at ff_rc_high, and read 0 degrees within 0.25 at every crossing. Its scale falls with the cold and with resistors high, and rises with the heat and with resistors low. At the sign-off corners the two move together and cancel, and the monitor reads within 0.5 degrees there.
 
 ## Runs
 
-Every run below is a `signoff sim` of 2026-12-21. CPU time is that of the whole command, except for the quad runs, which give the wall time of four single-thread runs side by side, and every run but the first pump run at ss_cold used one thread.
+Every run below is a `signoff sim` of 2026-12-22 from `make crossings`, started at 03:00 UTC, except qvco at ff_rc_high and quad at every crossing, which were run again after the operating-point mend below. The wall time is read from the first and last file that the run wrote, with every core busy.
 
-| Bench | Crossing | Started (UTC) | CPU (min) | Exit |
-|---|---|---|---|---|
-| qvco | ss_cold | 08:00 | 5.2 | 1, no oscillation |
-| qvco | ff_hot_low | 08:06 | 4.1 | 0 |
-| qvco | ff_rc_high | 08:12 | 4.5 | 1, band_reach missed |
-| qvco | ss_rc_low | 08:17 | 3.8 | 0 |
-| frontend | ss_cold | 08:00 | 0.5 | 1, nothing divided at 3.6 GHz |
-| frontend | ff_hot_low | 08:01 | 8.8 | 0 |
-| frontend | ff_rc_high | 08:11 | 8.3 | 0 |
-| frontend | ss_rc_low | 08:22 | 8.4 | 0 |
-| pump | ss_cold | 08:22 | 4.5 | 1, mismatch samples failed |
-| pump | ff_hot_low | 08:37 | 2.8 | 0 |
-| pump | ff_rc_high | 08:28 | 4.2 | 0 |
-| pump | ss_rc_low | 08:34 | 2.7 | 0 |
-| loop10 | ss_cold | 08:34 | 3.6 | 1, no feedback edge |
-| loop10 | ff_hot_low | 08:39 | 12.7 | 0 |
-| loop10 | ff_rc_high | 08:50 | 13.3 | 0 |
-| loop10 | ss_rc_low | 08:58 | 11.6 | 0 |
-| qvco | ss_cold, bias mended | 09:27 | 4.8 | 1, band_reach missed |
-| frontend | ss_cold, bias mended | 09:27 | 0.4 | 1, nothing divided at 3.6 GHz |
-| pump | ss_cold, bias mended | 09:28 | 3.1 | 0 |
-| quad | ss_cold, bias mended | 10:04 | 3.5 wall | 1, no clock edge |
-| quad | ff_hot_low | 10:04 | 3.4 wall | 0 |
-| quad | ff_rc_high | 10:04 | 3.4 wall | 0 |
-| quad | ss_rc_low | 10:04 | 3.5 wall | 0 |
+| Bench | Started (UTC) | Wall minutes a run | Exit |
+|---|---|---|---|
+| qvco | 03:00, ff_rc_high 03:35 | 2.3 to 4.0 | 0 |
+| pump | 03:04 to 03:20 | 1.9 to 2.7 | 0 |
+| quad | 03:39 | 1.0 to 1.2 | 0 |
+| qmon | 03:07 to 03:24 | 11.6 to 13.6 | 1 at ss_cold, ff_hot_low and ss_rc_low, qmon_read missed |
+| frontend | 03:20 to 03:36 | 3.5 to 5.0 | 0 |
+| loop10 | 03:25 to 03:39 | 7.2 to 12.3 | 0 |
 
-The pump run at ss_cold was made without `--samples 0`, so it also ran the ten mismatch samples in parallel. They failed because their tank did not run.
+The first qvco run at ff_rc_high stopped in the operating point of its band 2 ramp, where the weak latch of cml2cmos sits on its balance point with the converter's inputs balanced (note "cml2cmos: operating point at ff and -40 C"). Benches qvco and quad now set that latch with an .ic. qvco was run again at ff_rc_high and quad at every crossing with it, and quad gave the same figures as before the mend.
 
 ## Open cases
 
-| Crossing | Block | Effect | Cause | Proposed mend | Note |
-|---|---|---|---|---|---|
-| ss_cold | cml2cmos | no output, so no feedback edge | the self-biased inverters have about unity gain at 1.8 GHz | a redesigned input stage with more gain at the low supply | "cml2cmos: no output at ss, -40 C and 1.71 V" |
-| ff_rc_high, ss_cold | qvco_core | band 7 reaches 67.1 and 63.7 MHz below its frequency at vdd/2 | flat C-V at the bottom of the window at -40 C, with the capacitors high | more varactor against the bank, or a listed case, since moving the lowest varactor tap made it worse | "qvco: band reach at -40 C with the capacitors high" |
-| ss_cold | clkbuf | outputs swing 0.48 to 0.81 V, no clock edge | the self-biased input inverter, as in cml2cmos | the same input stage as cml2cmos, sized for the 120 fF drive | this document |
+| Crossing | Block | Effect | Cause | Note |
+|---|---|---|---|---|
+| ss_cold, ff_hot_low, ss_rc_low | quadrature monitor | reading of ±10 degrees off by 3.0 to 5.5 degrees | the detector slope and the ladder step follow temperature and the resistor corner differently | "qmon: scale at the corner crossings" |
 
-The pump bench also took a frequency from a dead tank at ss_cold before the bias mend. Its band trial now requires 0.2 V of differential tank swing, so such a run fails instead of giving a figure. The crossings are not closed while the cases above stand. The band that the search picks at ff_rc_high and ss_cold reaches 90 MHz or more on both sides, so the band 7 case does not stop the loop. frontend, quad and loop10 are to be run again at ss_cold once cml2cmos and clkbuf are mended, and bench qmon, which is not in sign-off yet, has not run at any crossing.
+The cases mended since the previous run of the crossings are recorded in their notes. clkbuf and cml2cmos gave no output at ss_cold and now have a CML stage ahead of their AC-coupled inverters (notes "clkbuf: ratioed inverter DC-coupled to the pre-amplifier" and "cml2cmos: gain stage for ss, -40 C and 1.71 V"). Band 7 reached 63.7 and 67.1 MHz below its frequency at vdd/2 at ss_cold and ff_rc_high, and the lowest varactor section is now half as large again as the others (note "qvco: band reach at -40 C with the capacitors high").

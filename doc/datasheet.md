@@ -119,6 +119,31 @@ Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) 
 
 Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles after 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 1.68 degrees (0.5 in the plan's budget) and the buffers add up to 3.40 degrees (2.6 in the budget). The worst sample read 4.79 degrees in a 40 ns run, so the 14 ns run reads about 0.2 degrees low where the buffer term is large.
 
+## Clock path
+
+Each clkbuf takes the two nodes of one tank, DC-coupled, into a CML pre-amplifier: an nfet_01v8_lvt pair of 8 um on a tail of sixteen 16/1 um units and 1.8 kohm res_high_po loads. The tail is mirrored from a reference inside the cell, a res_high_po from vdd into one unit, so its current follows (vdd less Vgs)/R and the swing on the loads does not move with the resistor corner. One output of the pre-amplifier is AC-coupled through 128 fF into an inverter of an nfet_01v8_lvt and a pfet_01v8 that biases itself at its trip point through 14 kohm, which keeps the tank and pre-amplifier common modes out of the duty cycle. A second inverter (6 / 18 um) and the driver (14 um nfet_01v8_lvt against 36 um pfet_01v8) follow. The other output of the pre-amplifier sees an equal load, the same coupling capacitor into the gates of a copy of the first inverter whose drains sit on the rails. A 3.7 x 3.7 um cap_mim_m3_1 on each input brings the tank load to the 45 fF an input that the band plan holds. The buffers for ck_ib and ck_qb take their tank's nodes swapped. The cell keeps a vbn port, which ends on a gate.
+
+cml2cmos converts the halved 2 GHz CML clock for tspc_div16. A resistively loaded CML stage (nfet_01v8 pair of 2 um on a 16/1 um tail of four vbn units, about 10 kohm loads) drives AC-coupled self-biased inverters of pfet_01v8_lvt and nfet_01v8, a weak latch and the output inverter. Its duty cycle is 47.9 to 51.8 % over the three corners and the four crossings at 3.6 to 4.4 GHz of tank frequency, and it draws 291 uA at tt (development testbench `benches/dev/cml2cmos_corners.sp`, extracted divider, 2026-12-22).
+
+| Clock outputs, bench `quad` | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|
+| tank frequency (GHz) | 3.990 | 4.002 | 4.027 | 3.960 | 4.333 | 3.651 | 4.345 |
+| smallest swing, share of vdd (%) | 102.7 | 95.5 | 103.8 | 93.6 | 99.2 | 103.9 | 92.5 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 151.9 | 181.9 | 124.9 | 198.4 | 138.1 | 140.1 | 166.1 |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.113 | -0.073 | -0.414 | -0.057 | -0.093 | -0.099 |
+| quadrature error, no trim (deg) | 1.54 | 1.78 | 1.40 | 1.79 | 1.15 | 1.67 | 1.31 |
+
+These come from `signoff sim` of bench `quad` on 2026-12-22, transistors with the divider's front end extracted, ss_cold to ss_rc_low on the crossings configuration. Bench `quad` keys the band on the supply, so the crossings with the resistors and capacitors low run at 4.33 to 4.35 GHz, above any frequency that the loop locks to. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The four outputs read -0.086 to -0.089 ps/mV at tt. The figure is the prompt response of a shared supply, which the quadrature rows cannot see: 1 mV rms of supply noise in the band of the clock path moves every edge by about 0.09 ps rms at tt. In a 34 ns copy of the tt run the change held between -0.084 and -0.095 ps/mV from 0.5 to 19.5 ns after the step, so the printed figure is close to the settled one.
+
+| One clkbuf into 130 fF, development testbench | tt | ss | ff |
+|---|---|---|---|
+| output edge, 20 to 80 %, rising and falling (ps) | 39.6 and 31.7 | 49.5 and 43.9 | 33.7 and 24.8 |
+| duty cycle (%) | 45.6 | 48.0 | 42.7 |
+| supply current (mA) | 2.46 | 2.14 | 2.76 |
+| input capacitance, inp and inn (fF) | 45.7 and 45.1 | 50.7 and 50.0 | 41.3 and 41.0 |
+
+The testbench (`benches/dev/clkbuf_tb.sp`, run outside sign-off on 2026-12-22 with the schematic netlists) drives the buffer from a Norton model of the tank at the common mode and swing that bench `quad` gives at each corner, and loads it with 120 fF and 10 fF for the monitor's swap cells. The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up. Only the rising edges of the four outputs are the quadrature clocks. With a standard-threshold nfet in the driver the duty cycle came to 48 to 52 % at every corner, but the swing at ss_rc_low and 4.35 GHz fell from 93.3 to 91.0 % in the same testbench, so the lvt nfet stays.
+
 ## Quadrature monitor
 
 The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction. The string current (about 34 uA at tt) is mirrored from a resistor reference inside the ladder, so the step follows vdd less a gate-source voltage, as the detector slope does, and not the resistor corner.
@@ -141,18 +166,18 @@ The monitor is instanced in the analog top. With qmon_en low its swap cells are 
 
 ## Power by block
 
-| Block (mW) | tt | ss | ff |
-|---|---|---|---|
-| bias_cgm | 0.21 | 0.20 | 0.22 |
-| refbuf and pfd_tspc | 0.19 | 0.18 | 0.22 |
-| pump and park | 1.66 | 1.59 | 1.93 |
-| qvco, two cores | 6.31 | 5.72 | 6.79 |
-| divider, front end extracted | 2.83 | 2.53 | 3.11 |
-| clkbuf x4 into 120 fF | 14.65 | 10.67 | 18.51 |
-| total, monitor off | 25.84 | 20.90 | 30.80 |
-| quadrature monitor, on (its own supply) | 0.86 | 0.68 | 0.98 |
+| Block (mW) | tt | ss |
+|---|---|---|
+| bias_cgm | 0.21 | 0.20 |
+| refbuf and pfd_tspc | 0.19 | 0.18 |
+| pump and park | 1.67 | 1.61 |
+| qvco, two cores | 6.32 | 5.77 |
+| divider, front end extracted | 2.98 | 2.66 |
+| clkbuf x4 into 120 fF | 17.56 | 14.43 |
+| total, monitor off | 28.92 | 24.85 |
+| quadrature monitor, on (its own supply) | 0.78 | 0.53 |
 
-The block figures come from `benches/dev/power_blocks.sp` (`signoff sim` of 2026-12-21, transistors with the front end extracted), which gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. Charging the four 120 fF loads at 4 GHz alone takes 6.2 mW at tt. The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high.
+The block figures come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-22 with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 0.96 mW at ff.
 
 ## Divider front end
 
@@ -178,13 +203,11 @@ The logic's power is reported apart from the analog power row. It is well above 
 
 ## Corner crossings
 
-The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`), and the results are in "Corner crossings". bias_cgm did not start at ss, -40 C and 1.71 V. Its start-up device now feeds ncore from vdd, and row `bias_start` holds the case at both ends of the supply and temperature ranges at every corner. Three cases remain open:
+The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22), and the results are in "Corner crossings". Every block works at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 92.5 % of vdd, the divider divides up to 5.0 GHz or more, and the loop counts 32 and corrects a 50 ps offset of either sign. One case remains open:
 
 | Crossing | Block | Effect |
 |---|---|---|
-| ss, 1.71 V, -40 C, passives high | cml2cmos | no output, so the feedback divider stops |
-| ss, 1.71 V, -40 C, passives high | clkbuf | outputs swing 0.48 to 0.81 V, so no clock edge reaches the samplers |
-| ff and ss at -40 C, passives high | qvco_core | band 7 reaches 63.7 to 67.1 MHz below its frequency at vdd/2, against 70 |
+| ss, 1.71 V, -40 C, passives high; ff, 1.71 V, 125 C, passives low; ss, 1.71 V, 125 C, passives low | quadrature monitor | an injected skew of ±10 degrees reads ±4.5, ±15.5 and about ±13 degrees, against 2.5 degrees of error allowed |
 
 ## Plots
 
