@@ -85,9 +85,10 @@ stands in ``signoff/pending`` and the last column says so.
      - sigma(delay) at most 0.4 ps for each clkbuf, coupling ratio at least 0.4 with residual coupling
        phase at most 20 degrees, and equal monitor loading. The budget is 5.4 degrees.
      - Rows ``quad_error`` and ``quad_error_corners`` (bench ``quad``): 1.40 to 1.78 degrees at the corners
-       and 3.97 degrees worst of 20 samples with the rebuilt clock buffer. The buffer term measures 1.05
-       degrees for a pair (0.55 ps for one buffer) and 3.25 degrees at worst, against 2.6 in the budget (note
-       "quad: core and buffer mismatch above their budget lines").
+       and 4.48 degrees worst of 20 samples with the rebuilt clock buffer. The buffer term measures 0.98
+       degrees for a pair (0.49 ps for one buffer) and 2.27 degrees at worst, within the 2.6 of the budget,
+       and the core term 3.20 degrees in the worst sample against 0.5 (note "quad: core and buffer mismatch
+       above their budget lines").
    * - 8
      - The bench table came to 246 to 267 CPU-minutes, at least 31 minutes on eight cores, with the
        20-minute loop runs started late.

@@ -75,10 +75,10 @@ Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its
 | power of the four, free-running at the lock band (mW) | 17.56 | 14.43 | | `benches/dev/power_blocks.sp` (its operating point did not converge at ff) |
 | delay from the tank crossing to 50 % of the output (ps) | 151.9 | 181.9 | 124.9 | bench `quad`, signoff sim |
 | delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.113 | -0.073 | bench `quad`, signoff sim |
-| delay spread, one buffer, standard deviation over 20 mismatch samples (ps) | 0.55 | | | bench `quad`, signoff sim |
-| worst buffer term of the quadrature error over 20 mismatch samples (deg) | 3.25 | | | bench `quad`, signoff sim |
+| delay spread, one buffer, standard deviation over 20 mismatch samples (ps) | 0.49 | | | bench `quad`, signoff sim |
+| worst buffer term of the quadrature error over 20 mismatch samples (deg) | 2.27 | | | bench `quad`, signoff sim |
 
-The runs are of 2026-12-22, on the schematics with the divider's front end extracted. The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The buffer term of the quadrature error fell by about 13 % against the former buffer, not by half (note "quad: core and buffer mismatch above their budget lines").
+The runs are of 2026-12-22, on the schematics with the divider's front end extracted. The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The buffer term of the quadrature error fell by 13 to 19 % against the former buffer, not by half, and the worst of the 20 samples is 4.48 degrees against an aim of 3.5 (note "quad: core and buffer mismatch above their budget lines").
 
 ## Divider front end
 

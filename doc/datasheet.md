@@ -117,7 +117,7 @@ Runs named "CI" are the `.ci/run` of commit 7ccf3de on a clean clone, 2026-12-21
 
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.8 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `noise` and the power of `loop10` at the same corner.
 
-Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles after 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 1.68 degrees (0.5 in the plan's budget) and the buffers add up to 3.40 degrees (2.6 in the budget). The worst sample read 4.79 degrees in a 40 ns run, so the 14 ns run reads about 0.2 degrees low where the buffer term is large.
+Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles before the supply step at 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 3.20 degrees (0.5 in the plan's budget) and the buffers add up to 2.27 degrees (2.6 in the budget), a standard deviation of 0.49 ps for one buffer against 0.4 ps in the plan (note "quad: core and buffer mismatch above their budget lines").
 
 ## Clock path
 

@@ -30,6 +30,6 @@ The figures come from `signoff sim` of bench `quad` with 20 samples at tt (div_i
 
 ## Rebuilt buffer
 
-With the CML pre-amplifier, the AC-coupled inverter and the 14 / 36 um driver, the worst of the 20 samples is 3.97 degrees (sample 3, tank term 2.59), and the buffer term has a standard deviation of 1.05 degrees for a pair and 0.55 ps for one buffer, worst 3.25 degrees (`signoff sim` of bench `quad` with 20 samples at tt, 2026-12-22). The buffer term fell by about 13 %, not by half, so the aim of 3.5 degrees for the worst sample is not met.
+With the CML pre-amplifier, the AC-coupled inverter and the 14 / 36 um driver, the worst of the 20 samples is 3.97 degrees (sample 3, tank term 2.59), and the buffer term has a standard deviation of 1.05 degrees for a pair and 0.55 ps for one buffer, worst 3.25 degrees (`signoff sim` of bench `quad` with 20 samples at tt, 2026-12-22 02:16 UTC). With the larger lowest varactor section in qvco_core as well (note "qvco: band reach at -40 C with the capacitors high") the worst sample is 4.48 degrees (sample 6, tank term 3.20), and the buffer term is 0.98 degrees for a pair and 0.49 ps for one buffer, worst 2.27 degrees (same bench, 03:58 UTC). The buffer term fell by 13 to 19 % against the former buffer, not by half, and the tank term of sample 6 stays above 3 degrees, so the aim of 3.5 degrees for the worst sample is not met.
 
 Crossing times inside one buffer over 21 draws of the kit's mismatch models at tt (development testbench, Norton tank model) show where the spread builds up. The pre-amplifier output crosses with a standard deviation of 0.39 ps, the self-biased inverter's output with 0.33 ps, the second inverter's with 0.46 ps and the driver's with 0.54 ps. The input pair's offset of about 6 mV against a tank slope of 16 V/ns accounts for the first figure, and the second inverter and the driver, whose trip points are not self-aligned, add about 0.3 ps each. Pre-amplifier loads of four times the area gave 0.41 ps at the output and an input pair of twice the width 0.50 ps over 14 draws, no better than the adopted cell within the scatter of so few draws. Halving the term would take about four times the area in the pre-amplifier pair, the second inverter and the driver, which would raise the tank load and the buffer power further (note "clkbuf: power against full swing at ss").
