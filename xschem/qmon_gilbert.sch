@@ -20,7 +20,7 @@ C {devices/opin.sym} 40 -660 0 0 {name=p13 lab=enable_exchange}
 T {port buffers, one inverter per port, and keepers for the open swap cells} 160 -915 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -860 0 0 {name=MBN[3:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 320 -890 0 1 {name=l140 lab=gpp,gpn,grp,grn}
 C {devices/lab_pin.sym} 280 -860 0 0 {name=l141 lab=pp,pn,rp,rn}
 C {devices/lab_pin.sym} 320 -830 0 1 {name=l142 lab=vss}
 C {devices/lab_pin.sym} 320 -860 0 1 {name=l143 lab=vss}
-T {restores the edge after the swap gate} 340 -815 0 0 0.2 0.2 {}
+T {restores the edge after the swap gate; 2 um, which lowers its threshold on the slow edge from the swap gate and raised the slope at every corner} 340 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -860 0 0 {name=MBP[3:0]
 L=0.15
 W=4.5
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1520 -860 0 1 {name=l136 lab=vdd}
 T {holds the buffer inputs high while the swap cells are open} 1540 -815 0 0 0.2 0.2 {}
 T {two cores always on, A with port p below and r above, B the other way round, so the charge each lower edge pulls from the outputs cancels between them} 160 -375 0 0 0.3 0.3 {}
 T {lower pairs, indices 3 to 0 are A+, A-, B+, B-. Every buffer drives one lower and two upper gates} 160 -345 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=ML[3:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=ML[3:0]
 L=0.15
 W=1.5
 nf=1
@@ -80,15 +80,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l17 lab=xap,xan,xbp,xbn}
 C {devices/lab_pin.sym} 280 -240 0 0 {name=l18 lab=gpp,gpn,grp,grn}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l19 lab=taila,taila,tailb,tailb}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l20 lab=vss}
-T {rail-to-rail gates, a switch in triode} 340 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -240 0 0 {name=MU[7:0]
+T {rail-to-rail gates, a switch in triode; low threshold, which raised the slope most at ss_cold} 340 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -240 0 0 {name=MU[7:0]
 L=0.3
 W=1.5
 nf=1
@@ -97,14 +97,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l21 lab=outp,outn,outn,outp,outp,outn,outn,outp}
 C {devices/lab_pin.sym} 580 -240 0 0 {name=l22 lab=grp,grn,grp,grn,gpp,gpn,gpp,gpn}
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l23 lab=xap,xap,xan,xan,xbp,xbp,xbn,xbn}
 C {devices/lab_pin.sym} 620 -240 0 1 {name=l24 lab=vss}
-T {upper quads, four times the minimum area because their offset is not chopped. outp falls while the two ports agree, so outp-outn rises with the skew} 640 -195 0 0 0.2 0.2 {}
+T {upper quads, four times the minimum area because their offset is not chopped, low threshold as the lower pairs. outp falls while the two ports agree, so outp-outn rises with the skew} 640 -195 0 0 0.2 0.2 {}
 T {tail} 160 -35 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=MT[1:0]
 L=1
