@@ -20,7 +20,7 @@ The Gilbert tail is a mirror of vbn, and bias_cgm sets vbn for a constant gm, so
 | ladder step (mV) | 2.42 | 2.37 | 2.48 | 2.28 | 2.20 | 2.27 | 2.57 |
 | slope over tail current times load, relative to tt | 1.00 | 0.75 | 1.25 | 0.58 | ≥ 1.05 | 0.80 | 0.99 |
 
-The currents and steps are operating points of bias_cgm and qmon_ladder alone with each corner's models, outside sign-off. The slopes are the bench readings times the bench steps. The last row shows that the detector does not follow its tail current and load alone. Its slope also rises with the supply and falls with the resistor corner, and at ss it falls further when cold. A ladder step from a vbn mirror alone would then read about 8.4° at ss and 13.9° at ff, and the best sum of a vbn mirror and the RK reference still leaves ±3.7° before quantisation.
+The currents and steps are operating points of bias_cgm and qmon_ladder alone with each corner's models, outside sign-off. The slopes are the bench readings times the bench steps. The last row shows that the detector does not follow its tail current and load alone. Its slope also rises with the supply and falls with the resistor corner, and at ss it falls further when cold. With the Gilbert cell as it was, a ladder step from a vbn mirror alone would read about 8.4° at ss and 13.9° at ff, and the best sum of a vbn mirror and the RK reference still leaves ±3.7° before quantisation.
 
 The shares were sized with short runs of the bench deck at a skew of -10°, stopped after the first tracked filter level, and with the ladder's operating point. These scratch runs agree with the bench readings within 0.5°.
 
@@ -59,7 +59,7 @@ Attempt 3 meets row qmon_read at all seven corners, and the schematics carry it.
 
 The replica and the threshold share add their own mismatch to the step. Over 20 mismatch draws of the ladder's operating point at tt (code 24, seeds 1 to 20) the step had a standard deviation of 8.7 % with the cells of attempt 3, against 2.1 % with the RK reference. The same core at 1 µm length gave 4.6 % and at 2 µm length with twice the widths 2.9 %, but a larger core starts more slowly.
 
-Row qmon_read_mismatch (worst of ten samples at tt, at most 2.5°, 2.0 with the RK reference) has not been measured with attempt 3. Its run was started at 04:26 UTC (`signoff sim signoff/cadquadclock.toml qmon --corner tt -j 4`).
+Row qmon_read_mismatch (worst of ten samples at tt, at most 2.5°, 2.0 with the RK reference) was run with attempt 3 from 04:26 UTC (`signoff sim signoff/cadquadclock.toml qmon --corner tt -j 4`, 2026-12-22), and only part of it had finished when this note was written. The nominal tt run read ±10.50 (0.5). Samples 1, 2 and 3 read -8.75 / +8.00 (2.0), -8.25 / +8.50 (1.75) and -8.50 / +11.25 (1.5). At -10°, samples 4 to 7 read -11.00, -10.75, -11.00 and -8.25. Samples 8 to 10 had not run, so the row is not yet met.
 
 ## Open points
 
