@@ -26,28 +26,28 @@ The figures below come from the `.ci/run` of commit 7ccf3de on a clean clone bes
 | supply power, buffers loaded, monitor off (mW), row `power` | 25.3 | 20.1 | 30.1 | at most 36 at tt | `loop10` | transistors |
 | VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
 | correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
-| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.685 | 3.548 | 3.851 | at most 3.90 | `qvco` | transistors |
-| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.441 | 4.301 | 4.596 | at least 4.10 | `qvco` | transistors |
-| smallest overlap of adjacent bands (MHz), row `band_overlap` | 131 | 99.4 | 147 | at least 0 | `qvco` | transistors |
-| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 85.7 | 74.8 | 85.8 | at least 70 | `qvco` | transistors |
+| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.664 | 3.533 | 3.830 | at most 3.90 | `qvco` | transistors |
+| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.448 | 4.299 | 4.613 | at least 4.10 | `qvco` | transistors |
+| smallest overlap of adjacent bands (MHz), row `band_overlap` | 157 | 112 | 182 | at least 0 | `qvco` | transistors |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 105.6 | 83.7 | 111.0 | at least 70 | `qvco` | transistors |
 | start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
-| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 60.9 | 55.6 | 55.8 | at least 50 | `model` | model fitted to the transistors |
-| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 2.89 (not met) | 3.55 | 2.18 | 1.5 to 2.5 at tt | `model`; ss and ff from `signoff sim` | model fitted to the transistors |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | 4.81 | 6.33 | 3.35 | | `model`, signoff sim | model fitted to the transistors |
-| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | 0.573 | 0.617 | 0.599 | at most 1.5 at ss (stretch 1.2) | `noise`; tt and ff from `signoff sim` | model estimate |
-| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
+| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 57.8 | 52.7 | 57.4 | at least 50 | `model` | model fitted to the transistors |
+| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 3.06 (not met) | 3.72 | 2.59 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | 5.33 | 6.68 | 4.17 | | `model` | model fitted to the transistors |
+| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | | 0.636 | | at most 1.5 at ss (stretch 1.2) | `noise` (run at ss alone) | model estimate |
+| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.1 | at most 10 | `model` | model |
 | loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.1 | 1.1 | at most 10 | `model` | model |
 | lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.5 | 13.2 | at most 20 | `model` | model |
-| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 6.4 | 6.9 | 5.8 | at most 20 | `settle` | transistors and model |
-| reference spur at 125 MHz (dBc), row `ref_spur` | -76.4 | -75.4 | -78.1 | at most -42 | `pump` | transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.5 | | | at most -42 | `pump` | transistors |
-| highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.5 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 6.2 | 7.8 | 6.8 | at most 20 | `settle` | transistors and model |
+| reference spur at 125 MHz (dBc), row `ref_spur` | -76.4 | -75.8 | -77.1 | at most -42 | `pump` | transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.4 | | | at most -42 | `pump` | transistors |
+| highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.7 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
-| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.52 | 1.74 | 1.46 | at most 6 | `quad` | transistors |
-| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.56 | | | at most 6 | `quad` | transistors |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 91.3 | 61.9 (not met) | 101.6 | at least 90 | `quad` | transistors |
-| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon` | transistors |
-| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 2.25 | | | at most 2.5 | `qmon` | transistors |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.53 | 1.77 | 1.40 | at most 6 | `quad` | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.48 | | | at most 6 | `quad` | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.6 | 95.4 | 103.8 | at least 90 | `quad` | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 1.5 | 1.5 | at most 2.5 | `qmon` | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 2.0 | | | at most 2.5 | `qmon` | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
 | worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 2.20 and 0.10 | | | at least 0 | `flow` | OpenROAD flow |

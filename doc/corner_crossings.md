@@ -42,28 +42,28 @@ Every bench is run with div_inbuf and div2_cml extracted and the other cells on 
 | pump | ref_spur (dBc) | at most -42 | -74.09 | -77.99 | -77.13 | -79.50 |
 | quad | clock_swing (%) | at least 90 | 93.4 | 99.1 | 103.9 | 92.5 |
 | quad | quad_error_corners (deg) | at most 6 | 1.77 | 1.14 | 1.67 | 1.30 |
-| qmon | qmon_read (deg) | at most 2.5 | 5.5, missed | 5.5, missed | 2.5 | 3.0, missed |
+| qmon | qmon_read (deg) | at most 2.5 | 1.5 | 1.0 | 1.5 | 1.5 |
 | frontend | divider_range (GHz) | at least 4.4 | 5.0 | 6.0 | 6.0 | 6.0 |
 | loop10 | power (mW) | at most 36 | 19.66 | 32.46 | 28.01 | 29.17 |
 | loop10 | loop10_count | exactly 32 | 32 | 32 | 32 | 32 |
 | loop10 | loop10_correction | at least 1 | 1 | 1 | 1 | 1 |
 
-Every value not marked is met, so every block works at every crossing, and the monitor's reading misses its row at three of them. A divider range of 6.0 GHz is the top of its sweep. The power row is set at tt alone in the sign-off, and it is judged here against the same 36 mW.
+Every value is met, so every block works and meets its rows at every crossing. A divider range of 6.0 GHz is the top of its sweep. The power row is set at tt alone in the sign-off, and it is judged here against the same 36 mW.
 
 Bench quad keys the band on the supply, so with the passives low it runs the tanks at 4.33 GHz (ff_hot_low) and 4.35 GHz (ss_rc_low), above any frequency that the loop locks to, and the swing there is a bound on the swing at 4 GHz. In loop10 the band search picked band 2 at ss_cold, band 7 at ff_hot_low and ss_rc_low, and band 1 at ff_rc_high, with vctrl preset between 0.80 and 0.93 V. Ten cycles after a 50 ps step of the reference either way the offset was 1.4 to 3.6 ps at ff_hot_low and ss_rc_low, 7.9 to 8.2 ps at ss_cold and 12.8 to 12.9 ps at ff_rc_high, where the pump current is lowest.
 
-The monitor read the injected skews of ±10 degrees as ±4.50 at ss_cold, ±15.50 at ff_hot_low (the codes at their ends), -13.00 and +12.75 at ss_rc_low and ±7.50 at ff_rc_high, and read 0 degrees within 0.25 at every crossing. Its scale falls with the cold and with resistors high, and rises with the heat and with resistors low. At the sign-off corners the two move together and cancel, and the monitor reads within 0.5 degrees there.
+The monitor read the injected skews of ±10 degrees as ±8.50 at ss_cold, ±11.00 at ff_hot_low, ±11.50 at ss_rc_low and ±8.50 at ff_rc_high. With its former ladder, whose string current came from a resistor reference alone, it read ±4.50, ±15.50, -13.00 and +12.75, and ±7.50 there, and missed its row at ss_cold, ff_hot_low and ss_rc_low. The Gilbert cell's slope follows the constant-gm bias of its tail and the supply, which move apart at the crossings, so the ladder's string current now adds a replica of that bias to a share that follows vdd less two gate-source voltages (note "qmon: reading scale at the corner crossings").
 
 ## Runs
 
-Every run below is a `signoff sim` of 2026-12-22 from `make crossings`, started at 03:00 UTC, except qvco at ff_rc_high and quad at every crossing, which were run again after the operating-point mend below. The wall time is read from the first and last file that the run wrote, with every core busy.
+Every run below is a `signoff sim` of 2026-12-22 from `make crossings`, started at 03:00 UTC, except qvco at ff_rc_high and quad at every crossing, which were run again after the operating-point mend below, and qmon, which was run again with the mended ladder in a working copy of the same commit. The wall time is read from the first and last file that the run wrote, with every core busy.
 
 | Bench | Started (UTC) | Wall minutes a run | Exit |
 |---|---|---|---|
 | qvco | 03:00, ff_rc_high 03:35 | 2.3 to 4.0 | 0 |
 | pump | 03:04 to 03:20 | 1.9 to 2.7 | 0 |
 | quad | 03:39 | 1.0 to 1.2 | 0 |
-| qmon | 03:07 to 03:24 | 11.6 to 13.6 | 1 at ss_cold, ff_hot_low and ss_rc_low, qmon_read missed |
+| qmon | 04:06 to 04:16 | 7.5 to 9.0 | 0 |
 | frontend | 03:20 to 03:36 | 3.5 to 5.0 | 0 |
 | loop10 | 03:25 to 03:39 | 7.2 to 12.3 | 0 |
 
@@ -71,8 +71,4 @@ The first qvco run at ff_rc_high stopped in the operating point of its band 2 ra
 
 ## Open cases
 
-| Crossing | Block | Effect | Cause | Note |
-|---|---|---|---|---|
-| ss_cold, ff_hot_low, ss_rc_low | quadrature monitor | reading of ±10 degrees off by 3.0 to 5.5 degrees | the detector slope and the ladder step follow temperature and the resistor corner differently | "qmon: scale at the corner crossings" |
-
-The cases mended since the previous run of the crossings are recorded in their notes. clkbuf and cml2cmos gave no output at ss_cold and now have a CML stage ahead of their AC-coupled inverters (notes "clkbuf: ratioed inverter DC-coupled to the pre-amplifier" and "cml2cmos: gain stage for ss, -40 C and 1.71 V"). Band 7 reached 63.7 and 67.1 MHz below its frequency at vdd/2 at ss_cold and ff_rc_high, and the lowest varactor section is now half as large again as the others (note "qvco: band reach at -40 C with the capacitors high").
+None. The cases mended since the previous run of the crossings are recorded in their notes. clkbuf and cml2cmos gave no output at ss_cold and now have a CML stage ahead of their AC-coupled inverters (notes "clkbuf: ratioed inverter DC-coupled to the pre-amplifier" and "cml2cmos: gain stage for ss, -40 C and 1.71 V"). Band 7 reached 63.7 and 67.1 MHz below its frequency at vdd/2 at ss_cold and ff_rc_high, and the lowest varactor section is now half as large again as the others (note "qvco: band reach at -40 C with the capacitors high"). The monitor's reading missed at three crossings, and its ladder now tracks the detector's bias (note "qmon: reading scale at the corner crossings"). No mismatch samples were run at the crossings.

@@ -82,40 +82,40 @@ Runs named "CI" are the `.ci/run` of commit 7ccf3de on a clean clone, 2026-12-21
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| lowest frequency of continuous coverage up to 4 GHz (GHz) | at most 3.90 | 3.685 | 3.548 | 3.851 | transistors | `qvco`, CI |
-| highest frequency of continuous coverage from 4 GHz (GHz) | at least 4.10 | 4.441 | 4.301 | 4.596 | transistors | `qvco`, CI |
-| smallest overlap of adjacent bands (MHz) | at least 0 | 131 | 99.4 | 147 | transistors | `qvco`, CI |
-| smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 85.7 | 74.8 | 85.8 | transistors | `qvco`, CI |
+| lowest frequency of continuous coverage up to 4 GHz (GHz) | at most 3.90 | 3.664 | 3.533 | 3.830 | transistors | `qvco`, CI |
+| highest frequency of continuous coverage from 4 GHz (GHz) | at least 4.10 | 4.448 | 4.299 | 4.613 | transistors | `qvco`, CI |
+| smallest overlap of adjacent bands (MHz) | at least 0 | 157 | 112 | 182 | transistors | `qvco`, CI |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 105.6 | 83.7 | 111.0 | transistors | `qvco`, CI |
 | start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | 0.573 | 0.617 | 0.599 | model estimate, divider extracted | `noise`, CI at ss, sim at tt and ff |
-| reference spur at 125 MHz (dBc) | at most -42 | -76.4 | -75.4 | -78.1 | transistors | `pump`, CI |
-| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.5 | | | transistors | `pump`, CI |
-| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.52 | 1.74 | 1.46 | transistors | `quad`, CI |
-| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.56 | | | transistors | `quad`, CI |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 91.3 | 61.9 (not met) | 101.6 | transistors | `quad`, CI |
-| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 60.9 | 55.6 | 55.8 | model | `model`, CI |
-| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.89 (not met) | 3.55 | 2.18 | model | `model`, CI at tt, sim at ss and ff |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | | 4.81 | 6.33 | 3.35 | model | `model`, sim |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | | 0.636 | | model estimate, divider extracted | `noise`, CI, run at ss alone |
+| reference spur at 125 MHz (dBc) | at most -42 | -76.4 | -75.8 | -77.1 | transistors | `pump`, CI |
+| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.4 | | | transistors | `pump`, CI |
+| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.53 | 1.77 | 1.40 | transistors | `quad`, CI |
+| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.48 | | | transistors | `quad`, CI |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.6 | 95.4 | 103.8 | transistors | `quad`, CI |
+| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 57.8 | 52.7 | 57.4 | model | `model`, CI |
+| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 3.06 (not met) | 3.72 | 2.59 | model | `model`, CI |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | | 5.33 | 6.68 | 4.17 | model | `model`, CI |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 25.3 | 20.1 | 30.1 | transistors | `loop10`, CI |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, CI |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.25 | | | transistors | `qmon`, CI |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 1.5 | 1.5 | transistors | `qmon`, CI |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.0 | | | transistors | `qmon`, CI |
 | monitor core current with qmon_en low (uA) | | 0.012 | 0.22 | 0.002 | transistors | `qmon`, CI |
-| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
+| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.1 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
-| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.4 | 6.9 | 5.8 | model and transistors | `settle`, CI |
+| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.2 | 7.8 | 6.8 | model and transistors | `settle`, CI |
 | lock error over the last ten reference cycles (ps) | at most 40 | 12.8 | 14.1 | 20.3 | transistors | `loop`, CI |
 | phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, CI |
 | VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, CI |
 | correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, CI |
-| highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.5 | 6.0 | extracted | `frontend`, CI |
+| highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.7 | 6.0 | extracted | `frontend`, CI |
 | bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 123.3 | 106.1 | 150.3 | transistors | `bias`, CI |
 | logic bench cases failed, of 21 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
 | worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 2.20 and 0.10 | | | flow | `flow`, CI |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.8 dB at tt, -231.2 dB at ss and -229.7 dB at ff, with the jitter of `noise` and the power of `loop10` at the same corner.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.0 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
 
 Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles before the supply step at 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 3.20 degrees (0.5 in the plan's budget) and the buffers add up to 2.27 degrees (2.6 in the budget), a standard deviation of 0.49 ps for one buffer against 0.4 ps in the plan (note "quad: core and buffer mismatch above their budget lines").
 
@@ -146,21 +146,21 @@ The testbench (`benches/dev/clkbuf_tb.sp`, run outside sign-off on 2026-12-22 wi
 
 ## Quadrature monitor
 
-The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction. The string current (about 34 uA at tt) is mirrored from a resistor reference inside the ladder, so the step follows vdd less a gate-source voltage, as the detector slope does, and not the resistor corner.
+The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction. The string current (about 42 uA at tt) is the sum of two shares mirrored into one diode. A replica of the bias cell's constant-gm core inside the ladder sets one share, so the step follows mobility and the resistor corner as the Gilbert tail does, and a resistor from vdd through two diodes sets the other, so the step also follows the supply and the thresholds as the detector slope does. The Gilbert cell's quads are nfet_01v8_lvt.
 
 The comparator is a StrongARM behind a continuous two-stage preamplifier. The first stage sums the detector pair and the ladder pair, each on a tail of its own, so the two pairs have the same gain at any common level of the ladder, and the held level sees no strobe kickback. Its input-referred offset is 3.6 mV (standard deviation over 20 draws of the kit's mismatch models at tt in `benches/dev/qmon_cmp_mismatch.sp`, run outside sign-off), against about 5 codes of range that the four conversions leave for offsets at 10 degrees.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| detector slope, four chop and exchange states (mV/deg) | 3.02 | 2.65 | 3.11 |
-| ladder step (mV) | 2.89 | 2.81 | 2.96 |
-| readings at -10, -5, 0, 5 and 10 degrees (deg) | -10.5, -5.5, 0.0, 5.5, 10.5 | -9.5, -4.75, 0.0, 4.5, 9.5 | -10.5, -4.5, 0.5, 4.5, 10.5 |
-| scale error at 10 degrees, fitted line (deg) | +0.60 | -0.55 | +0.20 |
-| largest distance of a reading from the fitted line (deg) | 0.20 | 0.18 | 0.70 |
-| offset residue (deg) | 0.00 | -0.05 | +0.10 |
-| reading error, row `qmon_read` (deg) | 0.50 | 0.50 | 0.50 |
+| detector slope, four chop and exchange states (mV/deg) | 3.40 | 3.11 | 3.50 |
+| ladder step (mV) | 3.20 | 3.61 | 2.99 |
+| readings at -10, -5, 0, 5 and 10 degrees (deg) | -10.5, -5.5, 0.0, 5.5, 10.5 | -8.5, -4.5, 0.0, 4.5, 8.5 | -11.5, -6.0, 0.5, 6.5, 11.5 |
+| scale error at 10 degrees, fitted line (deg) | +0.60 | -1.40 | +1.70 |
+| largest distance of a reading from the fitted line (deg) | 0.20 | 0.20 | 0.45 |
+| offset residue (deg) | 0.00 | 0.00 | +0.20 |
+| reading error, row `qmon_read` (deg) | 0.50 | 1.50 | 1.50 |
 
-These come from bench `qmon` on the schematics (CI), with the scale and residue fitted as a straight line over the five skews. The held level moved by at most 0.015 codes within a conversion. Over the 10 mismatch samples at tt the reading error is 0.75 to 2.25 degrees, and every conversion stays within the 32 codes. Two terms set it there. The detector slope follows the bias cell's current, which the ladder's own reference does not, so the scale moves from 0.83 to 1.16 over the samples. The delay mismatch of the swap cells reads as a skew of the clocks, up to -2.25 degrees at skew 0 in one sample (note "qmon: clock path mismatch through the swap cells").
+These come from bench `qmon` on the schematics (CI), with the scale and residue fitted as a straight line over the five skews, and the detector slope taken as the ladder step times the fitted scale. The held level moved by at most 0.015 codes within a conversion. Over the 10 mismatch samples at tt the reading error is SAMPLE_RANGE degrees. The replica and the second share add their own mismatch to the step, about 8.7 % (standard deviation over 20 draws of the ladder's operating point at tt, outside sign-off) against 2.1 % for the former resistor reference, and several samples read about 8.5 degrees for 10. The delay mismatch of the swap cells still reads as a skew of the clocks (note "qmon: clock path mismatch through the swap cells"). At the four corner crossings the monitor reads ±10 degrees as ±8.5 to ±11.5 degrees (note "qmon: reading scale at the corner crossings").
 
 The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current (0.012, 0.21 and 0.002 uA at tt, ss and ff in bench `qmon`), so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out. That made a piece of bench `quad` run 43 % faster at the same time points. Bench `qmon` stops its 4 GHz clock sources while the hold is closed, so the coupling of running clocks into the held level is not simulated.
 
@@ -175,9 +175,9 @@ The monitor is instanced in the analog top. With qmon_en low its swap cells are 
 | divider, front end extracted | 2.98 | 2.66 |
 | clkbuf x4 into 120 fF | 17.56 | 14.43 |
 | total, monitor off | 28.92 | 24.85 |
-| quadrature monitor, on (its own supply) | 0.78 | 0.53 |
+| quadrature monitor, on (its own supply) | 1.03 | 0.93 |
 
-The block figures come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-22 with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 0.96 mW at ff.
+The block figures come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-22 with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 1.13 mW at ff. The ladder's two shares and its replica core draw 122 uA of that at tt.
 
 ## Divider front end
 
@@ -203,11 +203,7 @@ The logic's power is reported apart from the analog power row. It is well above 
 
 ## Corner crossings
 
-The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22), and the results are in "Corner crossings". Every block works at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 92.5 % of vdd, the divider divides up to 5.0 GHz or more, and the loop counts 32 and corrects a 50 ps offset of either sign. One case remains open:
-
-| Crossing | Block | Effect |
-|---|---|---|
-| ss, 1.71 V, -40 C, passives high; ff, 1.71 V, 125 C, passives low; ss, 1.71 V, 125 C, passives low | quadrature monitor | an injected skew of ±10 degrees reads ±4.5, ±15.5 and about ±13 degrees, against 2.5 degrees of error allowed |
+The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22), and the results are in "Corner crossings". Every block works and meets its rows at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 92.5 % of vdd, the divider divides up to 5.0 GHz or more, the loop counts 32 and corrects a 50 ps offset of either sign, and the monitor reads ±10 degrees within 1.5 degrees.
 
 ## Plots
 

@@ -12,4 +12,4 @@ Three runs of the ff deck were made on 2026-12-22 outside CI, each on the netlis
 | former qvco_core (26 um lowest varactor section) with the latch .ic | converged | 3.90, 7.77, 15.91 | the same, so the larger varactor section is not the cause |
 | latch .ic and the reference aligned to the second feedback edge when the first two are less than 6 ns apart | converged | 3.74, 7.59, 15.54, 23.62 | correction sign 1 with offsets falling from ±50 to ±11.6 ps in ten cycles, but the first counted interval read 31 cycles |
 
-The early first edge comes from the divider's start with the tank still growing at ff, with the rebuilt clock buffer and converter on the tanks. The helper runs of loop10 at ff before the buffer was rebuilt (former clkbuf, new cml2cmos, former core) counted 32 and corrected. A mend has to start the reference from a feedback edge after the divider has settled and leave the first interval out of the count, in the deck and in loop_measure together, and then run loop10 and loop at every corner. None of the three changes above is in the benches.
+The early first edge comes from the divider's start with the tank still growing at ff, with the rebuilt clock buffer and converter on the tanks. A `signoff sim` of loop10 at ff with the former clkbuf, the gain stage in cml2cmos and the former core (2026-12-22, about 02:25 UTC) counted 32 and corrected. A mend has to start the reference from a feedback edge after the divider has settled and leave the first interval out of the count, in the deck and in loop_measure together, and then run loop10 and loop at every corner. None of the three changes above is in the benches.
