@@ -68,15 +68,15 @@ The tuning curves above are bench `qvco` at the three corners, plotted by `scrip
 
 ## Clock path
 
-Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from a resistor reference of its own, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). The swing of the four outputs into 120 fF is 102.7 % of vdd at tt, 95.5 % at ss and 103.8 % at ff, and 92.5 to 103.9 % at the four crossings. cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters, and its duty cycle stays within 47.9 to 51.8 % at the corners and the crossings.
+Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from a resistor reference of its own, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). The swing of the four outputs into 120 fF is 102.6 % of vdd at tt, 95.4 % at ss and 103.8 % at ff, and 92.5 to 103.9 % at the four crossings. cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters, and its duty cycle stays within 47.9 to 51.8 % at the corners and the crossings.
 
 | Clock buffers | tt | ss | ff | Run |
 |---|---|---|---|---|
 | power of the four, free-running at the lock band (mW) | 17.56 | 14.43 | | `benches/dev/power_blocks.sp` (its operating point did not converge at ff) |
-| delay from the tank crossing to 50 % of the output (ps) | 151.9 | 181.9 | 124.9 | bench `quad`, signoff sim |
-| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.113 | -0.073 | bench `quad`, signoff sim |
-| delay spread, one buffer, standard deviation over 20 mismatch samples (ps) | 0.49 | | | bench `quad`, signoff sim |
-| worst buffer term of the quadrature error over 20 mismatch samples (deg) | 2.27 | | | bench `quad`, signoff sim |
+| delay from the tank crossing to 50 % of the output (ps) | 151.9 | 181.9 | 125.0 | bench `quad`, CI |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.114 | -0.073 | bench `quad`, CI |
+| delay spread, one buffer, standard deviation over 20 mismatch samples (ps) | 0.49 | | | bench `quad`, CI |
+| worst buffer term of the quadrature error over 20 mismatch samples (deg) | 2.27 | | | bench `quad`, CI |
 
 The runs are of 2026-12-22, on the schematics with the divider's front end extracted. The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The buffer term of the quadrature error fell by 13 to 19 % against the former buffer, not by half, and the worst of the 20 samples is 4.48 degrees against an aim of 3.5 (note "quad: core and buffer mismatch above their budget lines").
 

@@ -127,13 +127,13 @@ cml2cmos converts the halved 2 GHz CML clock for tspc_div16. A resistively loade
 
 | Clock outputs, bench `quad` | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
-| tank frequency (GHz) | 3.990 | 4.002 | 4.027 | 3.960 | 4.333 | 3.651 | 4.345 |
-| smallest swing, share of vdd (%) | 102.7 | 95.5 | 103.8 | 93.6 | 99.2 | 103.9 | 92.5 |
-| delay from the tank crossing to 50 % of ck_i (ps) | 151.9 | 181.9 | 124.9 | 198.4 | 138.1 | 140.1 | 166.1 |
-| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.113 | -0.073 | -0.414 | -0.057 | -0.093 | -0.099 |
-| quadrature error, no trim (deg) | 1.54 | 1.78 | 1.40 | 1.79 | 1.15 | 1.67 | 1.31 |
+| tank frequency (GHz) | 3.993 | 4.010 | 4.025 | 3.964 | 4.337 | 3.654 | 4.349 |
+| smallest swing, share of vdd (%) | 102.6 | 95.4 | 103.8 | 93.4 | 99.1 | 103.9 | 92.5 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 151.9 | 181.9 | 125.0 | 198.6 | 138.1 | 140.1 | 166.1 |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.114 | -0.073 | -0.420 | -0.056 | -0.093 | -0.100 |
+| quadrature error, no trim (deg) | 1.53 | 1.77 | 1.40 | 1.77 | 1.14 | 1.67 | 1.30 |
 
-These come from `signoff sim` of bench `quad` on 2026-12-22, transistors with the divider's front end extracted, ss_cold to ss_rc_low on the crossings configuration. Bench `quad` keys the band on the supply, so the crossings with the resistors and capacitors low run at 4.33 to 4.35 GHz, above any frequency that the loop locks to. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The four outputs read -0.086 to -0.089 ps/mV at tt. The figure is the prompt response of a shared supply, which the quadrature rows cannot see: 1 mV rms of supply noise in the band of the clock path moves every edge by about 0.09 ps rms at tt. In a 34 ns copy of the tt run the change held between -0.084 and -0.095 ps/mV from 0.5 to 19.5 ns after the step, so the printed figure is close to the settled one.
+tt, ss and ff come from the `.ci/run` of commit d91bdb9 and ss_cold to ss_rc_low from `make crossings` on the same cells (2026-12-22), transistors with the divider's front end extracted. Bench `quad` keys the band on the supply, so the crossings with the resistors and capacitors low run at 4.33 to 4.35 GHz, above any frequency that the loop locks to. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The four outputs read -0.085 to -0.089 ps/mV at tt. The figure is the prompt response of a shared supply, which the quadrature rows cannot see: 1 mV rms of supply noise in the band of the clock path moves every edge by about 0.09 ps rms at tt. In a 34 ns copy of the tt run the change held between -0.084 and -0.095 ps/mV from 0.5 to 19.5 ns after the step, so the printed figure is close to the settled one.
 
 | One clkbuf into 130 fF, development testbench | tt | ss | ff |
 |---|---|---|---|
