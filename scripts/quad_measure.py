@@ -158,7 +158,7 @@ def output_delays(waveform, hysteresis):
     return delays
 
 
-def window_delay(name, starts, delays, period):
+def window_delay(name, delays, period):
     spread = float(delays.max() - delays.min())
     if spread > MAX_DELAY_SPREAD * period:
         raise MeasureError(f"ck_{name}: delay spreads by {spread * 1e12:.1f} ps in a window, an edge is missing")
@@ -180,8 +180,8 @@ def step_sensitivity(waveform, step, hysteresis):
         early = np.flatnonzero(starts + delays <= step.start)[-DELAY_CYCLES:]
         if early.size < DELAY_CYCLES:
             raise MeasureError(f"ck_{name}: {early.size} cycle(s) before the supply step, need {DELAY_CYCLES}")
-        settled = window_delay(name, starts[early], delays[early], period)
-        stepped = window_delay(name, starts[late], delays[late], period)
+        settled = window_delay(name, delays[early], period)
+        stepped = window_delay(name, delays[late], period)
         results[f"delay_{name}_ps"] = settled * 1e12
         sensitivity[name] = (stepped - settled) * 1e12 / change_mv
     results.update({f"supply_ps_per_mv_{name}": value for name, value in sensitivity.items()})
