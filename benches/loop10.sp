@@ -10,27 +10,41 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* free-running start, reference held off, to find the first feedback edge
+* free-running start, reference held off, to find a feedback edge after the divider has settled
 reset
 save v(xip.fb) v(xip.vctrl) v(vdd)
-tran 5p 24n 0 5p
+tran 5p 40n 0 5p
 if abs(v(xip.vctrl)[0] - $vctrl_preset) gt 1m
   echo "error: the operating point dropped the preset"
   quit 1
 end
 let fbn = v(xip.fb)/v(vdd)
-let tfirst = -1
-meas tran tfirst when fbn=0.5 rise=1
 
-* an edge within 2 ns leaves no room for the reference ahead of it, so the next one is taken
-if tfirst gt 0 & tfirst lt 2n
-  let tfirst = -1
-  meas tran tfirst when fbn=0.5 rise=2
+* The first feedback intervals come while the tank is still growing, and at ff the first one
+* is about half a count, so the reference starts on the first edge that ends an interval
+* within a quarter of the 8 ns reference period; loop_measure counts from that edge on.
+let tfirst = -1
+let tprev = -1
+foreach k 1 2 3 4
+  let tk = -1
+  meas tran tk when fbn=0.5 rise=$k
+  if tk lt 0
+    break
+  end
+  if tprev gt 0
+    if abs(tk - tprev - 8n) lt 2n
+      let tfirst = tk
+      break
+    end
+  end
+  let tprev = tk
 end
 if tfirst lt 0
-  echo "error: no feedback edge in the free-running start"
+  echo "error: no settled feedback edge in the free-running start"
   quit 1
 end
+let tgap = tfirst - tprev
+echo "settled feedback edge at $&tfirst s, after an interval of $&tgap s"
 let tlate = tfirst + 50p
 let tearly = tfirst - 50p
 let tend = tfirst + 81n

@@ -88,5 +88,9 @@ spreset_dump xip.xpump.dump preset release 0 preset_switch
 .ic v(xip.xdivider.xdiv16.q3)=0 v(xip.xdivider.xdiv16.n31)=0 v(xip.xdivider.xdiv16.n32)=1.8
 .ic v(xip.xdivider.xdiv16.q4)=0 v(xip.xdivider.xdiv16.n41)=0 v(xip.xdivider.xdiv16.n42)=1.8
 .ic v(xip.xdivider.xdiv2.q)=0 v(xip.xdivider.xdiv2.n11)=0 v(xip.xdivider.xdiv2.n12)=1.8
+* the converter's weak latch is set, because with its two sides balanced the operating point
+* sits on the latch's unstable point, and at ff gmin stepping failed there and the transient
+* fallback dropped the tank kick
+.ic v(xip.xdivider.xconv.ya)=0 v(xip.xdivider.xconv.yb)=1.8
 
 .option method=trap

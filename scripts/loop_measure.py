@@ -87,9 +87,22 @@ def measure_lock(waveform, ref, fb, threshold, hysteresis=DEFAULT_HYSTERESIS):
 
 
 def measure_count(waveform, fb, threshold, vco_p, vco_n, hysteresis=DEFAULT_HYSTERESIS,
-                  nominal=32):
+                  nominal=32, ref=None):
+    """VCO cycles in each feedback cycle.
+
+    With REF the count starts at the feedback edge nearest the first reference edge, so
+    feedback cycles from a free-running start before the reference are left out.
+    """
     time = waveform.time
     fb_edges = rising_edges(time, waveform.column(fb), threshold, hysteresis)
+    if ref is not None:
+        ref_edges = rising_edges(time, waveform.column(ref), threshold, hysteresis)
+        if ref_edges.size == 0:
+            raise MeasureError("no reference edge")
+        if fb_edges.size == 0:
+            raise MeasureError("no feedback edges")
+        start = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))]
+        fb_edges = fb_edges[fb_edges >= start]
     vco_edges = differential_crossings(time, waveform.column(vco_p), waveform.column(vco_n),
                                        hysteresis)
     if vco_edges.size < 2:
@@ -197,6 +210,8 @@ def build_parser():
     count.add_argument("--vco-p", required=True)
     count.add_argument("--vco-n", required=True)
     count.add_argument("--nominal", type=int, default=32)
+    count.add_argument("--ref", help="count from the feedback edge nearest this column's first "
+                       "rising edge")
     common(count)
 
     correction = commands.add_parser("correction", help="sign of the loop's response to a shift")
@@ -219,7 +234,7 @@ def main(argv=None):
                                    args.hysteresis)
         elif args.command == "count":
             results = measure_count(read_wrdata(args.file), args.fb, args.threshold, args.vco_p,
-                                    args.vco_n, args.hysteresis, args.nominal)
+                                    args.vco_n, args.hysteresis, args.nominal, args.ref)
         else:
             results = measure_correction(args.base, args.plus, args.minus, args.ref, args.fb,
                                          args.threshold, args.charge, args.hysteresis)

@@ -180,7 +180,8 @@ def test_lock_garbled_input(path, fb, message):
 
 # count
 
-def count_file(path, counts, delay=120e-12, jitter=0.0):
+def count_file(path, counts, delay=120e-12, jitter=0.0, ref_from=None, ref_offset=30e-12):
+    """VCO and feedback waveforms; with REF_FROM a reference starts near feedback edge REF_FROM."""
     total = int(np.sum(counts)) + 4
     vco_rises = (np.arange(total) + 0.25) / VCO_FREQUENCY
     wobble = jitter * (-1.0) ** np.arange(len(counts) + 1)
@@ -192,6 +193,9 @@ def count_file(path, counts, delay=120e-12, jitter=0.0):
     signals = {"v(li_p)": (time, 0.9 + 0.45 * np.sin(phase)),
                "v(li_n)": (time, 0.9 - 0.45 * np.sin(phase)),
                "v(fb)": pulses(fb_rises, 2e-9)}
+    if ref_from is not None:
+        first = fb_rises[ref_from] + ref_offset
+        signals["v(ref)"] = pulses(np.arange(first, end - 1e-9, PERIOD), PERIOD / 2)
     return write_wrdata(path, end, signals, step=(4e-12, 12e-12))
 
 
@@ -361,3 +365,58 @@ def test_correction_missing_file(tmp_path):
     base, plus, _ = correction_files(tmp_path, pulled, pulled, -2e-3, 2e-3)
     with pytest.raises(WaveformError, match="no such file"):
         measure_correction(base, plus, tmp_path / "gone.txt", "ref", "fb", 0.9, "vc1")
+
+
+# count from the reference's start
+
+@pytest.mark.parametrize("ref_offset", [30e-12, -30e-12])
+def test_count_from_reference_leaves_out_start(tmp_path, ref_offset):
+    # a half count before the reference, as in a free-running start with the tank still growing
+    path = count_file(tmp_path / "start.txt", [16, 32, 32, 32, 32], ref_from=1,
+                      ref_offset=ref_offset)
+    assert count(path)["divide_ratio"] == 16
+    values = measure_count(read_wrdata(path), "fb", 0.9, "li_p", "li_n", ref="ref")
+    assert values["divide_ratio"] == 32
+    assert (values["divide_ratio_min"], values["divide_ratio_max"]) == (32, 32)
+    assert values["feedback_cycles"] == 4
+
+
+@pytest.mark.parametrize("counts", [[16, 32, 31, 32, 32], [16, 32, 32, 32, 33]])
+def test_count_from_reference_keeps_a_later_miscount(tmp_path, counts):
+    path = count_file(tmp_path / "late.txt", counts, ref_from=1)
+    values = measure_count(read_wrdata(path), "fb", 0.9, "li_p", "li_n", ref="ref")
+    assert values["divide_ratio"] == [c for c in counts[1:] if c != 32][0]
+    assert values["feedback_cycles"] == 4
+
+
+def test_count_from_reference_cli(tmp_path):
+    path = count_file(tmp_path / "cli_ref.txt", [16, 32, 32, 32, 33], ref_from=1)
+    result = run_cli("count", path, "--fb", "v(fb)", "--ref", "v(ref)", "--vco-p", "v(li_p)",
+                     "--vco-n", "v(li_n)", "--threshold", 0.9)
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert (values["divide_ratio_min"], values["divide_ratio_max"]) == (32, 33)
+
+
+def test_count_from_reference_too_late(tmp_path):
+    path = count_file(tmp_path / "too_late.txt", [16, 32, 32, 32], ref_from=2)
+    with pytest.raises(MeasureError, match="2 complete feedback cycles"):
+        measure_count(read_wrdata(path), "fb", 0.9, "li_p", "li_n", ref="ref")
+
+
+def test_count_flat_reference(tmp_path):
+    path = count_file(tmp_path / "flat.txt", [32] * 4)
+    header = path.read_text().splitlines()[0]
+    data = np.loadtxt(path, skiprows=1)
+    np.savetxt(path, np.column_stack([data, np.zeros(len(data))]), fmt="%.12e",
+               header=header + " v(ref)", comments="")
+    with pytest.raises(MeasureError, match="no reference edge"):
+        measure_count(read_wrdata(path), "fb", 0.9, "li_p", "li_n", ref="ref")
+
+
+def test_count_missing_reference_column(tmp_path):
+    path = count_file(tmp_path / "noref.txt", [32] * 4)
+    result = run_cli("count", path, "--fb", "v(fb)", "--ref", "v(ref)", "--vco-p", "v(li_p)",
+                     "--vco-n", "v(li_n)", "--threshold", 0.9)
+    assert result.returncode == 1
+    assert "ref" in result.stderr
