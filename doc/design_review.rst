@@ -126,8 +126,8 @@ stands in ``signoff/pending`` and the last column says so.
      - The noise budget in its own bench ``noise``, run at ss. The loop decks and bench ``quad`` hold the
        monitor's swap cells alone, with its powered-down core left out and its current printed by bench
        ``qmon``. The two configurations run side by side. A two-section monitor filter with a hold.
-     - The elapsed time that ``.ci/run`` prints at every landing (3,631 s on a clean clone of commit
-       d91bdb9, with other runs beside it for its first 30 minutes); rows ``qmon_read`` and
+     - The elapsed time that ``.ci/run`` prints at every landing (2,610 s on a clean clone of commit
+       d66c148 with nothing else running); rows ``qmon_read`` and
        ``qmon_read_mismatch`` (both met).
    * - 12
      - At the ss sign-off corner the clock outputs swing 0.27 to 1.33 V on 1.71 V, and at ss, -40 C and

@@ -16,16 +16,16 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit d91bdb9 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-22. That run ended SIGNOFF FAIL, because bench loop10 gave no value at ff: its reference is placed by the first feedback edge of a free-running start, which at ff comes after half a count (note "loop10: first feedback interval at ff"). "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit d66c148 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-22. That run ended SIGNOFF OPEN, with row loop_bandwidth open in pending. The run before it, of commit d91bdb9, ended SIGNOFF FAIL because bench loop10 gave no value at ff, where the first feedback interval of the free-running start is about half a count; loop10 now starts its reference on a settled feedback edge (note "loop10: first feedback interval at ff"). "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 12.9 | 15.3 | 17.3 | at most 40 | `loop` | transistors |
+| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 12.9 | 15.2 | 8.0 | at most 40 | `loop` | transistors |
 | phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
 | band code that the search in the run picks | 4 | 2 | 6 | | `loop` | transistors |
-| supply power, buffers loaded, monitor off (mW), row `power` | 28.9 | 24.7 | 31.8 | at most 36 at tt | `loop10` | transistors |
-| VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | no value (missed) | 32 | `loop10` | transistors |
-| correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | no value (missed) | 1 | `loop10` | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | 28.7 | 24.6 | 32.8 | at most 36 at tt | `loop10` | transistors |
+| VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
+| correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
 | lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.664 | 3.533 | 3.830 | at most 3.90 | `qvco` | transistors |
 | highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.448 | 4.299 | 4.613 | at least 4.10 | `qvco` | transistors |
 | smallest overlap of adjacent bands (MHz), row `band_overlap` | 157 | 112 | 182 | at least 0 | `qvco` | transistors |
@@ -110,9 +110,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | lock point: band, vctrl | 4, 1.027 V | 2, 0.883 V | 6, 0.976 V |
 | Icp, Kvco, control port | 370 uA, 259 MHz/V, 1.22 pF | 377 uA, 271 MHz/V, 1.14 pF | 370 uA, 229 MHz/V, 1.44 pF |
 
-The ss column is bench `noise` in the `.ci/run` of commit d91bdb9, with the rebuilt clock path and converter and the larger varactor section. The tt and ff columns and the lock-point rows are bench `model` in the `.ci/run` of commit 3ca13be, before those changes. All of it is an estimate from simulated sensitivities and device noise. The free-running QVCO's phase noise at 1 MHz, from the development runs recorded in the note "QVCO phase noise from the impulse sensitivity function", is -97.0 dBc/Hz at tt, -103.6 at ss and -89.4 at ff. The divider's white edge jitter is 647 fs at tt and 831 fs at ss an edge, most of it from div2_cml (note "Divider and reference edge noise").
+The ss column is bench `noise` in the `.ci/run` of commit d91bdb9; the run of d66c148, on the same cells and noise decks, gave the same `jitter_ps` of 0.6363, and its source terms were not read again. Both runs have the rebuilt clock path and converter and the larger varactor section. The tt and ff columns and the lock-point rows are bench `model` in the `.ci/run` of commit 3ca13be, before those changes. All of it is an estimate from simulated sensitivities and device noise. The free-running QVCO's phase noise at 1 MHz, from the development runs recorded in the note "QVCO phase noise from the impulse sensitivity function", is -97.0 dBc/Hz at tt, -103.6 at ss and -89.4 at ff. The divider's white edge jitter is 647 fs at tt and 831 fs at ss an edge, most of it from div2_cml (note "Divider and reference edge noise").
 
-The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -230.0 dB at ss (0.636 ps, 24.7 mW) in the `.ci/run` of commit d91bdb9. Bench `noise` runs at ss alone in sign-off, so there is no current figure at tt and ff.
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -230.0 dB at ss (0.636 ps, 24.6 mW) in the `.ci/run` of commit d66c148. Bench `noise` runs at ss alone in sign-off, so there is no current figure at tt and ff.
 
 The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers. Bench `quad` puts up to 3.4 degrees of the worst sample's 4.62 on the buffers, and doubling every buffer device halved that term at the cost of about 9.6 mW (note "quad: core and buffer mismatch above their budget lines"), so the buffers were left as they are.
 
@@ -182,28 +182,28 @@ The loop benches drive the logic pins through 2 kohm, the output resistance of a
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
-Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. In the `.ci/run` of commit d91bdb9, with every core busy, a run took 467 to 599 s of CPU (notes "qmon bench: run time of a skew" and "qmon: reading scale at the corner crossings").
+Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. In the `.ci/run` of commit d66c148, with every core busy, the five skews of a run took 866 to 957 s of CPU together (notes "qmon bench: run time of a skew" and "qmon: reading scale at the corner crossings").
 
 ### Sign-off run time
 
-The `.ci/run` of commit d91bdb9 on a clean clone beside the shared folder, with an empty HOME, took 3,631 s on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. It did not run alone: up to four runs of bench qmon from a working copy ran beside it for its first 30 minutes, so its times are high. It exited 2. The main configuration ended SIGNOFF FAIL (spec 29 of 32 items in 3,277 s, with loop10 giving no value at ff and loop_bandwidth in pending; the three planted faults passed in 300 s), and the divider's configuration SIGNOFF PASS. The previous `.ci/run`, of commit cfe99a3 before the clock path was rebuilt, took 3,019 s with nothing else running. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+The `.ci/run` of commit d66c148 on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,610 s (43.5 minutes) on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. The main configuration ended SIGNOFF OPEN (spec 31 of 32 items in 2,213 s, with loop_bandwidth open in pending; the three planted faults passed in 361 s), and the divider's configuration SIGNOFF PASS. pytest passed 494 tests. The run of commit d91bdb9 before it took 3,631 s with up to four runs of bench qmon from a working copy beside it for its first 30 minutes. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
-| Bench | Runs | Wall minutes a run, d91bdb9 | Wall minutes a run, cfe99a3 |
+| Bench | Runs | Wall minutes a run, d66c148 | Wall minutes a run, d91bdb9 |
 |---|---|---|---|
-| `loop` | 3 | 34.1 to 37.9 | 21.2 to 23.0 |
-| `loop10` | 3 | 15.2 to 16.8 | 8.5 to 9.2 |
-| `qmon` | 13 | 7.8 to 15.5 | 8.5 to 10.6 |
-| `flow` | 1 | 7.6, on two threads | 7.8, on two threads |
-| `noise` | 1 | 8.3 | 7.4 |
-| `settle` | 3 | 4.1 to 4.4 | 4.5 to 4.6 |
-| `model` | 3 | 4.4 to 9.5 | 3.3 to 4.5 |
-| `logic` | 1 | 2.5 | 2.6 |
-| `qvco` | 3 | 1.6 to 2.3 | 1.4 to 1.8 |
-| `pump` | 13 | 0.8 to 1.2 | 0.9 to 1.9 |
-| `quad` | 23 | 0.8 to 1.9 | 0.7 to 1.1 |
+| `loop` | 3 | 16.3 to 19.1 | 34.1 to 37.9 |
+| `loop10` | 3 | 6.2 to 8.1 | 15.2 to 16.8 |
+| `qmon` | 13 | 7.2 to 8.0 | 7.8 to 15.5 |
+| `flow` | 1 | 7.9, on two threads | 7.6, on two threads |
+| `noise` | 1 | 5.9 | 8.3 |
+| `settle` | 3 | 3.6 to 3.7 | 4.1 to 4.4 |
+| `model` | 3 | 2.4 to 3.3 | 4.4 to 9.5 |
+| `logic` | 1 | 2.3 | 2.5 |
+| `qvco` | 3 | 1.5 to 2.1 | 1.6 to 2.3 |
+| `pump` | 13 | 0.8 to 1.3 | 0.8 to 1.2 |
+| `quad` | 23 | 0.6 to 0.8 | 0.8 to 1.9 |
 | `bias` | 12 | under 0.1 | under 0.1 |
 
-Bench `quad` now runs 2 ns longer for its supply step, about 15 % more CPU a run. A run of bench `qmon` took 467 to 599 s of CPU in this CI.
+Bench `loop10` now runs its free-running start for 40 ns instead of 24 and starts its three runs on the settled feedback edge, 13.7 to 16.1 ns in. The five skews of a run of bench `qmon` took 866 to 957 s of CPU together in this CI, as the bench prints them.
 
 ## Ports, registers and logic
 

@@ -78,7 +78,7 @@ The frequency monitor keeps the feedback count of the last window (256 at 4.000 
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the `.ci/run` of commit d91bdb9 on a clean clone, 2026-12-22, which ended SIGNOFF FAIL because bench loop10 gave no value at ff (note "loop10: first feedback interval at ff"). Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
+Runs named "CI" are the `.ci/run` of commit d66c148 on a clean clone, 2026-12-22, which ended SIGNOFF OPEN with loop_bandwidth open. The run of commit d91bdb9 before it ended SIGNOFF FAIL because bench loop10 gave no value at ff (note "loop10: first feedback interval at ff"); the rows of benches loop and loop10 changed with the start of those decks, and every other figure in this table is the same in both runs. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Runs named "CI" are the `.ci/run` of commit d91bdb9 on a clean clone, 2026-12-22
 | phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 57.8 | 52.7 | 57.4 | model | `model`, CI |
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 3.06 (not met) | 3.72 | 2.59 | model | `model`, CI |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 5.33 | 6.68 | 4.17 | model | `model`, CI |
-| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 28.9 | 24.7 | 31.8 | transistors | `loop10`, CI |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 28.7 | 24.6 | 32.8 | transistors | `loop10`, CI |
 | monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 1.5 | 1.5 | transistors | `qmon`, CI |
 | monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.0 | | | transistors | `qmon`, CI |
 | monitor core current with qmon_en low (uA) | | 0.012 | 0.22 | 0.002 | transistors | `qmon`, CI |
@@ -104,10 +104,10 @@ Runs named "CI" are the `.ci/run` of commit d91bdb9 on a clean clone, 2026-12-22
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
 | model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.2 | 7.8 | 6.8 | model and transistors | `settle`, CI |
-| lock error over the last ten reference cycles (ps) | at most 40 | 12.9 | 15.3 | 17.3 | transistors | `loop`, CI |
+| lock error over the last ten reference cycles (ps) | at most 40 | 12.9 | 15.2 | 8.0 | transistors | `loop`, CI |
 | phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, CI |
-| VCO cycles between feedback edges | 32 | 32 | 32 | no value | transistors | `loop10`, CI |
-| correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | no value | transistors | `loop10`, CI |
+| VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, CI |
+| correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, CI |
 | highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.7 | 6.0 | extracted | `frontend`, CI |
 | bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 123.3 | 106.1 | 150.3 | transistors | `bias`, CI |
 | logic bench cases failed, of 21 | 0 | 0 | | | logic in the model | `logic`, CI |
