@@ -48,4 +48,4 @@ Scratch runs of the ff deck at band 6 and 0.995 V, operating point only (2026-12
 
 An `.ic` on gp holds one corner's value, and at any other corner the replica loop would then slew at the start of the run. So it is not in the decks. The benches no longer depend on the first feedback edges, so the fallback changes only where the tanks start.
 
-In the `.ci/run` of commit d66c148 (clean clone, 2026-12-22, nothing else running), loop10 counted 32 and gave correction sign 1 at tt, ss and ff. The offsets were the same as in the table above. Bench loop met its rows at every corner: lock error 12.9 / 15.2 / 8.0 ps. Sign-off notes that both loop decks took the transient operating point at ff.
+In the `.ci/run` of commit d66c148 (clean clone, 2026-12-22, nothing else running), loop10 counted 32 and gave correction sign 1 at tt, ss and ff. The offsets were the same as in the table above. Bench loop met its rows at every corner: lock error 12.9 / 15.2 / 8.0 ps. Sign-off noted that benches loop and loop10 each had an operating point that converged only by ngspice's transient fallback.
