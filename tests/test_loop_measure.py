@@ -419,4 +419,4 @@ def test_count_missing_reference_column(tmp_path):
     result = run_cli("count", path, "--fb", "v(fb)", "--ref", "v(ref)", "--vco-p", "v(li_p)",
                      "--vco-n", "v(li_n)", "--threshold", 0.9)
     assert result.returncode == 1
-    assert "ref" in result.stderr
+    assert "no column 'v(ref)'" in result.stderr
