@@ -186,7 +186,7 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit d66c148 on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,610 s (43.5 minutes) on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. The main configuration ended SIGNOFF OPEN (spec 31 of 32 items in 2,213 s, with loop_bandwidth open in pending; the three planted faults passed in 361 s), and the divider's configuration SIGNOFF PASS. pytest passed 494 tests. The `.ci/run` of commit 5cad7b7, which adds one test assertion and documents to d66c148, took 2,387 s (39.8 minutes) on a clean clone beside the shared folder, with an empty HOME and nothing else running. It ended the same way: main configuration SIGNOFF OPEN with spec 31 of 32 in 2,080 s and faults 3 of 3 in 271 s, divider configuration SIGNOFF PASS, 494 tests passed. Every row value in values.csv is the same as in the run of d66c148. The run of commit d91bdb9 before them took 3,631 s with up to four runs of bench qmon from a working copy beside it for its first 30 minutes. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+The `.ci/run` of commit d66c148 on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,610 s (43.5 minutes) on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. The main configuration ended SIGNOFF OPEN (spec 31 of 32 items in 2,213 s, with loop_bandwidth open in pending; the three planted faults passed in 361 s), and the divider's configuration SIGNOFF PASS. pytest passed 494 tests. The `.ci/run` of commit 5cad7b7, which adds one test assertion and documents to d66c148, took 2,387 s (39.8 minutes) on a clean clone beside the shared folder, with an empty HOME and nothing else running. It ended the same way: main configuration SIGNOFF OPEN with spec 31 of 32 in 2,080 s and faults 3 of 3 in 271 s, divider configuration SIGNOFF PASS, 494 tests passed. The row values compared with the run of d66c148 (lock, lock_start, power, phase_margin, loop_bandwidth, jitter, lock_time, model_agreement, clock_swing, quad_error_corners, the worst quad_error, qmon_read and qmon_read_mismatch, ref_spur and ref_spur_mismatch, tuning_low, band_reach, logic_cases, flow_setup) are the same; the others were not compared. The run of commit d91bdb9 before them took 3,631 s with up to four runs of bench qmon from a working copy beside it for its first 30 minutes. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
 | Bench | Runs | Wall minutes a run, d66c148 | Wall minutes a run, d91bdb9 |
 |---|---|---|---|
