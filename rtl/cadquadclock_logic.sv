@@ -20,7 +20,7 @@ module cadquadclock_logic (
     output logic       cal_fail
 );
 
-  localparam int STATUS_WIDTH = 127;
+  localparam int STATUS_WIDTH = 60;
 
   // resets
   logic logic_rst_n;
@@ -54,11 +54,13 @@ module cadquadclock_logic (
   logic       manual_register;
   logic       relock_register;
   logic [2:0] band_register;
+  logic [2:0] trial_select_register;
   logic       start_toggle;
   logic       recal_toggle;
   logic       manual;
   logic       relock;
   logic [2:0] manual_band;
+  logic [2:0] trial_select;
   logic       start;
   logic       recal;
   logic       start_seen;
@@ -70,11 +72,13 @@ module cadquadclock_logic (
       .manual_in(manual_register),
       .relock_in(relock_register),
       .band_in(band_register),
+      .trial_select_in(trial_select_register),
       .start_toggle(start_toggle),
       .recal_toggle(recal_toggle),
       .manual(manual),
       .relock(relock),
       .band(manual_band),
+      .trial_select(trial_select),
       .start(start),
       .recal(recal),
       .start_seen(start_seen),
@@ -86,9 +90,10 @@ module cadquadclock_logic (
   logic            cal_fail_logic;
   logic            searching;
   logic [2:0]      state_code;
+  logic [2:0]      fail_cause;
   logic [8:0]      frequency_count;
-  logic [7:0][8:0] trial_counts;
-  logic [7:0]      trialled;
+  logic [8:0]      trial_count;
+  logic            trial_held;
 
   sequencer loop_sequencer (
       .clk(clk_logic),
@@ -97,6 +102,7 @@ module cadquadclock_logic (
       .relock(relock),
       .manual_band(manual_band),
       .recal(recal),
+      .trial_select(trial_select),
       .elapsed(elapsed),
       .window_mark(window_mark),
       .band(band),
@@ -104,11 +110,12 @@ module cadquadclock_logic (
       .cp_en(cp_en),
       .lock(lock_logic),
       .cal_fail(cal_fail_logic),
+      .fail_cause(fail_cause),
       .searching(searching),
       .state_code(state_code),
       .frequency_count(frequency_count),
-      .trial_counts(trial_counts),
-      .trialled(trialled)
+      .trial_count(trial_count),
+      .trial_held(trial_held)
   );
 
   // quadrature monitor
@@ -116,8 +123,15 @@ module cadquadclock_logic (
   logic [3:0][4:0] monitor_codes;
   logic [7:0]      monitor_skew;
 
+  // The monitor waits in its idle state almost always, so its clock runs only while
+  // it is busy or being started. Its comparator synchroniser is stale for the first
+  // cycles of a run, which wait far longer than that before the first strobe.
+  logic monitor_clk;
+
+  clock_gate monitor_gate (.clk(clk_logic), .enable(monitor_busy || start), .gated_clk(monitor_clk));
+
   monitor_sequencer quadrature_monitor (
-      .clk(clk_logic),
+      .clk(monitor_clk),
       .rst_n(logic_rst_n),
       .start(start),
       .qmon_out(qmon_out),
@@ -138,9 +152,10 @@ module cadquadclock_logic (
   logic            monitor_busy_copy;
   logic [2:0]      band_copy;
   logic [2:0]      state_copy;
+  logic [2:0]      fail_cause_copy;
   logic [8:0]      frequency_copy;
-  logic [7:0][8:0] trial_counts_copy;
-  logic [7:0]      trialled_copy;
+  logic [8:0]      trial_count_copy;
+  logic            trial_held_copy;
   logic [3:0][4:0] monitor_codes_copy;
   logic [7:0]      monitor_skew_copy;
 
@@ -148,12 +163,12 @@ module cadquadclock_logic (
       .source_clk(clk_logic),
       .source_rst_n(logic_rst_n),
       .source_data({start_seen, recal_seen, searching, monitor_busy, band, state_code,
-                    frequency_count, trial_counts, trialled, monitor_codes, monitor_skew}),
+                    fail_cause, frequency_count, trial_count, trial_held, monitor_codes, monitor_skew}),
       .destination_clk(reg_clk),
       .destination_rst_n(register_rst_n),
       .destination_data({start_seen_copy, recal_seen_copy, searching_copy, monitor_busy_copy,
-                         band_copy, state_copy, frequency_copy, trial_counts_copy,
-                         trialled_copy, monitor_codes_copy, monitor_skew_copy})
+                         band_copy, state_copy, fail_cause_copy, frequency_copy, trial_count_copy,
+                         trial_held_copy, monitor_codes_copy, monitor_skew_copy})
   );
 
   logic watchdog_expired;
@@ -177,6 +192,7 @@ module cadquadclock_logic (
       .manual(manual_register),
       .relock(relock_register),
       .band(band_register),
+      .trial_select(trial_select_register),
       .start_toggle(start_toggle),
       .recal_toggle(recal_toggle),
       .lock_logic(lock_logic),
@@ -190,9 +206,10 @@ module cadquadclock_logic (
       .monitor_busy(monitor_busy_copy),
       .band_in_use(band_copy),
       .state_code(state_copy),
+      .fail_cause(fail_cause_copy),
       .frequency_count(frequency_copy),
-      .trial_counts(trial_counts_copy),
-      .trialled(trialled_copy),
+      .trial_count(trial_count_copy),
+      .trial_held(trial_held_copy),
       .monitor_codes(monitor_codes_copy),
       .monitor_skew(monitor_skew_copy)
   );

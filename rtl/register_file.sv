@@ -8,6 +8,7 @@ module register_file (
     output logic            manual,
     output logic            relock,
     output logic [2:0]      band,
+    output logic [2:0]      trial_select,
     output logic            start_toggle,
     output logic            recal_toggle,
     input  logic            lock_logic,
@@ -21,9 +22,10 @@ module register_file (
     input  logic            monitor_busy,
     input  logic [2:0]      band_in_use,
     input  logic [2:0]      state_code,
+    input  logic [2:0]      fail_cause,
     input  logic [8:0]      frequency_count,
-    input  logic [7:0][8:0] trial_counts,
-    input  logic [7:0]      trialled,
+    input  logic [8:0]      trial_count,
+    input  logic            trial_held,
     input  logic [3:0][4:0] monitor_codes,
     input  logic [7:0]      monitor_skew
 );
@@ -43,12 +45,10 @@ module register_file (
   localparam logic [3:0] MONITOR_CODE_3 = 4'hC;
   localparam logic [3:0] STATE = 4'hD;
 
-  logic [2:0] trial_select;
   logic       lock_sync;
   logic       cal_fail_sync;
   logic       busy;
   logic       search_running;
-  logic [8:0] trial_count;
 
   bit_synchronizer #(.WIDTH(2)) status_synchronizer (
       .clk(clk),
@@ -60,7 +60,6 @@ module register_file (
   // a command counts as running from its write until clk_logic reports it seen
   assign busy = (start_toggle != start_seen) || monitor_busy;
   assign search_running = (recal_toggle != recal_seen) || searching;
-  assign trial_count = trial_counts[trial_select];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -99,13 +98,13 @@ module register_file (
         FREQUENCY_HIGH: read_data <= {7'd0, frequency_count[8]};
         TRIAL_SELECT: read_data <= {5'd0, trial_select};
         TRIAL_LOW: read_data <= trial_count[7:0];
-        TRIAL_HIGH: read_data <= {6'd0, trialled[trial_select], trial_count[8]};
+        TRIAL_HIGH: read_data <= {6'd0, trial_held, trial_count[8]};
         MONITOR_SKEW: read_data <= monitor_skew;
         MONITOR_CODE_0: read_data <= {3'd0, monitor_codes[0]};
         MONITOR_CODE_1: read_data <= {3'd0, monitor_codes[1]};
         MONITOR_CODE_2: read_data <= {3'd0, monitor_codes[2]};
         MONITOR_CODE_3: read_data <= {3'd0, monitor_codes[3]};
-        STATE: read_data <= {5'd0, state_code};
+        STATE: read_data <= {2'd0, fail_cause, state_code};
         default: read_data <= '0;
       endcase
     end

@@ -14,6 +14,10 @@ module status_crossing #(
   logic             request_sync;
   logic             acknowledge;
   logic             acknowledge_sync;
+  logic             take;
+  logic             copy;
+  logic             held_clk;
+  logic             copy_clk;
 
   bit_synchronizer acknowledge_synchronizer (
       .clk(source_clk),
@@ -29,26 +33,33 @@ module status_crossing #(
       .q(request_sync)
   );
 
-  // held changes only after the destination has copied it, so the copy is
-  // never taken from a word that is changing
+  // A new word is taken only when it differs from the held one, so both banks are
+  // clocked only when the status changes. held changes only after the destination
+  // has copied it, so the copy is never taken from a word that is changing.
+  assign take = (acknowledge_sync == request) && (source_data != held);
+  assign copy = request_sync != acknowledge;
+
+  clock_gate held_gate (.clk(source_clk), .enable(take), .gated_clk(held_clk));
+  clock_gate copy_gate (.clk(destination_clk), .enable(copy), .gated_clk(copy_clk));
+
+  always_ff @(posedge held_clk or negedge source_rst_n) begin
+    if (!source_rst_n) held <= '0;
+    else held <= source_data;
+  end
+
   always_ff @(posedge source_clk or negedge source_rst_n) begin
-    if (!source_rst_n) begin
-      held    <= '0;
-      request <= 1'b0;
-    end else if (acknowledge_sync == request) begin
-      held    <= source_data;
-      request <= ~request;
-    end
+    if (!source_rst_n) request <= 1'b0;
+    else if (take) request <= ~request;
+  end
+
+  always_ff @(posedge copy_clk or negedge destination_rst_n) begin
+    if (!destination_rst_n) destination_data <= '0;
+    else destination_data <= held;
   end
 
   always_ff @(posedge destination_clk or negedge destination_rst_n) begin
-    if (!destination_rst_n) begin
-      destination_data <= '0;
-      acknowledge      <= 1'b0;
-    end else if (request_sync != acknowledge) begin
-      destination_data <= held;
-      acknowledge      <= request_sync;
-    end
+    if (!destination_rst_n) acknowledge <= 1'b0;
+    else if (copy) acknowledge <= request_sync;
   end
 
 endmodule

@@ -11,6 +11,7 @@ module window_counter #(
   logic [WIDTH-1:0] gray_sync;
   logic [WIDTH-1:0] sample;
   logic [WIDTH-1:0] window_start;
+  logic             mark_clk;
 
   function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] gray);
     logic [WIDTH-1:0] binary;
@@ -26,16 +27,18 @@ module window_counter #(
       .q(gray_sync)
   );
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) sample <= '0;
+    else sample <= gray_to_binary(gray_sync);
+  end
+
   // a mark closes one window and opens the next on the same sample, so
   // back-to-back windows lose no reference edge and their sum telescopes
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sample       <= '0;
-      window_start <= '0;
-    end else begin
-      sample <= gray_to_binary(gray_sync);
-      if (mark) window_start <= sample;
-    end
+  clock_gate mark_gate (.clk(clk), .enable(mark), .gated_clk(mark_clk));
+
+  always_ff @(posedge mark_clk or negedge rst_n) begin
+    if (!rst_n) window_start <= '0;
+    else window_start <= sample;
   end
 
   assign elapsed = sample - window_start;

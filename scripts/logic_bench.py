@@ -24,7 +24,9 @@ REFERENCE = 125e6
 VCO_NORM = 4e9
 TARGET = 256
 CLK_LOGIC = 62.5e6
-WINDOW = 128 / CLK_LOGIC
+WINDOW_CYCLES = 128
+WINDOW = WINDOW_CYCLES / CLK_LOGIC
+TRIAL_CYCLES = 144
 LOSS_LIMIT = 10e-6
 RESET_RELEASE = 200e-9
 REG_CLOCK = 20e6
@@ -38,6 +40,14 @@ MONITOR_SKEW = 0x8
 CONTROL = 0x0
 BAND = 0x1
 MANUAL, RELOCK, QMON_START, RECAL = 0x1, 0x2, 0x4, 0x8
+PRESENT_EDGES = 200
+# A synchronised count sampled at a clk_logic edge holds the reference edges from
+# before the edge three cycles earlier, and a window's result shows from its last edge.
+SAMPLE_CYCLES = 3
+# park rises on the edge that ends the bias wait, the first trial's count is sampled
+# from 79 cycles after it, and lock reaches reg_clk within a few of its cycles
+FIRST_COUNT_CYCLES = 79
+LOCK_LATENCY = 0.5e-6
 
 STIMULUS = ["rst_n", "reference", "reg_clk", "reg_wr", "a3", "a2", "a1", "a0",
             "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0", "vco_enable"]
@@ -182,6 +192,41 @@ class Events:
         opened = self["park"].falls(start, stop)
         return float(opened[-1]) if opened.size else None
 
+    def edges_before(self, times):
+        """Reference rises strictly before each of times."""
+        return np.searchsorted(self["ref_buf"].rises(), times, side="left")
+
+    def trial_window(self, index):
+        """Count window of trial `index` of the first search, valid while no trial before it was repeated."""
+        park = self["park"].rises()
+        if park.size == 0:
+            raise EventError("park never rose, so there is no search")
+        clk = self["clk_logic"].rises()
+        base = int(np.searchsorted(clk, park[0], side="left")) - 1
+        first = base + FIRST_COUNT_CYCLES - SAMPLE_CYCLES + TRIAL_CYCLES * index
+        last = first + WINDOW_CYCLES
+        if base < 0 or last >= clk.size:
+            raise EventError(f"no clk_logic edges for trial {index}")
+        return float(clk[first]), float(clk[last])
+
+    def track_windows(self, closed, stop):
+        """End time and reference count of each window after the loop closed at `closed`, as the logic counts them."""
+        clk = self["clk_logic"].rises()
+        choose = int(np.searchsorted(clk, closed, side="right")) - 1
+        if choose < SAMPLE_CYCLES:
+            raise EventError(f"no clk_logic edge before the loop closed at {closed * 1e6:.2f} us")
+        windows = []
+        k = 0
+        while True:
+            first = choose - SAMPLE_CYCLES + WINDOW_CYCLES * k
+            result = choose + WINDOW_CYCLES * (k + 1)
+            if result >= clk.size or clk[result] > stop:
+                break
+            edges = self.edges_before(clk[[first, result - SAMPLE_CYCLES]])
+            windows.append((float(clk[result]), int(edges[1] - edges[0])))
+            k += 1
+        return windows
+
     def window_count(self, start, stop):
         """Reference edges in 256 feedback cycles, from clk_logic and ref_buf rises in [start, stop]."""
         logic = self["clk_logic"].rises(start, stop)
@@ -192,6 +237,74 @@ class Events:
         f_logic = (logic.size - 1) / (logic[-1] - logic[0])
         f_reference = (reference.size - 1) / (reference[-1] - reference[0])
         return TARGET * f_reference / (2 * f_logic)
+
+
+# lock rules
+
+@dataclass
+class Transition:
+    time: float
+    level: int
+    rule: str
+    errors: list
+
+
+def lock_model(windows):
+    """Lock changes that the lock rules give for windows after the loop closed, with relock clear.
+
+    Lock is declared after two successive windows within 1 count of 256, and after a loss
+    only once the sum of the last four windows is within 2 as well; the windows before a
+    first lock drop out of that sum. It is lost on one window more than 4 off ('window')
+    or on the sum beyond 2 ('sum').
+    """
+    lock = False
+    previous_in_band = False
+    relocking = False
+    history = [0, 0, 0]
+    changes = []
+    for time, count in windows:
+        error = count - TARGET
+        in_band = abs(error) <= 1
+        near = abs(error) <= 4
+        total = error + sum(history)
+        sum_ok = abs(total) <= 2
+        recent = [error] + history
+        history = [error, history[0], history[1]]
+        if lock:
+            if not (near and sum_ok):
+                lock = False
+                relocking = True
+                changes.append(Transition(time, 0, "sum" if near else "window", recent))
+        elif in_band and previous_in_band and (sum_ok or not relocking):
+            lock = True
+            if not relocking:
+                history[2] = 0
+            changes.append(Transition(time, 1, "two windows" if not relocking else "relock", recent))
+        previous_in_band = in_band
+    return changes
+
+
+def lock_follows_rules(events, closed, stop):
+    """Problems where the recorded lock departs from the rules applied to the counted windows."""
+    predicted = lock_model(events.track_windows(closed, stop))
+    lock = events["lock"]
+    recorded = sorted([(t, 1) for t in lock.rises(closed, stop)] + [(t, 0) for t in lock.falls(closed, stop)])
+    problems = []
+    for k in range(max(len(predicted), len(recorded))):
+        if k >= len(predicted):
+            time, level = recorded[k]
+            problems.append(f"lock {'rose' if level else 'fell'} at {microseconds(time)} against the rules")
+            break
+        change = predicted[k]
+        what = f"lock {'rise' if change.level else 'fall'} due at {microseconds(change.time)} ({change.rule})"
+        if k >= len(recorded):
+            problems.append(f"{what} never came")
+            break
+        time, level = recorded[k]
+        if level != change.level or not change.time < time <= change.time + LOCK_LATENCY:
+            problems.append(f"{what}, lock {'rose' if level else 'fell'} at {microseconds(time)}")
+            break
+    return predicted, problems
 
 
 # stimulus
@@ -603,6 +716,71 @@ def check_loss(run, events, samples, event, what):
     return True, f"lock cleared {microseconds(falls[0] - event)} after the {what}"
 
 
+def check_lock_rule(run, events, samples, rule, level, stop=None):
+    """Lock follows the rules after the loop closed, and one of its changes comes from `rule`."""
+    stop = events.end if stop is None else stop
+    closed = events.loop_closed(0.0, stop)
+    if closed is None:
+        return False, "the band search never opened park"
+    predicted, problems = lock_follows_rules(events, closed, stop)
+    shown = [change for change in predicted if change.rule == rule and change.level == level]
+    if not shown:
+        problems.append(f"no lock {'rise' if level else 'fall'} from the {rule} rule, windows "
+                        + " ".join(f"{change.errors[0]:+d}" for change in predicted[:4]))
+    if problems:
+        return False, "; ".join(problems)
+    change = shown[0]
+    errors = " ".join(f"{error:+d}" for error in change.errors)
+    return True, (f"lock {'rose' if level else 'fell'} at the window ending {microseconds(change.time)}, "
+                  f"last windows {errors} counts from 256")
+
+
+def check_trial_disturbed(run, events, samples, trial, start=None, stop=None):
+    """The reference started or stopped inside a trial window that still counted over PRESENT_EDGES."""
+    first, last = events.trial_window(trial)
+    edge = start if start is not None else stop
+    if not first < edge < last:
+        return False, (f"the reference {'started' if start is not None else 'stopped'} at {microseconds(edge)}, "
+                       f"outside trial {trial + 1} ({microseconds(first)} to {microseconds(last)})")
+    span = (edge, last) if start is not None else (first, edge)
+    counted = int(np.diff(events.edges_before(np.array(span)))[0])
+    if counted <= PRESENT_EDGES:
+        return False, f"trial {trial + 1} counted only {counted} edges, not a partial window"
+    return True, f"trial {trial + 1} counted {counted} edges"
+
+
+def check_partial_trial(run, events, samples, trial, start=None, stop=None, back=None):
+    passed, detail = check_trial_disturbed(run, events, samples, trial, start, stop)
+    if not passed:
+        return passed, detail
+    passed, more = check_search(run, events, samples, start=start if start is not None else back)
+    return passed, f"{detail}, {more}" if passed else more
+
+
+def check_gap(run, events, samples, lost, back):
+    """With relock clear, the loop locks again after a gap in the reference without a search or cal_fail."""
+    passed, detail = check_loss(run, events, samples, lost, "reference stopped")
+    if not passed:
+        return passed, detail
+    problems = []
+    if events["park"].rises(lost).size:
+        problems.append("a search ran")
+    if events["cal_fail"].ever(1, lost, events.end):
+        problems.append(f"cal_fail set at {microseconds(events['cal_fail'].rises(lost)[0])}")
+    lock = events["lock"]
+    rises = lock.rises(back)
+    if rises.size == 0:
+        problems.append("no lock after the reference returned")
+    elif not lock.held(1, rises[0], events.end):
+        problems.append("lock fell again")
+    count = events.window_count(events.end - 1e-6, events.end)
+    if abs(count - TARGET) > 0.5:
+        problems.append(f"the loop counts {count:.2f} at the end")
+    if problems:
+        return False, "; ".join(problems)
+    return True, f"{detail}, lock {microseconds(rises[0] - back)} after the reference returned, cal_fail low"
+
+
 def check_monitor(run, events, samples, skew):
     values = reads(events, samples, MONITOR_SKEW)
     if not values or values[-1][1] < 0:
@@ -621,6 +799,15 @@ EVENT = 14.5e-6
 LATE = 6.2e-6
 LOSS = 30e-6
 RETURN = 25e-6
+GAP = 20e-6
+# reference start inside the first trial of band_1_2_partial_start, and pause inside
+# the third trial of band_2_3_partial_pause, from the trial times of those tunings
+PARTIAL_START = 2.85e-6
+PARTIAL_PAUSE = 8.95e-6
+PAUSE = 3e-6
+# a burst of 16 extra reference edges in the window that ends 17.29 us after the start
+JUMP = 16.2e-6
+JUMP_LENGTH = 128e-9
 
 
 def status_at(time):
@@ -685,6 +872,26 @@ def runs():
             accesses=[status_at(EVENT)],
             checks=[("band_6_7", with_arguments(check_search, until=EVENT)),
                     ("vco_stop", with_arguments(check_loss, event=EVENT, what="VCO stopped"))]),
+        Run("vco_stop_reg_clk_50mhz", EVENT + 10.5e-6, 6, 253.5, reg_clock=50e6, vco_stop=EVENT,
+            stop_on_loss=EVENT, accesses=[status_at(EVENT)],
+            checks=[("reg_clk_50mhz", both(with_arguments(check_search, until=EVENT),
+                                           with_arguments(check_loss, event=EVENT, what="VCO stopped")))]),
+        Run("band_1_2_partial_start", PARTIAL_START + 20e-6, 1, 254.5,
+            reference=[(PARTIAL_START, REFERENCE)], accesses=[status_at(PARTIAL_START + 20e-6)],
+            checks=[("partial_first_trial", with_arguments(check_partial_trial, trial=0,
+                                                           start=PARTIAL_START))]),
+        Run("band_2_3_partial_pause", PARTIAL_PAUSE + PAUSE + 19e-6, 2, 254.5,
+            reference=[(50e-9, REFERENCE), (PARTIAL_PAUSE, 0.0), (PARTIAL_PAUSE + PAUSE, REFERENCE)],
+            accesses=[status_at(PARTIAL_PAUSE + PAUSE + 19e-6)],
+            checks=[("partial_last_trial", with_arguments(check_partial_trial, trial=2, stop=PARTIAL_PAUSE,
+                                                          back=PARTIAL_PAUSE + PAUSE))]),
+        Run("band_4_5_reference_gap", EVENT + GAP + 14e-6, 4, 254.5,
+            reference=stop + [(EVENT + GAP, REFERENCE)], accesses=[status_at(EVENT + GAP + 14e-6)],
+            checks=[("reference_gap", with_arguments(check_gap, lost=EVENT, back=EVENT + GAP))]),
+        Run("band_4_5_jump", JUMP + 4.5e-6, 4, 252.5, stop_on_loss=JUMP,
+            reference=[(50e-9, REFERENCE), (JUMP, 2 * REFERENCE), (JUMP + JUMP_LENGTH, REFERENCE)],
+            checks=[("two_window_lock", with_arguments(check_lock_rule, rule="two windows", level=1)),
+                    ("one_window_loss", with_arguments(check_lock_rule, rule="window", level=0))]),
         Run("beyond_band_0", 17.5e-6, 0, 258.0, accesses=[status_at(17.5e-6)],
             checks=[("beyond_band_0", check_search)]),
         Run("beyond_band_7", 15e-6, 7, 254.0, accesses=[status_at(15e-6)],
@@ -693,7 +900,9 @@ def runs():
             checks=[("out_of_range_high", check_out_of_range)]),
         Run("out_of_range_low", 12e-6, 7, 236.0,
             checks=[("out_of_range_low", check_out_of_range)]),
-        Run("slip", 24e-6, 5, 258.5, rail=256.8, step=6.0, checks=[("slip", check_slip)]),
+        Run("slip", 24e-6, 5, 258.5, rail=256.8, step=6.0,
+            checks=[("slip", check_slip),
+                    ("running_sum_loss", with_arguments(check_lock_rule, rule="sum", level=0))]),
         Run("lock_timeout", 27e-6, 3, 253.4, rail=254.0, step=7.0,
             checks=[("lock_timeout", check_timeout)]),
         Run("manual_monitor", 16e-6, 6, 255.5,

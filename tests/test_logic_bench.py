@@ -292,6 +292,131 @@ def test_monitor_without_reading_fails():
     assert not bench.check_monitor(None, record(16 * US), [], skew=1.0)[0]
 
 
+# lock rules
+
+def windows(*errors, start=10 * US):
+    return [(start + k * bench.WINDOW, 256 + error) for k, error in enumerate(errors)]
+
+
+def changes(predicted):
+    return [(change.level, change.rule) for change in predicted]
+
+
+def test_lock_after_two_windows_within_one_count():
+    assert changes(bench.lock_model(windows(3, 2, 1, 0))) == [(1, "two windows")]
+    assert changes(bench.lock_model(windows(3, 1, 2, 1))) == []
+    assert changes(bench.lock_model(windows(-1, 1))) == [(1, "two windows")]
+
+
+def test_first_lock_ignores_the_older_sum():
+    assert changes(bench.lock_model(windows(3, 3, 1, 1))) == [(1, "two windows")]
+
+
+@pytest.mark.parametrize("error, expected", [(4, []), (5, [(0, "window")]), (-5, [(0, "window")])])
+def test_one_window_more_than_4_off_loses(error, expected):
+    # the three windows before sum to -3, so the sum of four stays within 2
+    predicted = bench.lock_model(windows(0, 0, 1, -1, -1, -1, error))
+    assert changes(predicted)[1:] == expected
+
+
+@pytest.mark.parametrize("errors, rule", [((1, 1, 1), "sum"), ((-1, -1, -1), "sum"), ((1, 1, -1), None)])
+def test_running_sum_loses(errors, rule):
+    predicted = bench.lock_model(windows(0, 0, *errors))
+    assert changes(predicted)[1:] == ([(0, rule)] if rule else [])
+
+
+def test_relock_needs_the_sum():
+    predicted = bench.lock_model(windows(0, 0, 9, 1, 1, 0, 0, 0))
+    assert changes(predicted) == [(1, "two windows"), (0, "window"), (1, "relock")]
+    assert predicted[2].time == pytest.approx(10 * US + 6 * bench.WINDOW)
+
+
+def closed_record(count=256.0, end=20 * US, close=2 * US, lock=None):
+    clk = clock("clk_logic", bench.REFERENCE / 2 * bench.TARGET / count, 3e-9, end)
+    events = record(end, count, park=[(0.0, 0), (1 * US, 1), (close, 0)],
+                    lock=lock or [(0.0, 0)])
+    events.traces["clk_logic"] = clk
+    return events
+
+
+@pytest.mark.parametrize("count", [252.0, 256.0, 259.0])
+def test_track_windows_count_known_answer(count):
+    events = closed_record(count)
+    found = events.track_windows(2 * US, 20 * US)
+    assert len(found) >= 7
+    assert all(n == count for _, n in found)
+    spacing = np.diff([t for t, _ in found])
+    assert spacing == pytest.approx(bench.WINDOW_CYCLES * 2 * count / (bench.TARGET * bench.REFERENCE), rel=1e-3)
+
+
+def test_lock_rule_passes_on_the_due_window_only():
+    events = closed_record()
+    due = events.track_windows(2 * US, 20 * US)[1][0]
+    good = closed_record(lock=[(0.0, 0), (due + 0.1 * US, 1)])
+    passed, detail = bench.check_lock_rule(None, good, [], rule="two windows", level=1)
+    assert passed, detail
+    late = closed_record(lock=[(0.0, 0), (due + bench.WINDOW + 0.1 * US, 1)])
+    assert not bench.check_lock_rule(None, late, [], rule="two windows", level=1)[0]
+    early = closed_record(lock=[(0.0, 0), (due - 0.1 * US, 1)])
+    assert not bench.check_lock_rule(None, early, [], rule="two windows", level=1)[0]
+
+
+def test_lock_rule_needs_its_rule_shown():
+    events = closed_record()
+    due = events.track_windows(2 * US, 20 * US)[1][0]
+    events = closed_record(lock=[(0.0, 0), (due + 0.1 * US, 1)])
+    passed, detail = bench.check_lock_rule(None, events, [], rule="window", level=0)
+    assert not passed and "no lock fall" in detail
+
+
+def test_trial_window_follows_park():
+    events = closed_record(close=9 * US)
+    first, last = events.trial_window(0)
+    period = 2 * 256.0 / (bench.TARGET * bench.REFERENCE)
+    assert first == pytest.approx(1 * US + (bench.FIRST_COUNT_CYCLES - bench.SAMPLE_CYCLES) * period, abs=period)
+    assert last - first == pytest.approx(bench.WINDOW, rel=1e-3)
+    assert events.trial_window(2)[0] - first == pytest.approx(2 * bench.TRIAL_CYCLES * period, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, passed", [(0.3 * US, True), (0.6 * US, False), (-0.1 * US, False)])
+def test_partial_start_must_leave_over_200_edges(offset, passed):
+    events = closed_record(close=9 * US)
+    first, _ = events.trial_window(0)
+    result, detail = bench.check_trial_disturbed(None, events, [], trial=0, start=first + offset)
+    assert result == passed, detail
+
+
+@pytest.mark.parametrize("offset, passed", [(1.8 * US, True), (1.2 * US, False)])
+def test_partial_pause_must_leave_over_200_edges(offset, passed):
+    events = closed_record(close=9 * US)
+    first, _ = events.trial_window(2)
+    assert bench.check_trial_disturbed(None, events, [], trial=2, stop=first + offset)[0] == passed
+
+
+def gap_record(**extra):
+    changes = dict(band_bits([(0.0, 0), (1 * US, 4), (8 * US, 4)]),
+                   park=[(0.0, 0), (1 * US, 1), (9 * US, 0)],
+                   lock=[(0.0, 0), (13 * US, 1), (15 * US, 0), (36 * US, 1)])
+    changes.update(extra)
+    return record(48 * US, **changes)
+
+
+def test_gap_passes_on_relock_without_cal_fail():
+    passed, detail = bench.check_gap(pair_run(), gap_record(), [], lost=14.5 * US, back=34.5 * US)
+    assert passed, detail
+
+
+@pytest.mark.parametrize("extra, message", [
+    (dict(cal_fail=[(0.0, 0), (30 * US, 1)]), "cal_fail set"),
+    (dict(lock=[(0.0, 0), (13 * US, 1), (15 * US, 0)]), "no lock after"),
+    (dict(park=[(0.0, 0), (1 * US, 1), (9 * US, 0), (40 * US, 1)]), "a search ran"),
+    (dict(lock=[(0.0, 0), (13 * US, 1), (15 * US, 0), (36 * US, 1), (40 * US, 0)]), "lock fell again"),
+])
+def test_gap_fails(extra, message):
+    passed, detail = bench.check_gap(pair_run(), gap_record(**extra), [], lost=14.5 * US, back=34.5 * US)
+    assert not passed and message in detail
+
+
 # run logs
 
 def test_clean_log_gives_the_end():

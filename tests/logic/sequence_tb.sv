@@ -246,6 +246,13 @@ module sequence_tb;
     return trials;
   endfunction
 
+  function automatic int expected_result();
+    logic [2:0] result = '0;
+    for (int position = 2; position >= 0; position--)
+      if (model_count(result | (3'b001 << position)) < 256.0) result = result | (3'b001 << position);
+    return result;
+  endfunction
+
   // host port
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     @(negedge reg_clk);
@@ -356,8 +363,9 @@ module sequence_tb;
   endtask
 
   task automatic out_of_range_case(input string name, input real top, input int expected_band);
-    real waited;
-    bit  held;
+    real        waited;
+    bit         held;
+    logic [7:0] data;
     begin_case(name);
     set_bands(top, 0.080);
     apply_reset();
@@ -368,6 +376,8 @@ module sequence_tb;
     expect_true(band == 3'(expected_band), $sformatf("band %0d, expected %0d", band, expected_band));
     holds(LOCK, 1'b0, 25000.0, held);
     expect_true(held, "lock with cal_fail set");
+    read_register(4'hD, data);
+    expect_true(data[5:3] == 3'b001, $sformatf("state reads %h, expected the out-of-reach cause", data));
     expect_true(cal_fail === 1'b1, "cal_fail cleared");
     end_case();
   endtask
@@ -444,6 +454,7 @@ module sequence_tb;
     expect_true(band == 3'd4, $sformatf("band %0d, expected 4", band));
     end_case();
 
+    // only r and r+1 keep their counts, and a new select reaches clk_logic and back within 1 us
     begin_case("trial_counts");
     place_target(2, 0.75);
     apply_reset();
@@ -451,10 +462,11 @@ module sequence_tb;
     trials = expected_trials();
     for (int code = 0; code < 8; code++) begin
       write_register(4'h5, 8'(code));
-      read_register(4'h6, data);
+      #1000 read_register(4'h6, data);
       read_register(4'h7, high);
-      expect_true(high[1] == trials[code], $sformatf("code %0d trialled %b, expected %b", code, high[1], trials[code]));
-      if (trials[code]) begin
+      held = (code == expected_result()) || (code == expected_result() + 1);
+      expect_true(high[1] == held, $sformatf("code %0d held %b, expected %b", code, high[1], held));
+      if (held) begin
         count = {high[0], data};
         expect_true(count >= $rtoi(model_count(code)) - 1 && count <= $rtoi(model_count(code)) + 2,
                     $sformatf("code %0d counted %0d, model %0.1f", code, count, model_count(code)));
@@ -539,16 +551,37 @@ module sequence_tb;
     expect_true(held, "slipping loop declared locked again");
     end_case();
 
-    // a band that rails 0.8 count slow from the moment the loop closes
+    // a band that rails 0.8 count slow from the moment the loop closes: its first
+    // two windows pass for lock, which ends the time-out, so the slip shows as a loss
     begin_case("slipping_from_close");
     forced_frequency = 4.0 * 256.0 / 256.8;
     apply_reset();
     wait_probe(CLOSED, 1'b1, 20000.0, waited);
-    #(6.0 * WINDOW_NS + 500.0);
+    start = $realtime;
+    wait_probe(LOCK, 1'b1, 4.0 * WINDOW_NS, waited);
+    expect_true(waited >= 0.0, "no first lock on the slipping loop");
+    #(6.0 * WINDOW_NS + 500.0 - ($realtime - start));
     expect_true(lock === 1'b0, "slipping loop locked six windows after closing");
     holds(LOCK, 1'b0, 8.0 * WINDOW_NS, held);
     expect_true(held, "slipping loop declared locked");
-    expect_true(cal_fail === 1'b1, "no time-out for the slipping loop");
+    expect_true(cal_fail === 1'b0, "time-out after the first lock");
+    end_case();
+
+    // a band that never passes two windows within 1 count times out
+    begin_case("timeout_without_first_lock");
+    forced_frequency = 4.0 * 256.0 / 258.0;
+    apply_reset();
+    wait_probe(CLOSED, 1'b1, 20000.0, waited);
+    wait_probe(CAL_FAIL, 1'b1, 10.0 * WINDOW_NS, waited);
+    expect_true(waited >= 7.5 * WINDOW_NS && waited <= 8.0 * WINDOW_NS + 300.0,
+                $sformatf("cal_fail %0.0f ns after the loop closed", waited));
+    read_register(4'hD, data);
+    expect_true(data[5:3] == 3'b010, $sformatf("state reads %h, expected the time-out cause", data));
+    forced_frequency = 0.0;
+    wait_probe(LOCK, 1'b1, 4.0 * WINDOW_NS, waited);
+    expect_true(waited >= 0.0, "no lock once the band reaches");
+    wait_probe(CAL_FAIL, 1'b0, 500.0, waited);
+    expect_true(waited >= 0.0, "cal_fail of the time-out not cleared by the lock");
     end_case();
 
     // lock time-out
@@ -608,6 +641,62 @@ module sequence_tb;
     lock_after_search(locked);
     expect_true(band == 3'(nearest_band()), $sformatf("band %0d, expected %0d", band, nearest_band()));
     expect_true(cal_fail === 1'b0, "cal_fail set after the search");
+    end_case();
+
+    // relock clear: a gap after lock never re-arms the time-out
+    begin_case("reference_gap_20us");
+    apply_reset();
+    lock_after_search(locked);
+    #500 reference_running = 1'b0;
+    wait_probe(LOCK, 1'b0, 10000.0, waited);
+    expect_true(waited >= 0.0, "lock held with the reference stopped");
+    #(20000.0 - waited) reference_running = 1'b1;
+    expect_true(cal_fail === 1'b0, "cal_fail set during the gap");
+    wait_probe(LOCK, 1'b1, 6.0 * WINDOW_NS, waited);
+    expect_true(waited >= 0.0, "no lock after the gap");
+    holds(CAL_FAIL, 1'b0, 4.0 * WINDOW_NS, held);
+    expect_true(held && lock === 1'b1, "cal_fail set or lock lost after the gap");
+    end_case();
+
+    // relock clear: a reference that starts 300 ns into the first trial window
+    begin_case("reference_starts_in_trial");
+    place_target(1, 0.25);
+    reference_running = 1'b0;
+    apply_reset();
+    wait (dut.loop_sequencer.state == 3'd3);
+    #300 reference_running = 1'b1;
+    lock_after_search(locked);
+    expect_true(band == 3'(nearest_band()), $sformatf("band %0d, expected %0d", band, nearest_band()));
+    expect_true(cal_fail === 1'b0, "cal_fail set");
+    end_case();
+
+    // relock clear: the reference pauses for 3 us, 1.8 us into the third trial
+    begin_case("reference_pause_in_last_trial");
+    place_target(2, 0.25);
+    apply_reset();
+    repeat (2) begin
+      wait (dut.loop_sequencer.state == 3'd3);
+      wait (dut.loop_sequencer.state != 3'd3);
+    end
+    expect_true(park === 1'b1, "search ended before the third trial");
+    wait (dut.loop_sequencer.state == 3'd3);
+    #1800 reference_running = 1'b0;
+    #3000 reference_running = 1'b1;
+    lock_after_search(locked);
+    expect_true(band == 3'(nearest_band()), $sformatf("band %0d, expected %0d", band, nearest_band()));
+    expect_true(cal_fail === 1'b0, "cal_fail set");
+    end_case();
+
+    // relock clear: a pause of 100 ns leaves more than 200 edges in the window
+    begin_case("short_pause_in_trial");
+    place_target(3, 0.25);
+    apply_reset();
+    wait (dut.loop_sequencer.state == 3'd3);
+    #1000 reference_running = 1'b0;
+    #100 reference_running = 1'b1;
+    lock_after_search(locked);
+    expect_true(band == 3'(nearest_band()), $sformatf("band %0d, expected %0d", band, nearest_band()));
+    expect_true(cal_fail === 1'b0, "cal_fail set");
     end_case();
 
     begin_case("late_reference");
