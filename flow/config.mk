@@ -9,6 +9,10 @@ export PLATFORM = sky130hd
 # read_slang takes every SystemVerilog file at once
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(CADQUADCLOCK_ROOT)/rtl/*.sv))
+
+# clock_gate instantiates the platform's clock gate, which is the kit's dlclkp
+# only with this define and otherwise a plain wire
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(CADQUADCLOCK_ROOT)/flow/constraint.sdc
 
 # The kit's adder map builds ripple chains of fa_1 cells, which left the

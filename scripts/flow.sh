@@ -41,5 +41,4 @@ done
 
 python3 "$root/scripts/flow_report.py" \
   --route-log "$logs/5_2_route.log" \
-  --timing "$reports/final_timing_slow.rpt" "$reports/final_timing_fast.rpt" \
-  --sdc "$root/flow/constraint.sdc"
+  --timing "$reports/final_timing_slow.rpt" "$reports/final_timing_fast.rpt"

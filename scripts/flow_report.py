@@ -1,4 +1,4 @@
-"""Figures of the logic's OpenROAD flow, read from its route log, timing reports and SDC."""
+"""Figures of the logic's OpenROAD flow, read from its route log and the timing session of each corner."""
 
 import argparse
 import re
@@ -67,45 +67,75 @@ def worst_slacks(texts):
     return min(setup.values()), min(hold.values())
 
 
-def derate_percent(sdc):
-    """Smallest on-chip derate in the SDC, early or late, in percent."""
-    early = []
-    late = []
-    for line in re.sub(r"\\\n", " ", sdc).splitlines():
-        words = line.split(";#", 1)[0].split()
-        if not words or words[0] != "set_timing_derate":
-            continue
-        values = [word for word in words[1:] if not word.startswith("-")]
-        if not values or not re.fullmatch(NUMBER, values[0]):
-            raise FlowError(f"set_timing_derate without a plain factor: {line.strip()}")
-        sides = [word for word in words if word in ("-early", "-late")]
-        if len(sides) != 1:
-            raise FlowError(f"set_timing_derate needs exactly one of -early and -late: {line.strip()}")
-        (early if sides[0] == "-early" else late).append(float(values[0]))
-    if not early or not late:
-        raise FlowError("the SDC must set both an early and a late derate")
-    spread = [1.0 - factor for factor in early] + [factor - 1.0 for factor in late]
-    return 100.0 * min(spread)
+def single(text, pattern, what):
+    """The one number that pattern's group captures in text."""
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"expected one {what} line, found {len(found)}")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise FlowError(f"{what} is '{found[0]}', not a number")
+    return float(found[0])
 
 
-def figures(route_log, timing_reports, sdc):
-    setup, hold = worst_slacks([read(path) for path in timing_reports])
-    return {
+def corner_size(text):
+    """Cells without fill, tap and decap cells, and flip-flops."""
+    cells = single(text, r"^cells\s+(\S+)\s*$", "cells")
+    flip_flops = single(text, r"^flip_flops\s+(\S+)\s*$", "flip_flops")
+    if not cells.is_integer() or not flip_flops.is_integer() or not 0 < flip_flops <= cells:
+        raise FlowError(f"{flip_flops:g} flip-flops in {cells:g} cells")
+    return int(cells), int(flip_flops)
+
+
+def corner_power_mw(text):
+    """Total power (mW) from the Total row of report_power, which the last column puts at 100 %."""
+    rows = re.findall(r"^Total((?:\s+\S+){4})\s+100\.0%\s*$", text, re.M)
+    if len(rows) != 1:
+        raise FlowError(f"expected one Total row of report_power, found {len(rows)}")
+    values = rows[0].split()
+    if not all(re.fullmatch(NUMBER, value) for value in values):
+        raise FlowError(f"unreadable Total row: {' '.join(values)}")
+    internal, switching, leakage, total = map(float, values)
+    if total <= 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowError(f"Total row does not add up: {' '.join(values)}")
+    return 1e3 * total
+
+
+def corner_derate_percent(text):
+    """Smaller of the measured late and early derates of one session, in percent."""
+    late = single(text, r"^derate late\s+(\S+)(?:\s+at\s+\S+)?\s*$", "derate late")
+    early = single(text, r"^derate early\s+(\S+)(?:\s+at\s+\S+)?\s*$", "derate early")
+    return 100.0 * min(late - 1.0, 1.0 - early)
+
+
+def figures(route_log, timing_reports):
+    texts = [read(path) for path in timing_reports]
+    setup, hold = worst_slacks(texts)
+    values = {
         "route_violations": route_violations(read(route_log)),
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
-        "derate_pct": derate_percent(read(sdc)),
+        "derate_pct": min(corner_derate_percent(text) for text in texts),
     }
+    sizes = {corner_size(text) for text in texts}
+    if len(sizes) != 1:
+        raise FlowError(f"the corners count different cells: {sorted(sizes)}")
+    values["cells"], values["flip_flops"] = sizes.pop()
+    for text in texts:
+        corner, _, _ = corner_slacks(text)
+        values[f"power_{corner}_mw"] = corner_power_mw(text)
+    for corner in ("slow", "fast"):
+        if f"power_{corner}_mw" not in values:
+            raise FlowError(f"no {corner} corner")
+    return values
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--timing", nargs="+", required=True, help="one report per corner")
-    parser.add_argument("--sdc", required=True)
     args = parser.parse_args(argv)
     try:
-        values = figures(args.route_log, args.timing, args.sdc)
+        values = figures(args.route_log, args.timing)
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -113,6 +143,10 @@ def main(argv=None):
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
     print(f"derate_pct = {values['derate_pct']:.2f}")
+    print(f"cells = {values['cells']}")
+    print(f"flip_flops = {values['flip_flops']}")
+    print(f"power_slow_mw = {values['power_slow_mw']:.3f}")
+    print(f"power_fast_mw = {values['power_fast_mw']:.3f}")
     return 0
 
 
