@@ -1,4 +1,4 @@
-"""Random timing noise of the fb and ref_buf edges at the phase detector.
+"""Random timing noise of the fb and ref_buf edges at the phase detector, and of the detector's charge time.
 
 The figures are estimates from simulated sensitivities and device noise: ngspice
 devices are silent in transient, so charge kicks give each node's sensitivity
@@ -635,6 +635,8 @@ wrdata divider_bias_noise.dat onoise_spectrum
     log(f"divider: vbn {math.sqrt(bias_noise[np.argmin(abs(frequency - 1e5))]) * 1e9:.1f} nV/rtHz at 100 kHz, "
         f"slow {math.sqrt(math.exp(at)) * 1e18:.2f} as/rtHz at 100 kHz")
     result = summary(offsets, terms, frequency, DIVIDER_CELLS, clock.time() - started)
+    # vbn comes from the bias_cgm that the other blocks share, so the budget adds its part apart
+    result["s_shared"] = phase_density(offsets, 0.0, frequency, terms["vbn"]["slow"])
     log(f"divider noise: fb {result['jitter_s'] * 1e15:.1f} fs rms an edge (white), floor "
         f"{10 * math.log10(result['white_floor'] / 2):.1f} dBc/Hz at {FREF / 1e6:g} MHz")
     return result
@@ -661,4 +663,206 @@ rsource source_side source_pad 50"""
     log(f"refbuf noise: ref_buf {result['jitter_s'] * 1e15:.1f} fs rms an edge (white), floor "
         f"{10 * math.log10(result['white_floor'] / 2):.1f} dBc/Hz at {FREF / 1e6:g} MHz, the 50 ohm source "
         f"{result['source_jitter_s'] * 1e15:.1f} fs apart")
+    return result
+
+
+# detector
+
+# held nodes of pfd_tspc, each kicked over the transitions of its own net or, for the nodes
+# inside a stack that never swing fully, over those of the net that the stack drives
+PFD_NODES = {"hold_up": "hold_up", "stack_up": "hold_up", "up_n": "up_n", "tail_up": "up_n",
+             "drive_upb": "drive_upb", "pre_upb": "pre_upb", "drive_up": "drive_up", "pre_up": "pre_up",
+             "up": "up", "upb": "upb",
+             "hold_dn": "hold_dn", "stack_dn": "hold_dn", "dn_n": "dn_n", "tail_dn": "dn_n",
+             "drive_dnb": "drive_dnb", "pre_dnb": "pre_dnb", "drive_dn": "drive_dn", "pre_dn": "pre_dn",
+             "dn": "dn", "dnb": "dnb",
+             "reset_raw": "reset_raw", "reset_stack_up": "reset_raw", "reset_stack_dn": "reset_raw",
+             "reset_delay1": "reset_delay1", "reset": "reset"}
+PFD_PORTS = ("up", "upb", "dn", "dnb")
+PFD_PERIOD = 1e-9
+PFD_LAG = 80e-12
+PFD_SETTLE = 4
+PFD_STEP = 10e-12
+PFD_KICKS = 4
+PFD_BIAS_POINTS = 8
+PFD_CHARGE = 0.3e-15
+PFD_PORT_CHARGE = 1e-15
+
+
+def pfd_path(node):
+    return node if node in PFD_PORTS else f"xpfd.{node}"
+
+
+def pulse_width(edges_on, edges_off):
+    """Width of each pulse from an edge in edges_on to the first edge of edges_off after it."""
+    edges_on, edges_off = np.asarray(edges_on, dtype=float), np.asarray(edges_off, dtype=float)
+    index = np.searchsorted(edges_off, edges_on)
+    if np.any(index >= edges_off.size):
+        raise BenchError("a detector pulse has no end")
+    return edges_off[index] - edges_on
+
+
+def charge_time(upb_fall, upb_rise, dn_rise, dn_fall):
+    """Net time of pump charge in each cycle, the up source's on time less the down source's.
+
+    The pump's up source flows while upb is low and its down source while dn is high,
+    so a shift of either input edge or an unequal end of the two pulses changes it.
+    """
+    return pulse_width(upb_fall, upb_rise) - pulse_width(dn_rise, dn_fall)
+
+
+def transition_windows(time, wave, vdd, start, stop):
+    """Windows of a node's swings between start and stop, from 10 % of the swing less 10 ps to 90 % plus 5 ps.
+
+    The swing is the node's own range over the interval, and one of less than half the supply is no swing.
+    """
+    inside = (time >= start) & (time <= stop)
+    low, high = float(np.min(wave[inside])), float(np.max(wave[inside]))
+    if high - low < vdd / 2:
+        return []
+    windows = []
+    for rising in (True, False):
+        for edge in crossings(time, wave, (low + high) / 2, rising):
+            if not start < edge < stop:
+                continue
+            first = crossings(time, wave, low + 0.1 * (high - low) if rising else high - 0.1 * (high - low), rising)
+            last = crossings(time, wave, high - 0.1 * (high - low) if rising else low + 0.1 * (high - low), rising)
+            first, last = first[first <= edge], last[last >= edge]
+            if first.size == 0 or last.size == 0:
+                continue
+            windows.append((float(first[-1]) - 10e-12, float(last[0]) + 5e-12))
+    return sorted(windows)
+
+
+def node_timing(samples, noise, frequency):
+    """White variance and slow density of the charge time from one node over all its windows.
+
+    samples and noise hold, for each window, (time, s/C) pairs and (white, slow) at its
+    bias points. The slow noise of a node is one current across its windows, so their
+    weights add with their signs before they are squared.
+    """
+    variance, weights = 0.0, np.zeros(len(frequency))
+    for window, pairs in samples.items():
+        times, white, slow = noise[window]
+        grid, h = pairs[:, 0], pairs[:, 1]
+        variance += white_variance(grid, h, np.interp(grid, times, white))
+        for column, density in enumerate(slow.T):
+            weights[column] += coherent_weight(grid, h, np.interp(grid, times, density))
+    return variance, weights ** 2
+
+
+def pfd_phase_noise(corner, offsets):
+    """Phase noise at the detector from pfd_tspc's own devices, an estimate from kicks and .noise.
+
+    The figure is the noise of the pump's net charge time each cycle, which is the same
+    as noise on a reference edge.
+    """
+    started = clock.time()
+    offsets = np.asarray(offsets, dtype=float)
+    phase_density(offsets, 0.0, SLOW_BAND, [0.0, 0.0])
+    vdd = corner.vdd
+    # ref and fb come through 1 kohm, fb later so that dn launches the reset, and the pump is the load
+    circuit = f"""{corner.includes()}
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vbn vbp bias_cgm
+vrefsrc refsrc 0 pulse(0 {{vdd}} 0.5n 60p 60p {PFD_PERIOD / 2 - 60e-12:.4e} {PFD_PERIOD:.4e})
+rref refsrc ref 1k
+vfbsrc fbsrc 0 pulse(0 {{vdd}} {0.5e-9 + PFD_LAG:.4e} 60p 60p {PFD_PERIOD / 2 - 60e-12:.4e} {PFD_PERIOD:.4e})
+rfb fbsrc fb 1k
+xpfd vdd 0 ref fb up upb dn dnb pfd_tspc
+ven en 0 {{vdd}}
+xpump vdd 0 up upb dn dnb en vbn vbp out pump
+vout out 0 {{vdd/2}}"""
+    noise_circuit = f"""{corner.includes()}
+vdd vdd 0 {{vdd}}
+xpfd vdd 0 ref fb up upb dn dnb pfd_tspc"""
+    held = [(pfd_path(node), pfd_path(node)) for node in PFD_NODES] + [("ref", "ref"), ("fb", "fb")]
+    # waves go by prefixed names, since reset is also an ngspice command
+    links = [Link(f"w_{node}", pfd_path(node), 0.0, 0, None, None) for node in PFD_NODES]
+
+    # unkicked run, one settled cycle taken as the template of every later one
+    stop = (PFD_SETTLE + 1) * PFD_PERIOD
+    time, waves, voltages = transient(corner, "pfd_reference", "pfd: unkicked reference", circuit, links, held,
+                                      stop, PFD_STEP)
+    begin = (PFD_SETTLE - 1) * PFD_PERIOD + 0.4e-9
+    end = begin + PFD_PERIOD
+
+    def four_edges(time_, wave_of, after, before):
+        found = []
+        for name, rising in (("upb", False), ("upb", True), ("dn", True), ("dn", False)):
+            edges = crossings(time_, wave_of[f"w_{name}"], vdd / 2, rising)
+            found.append(edges[(edges > after) & (edges < before)])
+        return found
+
+    template = four_edges(time, waves, begin, end)
+    if any(edges.size != 1 for edges in template):
+        raise BenchError(f"pfd: the settled cycle holds {[edges.size for edges in template]} edges of upb and dn, "
+                         f"not one of each")
+    template = [float(edges[0]) for edges in template]
+    lag = template[2] - template[0]
+    width = template[3] - template[2]
+    log(f"pfd: dn rises {lag * 1e12:.0f} ps after upb falls, dn high for {width * 1e12:.0f} ps")
+    windows = {}
+    for node, leader in PFD_NODES.items():
+        found = transition_windows(time, waves[f"w_{leader}"], vdd, begin, end)
+        if not found:
+            raise BenchError(f"pfd: {leader} never swings in the settled cycle")
+        windows[node] = found
+
+    # kicks, one a cycle so that each reads alone on the charge time
+    plan = []
+    for node, spans in windows.items():
+        charge = PFD_PORT_CHARGE if node in PFD_PORTS else PFD_CHARGE
+        for number, (low, high) in enumerate(spans):
+            plan += [(node, number, float(at), charge) for at in np.linspace(low, high, PFD_KICKS)]
+    order = np.random.default_rng(KICK_SEED).permutation(len(plan))
+    plan = [plan[k] for k in order]
+    kicks = [dict(node=pfd_path(node), charge=charge) for node, _, _, charge in plan]
+    times = [at + (cycle + 1) * PFD_PERIOD for cycle, (_, _, at, _) in enumerate(plan)]
+    stop = end + (len(plan) + 0.5) * PFD_PERIOD
+    log(f"pfd: {len(plan)} kicks on {len(windows)} nodes")
+    time_k, waves_k, _ = transient(corner, "pfd_kicked", "pfd: charge kicks", circuit, links, held, stop,
+                                   PFD_STEP, kick_sources(kicks, times))
+    base = charge_time(*[[edge] for edge in template])[0]
+    samples = {}
+    for cycle, (node, number, at, charge) in enumerate(plan):
+        shift = (cycle + 1) * PFD_PERIOD
+        found = four_edges(time_k, waves_k, begin + shift, end + shift)
+        if any(edges.size != 1 for edges in found):
+            raise BenchError(f"pfd: a kick on {node} at {at * 1e9:.4f} ns left the cycle without one edge of each")
+        moved = charge_time(*[[float(edges[0]) - shift] for edges in found])[0]
+        samples.setdefault(node, {}).setdefault(number, []).append((at, (moved - base) / charge))
+    samples = {node: {number: np.array(sorted(pairs)) for number, pairs in spans.items()}
+               for node, spans in samples.items()}
+    log(f"pfd: transients took {clock.time() - started:.0f} s")
+
+    # bias points along each window
+    window_links, bias, points = [], {}, {}
+    for node, spans in windows.items():
+        for number, (low, high) in enumerate(spans):
+            name = f"{node}_{number}"
+            points[name] = np.linspace(low, high, PFD_BIAS_POINTS)
+            bias[name] = [[float(np.interp(at, time, wave)) for wave in voltages] for at in points[name]]
+            window_links.append(Link(name, pfd_path(node), 0.0, 0, None, None))
+    frequency, noise = noise_runs(corner, "pfd_noise", noise_circuit, window_links, held, bias)
+
+    terms = {}
+    for node, spans in samples.items():
+        levels = {}
+        for number in spans:
+            name = f"{node}_{number}"
+            white = np.array([noise[(name, "p", point)][0] for point in range(PFD_BIAS_POINTS)])
+            slow = np.array([noise[(name, "p", point)][1] for point in range(PFD_BIAS_POINTS)])
+            levels[number] = (points[name], white, slow)
+        variance, slow = node_timing(spans, levels, frequency)
+        peak = max(float(np.max(np.abs(pairs[:, 1]))) for pairs in spans.values())
+        terms[node] = dict(variance=variance, slow=slow, peak_sensitivity=peak)
+        if not (math.isfinite(variance) and variance >= 0 and np.all(np.isfinite(slow))):
+            raise BenchError(f"pfd: the noise terms of {node} are not finite")
+        log(f"pfd: {node:14s} {math.sqrt(variance) * 1e15:6.1f} fs rms white, peak sensitivity "
+            f"{peak * 1e-3:5.1f} ps/fC")
+    result = summary(offsets, terms, frequency, {}, clock.time() - started)
+    log(f"pfd noise: charge time {result['jitter_s'] * 1e15:.1f} fs rms a cycle (white), floor "
+        f"{10 * math.log10(result['white_floor'] / 2):.1f} dBc/Hz at {FREF / 1e6:g} MHz, "
+        f"{clock.time() - started:.0f} s in all")
     return result

@@ -23,10 +23,12 @@ FIT_SKIP = 1e-9
 BEFORE_SPAN = 3e-9
 FAST_DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 KICKS_PER_NODE = 6
+LIGHT_KICKS_PER_NODE = 3
 KICK_CHARGE = 4e-15
 KICK_EDGE = 1e-12
 KICK_FLAT = 3e-12
 HARMONICS = 2
+LIGHT_HARMONICS = 1
 PHASES = 12
 FEED_INDUCTANCE = 1e6
 FLICKER_FREQUENCIES = (1e5, 1e6)
@@ -118,19 +120,19 @@ def phase_steps(reference, kicked, period, kicks, slow=None):
     return np.array(steps), np.array(errors)
 
 
-def pushing_fit(time, shift, start):
+def pushing_fit(time, shift, start, decays=SLOW_DECAYS):
     """Fast frequency shift, slow frequency shift and its time constant after a current step at start.
 
     The phase is fitted by c + a t + b (t - tau (1 - exp(-t / tau))), which is a
-    frequency step a at once and b more that settles with tau. Returns a, b, tau
-    and the error of the fit.
+    frequency step a at once and b more that settles with tau, tau being searched
+    among decays. Returns a, b, tau and the error of the fit.
     """
     inside = time >= start + PUSH_SKIP
     if np.count_nonzero(inside) < 20:
         raise FitError(f"{np.count_nonzero(inside)} crossings after the current step")
     x, y = time[inside] - start, shift[inside]
     best = None
-    for decay in SLOW_DECAYS:
+    for decay in decays:
         matrix = np.column_stack([np.ones_like(x), x, x - decay * (1 - np.exp(-x / decay))])
         coefficients, *_ = np.linalg.lstsq(matrix, y, rcond=None)
         error = float(np.sqrt(np.mean((matrix @ coefficients - y) ** 2)))
@@ -214,6 +216,21 @@ def flicker_mean(gamma_p, gamma_n, s_p, s_n, s_sum):
     if np.sum(s_n) > np.sum(s_p):
         return float(np.mean(a_n + sign * a_p))
     return float(np.mean(a_p + sign * a_n))
+
+
+def slow_path(devices, gain, chosen=None):
+    """Power into the phase rate of devices whose noise is slow against the cycle, summed over the devices.
+
+    devices maps a device to (value, extra): its amplitude through the ISF mean and
+    through the slow mode's unit gain. gain is the slow mode's gain at each offset,
+    and chosen, when given, picks the devices to add.
+    """
+    gain = np.asarray(gain)
+    total = np.zeros(gain.shape)
+    for device, (value, extra) in devices.items():
+        if chosen is None or chosen(device):
+            total = total + np.abs(value + gain * extra) ** 2
+    return total
 
 
 def power_law(frequencies, values, offsets):
@@ -427,12 +444,15 @@ def noise_blocks(text):
     return blocks
 
 
-def generator_parts(block, flicker_only=False):
+def generator_parts(block, kind=None):
     """PSD of the noise generators in one printed block, summed by device.
 
     ngspice prints each device's total next to its generators, whose names
-    extend the total's by a dot (MOSFETs) or an underscore (resistors).
+    extend the total's by a dot (MOSFETs) or an underscore (resistors). kind
+    "flicker" keeps the 1/f generators alone and "white" every other one.
     """
+    if kind not in (None, "flicker", "white"):
+        raise BenchError(f"no generator kind {kind}")
     names = {name for name in block if name.startswith("onoise") and name not in ("onoise_spectrum", "onoise_total")}
     owners = {}
     for name in names:
@@ -441,7 +461,7 @@ def generator_parts(block, flicker_only=False):
                 owners[name] = cut
     parts = {}
     for name in names - set(owners.values()):
-        if (flicker_only and not name.endswith("1overf")) or math.isnan(block[name]):
+        if kind is not None and name.endswith("1overf") != (kind == "flicker") or math.isnan(block[name]):
             continue
         owner = owners.get(name, name)
         parts[owner] = parts.get(owner, 0.0) + block[name] ** 2
@@ -463,17 +483,18 @@ def coil_noise(corner, frequency, scale=1.0):
     return 4 * BOLTZMANN * corner_temperature(corner) * resistance / (resistance ** 2 + reactance ** 2)
 
 
-def kick_schedule(rising, period):
+def kick_schedule(rising, period, per_node=KICKS_PER_NODE, half=True):
     """Start, node and charge of each kick, KICK_CYCLES apart after SETTLE.
 
-    The second kick is a half kick at the phase of the first.
+    With half set, the second kick is a half kick at the phase of the first.
     """
     plan = []
-    for n in range(KICKS_PER_NODE * len(NODES)):
+    for n in range(per_node * len(NODES)):
         node = n % len(NODES)
-        turn = (n // len(NODES)) / KICKS_PER_NODE + node / (len(NODES) * KICKS_PER_NODE)
+        turn = (n // len(NODES)) / per_node + node / (len(NODES) * per_node)
         plan.append((NODES[node], 2 * math.pi * turn, KICK_CHARGE))
-    plan.insert(1, (NODES[0], 0.0, KICK_CHARGE / 2))
+    if half:
+        plan.insert(1, (NODES[0], 0.0, KICK_CHARGE / 2))
     kicks = []
     for n, (node, theta, charge) in enumerate(plan):
         wanted = SETTLE + n * KICK_CYCLES * period
@@ -494,10 +515,18 @@ def read_edges(corner, name, column, after):
         raise BenchError(str(error)) from None
 
 
-def measure_isf(corner, code, vctrl, opened, brought, began):
-    """ISF of each tank node from kicks against an unkicked run, and the bias of every node along one cycle."""
+def measure_isf(corner, code, vctrl, opened, brought, began, decay=None):
+    """ISF of each tank node from kicks against an unkicked run, and the bias of every node along one cycle.
+
+    decay, when given, is the slow mode's time constant from an earlier run of the same
+    band. The runs are then shorter: the dc step run fits the fast and slow shifts with
+    that time constant, and the ISF is fitted with one harmonic to three kicks a node,
+    without the half kick.
+    """
     cload = measure_tank_load(corner)
-    count = KICKS_PER_NODE * len(NODES) + 1
+    light = decay is not None
+    per_node = LIGHT_KICKS_PER_NODE if light else KICKS_PER_NODE
+    count = per_node * len(NODES) + (0 if light else 1)
     stop = SETTLE + (count + 0.5) * KICK_CYCLES / FTARGET
 
     # reference
@@ -513,7 +542,7 @@ def measure_isf(corner, code, vctrl, opened, brought, began):
         f"({time.monotonic() - began:.0f} s)")
 
     # kicks
-    kicks = kick_schedule(rising, period)
+    kicks = kick_schedule(rising, period, per_node, not light)
     by_node = {}
     for start, node, charge in kicks:
         by_node.setdefault(node, []).append((start, charge))
@@ -526,12 +555,14 @@ def measure_isf(corner, code, vctrl, opened, brought, began):
     run_transient(corner, "isf_pushing", deck)
     pushed = read_edges(corner, "isf_pushing.dat", "tank_i", SETTLE / 2)
     try:
-        fast, slow, decay, error = pushing_fit(*merged_shift(reference, pushed, period), SETTLE)
+        fast, slow, decay, error = pushing_fit(*merged_shift(reference, pushed, period), SETTLE,
+                                               [decay] if light else SLOW_DECAYS)
     except FitError as error:
         raise BenchError(f"pushing run: {error}") from None
     fast, slow = fast / PUSH_CURRENT, slow / (len(NODES) * PUSH_CURRENT)
-    log(f"qvco noise: a dc step into the tank nodes moves the frequency by {fast * 1e-12:.4f} rad/ps/A at once, "
-        f"then {slow * 1e-12:.4f} rad/ps/A a node more with {decay * 1e9:.0f} ns "
+    log(f"qvco noise: a dc step into the tank nodes moves the frequency by {fast * 1e-12:.4f} rad/ps/A at "
+        f"once, then {slow * 1e-12:.4f} rad/ps/A a node more with {decay * 1e9:.0f} ns"
+        f"{' (taken from the earlier run)' if light else ''} "
         f"(fit error {error * 1e3:.4f} mrad, {time.monotonic() - began:.0f} s)")
 
     # steps
@@ -543,9 +574,14 @@ def measure_isf(corner, code, vctrl, opened, brought, began):
     except FitError as error:
         raise BenchError(f"kicked run: {error}") from None
     gamma = steps / charges
-    log(f"qvco noise: {count} kicks, half kick gives {steps[1] / steps[0]:.3f} of the full step, "
-        f"largest fit error {np.max(errors) * 1e3:.4f} mrad ({time.monotonic() - began:.0f} s)")
-    linearity = check_linearity(steps[0], steps[1])
+    if light:
+        linearity = float("nan")
+        log(f"qvco noise: {count} kicks, largest fit error {np.max(errors) * 1e3:.4f} mrad "
+            f"({time.monotonic() - began:.0f} s)")
+    else:
+        log(f"qvco noise: {count} kicks, half kick gives {steps[1] / steps[0]:.3f} of the full step, "
+            f"largest fit error {np.max(errors) * 1e3:.4f} mrad ({time.monotonic() - began:.0f} s)")
+        linearity = check_linearity(steps[0], steps[1])
 
     # isf
     isf, rms, dc = {}, {}, {}
@@ -554,7 +590,7 @@ def measure_isf(corner, code, vctrl, opened, brought, began):
     for node in NODES:
         chosen = full & (nodes == node)
         try:
-            isf[node] = fit_isf(theta[chosen], gamma[chosen])
+            isf[node] = fit_isf(theta[chosen], gamma[chosen], LIGHT_HARMONICS if light else HARMONICS)
         except FitError as error:
             raise BenchError(f"ISF of {node}: {error}") from None
         rms[node], dc[node] = isf_rms(isf[node]), float(isf[node][0])
@@ -579,7 +615,12 @@ def measure_isf(corner, code, vctrl, opened, brought, began):
                 nodes=nodes, bias=bias, weights=weights, fast=fast, slow=slow, decay=decay)
 
 
-def qvco_phase_noise(corner, code, vctrl, offsets):
+def shared_device(name):
+    """Whether a noise generator's device belongs to the bias_cgm instance that the other blocks share."""
+    return re.search(r"[._]xbias[._]", name) is not None
+
+
+def qvco_phase_noise(corner, code, vctrl, offsets, decay=None):
     offsets = np.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or offsets.size < 1 or np.any(~np.isfinite(offsets)) or np.any(offsets <= 0):
         raise BenchError("offsets must be positive frequencies")
@@ -588,11 +629,12 @@ def qvco_phase_noise(corner, code, vctrl, offsets):
     code = int(code)
     began = time.monotonic()
     opened, brought = open_qvco(corner)
-    sensitivity = measure_isf(corner, code, vctrl, opened, brought, began)
+    sensitivity = measure_isf(corner, code, vctrl, opened, brought, began, decay)
     noise = device_noise(corner, code, vctrl, opened, brought, sensitivity, offsets)
     log(f"qvco noise: done in {time.monotonic() - began:.0f} s")
-    return {"offsets": offsets, "s_phi": noise["white"] + noise["flicker"], "s_white": noise["white"],
-            "s_flicker": noise["flicker"], "s_flicker_isf_only": noise["flicker_fast"],
+    return {"offsets": offsets, "s_phi": noise["white"] + noise["flicker"] + noise["baseband"],
+            "s_white": noise["white"], "s_flicker": noise["flicker"], "s_baseband": noise["baseband"],
+            "s_shared": noise["shared"], "s_flicker_isf_only": noise["flicker_fast"],
             "frequency": sensitivity["frequency"], "isf_rms": sensitivity["rms"], "isf_dc": sensitivity["dc"],
             "linearity": sensitivity["linearity"], "kick_phase": sensitivity["theta"],
             "kick_isf": sensitivity["gamma"], "kick_node": sensitivity["nodes"], "white_psd": noise["psd"],
@@ -636,39 +678,63 @@ def device_noise(corner, code, vctrl, opened, brought, sensitivity, offsets):
     for device, value in top:
         log(f"qvco noise: white share {100 * value / total:5.1f} % {device}")
 
-    # flicker
-    coherent, levels = [], []
+    # slow path
+    # flicker and white generators alike reach the phase at low offsets through the ISF mean and the slow mode
+    coherent = {}
     for flicker in FLICKER_FREQUENCIES:
         tag = f"{flicker:g}"
-        collected = {}
-        for phase in range(PHASES):
-            for p_node, n_node in (NODES[:2], NODES[2:]):
-                parts = [generator_parts(blocks.get((phase, f"{output} {tag}"), {}), flicker_only=True)
-                         for output in (f"out_{p_node}", f"out_{n_node}", f"pair_{p_node}")]
-                if not all(parts):
-                    raise BenchError(f"no flicker noise printed at phase {phase}, {p_node}, {tag} Hz")
-                for device in parts[0]:
-                    entry = collected.setdefault((device, p_node), np.zeros((3, PHASES)))
-                    entry[:, phase] = [part.get(device, 0.0) for part in parts]
-        devices = {}
-        ones = np.ones(PHASES)
-        for device in {device for device, _ in collected}:
-            through_isf, through_slow = 0.0, 0.0
-            for p_node, n_node in (NODES[:2], NODES[2:]):
-                if (device, p_node) in collected:
-                    s_p, s_n, s_sum = collected[(device, p_node)]
-                    through_isf += flicker_mean(weights[p_node], weights[n_node], s_p, s_n, s_sum)
-                    through_slow += flicker_mean(ones, ones, s_p, s_n, s_sum)
-            devices[device] = (through_isf, through_slow)
-        coherent.append(devices)
-        levels.append(sum(value ** 2 for value, _ in devices.values()))
+        for kind in ("flicker", "white"):
+            collected = {}
+            for phase in range(PHASES):
+                for p_node, n_node in (NODES[:2], NODES[2:]):
+                    parts = [generator_parts(blocks.get((phase, f"{output} {tag}"), {}), kind)
+                             for output in (f"out_{p_node}", f"out_{n_node}", f"pair_{p_node}")]
+                    if not all(parts):
+                        raise BenchError(f"no {kind} noise printed at phase {phase}, {p_node}, {tag} Hz")
+                    for device in parts[0]:
+                        entry = collected.setdefault((device, p_node), np.zeros((3, PHASES)))
+                        entry[:, phase] = [part.get(device, 0.0) for part in parts]
+            devices = {}
+            ones = np.ones(PHASES)
+            for device in {device for device, _ in collected}:
+                through_isf, through_slow = 0.0, 0.0
+                for p_node, n_node in (NODES[:2], NODES[2:]):
+                    if (device, p_node) in collected:
+                        s_p, s_n, s_sum = collected[(device, p_node)]
+                        through_isf += flicker_mean(weights[p_node], weights[n_node], s_p, s_n, s_sum)
+                        through_slow += flicker_mean(ones, ones, s_p, s_n, s_sum)
+                devices[device] = (through_isf, through_slow)
+            coherent[(kind, flicker)] = devices
+    levels = [sum(value ** 2 for value, _ in coherent[("flicker", flicker)].values())
+              for flicker in FLICKER_FREQUENCIES]
     shape = power_law(FLICKER_FREQUENCIES, levels, offsets) / levels[0]
     gain = slow_gain(offsets, sensitivity["slow"], sensitivity["decay"])
-    fast_only = sum(value ** 2 for value, _ in coherent[0].values())
-    with_slow = sum(np.abs(value + gain * extra) ** 2 for value, extra in coherent[0].values())
-    s_flicker = with_slow * shape / (2 * math.pi * offsets) ** 2
-    s_flicker_fast = fast_only * shape / (2 * math.pi * offsets) ** 2
-    for device, (value, _) in sorted(coherent[0].items(), key=lambda item: -item[1][0] ** 2)[:4]:
+    radian = (2 * math.pi * offsets) ** 2
+
+    def through(devices, chosen=None):
+        return slow_path(devices, gain, chosen)
+
+    flicker_devices = coherent[("flicker", FLICKER_FREQUENCIES[0])]
+    baseband_devices = coherent[("white", FLICKER_FREQUENCIES[-1])]
+    fast_only = sum(value ** 2 for value, _ in flicker_devices.values())
+    s_flicker = through(flicker_devices) * shape / radian
+    s_flicker_fast = fast_only * shape / radian
+    s_baseband = through(baseband_devices) / radian
+    for device, (value, _) in sorted(flicker_devices.items(), key=lambda item: -item[1][0] ** 2)[:4]:
         log(f"qvco noise: flicker share {100 * value ** 2 / fast_only:5.1f} % {device}")
-    return {"white": s_white, "flicker": s_flicker, "flicker_fast": s_flicker_fast, "psd": white,
+    lower = sum(value ** 2 for value, _ in coherent[("white", FLICKER_FREQUENCIES[0])].values())
+    upper = sum(value ** 2 for value, _ in baseband_devices.values())
+    log(f"qvco noise: white generators through the ISF mean {lower:.3e} at {FLICKER_FREQUENCIES[0]:g} Hz and "
+        f"{upper:.3e} at {FLICKER_FREQUENCIES[-1]:g} Hz, the latter taken")
+    index = int(np.argmin(np.abs(offsets - 1e6)))
+    log(f"qvco noise: L at {offsets[index] / 1e6:.3f} MHz, white {10 * math.log10(s_white[index] / 2):.1f}, "
+        f"flicker {10 * math.log10(s_flicker[index] / 2):.1f}, "
+        f"white at low frequency {10 * math.log10(s_baseband[index] / 2):.1f} dBc/Hz")
+
+    # bias_cgm part
+    bias_white = sum(value for device, value in contributors.items() if shared_device(device))
+    s_shared = (bias_white / radian + through(flicker_devices, shared_device) * shape / radian
+                + through(baseband_devices, shared_device) / radian)
+    return {"white": s_white, "flicker": s_flicker, "baseband": s_baseband, "shared": s_shared,
+            "flicker_fast": s_flicker_fast, "psd": white,
             "shares": {device: value / total for device, value in top}}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output phase noise of the locked loop by source, from the noise.csv of a model bench run."""
+"""Output phase noise of the locked loop by source, from the noise.csv of a noise bench run."""
 
 import argparse
 import sys
@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model_fit import FitError  # noqa: E402
 
 CURVES = (("pump_dbc_hz", "pump"), ("filter_dbc_hz", "filter resistors"), ("qvco_dbc_hz", "QVCO"),
-          ("divider_dbc_hz", "divider"), ("refbuf_dbc_hz", "reference buffer"), ("total_dbc_hz", "total"))
+          ("divider_dbc_hz", "divider"), ("refbuf_dbc_hz", "reference buffer"), ("pfd_dbc_hz", "detector"),
+          ("bias_dbc_hz", "bias_cgm, shared"), ("total_dbc_hz", "total"))
 
 
 def read_noise(path):

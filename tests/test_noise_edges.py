@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from bench_run import BenchError  # noqa: E402
 from model_fit import crossings  # noqa: E402
 from noise_edges import (DIVIDER_KICK_PERIODS, DIVIDER_LINKS, PERIOD, bias_sensitivity,  # noqa: E402
-                         coherent_weight, edge_shift, phase_density, read_run, schedule, split_spectrum,
-                         trace_chain, white_floor, white_variance)
+                         charge_time, coherent_weight, edge_shift, node_timing, phase_density, pulse_width,
+                         read_run, schedule, split_spectrum, trace_chain, transition_windows, white_floor,
+                         white_variance)
 
 CAPACITANCE = 20e-15
 SLEW = 1.8 / 60e-12
@@ -210,3 +211,52 @@ def test_garbled_run_file_fails(tmp_path, text):
     (tmp_path / "divider_kicked.dat").write_text(text)
     with pytest.raises(BenchError):
         read_run(SimpleNamespace(folder=tmp_path), "divider_kicked.dat")
+
+
+# detector
+
+def test_pulse_width_takes_the_next_end():
+    assert pulse_width([1.0, 5.0], [0.5, 1.25, 5.5]) == pytest.approx([0.25, 0.5])
+    with pytest.raises(BenchError):
+        pulse_width([1.0, 5.0], [1.25])
+
+
+def test_charge_time_is_the_up_source_on_time_less_the_down_source_on_time():
+    # upb low from 0 to 340 ps, dn high from 150 to 340 ps
+    base = charge_time([0.0], [340e-12], [150e-12], [340e-12])[0]
+    assert base == pytest.approx(150e-12)
+    # a later fb edge is the same as an earlier reference, and both end with the reset
+    later = charge_time([0.0], [350e-12], [160e-12], [350e-12])[0]
+    assert later - base == pytest.approx(10e-12)
+    earlier_up_end = charge_time([0.0], [335e-12], [150e-12], [340e-12])[0]
+    assert earlier_up_end - base == pytest.approx(-5e-12)
+    earlier_dn_end = charge_time([0.0], [340e-12], [150e-12], [335e-12])[0]
+    assert earlier_dn_end - base == pytest.approx(5e-12)
+
+
+def test_transition_windows_cover_each_full_swing():
+    time = np.linspace(0, 1e-9, 100001)
+    wave = ramp(time, 300e-12) - ramp(time, 600e-12)
+    windows = transition_windows(time, wave, 1.8, 0.0, 1e-9)
+    rise = 300e-12 - 0.8 * 1.8 / SLEW / 2
+    assert len(windows) == 2
+    assert windows[0] == pytest.approx((rise - 10e-12, rise + 0.8 * 1.8 / SLEW + 5e-12), abs=0.1e-12)
+    assert windows[1][0] == pytest.approx(windows[0][0] + 300e-12, abs=0.1e-12)
+    assert transition_windows(time, 0.4 * wave, 1.8, 0.0, 1e-9) == []
+
+
+def test_node_timing_adds_white_in_power_and_slow_in_amplitude_across_windows():
+    grid = np.linspace(0, 10e-12, 11)
+    frequency = np.array([1e4, 1e5])
+    slow = np.column_stack([np.full(11, 4e-18), np.full(11, 1e-18)])
+    noise = {0: (grid, np.full(11, 1e-22), slow), 1: (grid + 100e-12, np.full(11, 1e-22), slow)}
+    same = {0: np.column_stack([grid, np.full(11, 1e3)]), 1: np.column_stack([grid + 100e-12, np.full(11, 1e3)])}
+    opposite = {0: same[0], 1: np.column_stack([grid + 100e-12, np.full(11, -1e3)])}
+    variance, timing = node_timing(same, noise, frequency)
+    assert variance == pytest.approx(2 * white_variance(grid, np.full(11, 1e3), np.full(11, 1e-22)))
+    single = coherent_weight(grid, np.full(11, 1e3), np.full(11, 4e-18))
+    assert timing[0] == pytest.approx((2 * single) ** 2)
+    assert timing[1] == pytest.approx((2 * single / 2) ** 2)
+    variance_opposite, timing_opposite = node_timing(opposite, noise, frequency)
+    assert variance_opposite == pytest.approx(variance)
+    assert timing_opposite == pytest.approx([0.0, 0.0], abs=1e-60)

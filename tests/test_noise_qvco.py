@@ -156,13 +156,51 @@ def test_power_law():
 
 # noise results
 
+def test_generator_parts_by_kind():
+    block = {"onoise_spectrum": 5.0, "onoise.m.x1.mtail": 5.0, "onoise.m.x1.mtail.id": 3.0,
+             "onoise.m.x1.mtail.1overf": 4.0}
+    assert noise_qvco.generator_parts(block, "white") == {"onoise.m.x1.mtail": 9.0}
+    assert noise_qvco.generator_parts(block, "flicker") == {"onoise.m.x1.mtail": 16.0}
+    with pytest.raises(BenchError):
+        noise_qvco.generator_parts(block, "thermal")
+
+
+def test_shared_devices_are_those_of_the_bias():
+    assert noise_qvco.shared_device("onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8")
+    assert noise_qvco.shared_device("onoise_r.xbias.xr1.rbody")
+    assert not noise_qvco.shared_device("onoise.m.xvco.xi.xmtail.msky130_fd_pr__nfet_01v8")
+    assert not noise_qvco.shared_device("onoise.m.xbiasing.xm1.msky130_fd_pr__nfet_01v8")
+
+
+def test_slow_path_adds_the_isf_mean_and_the_slow_mode_of_each_device():
+    # one device through the ISF mean alone, one through both with opposite signs
+    devices = {"a": (3.0, 0.0), "b": (2.0, 1.0)}
+    gain = np.array([0.0, -2.0, 1j])
+    assert noise_qvco.slow_path(devices, gain) == pytest.approx([13.0, 9.0, 14.0])
+    assert noise_qvco.slow_path(devices, gain, lambda device: device == "b") == pytest.approx([4.0, 0.0, 5.0])
+    assert noise_qvco.slow_path({}, gain) == pytest.approx([0.0, 0.0, 0.0])
+
+
+def test_light_kick_plan_has_three_kicks_a_node_and_no_half_kick():
+    rising = np.arange(0, 200e-9, PERIOD)
+    full = noise_qvco.kick_schedule(rising, PERIOD)
+    light = noise_qvco.kick_schedule(rising, PERIOD, noise_qvco.LIGHT_KICKS_PER_NODE, False)
+    assert len(full) == 25 and full[1][2] == pytest.approx(noise_qvco.KICK_CHARGE / 2)
+    assert len(light) == 12
+    assert all(charge == noise_qvco.KICK_CHARGE for _, _, charge in light)
+    for node in noise_qvco.NODES:
+        starts = np.array([start for start, name, _ in light if name == node])
+        phases = np.sort(((starts - rising[0]) / PERIOD) % 1)
+        assert np.diff(phases) == pytest.approx([1 / 3, 1 / 3], abs=0.01)
+
+
 def test_generator_parts_by_device():
     block = {"frequency": 1e5, "onoise_spectrum": 5.0, "inoise_spectrum": 1.0,
              "onoise.m.x1.mnfet": 5.0, "onoise.m.x1.mnfet.id": 3.0, "onoise.m.x1.mnfet.1overf": 4.0,
              "onoise_r.x2.rbody": 1.0, "onoise_r.x2.rbody_thermal": 1.0, "onoise_r.x2.rbody_1overf": 0.0}
     assert noise_qvco.generator_parts(block) == {"onoise.m.x1.mnfet": 25.0, "onoise_r.x2.rbody": 1.0}
-    assert noise_qvco.generator_parts(block, flicker_only=True) == {"onoise.m.x1.mnfet": 16.0,
-                                                                     "onoise_r.x2.rbody": 0.0}
+    assert noise_qvco.generator_parts(block, "flicker") == {"onoise.m.x1.mnfet": 16.0,
+                                                             "onoise_r.x2.rbody": 0.0}
 
 
 def test_nan_only_for_switch_channel():
@@ -256,11 +294,28 @@ def test_result_adds_white_and_flicker(monkeypatch):
     sensitivity = dict(frequency=4e9, rms={}, dc={}, linearity=0.5, theta=[], gamma=[], nodes=[], fast=-1.0,
                        slow=2.0, decay=5e-8)
     noise = dict(white=np.array([1e-12, 1e-14]), flicker=np.array([3e-12, 3e-15]),
+                 baseband=np.array([2e-12, 2e-14]), shared=np.array([1e-12, 1e-15]),
                  flicker_fast=np.array([1e-12, 1e-15]), psd=np.ones(12), shares={})
     monkeypatch.setattr(noise_qvco, "open_qvco", lambda corner: ("", []))
     monkeypatch.setattr(noise_qvco, "measure_isf", lambda *arguments: sensitivity)
     monkeypatch.setattr(noise_qvco, "device_noise", lambda *arguments: noise)
     result = noise_qvco.qvco_phase_noise(None, 2, 0.9, offsets)
-    assert result["s_phi"] == pytest.approx([4e-12, 1.3e-14])
+    assert result["s_phi"] == pytest.approx([6e-12, 3.3e-14])
+    assert result["s_shared"] == pytest.approx([1e-12, 1e-15])
     assert result["frequency"] == 4e9
     assert result["offsets"] is offsets or np.array_equal(result["offsets"], offsets)
+
+
+def test_pushing_fit_with_a_given_time_constant():
+    time = np.arange(0, 70e-9, 125e-12)
+    start, decay = 20e-9, 70e-9
+    elapsed = np.clip(time - start, 0, None)
+    shift = -4e5 * elapsed + 9e5 * (elapsed - decay * (1 - np.exp(-elapsed / decay)))
+    fast, slow, found, error = noise_qvco.pushing_fit(time, shift, start, [decay])
+    assert fast == pytest.approx(-4e5, rel=1e-3)
+    assert slow == pytest.approx(9e5, rel=1e-3)
+    assert found == decay
+    # a time constant half the true one leaves a worse fit and a different slow shift
+    fast, slow, _, worse = noise_qvco.pushing_fit(time, shift, start, [decay / 2])
+    assert worse > 100 * max(error, 1e-12)
+    assert slow != pytest.approx(9e5, rel=0.1)

@@ -1,6 +1,6 @@
 # Divider and reference edge noise
 
-The timing noise that the feedback divider adds to fb, and that refbuf adds to ref_buf, is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so `scripts/noise_edges.py` measures how far the edge at the phase detector moves for a charge injected into each node on its path, and takes the noise current of those nodes from .noise at bias points frozen along their transitions. `divider_phase_noise(corner, offsets)` and `refbuf_phase_noise(corner, offsets)` return the one-sided phase density `s_phi` (rad^2/Hz) of the 125 MHz rising edge of fb and of ref_buf, the rms jitter per edge of the white part (`jitter_s`) and the terms of each node. The model bench multiplies them by N^2 |T|^2 of the loop.
+The timing noise that the feedback divider adds to fb, and that refbuf adds to ref_buf, and the detector's own noise on the pump's charge time are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so `scripts/noise_edges.py` measures how far the edge at the phase detector moves for a charge injected into each node on its path, and takes the noise current of those nodes from .noise at bias points frozen along their transitions. `divider_phase_noise(corner, offsets)` and `refbuf_phase_noise(corner, offsets)` return the one-sided phase density `s_phi` (rad^2/Hz) of the 125 MHz rising edge of fb and of ref_buf, the rms jitter per edge of the white part (`jitter_s`) and the terms of each node. `pfd_phase_noise(corner, offsets)` returns the same figures for pfd_tspc (section Detector). The divider's answer also holds `s_shared`, the part that comes through vbn from bias_cgm. Bench `noise` multiplies them by N^2 |T|^2 of the loop.
 
 ## Edge path
 
@@ -98,3 +98,23 @@ div2_cml leads at both corners, and within tspc_div16 the last flop (c4, n42 and
 - The memory of the AC-coupled input of cml2cmos adds about 5 % to the variance of the links ahead of it, which is left out.
 - The 50 ohm source belongs to the reference. Its noise is held apart and returned as `source_jitter_s`, outside `s_phi`.
 - The loads of fb (10 fF and tspc_div2) and of ref_buf (the detector) add no noise of their own.
+
+## Detector
+
+pfd_tspc sets how long the pump's sources flow. The up source flows while upb is low and the down source while dn is high, so the figure that matters is the charge time, the width of the upb pulse less the width of the dn pulse in each cycle. A shift of either rising edge changes it one for one, as a shift of the input edge would, while a shift of the shared reset moves both falling edges and cancels. The noise on the charge time is therefore the detector's noise referred to a reference edge, and it passes through N^2 |T|^2 like the reference buffer.
+
+The bench drives ref and fb through 1 kohm from pulses with 60 ps edges at 1 GHz, fb 80 ps after ref so that dn launches the reset, with the pump and bias_cgm as the load and the pump output held at vdd/2. The period is shorter than the loop's 8 ns only to keep the kicked run short. The detector's nodes are all at rest long before the next edge, and dn rises 84 ps after upb falls and stays high for 188 ps at ss, as in the loop.
+
+| Item | Value |
+|---|---|
+| nodes kicked and held | the 25 nets of pfd_tspc, outputs included |
+| kick window | each full swing of the net in one settled cycle, from 10 % of the swing less 10 ps to 90 % plus 5 ps |
+| nets inside a stack (stack, tail and reset stack nodes) | kicked over the swings of the net that the stack drives |
+| kicks | 4 a window, 0.3 fC (1 fC on up, upb, dn and dnb), one a cycle in a fixed random order |
+| time step | 10 ps maximum, method=trap |
+| bias points | 8 along each window, every net and both inputs held |
+
+Each kick is read as the change of the charge time of its cycle against the unkicked run's settled cycle, which also removes a drift common to all four edges. The white variance adds over nets and windows as for the edges above. The slow part of one net is the same current in all of its windows, so the windows' weights add with their signs before they are squared. Nets are added as uncorrelated.
+
+A development run with a 4 ps step and 5 kicks a window gave 435 fs rms a cycle for the white part at ss, against 413 fs with the settings in the table, which take 54 s in place of 143 s. The dynamic nodes hold_up and hold_dn have the largest peak sensitivity (18 ps/fC) over a narrow window, and their terms (20 to 60 fs) moved most between the two runs. The input devices' noise on ref and fb is held and not counted, and the load of the pump adds no noise of its own here, since the pump's noise is a source of its own in the budget.
+
