@@ -56,7 +56,7 @@ NOISE_RUN := build/signoff/cadquadclock.sim.noise/spec/noise
 
 noise-plot: deps netlists layout
 	signoff sim signoff/cadquadclock.toml noise --corner ss
-	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/ss/noise.csv --out doc/phase_noise.png --run 'bench noise at ss'
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/ss/noise.csv --out doc/phase_noise.png --run 'bench noise at ss, worst of three control voltages'
 
 # the jitter rows run at ss alone, so the tt and ff figures of the datasheet come from here
 noise-corners: deps netlists layout

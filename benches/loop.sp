@@ -37,7 +37,7 @@ let tstart = tfirst - 900p
 alterparam tref = $&tstart
 reset
 save v(ref_buf) v(xip.fb) v(xip.vctrl) v(xip.vc1) v(vdd)
-tran 5p 1.1u 0 5p
+tran 5p 1.3u 0 5p
 if abs(v(xip.vctrl)[0] - $vctrl_preset) gt 1m
   echo "error: the operating point dropped the preset"
   quit 1

@@ -116,6 +116,14 @@ def stage_delay(input_edges, output_edges, skip=2):
     return float(np.mean(output_edges - input_edges[index]))
 
 
+def divide_ratio(edges, frequency):
+    """Input cycles between output edges, the first interval left out as the start."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 3:
+        raise FitError(f"{edges.size} output edges, need three")
+    return float(np.median(np.diff(edges)[1:])) * frequency
+
+
 def divider_delay(residue, period, other_residue, other_period, longest=2.5e-9):
     """Delay that leaves both residues, each measured modulo its own input period.
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench_run import BenchError, Corner, log, ngspice, printed, table  # noqa: E402
 from model_fit import (FitError, all_crossings, closed_loop_bandwidth, crossings, cycle_frequency,  # noqa: E402
-                       cycle_means, divider_delay, evaluate, first_after, fit_polynomial, fit_tuning, local_fit,
+                       cycle_means, divide_ratio, divider_delay, evaluate, first_after, fit_polynomial, fit_tuning, local_fit,
                        phase_margin, ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
 from noise_budget import lock_point, noise_bench  # noqa: E402
 
@@ -283,7 +283,8 @@ wrdata divider.dat tank tank2 feedback feedback2 logic
         edges = crossings(time, wave.column(feedback), 0.5, True)
         if edges.size < 3:
             raise BenchError(f"the divider on the {frequency / 1e9:.2f} GHz tank gave {edges.size} feedback edges")
-        ratio = float(np.median(np.diff(edges))) * frequency
+        # the divider starts slowly at ss and -40 C
+        ratio = divide_ratio(edges, frequency)
         if abs(ratio - NDIV) > 0.1:
             raise BenchError(f"the divider divides the {frequency / 1e9:.2f} GHz tank by {ratio:.2f}")
         residues.append(stage_delay(crossings(time, wave.column(tank), 0.0, True), edges, 1))
@@ -721,7 +722,8 @@ def noise_run(corner):
     blocks = measure_blocks(corner)
     parameters, _ = fit_model(corner, blocks)
     code = blocks["centre"]
-    noise_bench(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN)
+    noise_bench(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN,
+                (WINDOW_EDGE, corner.vdd - WINDOW_EDGE))
 
 
 BENCHES = {"model": model_bench, "settle": settle_bench, "noise": noise_run}

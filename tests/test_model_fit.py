@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from model_fit import (FitError, closed_loop_bandwidth, crossings, cycle_frequency, cycle_means, divider_delay,  # noqa: E402
+from model_fit import (FitError, closed_loop_bandwidth, crossings, cycle_frequency, cycle_means, divide_ratio,
+                       divider_delay,  # noqa: E402
                        fit_polynomial, fit_tuning, first_after, local_fit, phase_margin, ramp_capacitance,
                        read_table, response_error_pct, stage_delay, tuning_frequency, worst)
 
@@ -284,3 +285,22 @@ def test_local_fit_slope_and_value():
     assert slope == pytest.approx(300e6 - 80e6, rel=1e-6)
     with pytest.raises(FitError):
         local_fit(x, x, 3.0, 0.1)
+
+
+def test_divide_ratio_leaves_out_the_start():
+    frequency = 3.68e9
+    edges = 1e-9 + np.array([0.0, 32.45, 64.45, 96.45]) / frequency
+    assert divide_ratio(edges, frequency) == pytest.approx(32.0, abs=1e-9)
+    assert divide_ratio(edges[::-1], frequency) == pytest.approx(32.0, abs=1e-9)
+
+
+def test_divide_ratio_sees_a_halved_count():
+    frequency = 4e9
+    edges = np.arange(4) * 16 / frequency
+    assert divide_ratio(edges, frequency) == pytest.approx(16.0)
+    assert divide_ratio(edges * 2, frequency) == pytest.approx(32.0)
+
+
+def test_divide_ratio_needs_three_edges():
+    with pytest.raises(FitError):
+        divide_ratio([0.0, 8e-9], 4e9)
