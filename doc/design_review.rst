@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
 corner and recomputing its budgets. Every fault below was shown with a failing case, and the plan was
-fixed without easing a requirement. A second review of the plan added rows 9 and 10, and a review of the
-built loop rows 11 and 12. Where the part that a finding concerns is not built yet, the covering row
+fixed without easing a requirement. A second review of the plan added rows 9 and 10, a review of the
+built loop rows 11 and 12, and a review of the logic, the noise budget and the filter rows 13 to 17. Where the part that a finding concerns is not built yet, the covering row
 stands in ``signoff/pending`` and the last column says so.
 
 .. list-table::
@@ -29,7 +29,7 @@ stands in ``signoff/pending`` and the last column says so.
        ``phase_margin``), and bench ``settle`` compares the model with the transistor filter and pump
        (row ``model_agreement``). The filter was later resized to R1 6.5 kohm, C1 84 pF, C2 0.88 pF and
        R3 1.2 kohm for the QVCO's gain at the window edges (note "Filter: phase margin over the control
-       window").
+       window"), and then to R1 3.9 kohm and C1 168 pF for the loop bandwidth (row 17).
    * - 2
      - The constant-gm bias makes Icp go as 1/(mu R^2), so Icp R1 C1 follows the passive corners.
        At ss and 125 C the crossover moves to 2.7 times nominal and the first filter had 45 to 48 degrees
@@ -126,9 +126,10 @@ stands in ``signoff/pending`` and the last column says so.
      - The noise budget in its own bench ``noise``, run at ss. The loop decks and bench ``quad`` hold the
        monitor's swap cells alone, with its powered-down core left out and its current printed by bench
        ``qmon``. The two configurations run side by side. A two-section monitor filter with a hold.
-     - The elapsed time that ``.ci/run`` prints at every landing (2,610 s on a clean clone of commit
-       d66c148 with nothing else running); rows ``qmon_read`` and
-       ``qmon_read_mismatch`` (both met).
+     - The elapsed time that ``.ci/run`` prints at every landing (2,465 s on a clean clone of commit
+       37db952 with nothing else running; 7,222 s for commit bae07db, the same design, on a machine that
+       ran the transistor decks three times slower, note "CI: run time on a slower machine"); rows
+       ``qmon_read`` and ``qmon_read_mismatch`` (both met).
    * - 12
      - At the ss sign-off corner the clock outputs swing 0.27 to 1.33 V on 1.71 V, and at ss, -40 C and
        1.71 V cml2cmos and clkbuf give no output, because their self-biased inverters need Vthn + abs(Vthp)
@@ -140,11 +141,57 @@ stands in ``signoff/pending`` and the last column says so.
      - Row ``clock_swing`` (bench ``quad``, at least 90 % of vdd at every corner): 102.7, 95.5 and 103.8 %
        at tt, ss and ff, and 92.5 to 103.9 % at the four crossings, where cml2cmos now divides
        (document "Corner crossings").
+   * - 13
+     - The band search took any trial window as valid. A reference that started inside the first trial
+       counted 224 edges, read as fast, and the loop closed on band 5 where band 1 was nearest. A pause of a
+       few microseconds inside the last trial gave band 4 where band 2 was nearest. With relock clear the
+       loop then never locked.
+     - loop fails to lock
+     - A trial counts only if its eight parts of 16 clk_logic cycles count within 2 edges of each other
+       and the window at least 200 edges. Otherwise it is repeated on the same band.
+     - Logic bench cases ``partial_first_trial`` and ``partial_last_trial`` (row ``logic_bench``).
+   * - 14
+     - The eight-window lock time-out was armed again at every loss of lock, and the cal_fail it set never
+       cleared, because lock was never declared while cal_fail was set. After a 20 us reference gap the loop
+       counted 256 on its band while lock stayed low until reset.
+     - wrong status
+     - The time-out runs only from the band choice or entering manual to the first lock, and a later lock
+       clears its cal_fail. A band out of reach is a cause of its own, which alone bars lock. Register 0xD
+       gives the cause.
+     - Logic bench cases ``reference_gap``, ``reg_clk_50mhz`` (the dead VCO with the watchdog at its
+       thinnest margin), ``two_window_lock``, ``one_window_loss`` and ``running_sum_loss``.
+   * - 15
+     - The logic held 589 flip-flops against about 300 planned, the eight trial counts three times over,
+       and its power was set by the flip-flops' clock pins, not by their activity.
+     - power
+     - Only the counts of r and r+1 are kept, the status word is 60 bits and copied when it changes, and
+       eight rarely changing banks run behind the kit's clock gate.
+     - Bench ``flow`` prints ``cells``, ``flip_flops``, ``power_slow_mw`` and ``power_fast_mw``: 428
+       flip-flops, 1.9 and 2.8 mW at default activity. The plan's 0.3 mW is not met.
+   * - 16
+     - The noise budget weighted the pump's slow noise by the reset pulse's duty and not its square, left
+       out the QVCO's white noise at low offsets and the detector's own noise, took the QVCO at one control
+       voltage, and added the shared bias cell's parts in power.
+     - ``jitter`` unsafe in both directions
+     - The pump is weighted by the sinc squared sum, every QVCO generator is taken, the detector is counted
+       by the edge method, the budget runs at both ends of the control window as well as the lock point,
+       and the bias cell's parts are added in amplitude.
+     - Rows ``jitter`` and ``jitter_stretch`` (bench ``noise`` at ss, the worst of the three points), and
+       the tests of ``scripts/noise_budget.py``, ``noise_qvco.py`` and ``noise_edges.py``.
+   * - 17
+     - With the QVCO's gain raised for band reach at -40 C, the loop gain crossed unity at 3.06 MHz at tt,
+       above the 2.5 MHz allowed.
+     - blocks ``loop_bandwidth``
+     - R1 3.9 kohm and C1 168 pF, for 2.0 MHz at tt with at least 55 degrees of margin over the window.
+       The narrower loop settles with a slow tail, so bench ``loop`` runs 1.3 us.
+     - Rows ``loop_bandwidth``, ``phase_margin`` (also at the four crossings, 51.4 degrees at worst), ``lock``
+       and ``model_agreement`` (note "Filter: loop bandwidth").
 
 The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
-range at ss, and found them sound. Rows now cover all three. Bench ``model`` estimates the jitter from
-simulated sensitivities and device noise at each corner (row ``jitter``, 0.62 ps at ss, above the review's
-sum because the pump and the divider take more than their shares; note "Noise budget"). Bench ``pump``
+range at ss, and found them sound. Rows now cover all three. Bench ``noise`` estimates the jitter from
+simulated sensitivities and device noise at ss (row ``jitter``, 0.88 ps at the top of the control window,
+above the review's sum because the shared bias cell takes more than its share; row 16 and note "Noise
+budget"). Bench ``pump``
 measures the reference spur of the locked pump and filter with the QVCO's own gain (rows ``ref_spur`` and
 ``ref_spur_mismatch``, -75 dBc at worst against the review's -64 dBc, since the locked loop cancels the
 pump's mismatch charge with a few picoseconds of phase). Bench ``frontend`` drives the drawn and extracted

@@ -16,11 +16,11 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit d66c148 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-22. That run ended SIGNOFF OPEN, with row loop_bandwidth open in pending. The run before it, of commit d91bdb9, ended SIGNOFF FAIL because bench loop10 gave no value at ff, where the first feedback interval of the free-running start is about half a count; loop10 now starts its reference on a settled feedback edge (note "loop10: first feedback interval at ff"). "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit 37db952 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-23, which has the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. That run ended SIGNOFF PASS on both configurations in 2,465 s, with 32 of 32 spec items of the main configuration, the three planted faults and 569 tests passed ("Sign-off run time"). The release runs of commit 627e1b4 and the `.ci/run` of bae07db, both of the same design, gave the same figures. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock error, last ten cycles (ps), rows `lock_tt` and `lock` | 12.9 | 15.2 | 8.0 | at most 40 | `loop` | transistors |
+| lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 21.3 | 28.8 | 13.0 | at most 40 | `loop` | transistors |
 | phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
 | band code that the search in the run picks | 4 | 2 | 6 | | `loop` | transistors |
 | supply power, buffers loaded, monitor off (mW), row `power` | 28.7 | 24.6 | 32.8 | at most 36 at tt | `loop10` | transistors |
@@ -31,16 +31,16 @@ The figures below come from the `.ci/run` of commit d66c148 on a clean clone bes
 | smallest overlap of adjacent bands (MHz), row `band_overlap` | 157 | 112 | 182 | at least 0 | `qvco` | transistors |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 105.6 | 83.7 | 111.0 | at least 70 | `qvco` | transistors |
 | start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
-| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 57.8 | 52.7 | 57.4 | at least 50 | `model` | model fitted to the transistors |
-| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 3.06 (not met) | 3.72 | 2.59 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | 5.33 | 6.68 | 4.17 | | `model` | model fitted to the transistors |
-| integrated jitter, 10 kHz to 62.5 MHz (ps), rows `jitter` and stretch `jitter_stretch` | | 0.636 | | at most 1.5 at ss (stretch 1.2) | `noise` (run at ss alone) | model estimate |
-| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.1 | at most 10 | `model` | model |
-| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.1 | 1.1 | at most 10 | `model` | model |
+| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 69.9 | 68.3 | 55.8 | at least 50 | `model` | model fitted to the transistors |
+| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 2.00 | 2.47 | 1.67 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | 2.85 | 3.66 | 2.29 | | `model` | model fitted to the transistors |
+| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps), rows `jitter` and stretch `jitter_stretch` | | 0.876 | | at most 1.5 at ss (stretch 1.2) | `noise` (run at ss alone) | model estimate |
+| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
+| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.1 | 1.1 | 1.0 | at most 10 | `model` | model |
 | lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.5 | 13.2 | at most 20 | `model` | model |
-| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 6.2 | 7.8 | 6.8 | at most 20 | `settle` | transistors and model |
-| reference spur at 125 MHz (dBc), row `ref_spur` | -76.4 | -75.8 | -77.1 | at most -42 | `pump` | transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.4 | | | at most -42 | `pump` | transistors |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 5.7 | 5.7 | 5.8 | at most 20 | `settle` | transistors and model |
+| reference spur at 125 MHz (dBc), row `ref_spur` | -76.7 | -76.1 | -77.5 | at most -42 | `pump` | transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.8 | | | at most -42 | `pump` | transistors |
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.7 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
 | quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.53 | 1.77 | 1.40 | at most 6 | `quad` | transistors |
@@ -50,8 +50,8 @@ The figures below come from the `.ci/run` of commit d66c148 on a clean clone bes
 | monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 2.0 | | | at most 2.5 | `qmon` | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
-| worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 2.20 and 0.10 | | | at least 0 | `flow` | OpenROAD flow |
-| logic bench cases failed, of 21, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
+| worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 1.73 and 0.09 | | | at least 0 | `flow` | OpenROAD flow |
+| logic bench cases failed, of 28, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
 | logic outputs unknown after reset, row `logic_reset` | 0 | | | 0 | `logic` (Icarus) | RTL |
 
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The logic rows run once, without corners, because the logic runs in Verilator and the model. In the model's loss-of-lock runs the step or the stop comes 1 us after lock is first asserted and is flagged at the next window end; an event just after a window end would wait up to one window (2.05 us) longer.
@@ -65,6 +65,15 @@ The lock transient above is bench `loop` at tt, plotted by `scripts/plot_lock.py
 ![tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
 The tuning curves above are bench `qvco` at the three corners, plotted by `scripts/plot_tuning.py` from the ramps that the bench writes. `make tuning-plot` runs the bench again and remakes the plot.
+
+### Release run
+
+`signoff run signoff/cadquadclock.toml --release` and `signoff run signoff/cadquadclock_divider.toml --release` ran once each on 2026-12-23, side by side, on a clean clone of commit 627e1b4 beside the shared folder, on an eight-core machine with nothing else running. Both ended `SIGNOFF PASS`.
+
+- Main configuration, 41 minutes in all: lock 2 of 2 items, spec 32 of 32 items in 2,144 s, planted faults 3 of 3 in 293 s. Not applicable: logic, liberty, arcs and reference (no Liberty is given; the specification rows judge the IP), rebuilt (no view is listed) and goals (no goal has a bound). Its figures are the ones in the table above, the same as the `.ci/run` of bae07db, whose design it holds.
+- Divider configuration, about 6 minutes: lock, DRC, LVS and extraction of div_inbuf and div2_cml (2 of 2 items each), spec 2 of 2 in 246 s, planted fault 1 of 1. Not applicable: lef, rebuilt and goals.
+- Notes that the runs printed, which leave these out of the judgement: every cell but div_inbuf and div2_cml is simulated from its schematic netlist; in benches loop and loop10 an operating point converged only by ngspice's transient fallback (note "loop: preset dropped by the operating point"); the logic rows run in Verilator, Icarus and the model, and the flow rows at the standard-cell Liberty corners, apart from the transistor corners; the divider's spec run simulates no mismatch; DRC runs no antenna rules; extraction is capacitance only.
+- signoff/pending holds only the rows of the QVCO core's own configuration, which is not built yet, so neither release run had an open item of its own.
 
 ## Clock path
 
@@ -97,38 +106,37 @@ The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-plot`).
 
 ## Noise and reference spur
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `noise` measures the blocks and fits the loop as bench `model` does, then runs the noise budget (`scripts/noise_budget.py`) at the loop's lock point: the band nearest 4.000 GHz and the vctrl at which it runs there. The pump and filter come from .noise at the bias points of the reference cycle. The QVCO's phase noise comes from its impulse sensitivity function, measured with 25 charge kicks across one transient, and from .noise at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, and the reference buffer come from the same method applied to their edges (`scripts/noise_edges.py`). Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz. The notes "Noise budget", "QVCO phase noise from the impulse sensitivity function" and "Divider and reference edge noise" give the method and its approximations.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `noise` measures the blocks and fits the loop as bench `model` does, then runs the noise budget (`scripts/noise_budget.py`) in the band nearest 4.000 GHz at three control voltages: the lock point and both ends of the control window, 0.4 V from each rail. The worst of the three is `jitter_ps`. The pump and filter come from .noise at the bias points of the reference cycle, the pump weighted by the sum over its harmonics of the reset pulse's duty squared times sinc squared. The QVCO's phase noise comes from its impulse sensitivity function, measured with charge kicks across one transient, and from .noise of every generator, white and flicker, at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, the reference buffer and the detector come from the same method applied to their edges (`scripts/noise_edges.py`). One bias_cgm feeds the QVCO tails, the pump, the divider and the buffers, so its parts in each block are added in amplitude as one source, and the other sources add in power. Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz.
 
-| Source, rms jitter (fs) | tt | ss | ff |
+| Source, rms jitter at ss (fs) | vctrl 0.400 V | lock point, 0.916 V | 1.310 V |
 |---|---|---|---|
-| pump | 451 | 504 | 401 |
-| filter resistors | 89 | 110 | 72 |
-| QVCO | 255 | 221 | 416 |
-| divider, front end extracted | 225 | 300 | 137 |
-| reference buffer | 22 | 25 | 16 |
-| total, `jitter_ps` | 573 | 636 | 599 |
-| lock point: band, vctrl | 4, 1.027 V | 2, 0.883 V | 6, 0.976 V |
-| Icp, Kvco, control port | 370 uA, 259 MHz/V, 1.22 pF | 377 uA, 271 MHz/V, 1.14 pF | 370 uA, 229 MHz/V, 1.44 pF |
+| pump | 118 | 122 | 109 |
+| filter resistors | 107 | 111 | 95 |
+| QVCO | 134 | 112 | 111 |
+| divider, front end extracted | 220 | 232 | 208 |
+| reference buffer | 18 | 19 | 17 |
+| detector (pfd_tspc) | 135 | 142 | 128 |
+| bias_cgm, shared | 501 | 520 | 821 |
+| total | 601 | 620 | 876 (`jitter_ps`) |
+| free-running QVCO phase noise at 1 MHz (dBc/Hz) | -104.6 | -102.3 | -95.6 |
 
-The ss column is bench `noise` in the `.ci/run` of commit d91bdb9; the run of d66c148, on the same cells and noise decks, gave the same `jitter_ps` of 0.6363, and its source terms were not read again. Both runs have the rebuilt clock path and converter and the larger varactor section. The tt and ff columns and the lock-point rows are bench `model` in the `.ci/run` of commit 3ca13be, before those changes. All of it is an estimate from simulated sensitivities and device noise. The free-running QVCO's phase noise at 1 MHz, from the development runs recorded in the note "QVCO phase noise from the impulse sensitivity function", is -97.0 dBc/Hz at tt, -103.6 at ss and -89.4 at ff. The divider's white edge jitter is 647 fs at tt and 831 fs at ss an edge, most of it from div2_cml (note "Divider and reference edge noise").
+The table is bench `noise` at ss, `signoff sim` of 2026-12-22 on the resized filter (R1 4.71 kohm and C1 188 pF at ss), band 2, Icp 377 uA and Kvco 286 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter. At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias mirror's flicker noise through, which the narrower loop no longer suppresses below about 300 kHz. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method, each correction's old and new figure, and the approximations.
 
-The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -230.0 dB at ss (0.636 ps, 24.6 mW) in the `.ci/run` of commit d66c148. Bench `noise` runs at ss alone in sign-off, so there is no current figure at tt and ff.
-
-The pump sets the jitter at every corner. Its figure is an upper bound, because its slow noise is weighted by the reset pulse's duty rather than by its square (269 fs at ss when weighted by the square). The QVCO, whose swing is 0.69 V peak differential against the plan's 0.9 V, adds 216 fs at ss and does not set the jitter, so the swing was left as it is. Its phase noise below 1 MHz comes mostly from the flicker noise of the bias mirror in bias_cgm, which moves the tail current of both cores together. The clock buffers set the power: 15.8 mW of the 25.0 mW at tt, of which charging the four 120 fF loads at 4 GHz takes 6.2 mW and the self-biased input inverters most of the rest. The input inverters also set the tank load and the delay spread of the four buffers. Bench `quad` puts up to 3.4 degrees of the worst sample's 4.62 on the buffers, and doubling every buffer device halved that term at the cost of about 9.6 mW (note "quad: core and buffer mismatch above their budget lines"), so the buffers were left as they are.
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -227.2 dB at ss (0.876 ps, 24.6 mW). Bench `noise` runs at ss alone in sign-off, so there is no figure at tt and ff. The clock buffers set the power: 17.6 mW of the 28.9 mW at tt (datasheet, "Power by block").
 
 ![phase noise by source at ss](doc/phase_noise.png)
 
-The plot is bench `noise` at ss in `signoff sim` of 2026-12-21 (0.617 ps), drawn by `scripts/plot_noise.py`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
+The plot is the worst of the three control voltages of the same run, drawn by `scripts/plot_noise.py`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
 
 Bench `pump` measures the reference spur. It runs the QVCO at the corner to find the band nearest 4.000 GHz, the vctrl of 4.000 GHz, Kvco and the control port's capacitance there, then bias, refbuf, pfd_tspc, pump and filter on transistors with that capacitance on vctrl. The feedback edge comes from a source through 1 kohm and is moved until the pump's net charge a cycle is zero, which is where the locked loop sits. The spur is 20 log10(Kvco A / (2 f_ref)) for the 125 MHz component A of vctrl.
 
 | Corner | Band | vctrl at 4.000 GHz | Kvco (MHz/V) | Control port (pF) | fb after ref_buf at lock (ps) | 125 MHz ripple (uV) | Spur at 125, 250, 375 MHz (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 0.980 V | 243 | 1.18 | 1.05 | 155 | -76.4, -84.4, -90.1 |
-| ss | 2 | 0.834 V | 256 | 1.10 | 2.54 | 167 | -75.4, -84.0, -90.0 |
-| ff | 6 | 0.911 V | 213 | 1.37 | 0.82 | 146 | -78.1, -85.6, -90.9 |
+| tt | 4 | 0.996 V | 260 | 1.25 | 0.99 | 141 | -76.7, -84.6, -90.2 |
+| ss | 2 | 0.868 V | 270 | 1.15 | 2.23 | 145 | -76.1, -84.6, -90.6 |
+| ff | 6 | 0.929 V | 251 | 1.46 | 0.98 | 133 | -77.5, -85.0, -90.2 |
 
-The ten mismatch samples at tt give -77.8 to -75.5 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
+The ten mismatch samples at tt give -78.1 to -75.8 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
 
 ## Block figures
 
@@ -164,19 +172,19 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 
 | Bench | Holds | Prints |
 |---|---|---|
-| `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.1 us | `lock_error_ps`, `start_error_ps` |
+| `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.3 us | `lock_error_ps`, `start_error_ps` |
 | `loop10` | the same deck started in phase for ten reference cycles, then with the reference 50 ps late and 50 ps early | `power_mw`, `divide_ratio`, `correction_sign` |
 | `qvco` | the QVCO with its real loads (div_inbuf and the divider on I, the dummy div_inbuf on Q, two clkbufs into 120 fF on each tank), bias_cgm and the coils of the loop benches; a vctrl ramp across the window for each band code, then seven start-up runs from different kicks of both tanks | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `reach_mhz`, `wrong_sense_starts`, Kvco at each band's lock point, the control-port C-V and `iq_error_deg` |
 | `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands and the loop gain's unity-gain frequency and closed-loop 3 dB bandwidth at the lock point, then runs the model with the logic from reset, followed by a 10 % reference step or a stopped reference | `phase_margin_deg`, `crossover_mhz`, `bandwidth_3db_mhz`, `lol_step_us`, `lol_stop_us`, `lock_time_us` |
-| `noise` | the same block measurements and fit as `model`, then the noise budget at the lock point: .noise of the pump and filter, charge kicks and .noise along the cycle of the QVCO, the divider and the reference buffer (`scripts/noise_budget.py`); run at ss alone in sign-off, where the jitter rows are | `jitter_ps` and the term of each source |
+| `noise` | the same block measurements and fit as `model`, then the noise budget at the lock point and both ends of the control window: .noise of the pump and filter, charge kicks and .noise along the cycle of the QVCO, the divider, the reference buffer and the detector, the shared bias added in amplitude (`scripts/noise_budget.py`); run at ss alone in sign-off, where the jitter rows are | `jitter_ps` (the worst point), and the term of each source and the QVCO's L(1 MHz) at each point |
 | `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
 | `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns, then vdd 10 mV higher for 2 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks, read before the step, and `supply_ps_per_mv`, the delay change of each output from its tank crossing for the step |
 | `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, the four codes and the reading of each skew |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
-| `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` |
-| `logic` | the logic through d_cosim in the behavioural loop: 14 runs of 12 to 70 us at an 80 ps step, 21 named cases, plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
+| `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` (measured in each timing session), `cells`, `flip_flops`, `power_slow_mw`, `power_fast_mw` |
+| `logic` | the logic through d_cosim in the behavioural loop: 19 runs of 12 to 70 us at an 80 ps step, 28 named cases (a reference starting or pausing inside a trial window, a 20 us reference gap after lock with relock clear, the dead VCO with reg_clk at 50 MHz, and the lock rules checked window by window among them), plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 
 The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the feedback edges: bench `loop` places the reference ahead of the first one, and bench `loop10` starts it on the first edge that ends an interval within 2 ns of the reference period, after the start-up intervals, and counts from there (note "loop10: first feedback interval at ff"). `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. Four planted faults, each a patch that sign-off applies to a copy, must be caught. `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch. `fault_circuit_model` (`tests/faults/filter_short_r1.patch`) draws R1 a tenth of its length, which row `phase_margin` must catch. `fault_circuit` (`tests/faults/pump_dump_source_on_out.patch`) ties a dump-buffer device of the pump to the pump output, about 120 uA into the filter, which row `ref_spur` must catch. `fault_layout` (`tests/faults/div2_cml_open_mp_via.patch`) leaves out the via that joins the halver's master node mp to its crossing track, which LVS must catch.
 
@@ -186,40 +194,41 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit d66c148 on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,610 s (43.5 minutes) on this eight-core machine, against CI's limit of 7,200 s and the project's budget of 90 minutes. The main configuration ended SIGNOFF OPEN (spec 31 of 32 items in 2,213 s, with loop_bandwidth open in pending; the three planted faults passed in 361 s), and the divider's configuration SIGNOFF PASS. pytest passed 494 tests. The `.ci/run` of commit 5cad7b7, which adds one test assertion and documents to d66c148, took 2,387 s (39.8 minutes) on a clean clone beside the shared folder, with an empty HOME and nothing else running. It ended the same way: main configuration SIGNOFF OPEN with spec 31 of 32 in 2,080 s and faults 3 of 3 in 271 s, divider configuration SIGNOFF PASS, 494 tests passed. The row values compared with the run of d66c148 (lock, lock_start, power, phase_margin, loop_bandwidth, jitter, lock_time, model_agreement, clock_swing, quad_error_corners, the worst quad_error, qmon_read and qmon_read_mismatch, ref_spur and ref_spur_mismatch, tuning_low, band_reach, logic_cases, flow_setup) are the same; the others were not compared. The run of commit d91bdb9 before them took 3,631 s with up to four runs of bench qmon from a working copy beside it for its first 30 minutes. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+The `.ci/run` of commit 37db952 (the design of bae07db, with documents changed since) on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,465 s (41.1 minutes) on an eight-core machine on 2026-12-23 and exited 0. Both configurations ended SIGNOFF PASS (spec 32 of 32 in 2,124 s, faults 3 of 3 in 299 s), pytest passed 569 tests, and every figure equalled that of the release run ("Release run") and of the `.ci/run` of bae07db. The `.ci/run` of commit 5840abf (test inputs and documents changed since 37db952), on a fresh clone beside this checkout and the shared folder, with an empty HOME and nothing else running, took 2,721 s (45.4 minutes), exited 0 with both configurations SIGNOFF PASS (spec 32 of 32 in 2,322 s, faults 3 of 3 in 357 s) and 569 tests passed, with every figure as in the run of 37db952.
 
-| Bench | Runs | Wall minutes a run, d66c148 | Wall minutes a run, d91bdb9 |
-|---|---|---|---|
-| `loop` | 3 | 16.3 to 19.1 | 34.1 to 37.9 |
-| `loop10` | 3 | 6.2 to 8.1 | 15.2 to 16.8 |
-| `qmon` | 13 | 7.2 to 8.0 | 7.8 to 15.5 |
-| `flow` | 1 | 7.9, on two threads | 7.6, on two threads |
-| `noise` | 1 | 5.9 | 8.3 |
-| `settle` | 3 | 3.6 to 3.7 | 4.1 to 4.4 |
-| `model` | 3 | 2.4 to 3.3 | 4.4 to 9.5 |
-| `logic` | 1 | 2.3 | 2.5 |
-| `qvco` | 3 | 1.5 to 2.1 | 1.6 to 2.3 |
-| `pump` | 13 | 0.8 to 1.3 | 0.8 to 1.2 |
-| `quad` | 23 | 0.6 to 0.8 | 0.8 to 1.9 |
-| `bias` | 12 | under 0.1 | under 0.1 |
+The `.ci/run` of commit bae07db, the same design, took 7,222 s (120.4 minutes) on the machine of the session before, 22 s over CI's limit of 7,200 s: that machine ran the transistor decks about three times slower for the same decks, and bench qmon about 2.5 times slower (note "CI: run time on a slower machine"). The `.ci/run` of commit d66c148, the landing before the resized filter, took 2,610 s. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
-Bench `loop10` now runs its free-running start for 40 ns instead of 24 and starts its three runs on the settled feedback edge, 13.7 to 16.1 ns in. The five skews of a run of bench `qmon` took 866 to 957 s of CPU together in this CI, as the bench prints them.
+| Bench | Runs | Wall minutes a run, 37db952 | Wall minutes a run, bae07db (slower machine) | Wall minutes a run, d66c148 |
+|---|---|---|---|---|
+| `loop` | 3 | 17.1 to 20.5 (1.3 us) | 59.5 to 69.3 (1.3 us) | 16.3 to 19.1 (1.1 us) |
+| `loop10` | 3 | 6.1 to 7.7 | 20.8 to 26.6 | 6.2 to 8.1 |
+| `qmon` | 13 | 6.8 to 7.3 | 18.6 to 26.1 | 7.2 to 8.0 |
+| `flow` | 1 | 7.0, started 28 minutes in, on two threads | 16.2, started 95 minutes in, on two threads | 7.9, on two threads |
+| `noise` | 1 | 8.9 | 28.4 | 5.9 |
+| `settle` | 3 | 3.5 to 3.7 | 11.3 to 12.2 | 3.6 to 3.7 |
+| `model` | 3 | 2.5 to 3.6 | 8.1 to 9.1 | 2.4 to 3.3 |
+| `logic` | 1 | 3.9 | 8.1 | 2.3 |
+| `qvco` | 3 | 1.4 to 2.0 | 3.0 to 4.0 | 1.5 to 2.1 |
+| `pump` | 13 | 0.8 to 1.2 | 1.8 to 2.8 | 0.8 to 1.3 |
+| `quad` | 23 | 0.6 | 2.2 to 3.0 | 0.6 to 0.8 |
+| `bias` | 12 | under 0.1 | under 0.1 | under 0.1 |
+
+Bench `noise` evaluates three control voltages and the detector, about 1.4 times its work before the corrected budget, and bench `logic` runs 19 runs instead of 14. The signed-off rows start in the order of the locked limits, so bench flow, whose rows come last, starts last; in the run of 37db952 the spec check ended 7 minutes after it.
 
 ## Ports, registers and logic
 
 `doc/datasheet.md` gives the ports, the register map and the operating modes (reset, band search, lock, relock, manual and the monitors). The logic (`rtl/cadquadclock_logic.sv` and the modules beside it) runs on clk_logic, and reg_clk must run continuously at 5 MHz or more whenever lock is used.
 
-Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. Its final stage, in the `.ci/run` of commit 7ccf3de, gave:
+Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`, `flow/`), repaired and timed at the slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as installed and is not run. The band search keeps only the counts of its result r and of r+1, the status word that crosses into reg_clk is 60 bits and is copied only when it changes, and eight banks that change once a window or less run behind the kit's clock gate (note "Logic flow: size and power"). Bench flow prints:
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and tap cells | 2,687, of which 595 are flip-flops |
-| core area | 83,820 um2 |
-| cell area, utilisation | 33,790 um2, 40 % |
-| power from report_power, default activity | 2.70 mW at the slow corner (1.60 V); 3.94 mW at the fast corner (1.95 V) in the `signoff sim` of 2026-12-21, before the monitor sequencer's track state was added |
-| flow time | about 17 minutes on two threads |
+| standard cells, without fill, tap and decap cells | 2,168, of which 428 are flip-flops |
+| power from report_power, default activity | 1.91 mW at the slow corner (1.60 V), 2.79 mW at the fast corner (1.95 V) |
+| power with the eight clock-gate enables held low, outside sign-off | 1.01 and 1.48 mW |
+| flow time | about 14 minutes on two threads |
 
-The logic's power is reported apart from the analog power row. It is about ten times the 0.3 mW of the plan's budget, and half of it is the clock network at the flow's default activity.
+The figures are the `signoff sim` of bench flow of 2026-12-22 on the logic of commit 9cf6563. The logic's power is reported apart from the analog power row. The flip-flops' clock pins set it, not their data activity, and it stays above the 0.3 mW of the plan's budget.
 
 ## Layout of the repository
 

@@ -25,8 +25,9 @@ The crossings have their own configurations in signoff/crossings, one for the IP
 | qmon | the quadrature monitor | bias_cgm, clock drivers of the clkbuf output stage into 120 fF, the monitor sequencer in d_cosim | qmon_read |
 | frontend | div_inbuf, div2_cml (extracted) | bias_cgm, cml2cmos into a MIM load for tspc_div16 | divider_range |
 | loop10 | the whole loop, the only bench for tspc_div16, tspc_div2 and cml2cmos in the feedback chain | logic outputs at manual levels | power, loop10_count, loop10_correction |
+| model | the loop filter and the fitted loop, over the control window of bands 0 and 7 | every block measured on transistors for the fit | phase_margin |
 
-Every bench is run with div_inbuf and div2_cml extracted and the other cells on their schematics. The model, noise, settle and loop benches are not block benches and are not run at the crossings.
+Every bench is run with div_inbuf and div2_cml extracted and the other cells on their schematics. Bench model is run at the crossings for the filter's phase margin, because the passives there do not follow the transistors. It is run by hand (`signoff sim signoff/crossings/cadquadclock_crossings.toml model --corner NAME --samples 0 -j 1`) and not by `make crossings`. The noise, settle and loop benches are not block benches and are not run at the crossings.
 
 `make crossings` runs the four crossings side by side, each with its benches one after another and loop10 last. Each run is `signoff sim CONFIG BENCH --corner NAME --samples 0 -j 1 --out build/crossings/BENCH.NAME`, so each bench and crossing gets a folder of its own, and spec/table.md there holds its table. `--samples 0` leaves out the mismatch rows of benches pump, quad and qmon, which would otherwise run their samples at every crossing.
 
@@ -47,6 +48,7 @@ Every bench is run with div_inbuf and div2_cml extracted and the other cells on 
 | loop10 | power (mW) | at most 36 | 19.51 | 32.39 | 27.87 | 29.16 |
 | loop10 | loop10_count | exactly 32 | 32 | 32 | 32 | 32 |
 | loop10 | loop10_correction | at least 1 | 1 | 1 | 1 | 1 |
+| model | phase_margin (deg) | at least 50 | 66.7 | 68.2 | 51.4 | 67.7 |
 
 Every value is met, so every block works and meets its rows at every crossing. A divider range of 6.0 GHz is the top of its sweep. The power row is set at tt alone in the sign-off, and it is judged here against the same 36 mW.
 
@@ -69,6 +71,8 @@ Every run below is a `signoff sim` of 2026-12-22 from `make crossings`, started 
 
 The first qvco run at ff_rc_high stopped in the operating point of its band 2 ramp, where the weak latch of cml2cmos sits on its balance point with the converter's inputs balanced (note "cml2cmos: operating point at ff and -40 C"). Benches qvco and quad now set that latch with an .ic. qvco was run again at ff_rc_high and quad at every crossing with it, and quad gave the same figures as before the mend.
 
+The phase margin comes from bench model on the resized filter (R1 3.9 kohm, C1 168 pF), `signoff sim` at 21:02 UTC, and at ss_cold at 21:11 UTC after the mend below. Its worst point at ff_rc_high is band 7 at 0.4 V, where the filter's zero sits highest with the passives high and Kvco is lowest. The unity-gain frequency at the lock point was 1.66 MHz at ss_cold, 2.51 at ff_hot_low, 1.63 at ff_rc_high and 2.64 at ss_rc_low, where the pump current is highest (599 uA). The loop_bandwidth row is set at tt alone.
+
 ## Open cases
 
-None. The cases mended since the previous run of the crossings are recorded in their notes. clkbuf and cml2cmos gave no output at ss_cold and now have a CML stage ahead of their AC-coupled inverters (notes "clkbuf: ratioed inverter DC-coupled to the pre-amplifier" and "cml2cmos: gain stage for ss, -40 C and 1.71 V"). Band 7 reached 63.7 and 67.1 MHz below its frequency at vdd/2 at ss_cold and ff_rc_high, and the lowest varactor section is now half as large again as the others (note "qvco: band reach at -40 C with the capacitors high"). The monitor's reading missed at three crossings, and its ladder now tracks the detector's bias (note "qmon: reading scale at the corner crossings"). No mismatch samples were run at the crossings.
+None. Bench model first stopped at ss_cold in its divider measurement, which took the median of two feedback intervals, one of them the divider's slow start, and read a ratio of 32.23. It now leaves the first interval out. The cases mended since the previous run of the crossings are recorded in their notes. clkbuf and cml2cmos gave no output at ss_cold and now have a CML stage ahead of their AC-coupled inverters (notes "clkbuf: ratioed inverter DC-coupled to the pre-amplifier" and "cml2cmos: gain stage for ss, -40 C and 1.71 V"). Band 7 reached 63.7 and 67.1 MHz below its frequency at vdd/2 at ss_cold and ff_rc_high, and the lowest varactor section is now half as large again as the others (note "qvco: band reach at -40 C with the capacitors high"). The monitor's reading missed at three crossings, and its ladder now tracks the detector's bias (note "qmon: reading scale at the corner crossings"). No mismatch samples were run at the crossings.

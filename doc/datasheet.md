@@ -39,15 +39,15 @@ While rst_n is low every register holds its reset value, the band is 000, park i
 
 ### Band search
 
-The search starts once a full window has counted at least 200 reference edges, and cal_fail is shown meanwhile. Each bit is set from the top. A trial waits 16 clk_logic cycles, then counts reference edges over 256 feedback cycles with a Gray-coded counter in the reference domain. Fewer than 256 edges means the VCO is fast, so the bit is kept. Every trial's count is stored, and the search keeps whichever of its result r and r+1 counted nearer 256 (code 000 gets a fourth trial). One count is 0.39 %, about 16 MHz, and a band step about 5 counts. If the chosen count is more than 3 counts off, no band reaches the target, so cal_fail is set and the loop is closed on that band.
+Each bit is set from the top. A trial waits 16 clk_logic cycles, then counts reference edges over 256 feedback cycles with a Gray-coded counter in the reference domain. Fewer than 256 edges means the VCO is fast, so the bit is kept. A trial counts only if the reference ran through the whole window. The window is checked in eight parts of 16 clk_logic cycles, which a running reference fills to within 2 edges of each other, and it must count at least 200 edges in all. A trial that fails either check is repeated on the same band, so a reference that starts or pauses inside a window never picks a band, and cal_fail is shown while the windows count fewer than 200 edges. The counts of the last trial that read fast and the last that read slow are kept, which are those of the result r and of r+1 (code 000 gets a fourth trial), and the search keeps whichever counted nearer 256. One count is 0.39 %, about 16 MHz, and a band step about 5 counts. If the chosen count is more than 3 counts off, no band reaches the target, so cal_fail is set and the loop is closed on that band.
 
 ### Lock
 
-After the search park opens and the pump is enabled. Lock is declared after two successive windows within 1 count of 256, and never while cal_fail is set. If lock is not declared within eight windows, cal_fail is set. Loss of lock is one window more than 4 counts off, or a running sum of (count - 256) over the last four windows beyond 2, which catches a loop slipping a cycle every few microseconds. A stopped reference counts zero in a window that clk_logic still closes.
+After the search park opens and the pump is enabled. Lock is declared after two successive windows within 1 count of 256, and never while the chosen band is out of reach. If lock is not declared within eight windows of the band choice (or of entering manual mode), cal_fail is set, and a lock declared later clears it. This time-out ends at the first lock, so a later loss of lock shows on lock alone and the loop locks again when it can. Loss of lock is one window more than 4 counts off, or a running sum of (count - 256) over the last four windows beyond 2, which catches a loop slipping a cycle every few microseconds. A stopped reference counts zero in a window that clk_logic still closes.
 
 ### Relock
 
-With the register bit relock set, a loss of lock or a failed search starts the band search again at the next window end. Writing 1 to control bit 3 starts a new search at any time outside manual mode.
+With the register bit relock set, a loss of lock, a band out of reach or a lock time-out starts the band search again at the next window end. Writing 1 to control bit 3 starts a new search at any time outside manual mode.
 
 ### Manual
 
@@ -63,22 +63,24 @@ The frequency monitor keeps the feedback count of the last window (256 at 4.000 
 
 | Address | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0x0 | control | 0 manual, 1 relock, 2 monitor start (reads busy), 3 recalibrate | read and write; bits 2 and 3 are commands | 0 | manual holds the loop on the band register's code with park open and the pump on; relock restarts the search after a loss of lock or a failed search; writing 1 to bit 2 starts a monitor conversion, to bit 3 a new band search |
+| 0x0 | control | 0 manual, 1 relock, 2 monitor start (reads busy), 3 recalibrate | read and write; bits 2 and 3 are commands | 0 | manual holds the loop on the band register's code with park open and the pump on; relock restarts the search after a loss of lock, a band out of reach or a lock time-out; writing 1 to bit 2 starts a monitor conversion, to bit 3 a new band search |
 | 0x1 | band | 2:0 | read and write | 0 | band code for manual mode |
 | 0x2 | status | 0 lock, 1 cal_fail, 2 search running, 3 busy, 6:4 band in use | read | 0 | |
 | 0x3, 0x4 | frequency | 0x3 bits 7:0, 0x4 bit 0 (bit 8) | read | 0 | feedback count of the last window, 256 at 4.000 GHz |
 | 0x5 | trial select | 2:0 | read and write | 0 | band code whose trial count 0x6 and 0x7 show |
-| 0x6, 0x7 | trial count | 0x6 bits 7:0, 0x7 bit 0 (bit 8), 0x7 bit 1 trialled | read | 0 | the stored count of that band's last trial, and whether it was trialled |
+| 0x6, 0x7 | trial count | 0x6 bits 7:0, 0x7 bit 0 (bit 8), 0x7 bit 1 held | read | 0 | the count of the selected code when it is r or r+1 of the last completed search, and whether it is held; other codes read as not held |
 | 0x8 | monitor skew | 7:0, signed | read | 0 | sum of the four signed monitor readings, in quarter degrees |
 | 0x9 to 0xC | monitor codes 0 to 3 | 4:0 | read | 0 | the four conversions' codes: 0 chop and exchange low, 1 exchange high, 2 chop high, 3 both high |
-| 0xD | state | 2:0 | read | 0 | sequencer state: 0 bias, 1 park, 2 settle, 3 count, 4 choose, 5 track, 6 manual |
+| 0xD | state | 2:0 state, 3 out of reach, 4 lock time-out, 5 no reference | read | 0 | sequencer state: 0 bias, 1 park, 2 settle, 3 count, 4 choose, 5 track, 6 manual; bits 3 to 5 are the causes of cal_fail: no band reaches the target, no lock within eight windows of the band choice, and a search window that counted fewer than 200 reference edges |
 | 0xE, 0xF | | | read | 0 | read as 0 |
+
+The read-only registers from 0x2 to 0xD show a copy of the logic's state in the reg_clk domain, which is taken whenever that state changes. The copy follows the logic within about 8 reg_clk and 10 clk_logic cycles, and a new trial select shows in 0x6 and 0x7 after the same delay. lock and cal_fail cross on their own synchronisers and lead the copy.
 
 ## Performance
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the `.ci/run` of commit d66c148 on a clean clone, 2026-12-22, which ended SIGNOFF OPEN with loop_bandwidth open. The run of commit d91bdb9 before it ended SIGNOFF FAIL because bench loop10 gave no value at ff (note "loop10: first feedback interval at ff"); the rows of benches loop and loop10 changed with the start of those decks, and every other figure in this table is the same in both runs. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
+Runs named "CI" are the `.ci/run` of commit 37db952 on a clean clone, 2026-12-23, with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic; the `.ci/run` of commit bae07db and the release run of commit 627e1b4, of the same design, gave the same figures. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -87,37 +89,69 @@ Runs named "CI" are the `.ci/run` of commit d66c148 on a clean clone, 2026-12-22
 | smallest overlap of adjacent bands (MHz) | at least 0 | 157 | 112 | 182 | transistors | `qvco`, CI |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 105.6 | 83.7 | 111.0 | transistors | `qvco`, CI |
 | start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 at ss (stretch 1.2) | | 0.636 | | model estimate, divider extracted | `noise`, CI, run at ss alone |
-| reference spur at 125 MHz (dBc) | at most -42 | -76.4 | -75.8 | -77.1 | transistors | `pump`, CI |
-| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.4 | | | transistors | `pump`, CI |
+| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps rms) | at most 1.5 at ss (stretch 1.2) | | 0.876 | | model estimate, divider extracted | `noise`, CI, run at ss alone |
+| reference spur at 125 MHz (dBc) | at most -42 | -76.7 | -76.1 | -77.5 | transistors | `pump`, CI |
+| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.8 | | | transistors | `pump`, CI |
 | quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.53 | 1.77 | 1.40 | transistors | `quad`, CI |
 | quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.48 | | | transistors | `quad`, CI |
 | smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.6 | 95.4 | 103.8 | transistors | `quad`, CI |
-| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 57.8 | 52.7 | 57.4 | model | `model`, CI |
-| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 3.06 (not met) | 3.72 | 2.59 | model | `model`, CI |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | | 5.33 | 6.68 | 4.17 | model | `model`, CI |
+| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 69.9 | 68.3 | 55.8 | model | `model`, CI |
+| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.00 | 2.47 | 1.67 | model | `model`, CI |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.85 | 3.66 | 2.29 | model | `model`, CI |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 28.7 | 24.6 | 32.8 | transistors | `loop10`, CI |
 | monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 1.5 | 1.5 | transistors | `qmon`, CI |
 | monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.0 | | | transistors | `qmon`, CI |
 | monitor core current with qmon_en low (uA) | | 0.012 | 0.22 | 0.002 | transistors | `qmon`, CI |
-| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.1 | model | `model`, CI |
-| loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.1 | model | `model`, CI |
+| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
+| loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.0 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
-| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 6.2 | 7.8 | 6.8 | model and transistors | `settle`, CI |
-| lock error over the last ten reference cycles (ps) | at most 40 | 12.9 | 15.2 | 8.0 | transistors | `loop`, CI |
+| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 5.7 | 5.7 | 5.8 | model and transistors | `settle`, CI |
+| lock error over the last ten reference cycles of 1.3 us (ps) | at most 40 | 21.3 | 28.8 | 13.0 | transistors | `loop`, CI |
 | phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, CI |
 | VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, CI |
 | correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, CI |
 | highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.7 | 6.0 | extracted | `frontend`, CI |
 | bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 123.3 | 106.1 | 150.3 | transistors | `bias`, CI |
-| logic bench cases failed, of 21 | 0 | 0 | | | logic in the model | `logic`, CI |
+| logic bench cases failed, of 28 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
-| worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 2.20 and 0.10 | | | flow | `flow`, CI |
+| worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 1.73 and 0.09 | | | flow | `flow`, CI |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -230.0 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -227.2 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
 
 Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles before the supply step at 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 3.20 degrees (0.5 in the plan's budget) and the buffers add up to 2.27 degrees (2.6 in the budget), a standard deviation of 0.49 ps for one buffer against 0.4 ps in the plan (note "quad: core and buffer mismatch above their budget lines").
+
+## Loop filter
+
+The filter is third order, of res_high_po and cap_mim_m3_1. R1 and C1 set the stabilising zero, C2 holds the pump's pulses at vcp, and R3 with the varactors' control port behind it forms the third pole.
+
+| Element | Value at tt | Drawn as |
+|---|---|---|
+| R1 | 3.94 kohm | res_high_po, 1.41 by 15.9 um |
+| C1 | 168 pF | eight cap_mim_m3_1 of 102.3 um square, about 84,000 um2 |
+| C2 | 0.88 pF | cap_mim_m3_1, 20.8 um square |
+| R3 | 1.22 kohm | res_high_po, 1.41 by 4.1 um |
+| C3 | 1.0 to 1.9 pF | the varactors' control port over the window |
+
+With Icp of about 370 uA and Kvco of 275 to 286 MHz/V at the lock point, the loop gain crosses unity at 2.00 MHz at tt, 2.47 at ss and 1.67 at ff, and the closed loop falls 3 dB at 2.85, 3.66 and 2.29 MHz (bench `model`, CI). Kvco falls to 81 MHz/V at the bottom of the window in band 7 at ff, where the crossover comes closest to the zero, and that point sets the worst phase margin, 55.8 degrees. At the four corner crossings the worst margin is 51.4 degrees at ff_rc_high and 66.7 to 68.3 at the others (note "Filter: loop bandwidth").
+
+## Jitter
+
+The integrated jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Bench `noise` measures each block's noise at its bias points along the reference or VCO cycle and passes it through the fitted loop. It evaluates the loop at the lock point and at both ends of the control window of the lock band, and the worst of the three is the figure of the jitter rows. One bias_cgm feeds the QVCO tails, the pump, the divider and the buffers, so its parts are added in amplitude as one source, and the other sources add in power.
+
+| Source, rms jitter 10 kHz to 62.5 MHz at ss (fs) | vctrl 0.400 V | lock point, 0.916 V | 1.310 V |
+|---|---|---|---|
+| pump | 118 | 122 | 109 |
+| filter resistors | 107 | 111 | 95 |
+| QVCO | 134 | 112 | 111 |
+| divider, front end extracted | 220 | 232 | 208 |
+| reference buffer | 18 | 19 | 17 |
+| detector (pfd_tspc) | 135 | 142 | 128 |
+| bias_cgm, shared | 501 | 520 | 821 |
+| total | 601 | 620 | 876 |
+| QVCO phase noise at 1 MHz, free running (dBc/Hz) | -104.6 | -102.3 | -95.6 |
+
+At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias cell's flicker noise through, so the shared bias sets the worst point. The figures are from bench `noise` at ss, `signoff sim` of 2026-12-22 on the resized filter. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method and the faults that it mends.
 
 ## Clock path
 
@@ -190,20 +224,21 @@ div_inbuf and div2_cml are drawn by `layout/frontend.tcl` in Magic and extracted
 
 ## Logic
 
-The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run. The figures are from bench `flow` in the `.ci/run` of commit daf7a01.
+The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run. Bench `flow` prints the figures below from the flow's reports and from an OpenSTA session at each corner, and the table gives the `signoff sim` of bench flow on 2026-12-22 (note "Logic flow: size and power").
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and tap cells | 2,687, of which 595 are flip-flops |
-| core area | 83,820 um2 |
-| cell area, utilisation | 33,790 um2, 40 % |
-| power from the flow's report_power, default activity | 2.70 mW at the slow corner; 3.94 mW at the fast corner in the `signoff sim` of 2026-12-21, before the monitor sequencer's track state was added |
+| standard cells, without fill, tap and decap cells | 2,168, of which 428 are flip-flops |
+| flip-flops behind the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) | 269, in eight banks |
+| power from report_power, default activity | 1.91 mW at the slow corner, 2.79 mW at the fast corner |
+| power with the eight gate enables held low | 1.01 mW at the slow corner, 1.48 mW at the fast corner |
+| derate measured in the timing session | 5.00 % |
 
-The logic's power is reported apart from the analog power row. It is well above the 0.3 mW of the plan's budget, and about half of it is the clock network at the flow's default switching activity.
+The logic's power is reported apart from the analog power row. The flip-flops' clock pins set it, not their data activity, so the banks that change once a window or less run on gated clocks. In lock the power comes close to the figure with the enables held low, which is still above the plan's 0.3 mW. The clock tree takes 0.47 mW of it and the ungated flip-flops 0.41 mW at the slow corner.
 
 ## Corner crossings
 
-The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22), and the results are in "Corner crossings". Every block works and meets its rows at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 92.5 % of vdd, the divider divides up to 5.0 GHz or more, the loop counts 32 and corrects a 50 ps offset of either sign, and the monitor reads ±10 degrees within 1.5 degrees.
+The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22), and the results are in "Corner crossings". Every block works and meets its rows at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 92.5 % of vdd, the divider divides up to 5.0 GHz or more, the loop counts 32 and corrects a 50 ps offset of either sign, the monitor reads ±10 degrees within 1.5 degrees, and the loop keeps at least 51.4 degrees of phase margin over the control window (bench `model` on the resized filter).
 
 ## Plots
 
