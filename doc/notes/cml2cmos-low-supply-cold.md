@@ -34,7 +34,7 @@ The testbench `benches/dev/cml2cmos_corners.sp` drives the frontend tank (0.2 V 
 | ff_rc_high | 49.1 / 48.9 / 48.8 | 297 / 316 / 334 | 0.43 | 0.36 |
 | ss_rc_low | 51.3 / 51.4 / 51.5 | 296 / 311 / 324 | 0.55 | 0.68 |
 
-These runs were made with the schematic of commit 9821f03 on 2026-12-22 between 02:23 and 02:30 UTC, each on one thread in 14 to 20 CPU-seconds. The former cell in the same testbench (02:29 to 02:32 UTC) drew 211 uA at tt and 4.0 GHz, and at ss_cold its out stayed between 1.706 and 1.714 V at 3.6 and 4.0 GHz. The added current is the 80 uA tail and the larger crowbar current of the lvt inverters. With div_inbuf and div2_cml on their schematics instead (02:41 UTC), the testbench gave 49.9 % and 307 uA at tt and 4.4 GHz and 47.8 % and 217 uA at ss_cold, within 0.1 point of the extracted divider.
+These runs were made on 2026-12-22 between 02:23 and 02:30 UTC with the schematic as it stands in commit 5691b77, each on one thread in 14 to 20 CPU-seconds. The former cell in the same testbench (02:29 to 02:32 UTC) drew 211 uA at tt and 4.0 GHz, and at ss_cold its out stayed between 1.706 and 1.714 V at 3.6 and 4.0 GHz. The added current is the 80 uA tail and the larger crowbar current of the lvt inverters. With div_inbuf and div2_cml on their schematics instead (02:41 UTC), the testbench gave 49.9 % and 307 uA at tt and 4.4 GHz and 47.8 % and 217 uA at ss_cold, within 0.1 point of the extracted divider.
 
 The slope of ga where it crosses its mean, which sets the edge noise of the first inverter, is given below for 4.0 GHz from the same runs. ga falls faster than it rises because the CML stage pulls pre_p and pre_n down with the pair and lets them up through the loads.
 
