@@ -16,14 +16,14 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 37db952 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-23, which has the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. That run ended SIGNOFF PASS on both configurations in 2,465 s, with 32 of 32 spec items of the main configuration, the three planted faults and 569 tests passed ("Sign-off run time"). The release runs of commit 627e1b4 and the `.ci/run` of bae07db, both of the same design, gave the same figures. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the release run of commit 2b9f226 on a clean clone beside the shared folder, on 2026-12-23 ("Release run"), which has the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. That run ended SIGNOFF PASS with 32 of 32 spec items of the main configuration and the three planted faults. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
 | lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 21.3 | 28.8 | 13.0 | at most 40 | `loop` | transistors |
 | phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
 | band code that the search in the run picks | 4 | 2 | 6 | | `loop` | transistors |
-| supply power, buffers loaded, monitor off (mW), row `power` | 28.7 | 24.6 | 32.8 | at most 36 at tt | `loop10` | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | 28.8 | 24.6 | 32.8 | at most 36 at tt | `loop10` | transistors |
 | VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
 | correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
 | lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.664 | 3.533 | 3.830 | at most 3.90 | `qvco` | transistors |
@@ -68,10 +68,11 @@ The tuning curves above are bench `qvco` at the three corners, plotted by `scrip
 
 ### Release run
 
-`signoff run signoff/cadquadclock.toml --release` and `signoff run signoff/cadquadclock_divider.toml --release` ran once each on 2026-12-23, side by side, on a clean clone of commit 627e1b4 beside the shared folder, on an eight-core machine with nothing else running. Both ended `SIGNOFF PASS`.
+`signoff run signoff/cadquadclock.toml --release` and `signoff run signoff/cadquadclock_divider.toml --release` ran once each on 2026-12-23, side by side, on a clean clone of commit 2b9f226 beside the shared folder, after `make deps netlists logic-cosim qmon-cosim layout`, on an eight-core machine with nothing else running. Both ended `SIGNOFF PASS`.
 
-- Main configuration, 41 minutes in all: lock 2 of 2 items, spec 32 of 32 items in 2,144 s, planted faults 3 of 3 in 293 s. Not applicable: logic, liberty, arcs and reference (no Liberty is given; the specification rows judge the IP), rebuilt (no view is listed) and goals (no goal has a bound). Its figures are the ones in the table above, the same as the `.ci/run` of bae07db, whose design it holds.
-- Divider configuration, about 6 minutes: lock, DRC, LVS and extraction of div_inbuf and div2_cml (2 of 2 items each), spec 2 of 2 in 246 s, planted fault 1 of 1. Not applicable: lef, rebuilt and goals.
+- Main configuration, 2,653 s (44.2 minutes) in all: lock 2 of 2 items, spec 32 of 32 items in 2,348 s, planted faults 3 of 3 in 304 s. Not applicable: logic, liberty, arcs and reference (no Liberty is given; the specification rows judge the IP), rebuilt (no view is listed) and goals (no goal has a bound). Its figures are the ones in the table above.
+- Divider configuration, 268 s: lock, DRC, LVS and extraction of div_inbuf and div2_cml (2 of 2 items each), spec 2 of 2 in 262 s, planted fault 1 of 1. Not applicable: lef, rebuilt and goals.
+- An earlier pair of release runs on the same day, on a commit of the same design, benches and scripts that did not stay in this repository's history, also ended `SIGNOFF PASS` on both configurations with the same figures (main 41 minutes, divider about 6). A second start on a clean clone of commit 3212c4a, on a machine that ran the transistor decks about 3.5 times slower, gave `SIGNOFF PASS` for the divider and was stopped unfinished after 67 minutes for the main configuration, with no result.
 - Notes that the runs printed, which leave these out of the judgement: every cell but div_inbuf and div2_cml is simulated from its schematic netlist; in benches loop and loop10 an operating point converged only by ngspice's transient fallback (note "loop: preset dropped by the operating point"); the logic rows run in Verilator, Icarus and the model, and the flow rows at the standard-cell Liberty corners, apart from the transistor corners; the divider's spec run simulates no mismatch; DRC runs no antenna rules; extraction is capacitance only.
 - signoff/pending holds only the rows of the QVCO core's own configuration, which is not built yet, so neither release run had an open item of its own.
 
@@ -120,7 +121,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | total | 601 | 620 | 876 (`jitter_ps`) |
 | free-running QVCO phase noise at 1 MHz (dBc/Hz) | -104.6 | -102.3 | -95.6 |
 
-The table is bench `noise` at ss, `signoff sim` of 2026-12-22 on the resized filter (R1 4.71 kohm and C1 188 pF at ss), band 2, Icp 377 uA and Kvco 286 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter. At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias mirror's flicker noise through, which the narrower loop no longer suppresses below about 300 kHz. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method, each correction's old and new figure, and the approximations.
+The table is bench `noise` at ss of the release run of commit 2b9f226, as a `signoff sim` of 2026-12-22 on the same filter also gave it (R1 4.71 kohm and C1 188 pF at ss), band 2, Icp 377 uA and Kvco 286 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter. At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias mirror's flicker noise through, which the narrower loop no longer suppresses below about 300 kHz. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method, each correction's old and new figure, and the approximations.
 
 The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -227.2 dB at ss (0.876 ps, 24.6 mW). Bench `noise` runs at ss alone in sign-off, so there is no figure at tt and ff. The clock buffers set the power: 17.6 mW of the 28.9 mW at tt (datasheet, "Power by block").
 
@@ -226,9 +227,9 @@ Bench `flow` runs the logic through the stock OpenROAD flow for sky130hd (`scrip
 | standard cells, without fill, tap and decap cells | 2,168, of which 428 are flip-flops |
 | power from report_power, default activity | 1.91 mW at the slow corner (1.60 V), 2.79 mW at the fast corner (1.95 V) |
 | power with the eight clock-gate enables held low, outside sign-off | 1.01 and 1.48 mW |
-| flow time | about 14 minutes on two threads |
+| flow time | 7 minutes of wall time and 12.5 minutes of CPU time on two threads (`signoff sim` of bench flow on commit 2b9f226) |
 
-The figures are the `signoff sim` of bench flow of 2026-12-22 on the logic of commit 9cf6563. The logic's power is reported apart from the analog power row. The flip-flops' clock pins set it, not their data activity, and it stays above the 0.3 mW of the plan's budget.
+The figures are bench flow of the release run of commit 2b9f226, and a `signoff sim` of the bench on the same commit printed the same; the power with the enables held low comes from a session outside sign-off on the database of a flow run of 2026-12-22 with the same figures (note "Logic flow: size and power"). The logic's power is reported apart from the analog power row. The flip-flops' clock pins set it, not their data activity, and it stays above the 0.3 mW of the plan's budget.
 
 ## Layout of the repository
 

@@ -80,7 +80,7 @@ The read-only registers from 0x2 to 0xD show a copy of the logic's state in the 
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the `.ci/run` of commit 37db952 on a clean clone, 2026-12-23, with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic; the `.ci/run` of commit bae07db and the release run of commit 627e1b4, of the same design, gave the same figures. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
+Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-23 (README, "Release run"), with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ Runs named "CI" are the `.ci/run` of commit 37db952 on a clean clone, 2026-12-23
 | phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 69.9 | 68.3 | 55.8 | model | `model`, CI |
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.00 | 2.47 | 1.67 | model | `model`, CI |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.85 | 3.66 | 2.29 | model | `model`, CI |
-| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 28.7 | 24.6 | 32.8 | transistors | `loop10`, CI |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 28.8 | 24.6 | 32.8 | transistors | `loop10`, CI |
 | monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 1.5 | 1.5 | transistors | `qmon`, CI |
 | monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.0 | | | transistors | `qmon`, CI |
 | monitor core current with qmon_en low (uA) | | 0.012 | 0.22 | 0.002 | transistors | `qmon`, CI |
@@ -151,7 +151,7 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 | total | 601 | 620 | 876 |
 | QVCO phase noise at 1 MHz, free running (dBc/Hz) | -104.6 | -102.3 | -95.6 |
 
-At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias cell's flicker noise through, so the shared bias sets the worst point. The figures are from bench `noise` at ss, `signoff sim` of 2026-12-22 on the resized filter. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method and the faults that it mends.
+At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias cell's flicker noise through, so the shared bias sets the worst point. The figures are from bench `noise` at ss of the release run of commit 2b9f226 (CI); a `signoff sim` of the bench on 2026-12-22, on the same filter, gave the same figures. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method and the faults that it mends.
 
 ## Clock path
 
@@ -224,7 +224,7 @@ div_inbuf and div2_cml are drawn by `layout/frontend.tcl` in Magic and extracted
 
 ## Logic
 
-The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run. Bench `flow` prints the figures below from the flow's reports and from an OpenSTA session at each corner, and the table gives the `signoff sim` of bench flow on 2026-12-22 (note "Logic flow: size and power").
+The logic goes through the stock OpenROAD flow for sky130hd (`scripts/flow.sh`), repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % on-chip derate. clk_logic is constrained at 62.5 MHz, reg_clk at 50 MHz and ref_buf at 125 MHz, and every crossing between them is bounded to 8 ns. The flow's own `make lvs` fails as installed and is not run. Bench `flow` prints the figures below from the flow's reports and from an OpenSTA session at each corner, and the table gives bench flow of the release run of commit 2b9f226 (CI), apart from the power with the enables held low, which comes from a session outside sign-off on the database of a flow run of 2026-12-22 with the same figures (note "Logic flow: size and power").
 
 | Figure | Value |
 |---|---|

@@ -51,7 +51,7 @@ The behavioural detector gives 16 + c·(s + e·p) + o codes, where c is −1 wit
 
 ## Results
 
-These come from `signoff sim signoff/cadquadclock.toml logic --corner tt` of 2026-12-22, on the behavioural model with each case's tuning and the nominal parameters otherwise, with the logic of commit 9cf6563. The run took 7 min 3 s of CPU time (6 min 25 s user, 38 s system) on one core.
+These come from bench logic of the release run of commit 2b9f226 on 2026-12-23, on the behavioural model with each case's tuning and the nominal parameters otherwise. A `signoff sim signoff/cadquadclock.toml logic --corner tt` on a clean clone of the same commit, the same day, gave the same line for every case and took 4 min 11 s of CPU time (3 min 51 s user, 20 s system) on one core, with one other run going.
 
 | Case | Result | Figure |
 |---|---|---|
