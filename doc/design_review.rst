@@ -126,9 +126,9 @@ stands in ``signoff/pending`` and the last column says so.
      - The noise budget in its own bench ``noise``, run at ss. The loop decks and bench ``quad`` hold the
        monitor's swap cells alone, with its powered-down core left out and its current printed by bench
        ``qmon``. The two configurations run side by side. A two-section monitor filter with a hold.
-     - The elapsed time that ``.ci/run`` prints at every landing (2,465 s on a clean clone of commit
-       37db952 with nothing else running; 7,222 s for commit bae07db, the same design, on a machine that
-       ran the transistor decks three times slower, note "CI: run time on a slower machine"); rows
+     - The elapsed time that ``.ci/run`` prints at every landing (2,632 s on a clean clone of commit
+       0deb66e with nothing else running; 7,222 s for an earlier commit of the same design on a machine
+       that ran the transistor decks three times slower, note "CI: run time on a slower machine"); rows
        ``qmon_read`` and ``qmon_read_mismatch`` (both met).
    * - 12
      - At the ss sign-off corner the clock outputs swing 0.27 to 1.33 V on 1.71 V, and at ss, -40 C and

@@ -16,7 +16,7 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the release run of commit 2b9f226 on a clean clone beside the shared folder, on 2026-12-23 ("Release run"), which has the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. That run ended SIGNOFF PASS with 32 of 32 spec items of the main configuration and the three planted faults. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the release run of commit 2b9f226 on a clean clone beside the shared folder, on 2026-12-23 ("Release run"), which has the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. That run ended SIGNOFF PASS with 32 of 32 spec items of the main configuration and the three planted faults. The `.ci/run` of commit 0deb66e (documents changed since 2b9f226, nothing else) on a clean clone beside the shared folder, with an empty HOME, printed the same figure for every item and ended SIGNOFF PASS on both configurations with 569 tests passed, in 2,632 s ("Sign-off run time"). "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -195,26 +195,26 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit 37db952 (the design of bae07db, with documents changed since) on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,465 s (41.1 minutes) on an eight-core machine on 2026-12-23 and exited 0. Both configurations ended SIGNOFF PASS (spec 32 of 32 in 2,124 s, faults 3 of 3 in 299 s), pytest passed 569 tests, and every figure equalled that of the release run ("Release run") and of the `.ci/run` of bae07db. The `.ci/run` of commit 5840abf (test inputs and documents changed since 37db952), on a fresh clone beside this checkout and the shared folder, with an empty HOME and nothing else running, took 2,721 s (45.4 minutes), exited 0 with both configurations SIGNOFF PASS (spec 32 of 32 in 2,322 s, faults 3 of 3 in 357 s) and 569 tests passed, with every figure as in the run of 37db952.
+The `.ci/run` of commit 0deb66e (the design of 2b9f226, with documents changed since) on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,632 s (43.9 minutes) on an eight-core machine on 2026-12-23 and exited 0. Both configurations ended SIGNOFF PASS (main: spec 32 of 32 in 2,292 s, faults 3 of 3 in 293 s; divider: spec 2 of 2 in 236 s), pytest passed 569 tests, and every figure that the benches printed equalled that of the release run of 2b9f226 ("Release run"), which took 2,653 s on the same machine.
 
-The `.ci/run` of commit bae07db, the same design, took 7,222 s (120.4 minutes) on the machine of the session before, 22 s over CI's limit of 7,200 s: that machine ran the transistor decks about three times slower for the same decks, and bench qmon about 2.5 times slower (note "CI: run time on a slower machine"). The `.ci/run` of commit d66c148, the landing before the resized filter, took 2,610 s. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+Earlier `.ci/run`s of the same design took 2,465 and 2,721 s on eight-core machines of about the same speed, on commits that did not stay in this repository's history. One took 7,222 s, 22 s over CI's limit of 7,200 s, on a machine that ran the transistor decks about three times slower, and a second one on such a machine, of commit 2b9f226, was cut off unfinished (note "CI: run time on a slower machine"). The `.ci/run` of commit d66c148, the landing before the resized filter, took 2,610 s. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
-| Bench | Runs | Wall minutes a run, 37db952 | Wall minutes a run, bae07db (slower machine) | Wall minutes a run, d66c148 |
+| Bench | Runs | Wall minutes a run, 0deb66e | Wall minutes a run, the run of 7,222 s (slower machine) | Wall minutes a run, d66c148 |
 |---|---|---|---|---|
-| `loop` | 3 | 17.1 to 20.5 (1.3 us) | 59.5 to 69.3 (1.3 us) | 16.3 to 19.1 (1.1 us) |
-| `loop10` | 3 | 6.1 to 7.7 | 20.8 to 26.6 | 6.2 to 8.1 |
-| `qmon` | 13 | 6.8 to 7.3 | 18.6 to 26.1 | 7.2 to 8.0 |
-| `flow` | 1 | 7.0, started 28 minutes in, on two threads | 16.2, started 95 minutes in, on two threads | 7.9, on two threads |
-| `noise` | 1 | 8.9 | 28.4 | 5.9 |
+| `loop` | 3 | 18.5 to 22.0 (1.3 us) | 59.5 to 69.3 (1.3 us) | 16.3 to 19.1 (1.1 us) |
+| `loop10` | 3 | 6.1 to 8.1 | 20.8 to 26.6 | 6.2 to 8.1 |
+| `qmon` | 13 | 7.4 to 8.2 | 18.6 to 26.1 | 7.2 to 8.0 |
+| `flow` | 1 | 7.5, started 31 minutes in, on two threads | 16.2, started 95 minutes in, on two threads | 7.9, on two threads |
+| `noise` | 1 | 9.5 | 28.4 | 5.9 |
 | `settle` | 3 | 3.5 to 3.7 | 11.3 to 12.2 | 3.6 to 3.7 |
-| `model` | 3 | 2.5 to 3.6 | 8.1 to 9.1 | 2.4 to 3.3 |
-| `logic` | 1 | 3.9 | 8.1 | 2.3 |
-| `qvco` | 3 | 1.4 to 2.0 | 3.0 to 4.0 | 1.5 to 2.1 |
+| `model` | 3 | 2.7 to 3.7 | 8.1 to 9.1 | 2.4 to 3.3 |
+| `logic` | 1 | 4.1 | 8.1 | 2.3 |
+| `qvco` | 3 | 1.4 to 2.1 | 3.0 to 4.0 | 1.5 to 2.1 |
 | `pump` | 13 | 0.8 to 1.2 | 1.8 to 2.8 | 0.8 to 1.3 |
-| `quad` | 23 | 0.6 | 2.2 to 3.0 | 0.6 to 0.8 |
+| `quad` | 23 | 0.6 to 0.9 | 2.2 to 3.0 | 0.6 to 0.8 |
 | `bias` | 12 | under 0.1 | under 0.1 | under 0.1 |
 
-Bench `noise` evaluates three control voltages and the detector, about 1.4 times its work before the corrected budget, and bench `logic` runs 19 runs instead of 14. The signed-off rows start in the order of the locked limits, so bench flow, whose rows come last, starts last; in the run of 37db952 the spec check ended 7 minutes after it.
+Bench `noise` evaluates three control voltages and the detector, about 1.4 times its work before the corrected budget, and bench `logic` runs 19 runs instead of 14. The signed-off rows start in the order of the locked limits, so bench flow, whose rows come last, starts last; in the run of 0deb66e it started 31 minutes in and was the last bench to end, 38 minutes in, with the spec check.
 
 ## Ports, registers and logic
 

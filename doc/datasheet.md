@@ -80,7 +80,7 @@ The read-only registers from 0x2 to 0xD show a copy of the logic's state in the 
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-23 (README, "Release run"), with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
+Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-23 (README, "Release run"), with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic; the `.ci/run` of commit 0deb66e, which changed only documents, printed the same figures the same day. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
