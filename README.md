@@ -195,7 +195,7 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit 0deb66e (the design of 2b9f226, with documents changed since) on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,632 s (43.9 minutes) on an eight-core machine on 2026-12-23 and exited 0. Both configurations ended SIGNOFF PASS (main: spec 32 of 32 in 2,292 s, faults 3 of 3 in 293 s; divider: spec 2 of 2 in 236 s), pytest passed 569 tests, and every figure that the benches printed equalled that of the release run of 2b9f226 ("Release run"), which took 2,653 s on the same machine.
+The `.ci/run` of commit 0deb66e (the design of 2b9f226, with documents changed since) on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,632 s (43.9 minutes) on an eight-core machine on 2026-12-23 and exited 0. Both configurations ended SIGNOFF PASS (main: spec 32 of 32 in 2,292 s, faults 3 of 3 in 293 s; divider: spec 2 of 2 in 236 s), pytest passed 569 tests, and every figure that the benches printed equalled that of the release run of 2b9f226 ("Release run"), which took 2,653 s on the same machine. The `.ci/run` of commit 90c443c (documents changed since 0deb66e, nothing else), on a fresh clone beside this checkout and the shared folder with an empty HOME and nothing else running, took 2,568 s (42.8 minutes) the same day, exited 0 with both configurations SIGNOFF PASS (main: spec 32 of 32 in 2,220 s, faults 3 of 3 in 305 s) and 569 tests passed, with every figure as in the release run.
 
 Earlier `.ci/run`s of the same design took 2,465 and 2,721 s on eight-core machines of about the same speed, on commits that did not stay in this repository's history. One took 7,222 s, 22 s over CI's limit of 7,200 s, on a machine that ran the transistor decks about three times slower, and a second one on such a machine, of commit 2b9f226, was cut off unfinished (note "CI: run time on a slower machine"). The `.ci/run` of commit d66c148, the landing before the resized filter, took 2,610 s. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
