@@ -119,7 +119,7 @@ def test_worst_error_needs_readings():
 
 # records
 
-def test_record_from_ngspice():
+def test_record_in_ngspice_form():
     assert bench.read_codes(CASES / "qmon_codes.vcd") == codes(27, 17, 8, 15)
 
 
