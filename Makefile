@@ -82,11 +82,12 @@ test: deps netlists logic-cosim qmon-cosim layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/div_inbuf.gds build/layout/div2_cml.gds
+QVCO_LAYOUT := build/layout/qvco_core.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(QVCO_LAYOUT)
 
 # magic exits 0 after a script error, so the log is searched as well
-$(LAYOUT) &: layout/frontend.tcl
+$(LAYOUT) &: layout/frontend.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl </dev/null >build/layout/magic.log 2>&1 \
@@ -94,8 +95,16 @@ $(LAYOUT) &: layout/frontend.tcl
 	@if grep -q -e '^Error' -e 'invalid command' build/layout/magic.log; then cat build/layout/magic.log; exit 1; fi
 	@for gds in $(LAYOUT); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
 
+$(QVCO_LAYOUT): layout/qvco_core.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl </dev/null >build/layout/qvco_core.log 2>&1 \
+	  || (cat build/layout/qvco_core.log; exit 1)
+	@if grep -q -e '^Error' -e 'invalid command' build/layout/qvco_core.log; then cat build/layout/qvco_core.log; exit 1; fi
+	@test -s $@ || { echo "$@ not written"; exit 1; }
+
 layout-plot: layout
-	$(PYTHON) scripts/plot_layout.py $(LAYOUT) --out doc/divider_layout.png
+	$(PYTHON) scripts/plot_layout.py $(LAYOUT) $(QVCO_LAYOUT) --out doc/layout.png
 
 RTL := $(wildcard rtl/*.sv)
 # vlnggen ships with ngspice, in the share folder beside its bin folder

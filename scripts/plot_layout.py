@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the drawn divider front end, div_inbuf and div2_cml, from their GDS."""
+"""Plot of drawn cells from their GDS, one panel each."""
 
 import argparse
 import sys
@@ -24,6 +24,7 @@ LAYERS = [
     ("met3", (70, 20), "#8c564b", 0.35),
     ("mim", (89, 44), "#ff7f0e", 0.4),
     ("met4", (71, 20), "#17becf", 0.3),
+    ("met5", (72, 20), "#bcbd22", 0.25),
 ]
 
 
@@ -45,13 +46,28 @@ def polygons(path, layer):
         return tops[0].name, []
     region = kdb.Region(tops[0].begin_shapes_rec(index)).merged()
     scale = layout.dbu
-    shapes = [[(point.x * scale, point.y * scale) for point in polygon.each_point_hull()]
-              for polygon in region.each()]
+    # A merged ring of metal has a hole, which its hull alone would paint over.
+    shapes = [[(point.x * scale, point.y * scale) for point in piece.each_point()]
+              for polygon in region.each() for piece in polygon.decompose_trapezoids()]
     return tops[0].name, shapes
 
 
+def width(path):
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path}: {len(tops)} top cells")
+    return tops[0].dbbox().width()
+
+
 def plot_layout(paths, out):
-    figure, panels = plt.subplots(1, len(paths), figsize=(9, 5), dpi=90, squeeze=False)
+    widths = [max(width(path), 1.0) for path in paths]
+    figure, panels = plt.subplots(1, len(paths), figsize=(9 if len(paths) < 3 else 14, 5), dpi=90,
+                                  squeeze=False, gridspec_kw={"width_ratios": [w ** 0.5 for w in widths]})
     for panel, path in zip(panels[0], paths):
         name = None
         for label, layer, colour, alpha in LAYERS:
@@ -65,9 +81,13 @@ def plot_layout(paths, out):
         panel.set_xlabel("x (um)")
         panel.tick_params(labelsize=8)
     panels[0][0].set_ylabel("y (um)")
-    handles, labels = panels[0][0].get_legend_handles_labels()
-    figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=7, frameon=False)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    legend = {}
+    for panel in panels[0]:
+        for handle, label in zip(*panel.get_legend_handles_labels()):
+            legend.setdefault(label, handle)
+    figure.legend(list(legend.values()), list(legend), loc="lower center", ncol=len(LAYERS), fontsize=7,
+                  frameon=False)
+    figure.tight_layout(rect=(0, 0.06, 1, 0.97))
     figure.savefig(out)
     plt.close(figure)
 

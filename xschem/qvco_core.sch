@@ -204,11 +204,15 @@ C {devices/lab_pin.sym} 660 -270 0 1 {name=l220 lab=vss}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l221 lab=vbn}
 C {devices/lab_pin.sym} 660 -300 0 1 {name=l222 lab=vss}
 T {30 units, 0.6 mA, so the coupling pairs take nothing from the switching pairs} 700 -310 0 0 0.2 0.2 {}
-T {fixed tank capacitor} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CF model=cap_mim_m3_1 W=12.82 L=12.82 MF=1 spiceprefix=X}
+T {fixed tank capacitor, two antiparallel halves so that each tank node carries one bottom plate} 1800 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CFA model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
-T {puts band 4 near 4 GHz with the wider section 1} 1870 -310 0 0 0.2 0.2 {}
+T {with CFB about 0.27 pF, centres the extracted core so that ss reaches 4.2 GHz and ff 3.8 GHz} 1870 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -300 0 0 {name=CFB model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -330 0 0 {name=l258 lab=outn}
+C {devices/lab_pin.sym} 2240 -270 0 0 {name=l259 lab=outp}
+T {as CFA, top plate on outn} 2270 -310 0 0 0.2 0.2 {}
 T {band bit 0} 200 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -100 0 0 {name=CB0P model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -130 0 0 {name=l53 lab=outp}
@@ -491,60 +495,6 @@ C {devices/lab_pin.sym} 2360 530 0 1 {name=l122 lab=x2n}
 C {devices/lab_pin.sym} 2320 500 0 0 {name=l123 lab=vbp}
 C {devices/lab_pin.sym} 2360 500 0 1 {name=l124 lab=vdd}
 T {as MU2P} 2400 490 0 0 0.2 0.2 {}
-T {wire loads} 200 760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 240 840 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 240 810 0 0 {name=l125 lab=outp}
-C {devices/lab_pin.sym} 240 870 0 0 {name=l126 lab=vss}
-T {tank to coil pad} 270 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 440 840 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 440 810 0 0 {name=l127 lab=outn}
-C {devices/lab_pin.sym} 440 870 0 0 {name=l128 lab=vss}
-T {tank to coil pad} 470 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 840 0 0 {name=Cw3 m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 640 810 0 0 {name=l129 lab=injp}
-C {devices/lab_pin.sym} 640 870 0 0 {name=l130 lab=vss}
-T {route from the other core} 670 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 840 0 0 {name=Cw4 m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 840 810 0 0 {name=l131 lab=injn}
-C {devices/lab_pin.sym} 840 870 0 0 {name=l132 lab=vss}
-T {route from the other core} 870 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 840 0 0 {name=Cw5 m=1 value=12f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1040 810 0 0 {name=l133 lab=vctrl}
-C {devices/lab_pin.sym} 1040 870 0 0 {name=l134 lab=vss}
-T {eight varactor wells} 1070 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1240 840 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1240 810 0 0 {name=l135 lab=band0}
-C {devices/lab_pin.sym} 1240 870 0 0 {name=l136 lab=vss}
-C {devices/capa.sym} 1440 840 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1440 810 0 0 {name=l137 lab=band1}
-C {devices/lab_pin.sym} 1440 870 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 1640 840 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1640 810 0 0 {name=l139 lab=band2}
-C {devices/lab_pin.sym} 1640 870 0 0 {name=l140 lab=vss}
-C {devices/capa.sym} 1840 840 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1840 810 0 0 {name=l141 lab=vbn}
-C {devices/lab_pin.sym} 1840 870 0 0 {name=l142 lab=vss}
-C {devices/capa.sym} 2040 840 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2040 810 0 0 {name=l143 lab=vbp}
-C {devices/lab_pin.sym} 2040 870 0 0 {name=l144 lab=vss}
-C {devices/capa.sym} 2240 840 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2240 810 0 0 {name=l211 lab=vb1}
-C {devices/lab_pin.sym} 2240 870 0 0 {name=l212 lab=vss}
-C {devices/capa.sym} 2440 840 0 0 {name=Cw12 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2440 810 0 0 {name=l213 lab=vb2}
-C {devices/lab_pin.sym} 2440 870 0 0 {name=l214 lab=vss}
-C {devices/capa.sym} 2640 840 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2640 810 0 0 {name=l215 lab=vb3}
-C {devices/lab_pin.sym} 2640 870 0 0 {name=l216 lab=vss}
-C {devices/capa.sym} 2840 840 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 810 0 0 {name=l223 lab=mdp}
-C {devices/lab_pin.sym} 2840 870 0 0 {name=l224 lab=vss}
-C {devices/capa.sym} 3040 840 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3040 810 0 0 {name=l225 lab=mdn}
-C {devices/lab_pin.sym} 3040 870 0 0 {name=l226 lab=vss}
-C {devices/capa.sym} 3240 840 0 0 {name=Cw16 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3240 810 0 0 {name=l256 lab=vb4}
-C {devices/lab_pin.sym} 3240 870 0 0 {name=l257 lab=vss}
 T {varactors, gates coupled from the tank, wells on vctrl} 200 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1100 0 0 {name=CC1P model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1070 0 0 {name=l145 lab=outp}
