@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Quadrature error of the four clock outputs and of the tanks, and the delay change of each
-output on the supply step at the end of the run, from the waveforms of bench quad."""
+"""Quadrature error of the four clock outputs and of the tanks, the swing and duty cycle of each
+output, and the delay change of each output on the supply step at the end of the run, from the
+waveforms of bench quad."""
 
 import argparse
 import sys
@@ -86,11 +87,16 @@ def worst_error(phases):
     return max(abs(phase - 90.0) for phase in phases.values())
 
 
-def output_edges(waveform, cycles, hysteresis):
-    time = waveform.time
+def mid_supply(waveform):
     threshold = float(np.median(waveform.column("supply"))) / 2
     if threshold <= 0:
         raise MeasureError(f"{waveform.path}: supply column is not positive")
+    return threshold
+
+
+def output_edges(waveform, cycles, hysteresis):
+    time = waveform.time
+    threshold = mid_supply(waveform)
     edges = {}
     for name in ("i", "q", "ib", "qb"):
         found = rising_edges(time, waveform.column(f"ck_{name}"), threshold, hysteresis)
@@ -114,6 +120,23 @@ def output_swings(waveform, edges, cycles):
         value = waveform.column(f"ck_{name}")[inside]
         swings[name] = float(value.max() - value.min())
     return swings
+
+
+def output_duties(waveform, edges, cycles, hysteresis):
+    """Share of each output's cycle (%) spent above half the supply, over the window of the phases."""
+    time = waveform.time
+    threshold = mid_supply(waveform)
+    duties = {}
+    for name in ("i", "q", "ib", "qb"):
+        rises = edges[name][-cycles - 1:]
+        falls = falling_edges(time, waveform.column(f"ck_{name}"), threshold, hysteresis)
+        falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+        counts = np.bincount(np.searchsorted(rises, falls) - 1, minlength=cycles)
+        if np.any(counts != 1):
+            raise MeasureError(f"ck_{name}: {int(counts.min())} to {int(counts.max())} falling edge(s) in a cycle "
+                               "of the window, need exactly one")
+        duties[name] = 100 * float(np.sum(falls - rises[:-1])) / float(rises[-1] - rises[0])
+    return duties
 
 
 def supply_step(waveform):
@@ -213,6 +236,8 @@ def quadrature(waveform, cycles, tolerance, hysteresis):
     swings = output_swings(waveform, outputs, cycles)
     results["swing_pct"] = 100 * min(swings.values()) / supply
     results.update({f"swing_{name}_v": value for name, value in swings.items()})
+    duties = output_duties(waveform, outputs, cycles, hysteresis)
+    results.update({f"duty_{name}_pct": value for name, value in duties.items()})
     results["freq_ghz"] = 1e-9 / period
     return results
 

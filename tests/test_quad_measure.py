@@ -23,25 +23,26 @@ SUPPLY_EDGE = 20e-12
 
 # synthetic waveforms
 
-def square(time, frequency, delay, edge=EDGE):
-    """Clock from 0 to vdd with linear edges, rising at delay plus whole periods."""
+def square(time, frequency, delay, edge=EDGE, duty=0.5):
+    """Clock from 0 to vdd with linear edges, rising at delay plus whole periods and above vdd/2
+    for the given share of each period."""
     fraction = ((time - delay) * frequency) % 1.0
     rise = edge * frequency
-    half = 0.5
     level = np.where(fraction < rise, fraction / rise,
-                     np.where(fraction < half, 1.0,
-                              np.where(fraction < half + rise, 1.0 - (fraction - half) / rise, 0.0)))
+                     np.where(fraction < duty, 1.0,
+                              np.where(fraction < duty + rise, 1.0 - (fraction - duty) / rise, 0.0)))
     return VDD * level
 
 
 def clocks(path, phases, tank=(0.0, 90.0), frequency=FREQUENCY, length=LENGTH, stop=None, swings=(1, 1, 1, 1),
-           step=SUPPLY_STEP, after=None, shifts=(0, 0, 0, 0), tank_offset=0.0):
+           step=SUPPLY_STEP, after=None, shifts=(0, 0, 0, 0), tank_offset=0.0, duties=(0.5, 0.5, 0.5, 0.5)):
     """Outputs rising at the given phases (deg) of i, q, ib and qb, tanks at the given phases of i and q.
 
     Each output spans the given share of the local supply, centred on half of it. The supply
     steps by step at length, over SUPPLY_EDGE, and the run goes on for after (8 cycles unless
     given). Across the step each output's delay grows by its shift (s), and di and dq move by
-    tank_offset (V). With stop set, ck_qb is held low from that time on.
+    tank_offset (V). Each output is above half the supply for its share of duties. With stop set,
+    ck_qb is held low from that time on.
     """
     if after is None:
         after = 8 / frequency
@@ -49,9 +50,9 @@ def clocks(path, phases, tank=(0.0, 90.0), frequency=FREQUENCY, length=LENGTH, s
     ramp = np.clip((time - length) / SUPPLY_EDGE, 0.0, 1.0)
     level = VDD + step * ramp
     columns = {"time": time}
-    for name, phase, swing, shift in zip(("ck_i", "ck_q", "ck_ib", "ck_qb"), phases, swings, shifts):
+    for name, phase, swing, shift, duty in zip(("ck_i", "ck_q", "ck_ib", "ck_qb"), phases, swings, shifts, duties):
         delay = phase / 360 / frequency + shift * ramp
-        wave = (VDD / 2 + swing * (square(time, frequency, delay) - VDD / 2)) * level / VDD
+        wave = (VDD / 2 + swing * (square(time, frequency, delay, duty=duty) - VDD / 2)) * level / VDD
         if stop is not None and name == "ck_qb":
             wave = np.where(time < stop, wave, 0.0)
         columns[name] = wave
@@ -171,6 +172,51 @@ def test_swing_ignores_the_start(tmp_path):
     assert measure(read_wrdata(path))["swing_pct"] == pytest.approx(90, abs=0.1)
 
 
+def test_duty_of_each_output(tmp_path):
+    # unequal duties on each output, so a swapped edge (100 - d), a halved or doubled
+    # figure, or two outputs swapped all miss
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), duties=(0.40, 0.45, 0.56, 0.62))
+    results = measure(read_wrdata(path))
+    assert results["duty_i_pct"] == pytest.approx(40, abs=0.1)
+    assert results["duty_q_pct"] == pytest.approx(45, abs=0.1)
+    assert results["duty_ib_pct"] == pytest.approx(56, abs=0.1)
+    assert results["duty_qb_pct"] == pytest.approx(62, abs=0.1)
+
+
+def test_duty_in_both_orders(tmp_path):
+    first = measure(read_wrdata(clocks(tmp_path / "a.dat", (0, 90, 180, 270), duties=(0.62, 0.5, 0.5, 0.40))))
+    second = measure(read_wrdata(clocks(tmp_path / "b.dat", (0, 90, 180, 270), duties=(0.40, 0.5, 0.5, 0.62))))
+    assert first["duty_i_pct"] == pytest.approx(62, abs=0.1)
+    assert first["duty_qb_pct"] == pytest.approx(40, abs=0.1)
+    assert second["duty_i_pct"] == pytest.approx(40, abs=0.1)
+    assert second["duty_qb_pct"] == pytest.approx(62, abs=0.1)
+
+
+def test_duty_at_mid_supply_of_a_short_swing(tmp_path):
+    # 60 % of vdd centred on vdd/2 with 30 ps edges still crosses vdd/2 at the middle of each edge
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), swings=(0.6, 1, 1, 1), duties=(0.40, 0.5, 0.5, 0.5))
+    assert measure(read_wrdata(path))["duty_i_pct"] == pytest.approx(40, abs=0.1)
+
+
+def test_duty_window_ends_before_the_step(tmp_path):
+    # ck_q changes to 30 % once the supply has stepped, which the window must not see
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270), duties=(0.5, 0.45, 0.5, 0.5))
+    rewrite(path, "ck_q", lambda time, value: np.where(time > LENGTH + 1e-9,
+                                                        square(time, FREQUENCY, 90 / 360 / FREQUENCY, duty=0.3)
+                                                        * (VDD + SUPPLY_STEP) / VDD, value))
+    assert measure(read_wrdata(path))["duty_q_pct"] == pytest.approx(45, abs=0.1)
+
+
+def test_cli_prints_duties(tmp_path):
+    done = run_cli(clocks(tmp_path / "quad.dat", (0, 90, 180, 270), duties=(0.47, 0.49, 0.44, 0.51)))
+    assert done.returncode == 0, done.stderr
+    results = parse(done.stdout)
+    assert results["duty_i_pct"] == pytest.approx(47, abs=0.1)
+    assert results["duty_q_pct"] == pytest.approx(49, abs=0.1)
+    assert results["duty_ib_pct"] == pytest.approx(44, abs=0.1)
+    assert results["duty_qb_pct"] == pytest.approx(51, abs=0.1)
+
+
 def test_supply_step_gives_known_delay_changes(tmp_path):
     path = clocks(tmp_path / "quad.dat", (3, 95, 181, 272), shifts=(-3e-12, -5e-12, -2e-12, -4e-12))
     results = measure(read_wrdata(path))
@@ -262,6 +308,7 @@ def test_bad_file_fails(name, reason):
     assert done.returncode != 0
     assert reason in done.stderr
     assert "quad_error_deg" not in done.stdout
+    assert "duty_" not in done.stdout
 
 
 def test_too_few_edges_fails(tmp_path):
@@ -276,6 +323,29 @@ def test_stopped_clock_fails(tmp_path):
     assert done.returncode != 0
     assert "stopped" in done.stderr
     assert "quad_error_deg" not in done.stdout
+
+
+def test_glitch_in_a_cycle_fails(tmp_path):
+    # ck_ib dips to ground for 20 ps in its high phase, a second falling edge in that cycle
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270))
+    period = 1 / FREQUENCY
+    dip = 35.8 * period
+    rewrite(path, "ck_ib", lambda time, value: np.where((time > dip) & (time < dip + 20e-12), 0.0, value))
+    done = run_cli(path)
+    assert done.returncode != 0
+    assert "duty_" not in done.stdout
+
+
+def test_output_stuck_high_in_the_window_fails(tmp_path):
+    # ck_q held high for one cycle: one rising edge goes and the cycle reads as missing
+    path = clocks(tmp_path / "quad.dat", (0, 90, 180, 270))
+    period = 1 / FREQUENCY
+    start = 33.35 * period
+    rewrite(path, "ck_q", lambda time, value: np.where((time > start) & (time < start + period), VDD, value))
+    done = run_cli(path)
+    assert done.returncode != 0
+    assert "ck_q" in done.stderr
+    assert "duty_" not in done.stdout
 
 
 def assert_fails(path, reason):

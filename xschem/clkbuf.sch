@@ -46,8 +46,8 @@ C {devices/lab_pin.sym} 620 -400 0 1 {name=l8 lab=vss}
 T {same as M1} 640 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M3
 L=1
-W=256
-nf=32
+W=112
+nf=28
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -57,37 +57,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l10 lab=vr}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l12 lab=vss}
-T {tail, sixteen units of M4} 940 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M4
-L=1
-W=16
-nf=2
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l13 lab=vr}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l14 lab=vr}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l16 lab=vss}
-T {reference unit, 8 um fingers, wide so that the tail saturates at ss and -40 C} 1240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -400 0 0 {name=R3
-W=0.69
-L=80
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 -430 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1500 -370 0 0 {name=l18 lab=vr}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l19 lab=vss}
-T {about 37 kOhm, the strip width of R1 and R2 so that the swing holds over the resistor corner} 1540 -355 0 0 0.2 0.2 {}
+T {tail, 28 units of the 4/1 vbn diode of bias_cgm. Its constant-gm current does not follow vdd, and 28 units hold the swing at ss and -40 C} 940 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -140 0 0 {name=R1
 W=0.69
 L=3.7
@@ -272,23 +245,6 @@ C {devices/lab_pin.sym} 1180 380 0 0 {name=l65 lab=c}
 C {devices/lab_pin.sym} 1220 410 0 1 {name=l66 lab=out}
 C {devices/lab_pin.sym} 1220 380 0 1 {name=l67 lab=vdd}
 T {120 fF to the rails within half a cycle at ss} 1240 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 380 0 0 {name=M13
-L=1
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 350 0 1 {name=l68 lab=vss}
-C {devices/lab_pin.sym} 1480 380 0 0 {name=l69 lab=vbn}
-C {devices/lab_pin.sym} 1520 410 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 1520 380 0 1 {name=l71 lab=vss}
-T {vbn is not used here, ends on this gate} 1540 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 640 0 0 {name=C3 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 610 0 0 {name=l72 lab=inp}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l73 lab=vss}

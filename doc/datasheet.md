@@ -155,7 +155,7 @@ At the top of the window the QVCO's sensitivity to injected charge nearly vanish
 
 ## Clock path
 
-Each clkbuf takes the two nodes of one tank, DC-coupled, into a CML pre-amplifier: an nfet_01v8_lvt pair of 8 um on a tail of sixteen 16/1 um units and 1.8 kohm res_high_po loads. The tail is mirrored from a reference inside the cell, a res_high_po from vdd into one unit, so its current follows (vdd less Vgs)/R and the swing on the loads does not move with the resistor corner. One output of the pre-amplifier is AC-coupled through 128 fF into an inverter of an nfet_01v8_lvt and a pfet_01v8 that biases itself at its trip point through 14 kohm, which keeps the tank and pre-amplifier common modes out of the duty cycle. A second inverter (6 / 18 um) and the driver (14 um nfet_01v8_lvt against 36 um pfet_01v8) follow. The other output of the pre-amplifier sees an equal load, the same coupling capacitor into the gates of a copy of the first inverter whose drains sit on the rails. A 3.7 x 3.7 um cap_mim_m3_1 on each input brings the tank load to the 45 fF an input that the band plan holds. The buffers for ck_ib and ck_qb take their tank's nodes swapped. The cell keeps a vbn port, which ends on a gate.
+Each clkbuf takes the two nodes of one tank, DC-coupled, into a CML pre-amplifier: an nfet_01v8_lvt pair of 8 um on a tail of 28 units of the 4/1 um vbn diode of bias_cgm (112 um) and 1.8 kohm res_high_po loads. The tail mirrors the shared vbn, so the buffer's current follows the constant-gm bias and not the supply. The constant-gm current is lowest at ss and -40 C, and 28 units keep the swing there (note "clkbuf: pre-amplifier tail on the shared bias"). One output of the pre-amplifier is AC-coupled through 128 fF into an inverter of an nfet_01v8_lvt and a pfet_01v8 that biases itself at its trip point through 14 kohm, which keeps the tank and pre-amplifier common modes out of the duty cycle. A second inverter (6 / 18 um) and the driver (14 um nfet_01v8_lvt against 36 um pfet_01v8) follow. The other output of the pre-amplifier sees an equal load, the same coupling capacitor into the gates of a copy of the first inverter whose drains sit on the rails. A 3.7 x 3.7 um cap_mim_m3_1 on each input brings the tank load to the 45 fF an input that the band plan holds. The buffers for ck_ib and ck_qb take their tank's nodes swapped.
 
 cml2cmos converts the halved 2 GHz CML clock for tspc_div16. A resistively loaded CML stage (nfet_01v8 pair of 2 um on a 16/1 um tail of four vbn units, about 10 kohm loads) drives AC-coupled self-biased inverters of pfet_01v8_lvt and nfet_01v8, a weak latch and the output inverter. Its duty cycle is 47.9 to 51.8 % over the three corners and the four crossings at 3.6 to 4.4 GHz of tank frequency, and it draws 291 uA at tt (development testbench `benches/dev/cml2cmos_corners.sp`, extracted divider, 2026-12-22).
 
@@ -248,6 +248,6 @@ The specification allows any supply from 1.71 to 1.89 V and any temperature from
 
 ![phase noise by source at ss](phase_noise.png)
 
-![div_inbuf and div2_cml](divider_layout.png)
+![div_inbuf, div2_cml and qvco_core](layout.png)
 
 The tuning curves are bench `qvco` at the three corners, the lock transient bench `loop` at tt, the phase noise bench `noise` at ss (an estimate from simulated sensitivities and device noise), and the layout is drawn from the GDS.
