@@ -1,29 +1,30 @@
-cadquadclock qvco tuning curves, control-port C-V and quadrature start-up
+cadquadclock qvco tuning curves, control-port C-V, quadrature start-up and supply pushing
 
 .include $ROOT/spice/qvco.spice
 .include $ROOT/spice/divider.spice
 
-.param band=0 start=0 tflat=1.5n tramp=10n
+.param band=0 start=0 dvdd=0 tflat=1.5n tramp=10n
 
-* tank kicks, start 0 for the ramps and 1 to 7 for the start-up runs
+* tank kicks, start 0 for the ramps, 1 to 7 for the start-up runs and 8 for the pushing runs
 * ramps get both tanks near full swing in the right quadrature, so 1.5 ns of start is enough
 * starts 5 and 6 kick Q a quarter period before I, so Q leads at first
-.param qi={start==0 ? 0.3p : start==1 ? 40f : start==2 ? -40f : start==5 ? 0.3p : start==6 ? 40f : start==7 ? 4f : 0}
-.param qq={start==0 ? 0.3p : start==3 ? 40f : start==4 ? -40f : start==5 ? 0.3p : start==6 ? 40f : start==7 ? 2f : 0}
+.param qi={start==0 || start==8 ? 0.3p : start==1 ? 40f : start==2 ? -40f : start==5 ? 0.3p : start==6 ? 40f : start==7 ? 4f : 0}
+.param qq={start==0 || start==8 ? 0.3p : start==3 ? 40f : start==4 ? -40f : start==5 ? 0.3p : start==6 ? 40f : start==7 ? 2f : 0}
 .param ti={start==5 || start==6 ? 160p : 100p}
-.param tq={start==0 ? 160p : 100p}
+.param tq={start==0 || start==8 ? 160p : 100p}
 .param lcoil=2n qcoil=10 fcoil=4g ccoil=30f
 
-vdd vdd 0 {vdd}
+* supply offset dvdd only for the pushing runs, while vctrl stays at the nominal vdd/2
+vdd vdd 0 {vdd+dvdd}
 
 * control voltage ramped across the window with a short margin at each end, or held at vdd/2
 vctl vctrl 0 pwl(0 {start ? vdd/2 : 0.35} {tflat} {start ? vdd/2 : 0.35}
 + {tflat+tramp} {start ? vdd/2 : vdd-0.35})
 
 * band bits, each through a gate's output resistance
-vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
-vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2_drive 0 {vdd*floor(band/4)}
+vband0 band0_drive 0 {(vdd+dvdd)*(band-2*floor(band/2))}
+vband1 band1_drive 0 {(vdd+dvdd)*(floor(band/2)-2*floor(band/4))}
+vband2 band2_drive 0 {(vdd+dvdd)*floor(band/4)}
 rband0 band0_drive band0 2k
 rband1 band1_drive band1 2k
 rband2 band2_drive band2 2k
@@ -122,6 +123,26 @@ foreach name i_plus i_minus q_plus q_minus lead_full lead_small rest_unequal
   let band = 0*time + $choice
   set out = start_{$name}.dat
   wrdata $out di dq band
+  let next = $run + 1
+  set run = "$&next"
+end
+
+* supply pushing at vdd/2 on that band, one run from its own operating point at each supply
+* the ladder's decoupling and the varactor gates settle over tens of ns, so the two runs
+* are compared over the same early window, where that drift is common to both
+alterparam start = 8
+set steps = ( -0.025 0.025 )
+set run = 1
+foreach name minus plus
+  alterparam dvdd = $steps[$run]
+  reset
+  save v(li_p) v(li_n) v(vdd)
+  tran 5p 5n 0 5p
+  let di = v(li_p) - v(li_n)
+  let supply = v(vdd)
+  let band = 0*time + $choice
+  set out = push_{$name}.dat
+  wrdata $out di supply band
   let next = $run + 1
   set run = "$&next"
 end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning range, band overlap and reach, Kvco, control-port C-V and quadrature sense of the QVCO."""
+"""Tuning range, band overlap and reach, Kvco, control-port C-V, quadrature sense and supply pushing of the QVCO."""
 
 import argparse
 import sys
@@ -22,6 +22,9 @@ CV_STEP = 0.2
 END_CYCLES = 8
 MIN_STARTS = 6
 DESIGNED_START = "i_plus"
+PUSH_SETTLE = 2e-9
+MIN_PUSH_CYCLES = 8
+MIN_PUSH_STEP = 1e-3
 
 
 class MeasureError(ValueError):
@@ -156,13 +159,19 @@ def coverage(ranges, target):
     return None
 
 
+def tuning_coverage(curves, target=TARGET_HZ):
+    """Continuous coverage of the bands within the control window, target to target when none holds it."""
+    covered = coverage([(c.low, c.high) for c in curves], target)
+    if covered is None:
+        print(f"qvco_measure: {target / 1e9:.3f} GHz lies in no band", file=sys.stderr)
+        return target, target
+    return covered
+
+
 def measure_tuning(curves, target=TARGET_HZ):
     results = {}
     ranges = [(c.low, c.high) for c in curves]
-    covered = coverage(ranges, target)
-    if covered is None:
-        print(f"qvco_measure: {target / 1e9:.3f} GHz lies in no band", file=sys.stderr)
-        covered = (target, target)
+    covered = tuning_coverage(curves, target)
     results["f_low_ghz"] = covered[0] / 1e9
     results["f_high_ghz"] = covered[1] / 1e9
 
@@ -240,6 +249,35 @@ def measure_starts(paths, designed=DESIGNED_START, hysteresis=DEFAULT_HYSTERESIS
     return results, wrong
 
 
+def settled_frequency(waveform, settle=PUSH_SETTLE, hysteresis=DEFAULT_HYSTERESIS):
+    """Mean frequency of the I tank over the whole cycles after settle."""
+    edges = rising_edges(waveform.time, waveform.column("di"), 0.0, hysteresis)
+    edges = edges[edges >= settle]
+    if edges.size < MIN_PUSH_CYCLES + 1:
+        raise MeasureError(f"{waveform.path}: {max(edges.size - 1, 0)} tank cycle(s) after "
+                           f"{settle * 1e9:.1f} ns, need {MIN_PUSH_CYCLES}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def measure_pushing(paths, settle=PUSH_SETTLE, hysteresis=DEFAULT_HYSTERESIS):
+    """Slope of frequency against supply over runs at the same vctrl and band, and that band."""
+    if len(paths) < 2:
+        raise MeasureError(f"{len(paths)} pushing run(s), need two")
+    supplies, frequencies, bands = [], [], set()
+    for path in paths:
+        waveform = read_wrdata(path)
+        bands.add(int(round(single_value(waveform, "band"))))
+        supplies.append(float(np.median(waveform.column("supply"))))
+        frequencies.append(settled_frequency(waveform, settle, hysteresis))
+    if len(bands) != 1:
+        raise MeasureError(f"pushing runs on different bands: {sorted(bands)}")
+    if max(supplies) - min(supplies) < MIN_PUSH_STEP:
+        raise MeasureError(f"pushing runs span {(max(supplies) - min(supplies)) * 1e3:.2f} mV of supply, "
+                           f"need {MIN_PUSH_STEP * 1e3:.0f} mV")
+    slope = np.polyfit(supplies, frequencies, 1)[0]
+    return {"pushing_mhz_per_v": float(slope) / 1e6}, bands.pop()
+
+
 def measure_cv(curve, step=CV_STEP):
     results = {}
     low, high = curve.window
@@ -255,6 +293,8 @@ def build_parser():
                         help="one vctrl ramp for each band (columns di vctrl ictrl supply band)")
     parser.add_argument("--starts", nargs="+", required=True,
                         help="start-up runs, named start_NAME (columns di dq band)")
+    parser.add_argument("--pushing", nargs="+",
+                        help="runs at vctrl = vdd/2 on the start-up band at two supplies (columns di supply band)")
     parser.add_argument("--designed", default=DESIGNED_START,
                         help="start-up run whose lag gives iq_error_deg")
     parser.add_argument("--hysteresis", type=float, default=DEFAULT_HYSTERESIS,
@@ -270,6 +310,12 @@ def main(argv=None):
         start_results, wrong = measure_starts(args.starts, args.designed, args.hysteresis)
         results.update(start_results)
         results.update(measure_cv(curves[start_results["start_band"]]))
+        if args.pushing is not None:
+            pushing, band = measure_pushing(args.pushing, hysteresis=args.hysteresis)
+            if band != start_results["start_band"]:
+                raise MeasureError(f"pushing runs on band {band}, start-up runs on band "
+                                   f"{start_results['start_band']}")
+            results.update(pushing)
     except (WaveformError, MeasureError) as error:
         print(f"qvco_measure: {error}", file=sys.stderr)
         return 1

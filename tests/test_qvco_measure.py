@@ -8,7 +8,7 @@ import pytest
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
-from qvco_measure import MeasureError, load_curves, measure_starts, measure_tuning  # noqa: E402
+from qvco_measure import MeasureError, load_curves, measure_pushing, measure_starts, measure_tuning  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -71,9 +71,25 @@ def start_set(folder, lags, band=4):
             for name, lag in zip(START_NAMES, lags)]
 
 
-def run_cli(ramps, starts):
+def push_file(path, supply, frequency, band=4, end=5e-9, early=None):
+    """I tank signal at one supply, at another frequency for the first 2 ns when early is given."""
+    time = np.arange(0, end + STEP / 2, STEP)
+    instant = np.where(time < 2e-9, early or frequency, frequency)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(STEP * (instant[1:] + instant[:-1]) / 2)])
+    return write_columns(path, {"time": time, "di": 0.4 * np.sin(phase), "supply": np.full(time.size, supply),
+                                "band": np.full(time.size, float(band))})
+
+
+def push_pair(folder, low, high, band=4):
+    """Runs at vdd - 25 mV and vdd + 25 mV, each given as (supply offset, frequency)."""
+    return [push_file(folder / f"push_{name}.dat", VDD + offset, frequency, band)
+            for name, (offset, frequency) in (("minus", low), ("plus", high))]
+
+
+def run_cli(ramps, starts, pushing=None):
+    extra = ["--pushing", *map(str, pushing)] if pushing else []
     return subprocess.run([sys.executable, str(SCRIPTS / "qvco_measure.py"), "--ramps", *map(str, ramps),
-                           "--starts", *map(str, starts)], capture_output=True, text=True)
+                           "--starts", *map(str, starts), *extra], capture_output=True, text=True)
 
 
 def parse(stdout):
@@ -89,7 +105,8 @@ def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nominal")
     ramps = ramp_set(folder, [linear_band(b) for b in range(8)])
     starts = start_set(folder, [93.0] * 6)
-    result = run_cli(ramps, starts)
+    pushing = push_pair(folder, (-0.025, 3.964e9), (0.025, 3.956e9))
+    result = run_cli(ramps, starts, pushing)
     assert result.returncode == 0, result.stderr
     return parse(result.stdout)
 
@@ -239,6 +256,52 @@ def test_designed_start_missing(tmp_path):
         measure_starts(files)
 
 
+# supply pushing
+
+def test_pushing_printed(nominal):
+    assert nominal["pushing_mhz_per_v"] == pytest.approx(-160, abs=1)
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    ((-0.025, 4.004e9), (0.025, 3.996e9), -160),
+    ((-0.025, 3.996e9), (0.025, 4.004e9), 160),
+    ((-0.025, 4.000e9), (0.025, 4.0035e9), 70),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_pushing_sign_and_size(tmp_path, low, high, expected, order):
+    values, band = measure_pushing(push_pair(tmp_path, low, high)[::order])
+    assert values["pushing_mhz_per_v"] == pytest.approx(expected, abs=1)
+    assert band == 4
+
+
+def test_pushing_skips_the_start(tmp_path):
+    files = [push_file(tmp_path / "push_minus.dat", VDD - 0.025, 4.004e9, early=3.5e9),
+             push_file(tmp_path / "push_plus.dat", VDD + 0.025, 3.996e9, early=4.5e9)]
+    values, _ = measure_pushing(files)
+    assert values["pushing_mhz_per_v"] == pytest.approx(-160, abs=1)
+
+
+def test_pushing_needs_two_supplies(tmp_path):
+    with pytest.raises(MeasureError, match="need two"):
+        measure_pushing(push_pair(tmp_path, (-0.025, 4.004e9), (0.025, 3.996e9))[:1])
+    with pytest.raises(MeasureError, match="span 0.00 mV"):
+        measure_pushing(push_pair(tmp_path, (0.025, 4.004e9), (0.025, 3.996e9)))
+
+
+def test_pushing_on_different_bands(tmp_path):
+    files = [push_file(tmp_path / "push_minus.dat", VDD - 0.025, 4.004e9, band=4),
+             push_file(tmp_path / "push_plus.dat", VDD + 0.025, 3.996e9, band=5)]
+    with pytest.raises(MeasureError, match="different bands"):
+        measure_pushing(files)
+
+
+def test_pushing_run_too_short(tmp_path):
+    files = [push_file(tmp_path / "push_minus.dat", VDD - 0.025, 4.004e9, end=3e-9),
+             push_file(tmp_path / "push_plus.dat", VDD + 0.025, 3.996e9)]
+    with pytest.raises(MeasureError, match="need 8"):
+        measure_pushing(files)
+
+
 # bad inputs
 
 @pytest.fixture(scope="module")
@@ -302,3 +365,33 @@ def test_dead_band_fails(tmp_path, good_starts):
     result = run_cli(ramps, good_starts)
     assert result.returncode != 0
     assert "tank cycle edge" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("qvco_empty.txt", "empty file"),
+    ("qvco_garbled.txt", "not a number"),
+    ("qvco_no_band.txt", "no column 'band'"),
+])
+def test_bad_pushing_file_fails(tmp_path, good_starts, case, message):
+    ramps = ramp_set(tmp_path, [linear_band(b) for b in range(8)])
+    pushing = push_pair(tmp_path, (-0.025, 4.004e9), (0.025, 3.996e9))[:1] + [CASES / case]
+    result = run_cli(ramps, good_starts, pushing)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_pushing_file_fails(tmp_path, good_starts):
+    ramps = ramp_set(tmp_path, [linear_band(b) for b in range(8)])
+    pushing = [push_file(tmp_path / "push_minus.dat", VDD - 0.025, 4.004e9), tmp_path / "push_plus.dat"]
+    result = run_cli(ramps, good_starts, pushing)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_pushing_off_the_start_band_fails(tmp_path, good_starts):
+    ramps = ramp_set(tmp_path, [linear_band(b) for b in range(8)])
+    pushing = push_pair(tmp_path, (-0.025, 4.004e9), (0.025, 3.996e9), band=3)
+    result = run_cli(ramps, good_starts, pushing)
+    assert result.returncode != 0
+    assert "pushing runs on band 3, start-up runs on band 4" in result.stderr

@@ -90,18 +90,27 @@ Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its
 
 The runs are of 2026-12-22, on the schematics with the divider's front end extracted. The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The buffer term of the quadrature error fell by 13 to 19 % against the former buffer, not by half, and the worst of the 20 samples is 4.48 degrees against an aim of 3.5 (note "quad: core and buffer mismatch above their budget lines").
 
-## Divider front end
+## Layout
 
-The front end of the feedback divider is the IP's one layout. `layout/frontend.tcl` draws div_inbuf and div2_cml in Magic from the PDK's device generators, places them and wires them by coordinates, and `make layout` writes their GDS into `build/layout/`. Each differential pair is drawn as a mirror image, apart from the crossing of the two latches in div2_cml, and the tails of the halver share one bias bar. Substrate taps are on vss alone. The coils stay outside the cells as pi models.
+Two blocks are drawn: the front end of the feedback divider and the QVCO core. `layout/frontend.tcl` draws div_inbuf and div2_cml and `layout/qvco_core.tcl` draws qvco_core, each in Magic from the PDK's device generators, placed and wired by coordinates, with the drawing primitives they share in `layout/draw.tcl`. `make layout` writes the GDS of the three cells into `build/layout/`. The coils stay outside the cells as pi models.
+
+In div_inbuf and div2_cml each differential pair is a mirror image, apart from the crossing of the two latches in div2_cml, and the tails of the halver share one bias bar. Substrate taps are on vss alone.
+
+qvco_core is drawn about its vertical axis, the outp side on the left and the outn side on the right. The cross-coupled pairs and the coupling pair are split into halves of six fingers, placed ABBA. The switched capacitors of the bank sit with their switches on the axis, the fixed capacitor is two antiparallel halves stacked on the axis so that both tank nodes carry one bottom plate, and the RC shifters, the coupling capacitors, varactors and their bias resistors are mirror images. outp and outn run as 2 um metal4 buses to their ports at the top edge. The tails lie at the bottom, the varactor bias ladder and its capacitors at the bottom corners under a channel of metal2 bias lines, and vdd and vss come in on metal5 straps. A vss tap spine runs under the pairs, with tap columns at both edges.
 
 | Cell | Area (um2) | Wiring capacitance (fF) | DRC (KLayout deck and Magic) | LVS |
 |---|---|---|---|---|
 | div_inbuf | 614 | 60.6 | no violation | 14 devices and 7 ports match |
 | div2_cml | 595 | 62.9 | no violation | 18 devices and 7 ports match |
+| qvco_core | 12,838 | 1,115 | no violation | 70 devices and 12 ports match |
 
-`signoff/cadquadclock_divider.toml` holds the two cells and bench `frontend`. The bench drives the extracted buffer and halver from a tank at 0.2 V a side, loads the halver with cml2cmos, and sweeps the tank from 3.6 GHz in 0.1 GHz steps. It prints `max_input_ghz`, the highest frequency before the first one that is not divided by exactly two. Extraction is capacitance only. In `signoff/cadquadclock.toml` both cells carry their layout key, so benches `loop`, `loop10`, `qvco`, `model`, `settle` and `pump` simulate them extracted, with every other cell schematic. Their schematics carry no estimated wire loads.
+Extraction is capacitance only. Each tank node of qvco_core carries 37 fF to the supplies and 19 to 22 fF to the two tails, against the 10 fF that the schematic used to estimate, and 29 fF between outp and outn. The extracted netlist also holds, beside each MIM, a wiring capacitor of about 5 % of its value between its two plates (41 fF from outp to vg1p beside the 20.7 um coupling capacitor, about 15 fF of the 29 fF from outp to outn beside the halves of the fixed capacitor). It is the metal4 of the top plate counted over the metal3 of the bottom plate, which the MIM model already holds, so the tank carries slightly more capacitance in simulation than in silicon, and the tuning is centred with it. In `signoff/cadquadclock.toml` the three cells carry their layout key, so every bench that holds them simulates them extracted, with every other cell schematic. The schematics of drawn cells carry no estimated wire loads.
 
-![div_inbuf and div2_cml](doc/divider_layout.png)
+`signoff/cadquadclock_divider.toml` holds the divider's two cells and bench `frontend`. The bench drives the extracted buffer and halver from a tank at 0.2 V a side, loads the halver with cml2cmos, and sweeps the tank from 3.6 GHz in 0.1 GHz steps. It prints `max_input_ghz`, the highest frequency before the first one that is not divided by exactly two.
+
+`signoff/cadquadclock_qvco.toml` holds qvco_core with bench `core` (row core_coverage). The bench couples two extracted cores through the coil pi models, the Q coil 0.2 % above the I coil, biases them from bias_cgm, and loads each tank with an extracted div_inbuf and two clkbufs into 120 fF. It ramps vctrl over the control window in every band and prints `coverage_margin_mhz`, the smaller of the distances by which the continuous coverage reaches below 3.90 GHz and above 4.10 GHz. The coils lie outside the IP, and 5 % of spread in their inductance moves the tank by 2.5 %, so the row asks 100 MHz at every corner. Its planted fault leaves out the via that joins the outp drain track of MN1 and MNC1 to the outp bus, which LVS must catch.
+
+![div_inbuf, div2_cml and qvco_core](doc/layout.png)
 
 The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-plot`).
 
