@@ -146,43 +146,45 @@ foreach side {-1 1} {
 }
 
 
-# tails, vbn bars stacked with a vss bar under each row
+# tails side by side in one row over a vss bar, the tail track above the tailc track
 
-foreach {name row net x} {mta 0 tail 23.8 mtc 1 tailc 24.6 mtb 2 tail 23.8} {
-    set y [expr {3.6 + 5.6 * $row}]
-    dev $name 0 $y 0 sky130_fd_pr__nfet_01v8 w 4 l 1 nf 30 guard 0 topc 1 botc 0
-    set ybar [expr {$y - 2.755}]
-    taps -20.8 [expr {$ybar - 0.3}] 20.8 [expr {$ybar + 0.3}]
-    rect metal1 20.8 [expr {$ybar - 0.3}] 23.2 [expr {$ybar + 0.3}]
-    stack $xstrap $ybar
-    for {set j 0} {$j <= 30} {incr j} {
-        set xs [strip 0 30 1.29 $j]
+set ytail 7.6
+set ybar [expr {$ytail - 6.755}]
+taps -20.8 [expr {$ybar - 0.3}] 20.8 [expr {$ybar + 0.3}]
+rect metal1 20.8 [expr {$ybar - 0.3}] 23.2 [expr {$ybar + 0.3}]
+stack $xstrap $ybar
+foreach {name xc y} [list mta -13.6 [expr {$ytail + 1.0}] mtc 0 [expr {$ytail - 1.0}] mtb 13.6 [expr {$ytail + 1.0}]] {
+    dev $name $xc $ytail 0 sky130_fd_pr__nfet_01v8 w 12 l 1 nf 10 guard 0 topc 1 botc 0
+    for {set j 0} {$j <= 10} {incr j} {
+        set xs [strip $xc 10 1.29 $j]
         if {$j % 2} {
-            v1 $xs [expr {$y - 0.155}]
+            v1 $xs $y
         } else {
-            rect metal1 [expr {$xs - 0.115}] $ybar [expr {$xs + 0.115}] [expr {$y - 2.1}]
+            rect metal1 [expr {$xs - 0.115}] $ybar [expr {$xs + 0.115}] [expr {$ytail - 6.1}]
         }
     }
-    track [expr {$y - 0.155}] [expr {-$x}] $x
-    v2 [expr {-$x}] [expr {$y - 0.155}]
-    v2 $x [expr {$y - 0.155}]
-    rect metal1 -20.8 [expr {$y + 2.005}] 19.3 [expr {$y + 2.235}]
-    v12 -20.6 [expr {$y + 2.12}]
 }
-riser -20.6 5.72 16.92
+foreach {y x} [list [expr {$ytail + 1.0}] $xtail [expr {$ytail - 1.0}] $xtailc] {
+    track $y [expr {-$x}] $x
+    v2 [expr {-$x}] $y
+    v2 $x $y
+}
+rect metal1 -20.8 [expr {$ytail + 6.005}] 19.3 [expr {$ytail + 6.235}]
+v12 -20.6 [expr {$ytail + 6.12}]
+riser -20.6 8.2 [expr {$ytail + 6.12}]
 rect metal1 [expr {-$xedge}] 0.0 $xedge 0.6
 taps -20.8 0.0 20.8 0.6
 foreach side {-1 1} {
-    riser [expr {$side * $xtail}] 3.445 [expr {$yN - 0.6}]
+    riser [expr {$side * $xtail}] [expr {$ytail + 1.0}] [expr {$yN - 0.6}]
     v2 [expr {$side * $xtail}] [expr {$yN - 0.6}]
-    riser [expr {$side * $xtailc}] 9.045 [expr {$yN - 1.4}]
+    riser [expr {$side * $xtailc}] [expr {$ytail - 1.0}] [expr {$yN - 1.4}]
     v2 [expr {$side * $xtailc}] [expr {$yN - 1.4}]
 }
 
 
 # fixed capacitor in two antiparallel halves, one above the other
 
-set cf 8.0
+set cf 8.1
 set top [expr {$cf / 2 - 0.0325}]
 set bottom [expr {$cf / 2 + 0.4275}]
 mim cfa -0.73 67.1 $cf 0
@@ -308,20 +310,20 @@ foreach side {-1 1} {
     }
 
     # varactors, sources and drains on vss, wells on vctrl
-    foreach {name x y nf} [list mv1$p [expr {$side * 37.5}] 40.0 20 mv2$p [expr {$side * 60.0}] 40.0 13 \
-                               mv3$p [expr {$side * 37.5}] 30.0 13 mv4$p [expr {$side * 60.0}] 30.0 13] {
-        dev $name $x $y 0 sky130_fd_pr__pfet_01v8 w 2 l 0.5 nf $nf guard 0 topc 1 botc 0
+    # Each well is drawn wider than its fingers need, so that it reaches the well taps beside the bank.
+    foreach {name x y w nf well} [list mv1$p [expr {$side * 37.5}] 40.0 5 8 8.225 mv2$p [expr {$side * 60.0}] 40.0 6.5 4 5.46 \
+                                      mv3$p [expr {$side * 37.5}] 30.0 6.5 4 5.46 mv4$p [expr {$side * 60.0}] 30.0 6.5 4 5.46] {
+        dev $name $x $y 0 sky130_fd_pr__pfet_01v8 w $w l 0.5 nf $nf guard 0 topc 1 botc 0
         for {set j 0} {$j <= $nf} {incr j} {
             set xs [strip $x $nf 0.79 $j]
-            rect metal1 [expr {$xs - 0.115}] [expr {$y - 1.5}] [expr {$xs + 0.115}] [expr {$y - 1.1}]
+            rect metal1 [expr {$xs - 0.115}] [expr {$y - 3.8}] [expr {$xs + 0.115}] [expr {$y - $w / 2.0 - 0.1}]
         }
         set half [expr {$nf * 0.395 + 0.23}]
-        rect metal1 [expr {$x - $half}] [expr {$y + 1.025}] [expr {$x + $half}] [expr {$y + 1.255}]
-        set well [expr {$nf * 0.395 + 0.325}]
-        rect nwell [expr {$x - $well}] [expr {$y - 1.49}] [expr {$x + $well}] [expr {$y + 1.32}]
+        rect metal1 [expr {$x - $half}] [expr {$y + $w / 2.0 + 0.025}] [expr {$x + $half}] [expr {$y + $w / 2.0 + 0.255}]
+        rect nwell [expr {$x - $well}] [expr {$y - $w / 2.0 - 0.49}] [expr {$x + $well}] [expr {$y + $w / 2.0 + 0.32}]
     }
     foreach y {40.0 30.0} {
-        rect metal1 [expr {min($side * 75.4, $side * 29.0)}] [expr {$y - 1.9}] [expr {max($side * 75.4, $side * 29.0)}] [expr {$y - 1.45}]
+        rect metal1 [expr {min($side * 75.4, $side * 29.0)}] [expr {$y - 4.15}] [expr {max($side * 75.4, $side * 29.0)}] [expr {$y - 3.7}]
     }
 
     # well taps and vctrl
@@ -348,30 +350,30 @@ foreach side {-1 1} {
     v1 [expr {$side * 48.5}] 45.5
     m2 [expr {$side * 48.5}] 45.5 [expr {$side * 46.13}] 45.5
     v2 [expr {$side * 46.13}] 45.5
-    m2 [expr {$side * 47.2}] 45.5 [expr {$side * 47.2}] 31.14
-    v1 [expr {$side * 47.2}] 31.14
-    rect metal1 [expr {min($side * 47.35, $side * 42.0)}] 31.025 [expr {max($side * 47.35, $side * 42.0)}] 31.255
+    m2 [expr {$side * 47.2}] 45.5 [expr {$side * 47.2}] 33.39
+    v1 [expr {$side * 47.2}] 33.39
+    rect metal1 [expr {min($side * 47.35, $side * 39.0)}] 33.275 [expr {max($side * 47.35, $side * 39.0)}] 33.505
 
     v1 [expr {$side * 49.5}] 46.0
     m2 [expr {$side * 50.13}] 46.0 [expr {$side * 37.5}] 46.0
     m2 [expr {$side * 50.13}] 46.0 [expr {$side * 50.13}] 63.5
     v2 [expr {$side * 50.13}] 63.5
     v1 [expr {$side * 37.5}] 46.0
-    m1 [expr {$side * 37.5}] 46.0 [expr {$side * 37.5}] 41.14
+    m1 [expr {$side * 37.5}] 46.0 [expr {$side * 37.5}] 42.64
 
     v1 [expr {$side * 50.5}] 44.6
     m2 [expr {$side * 50.5}] 44.6 [expr {$side * 69.83}] 44.6
     v2 [expr {$side * 69.83}] 44.6
-    m2 [expr {$side * 67.0}] 44.6 [expr {$side * 67.0}] 31.14
-    v1 [expr {$side * 67.0}] 31.14
-    rect metal1 [expr {min($side * 67.15, $side * 64.0)}] 31.025 [expr {max($side * 67.15, $side * 64.0)}] 31.255
+    m2 [expr {$side * 67.0}] 44.6 [expr {$side * 67.0}] 33.39
+    v1 [expr {$side * 67.0}] 33.39
+    rect metal1 [expr {min($side * 67.15, $side * 61.0)}] 33.275 [expr {max($side * 67.15, $side * 61.0)}] 33.505
 
     v1 [expr {$side * 51.5}] 45.3
     m2 [expr {$side * 51.5}] 45.3 [expr {$side * 69.83}] 45.3
     m2 [expr {$side * 69.83}] 45.3 [expr {$side * 69.83}] 67.5
     v2 [expr {$side * 69.83}] 67.5
     v1 [expr {$side * 60.0}] 45.3
-    m1 [expr {$side * 60.0}] 45.3 [expr {$side * 60.0}] 41.14
+    m1 [expr {$side * 60.0}] 45.3 [expr {$side * 60.0}] 43.39
 
     # ladder decoupling, bottom plates to the edge tap column
     mim cd[expr {$side < 0 ? 1 : 3}] [expr {$side * 36.1}] 8.9 15.8 $flip

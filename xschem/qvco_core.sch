@@ -173,7 +173,7 @@ T {tail} 200 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=MT
 L=1
 W=240
-nf=60
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -186,11 +186,11 @@ C {devices/lab_pin.sym} 260 -330 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 260 -270 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l42 lab=vss}
-T {60 vbn units, 1.2 mA} 300 -310 0 0 0.2 0.2 {}
+T {as wide as 60 vbn units, 1.2 mA} 300 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MTC
 L=1
 W=120
-nf=30
+nf=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -203,13 +203,13 @@ C {devices/lab_pin.sym} 660 -330 0 1 {name=l219 lab=tailc}
 C {devices/lab_pin.sym} 660 -270 0 1 {name=l220 lab=vss}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l221 lab=vbn}
 C {devices/lab_pin.sym} 660 -300 0 1 {name=l222 lab=vss}
-T {30 units, 0.6 mA, so the coupling pairs take nothing from the switching pairs} 700 -310 0 0 0.2 0.2 {}
+T {30 units wide, 0.6 mA, so the coupling pairs take nothing from the switching pairs} 700 -310 0 0 0.2 0.2 {}
 T {fixed tank capacitor, two antiparallel halves so that each tank node carries one bottom plate} 1800 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CFA model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -300 0 0 {name=CFA model=cap_mim_m3_1 W=8.1 L=8.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -330 0 0 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 1840 -270 0 0 {name=l52 lab=outn}
 T {with CFB about 0.27 pF, centres the extracted core so that ss reaches 4.2 GHz and ff 3.8 GHz} 1870 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -300 0 0 {name=CFB model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -300 0 0 {name=CFB model=cap_mim_m3_1 W=8.1 L=8.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -330 0 0 {name=l258 lab=outn}
 C {devices/lab_pin.sym} 2240 -270 0 0 {name=l259 lab=outp}
 T {as CFA, top plate on outn} 2270 -310 0 0 0.2 0.2 {}
@@ -523,7 +523,7 @@ T {as CC2P} 2270 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1300 0 0 {name=MV1P
 L=0.5
 W=40
-nf=20
+nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -540,7 +540,7 @@ T {half as wide again as the other sections for the reach below vdd/2 at -40 C} 
 C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MV1N
 L=0.5
 W=40
-nf=20
+nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -557,7 +557,7 @@ T {as MV1P} 700 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=MV2P
 L=0.5
 W=26
-nf=13
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -574,7 +574,7 @@ T {source and drain on vss, so no channel forms and C keeps falling as vctrl ris
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1300 0 0 {name=MV2N
 L=0.5
 W=26
-nf=13
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -591,7 +591,7 @@ T {as MV2P} 1500 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 1300 0 0 {name=MV3P
 L=0.5
 W=26
-nf=13
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -608,7 +608,7 @@ T {as MV2P} 1900 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 1300 0 0 {name=MV3N
 L=0.5
 W=26
-nf=13
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -760,7 +760,7 @@ T {as CC2P} 3070 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2640 1300 0 0 {name=MV4P
 L=0.5
 W=26
-nf=13
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -777,7 +777,7 @@ T {as MV2P} 2700 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 1300 0 0 {name=MV4N
 L=0.5
 W=26
-nf=13
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"

@@ -16,7 +16,7 @@ At ss no band reached 4.10 GHz (row `tuning_high`) and the smallest reach was be
 
 ## Fix
 
-The tank capacitance at each corner was taken from the band edges as 1/((2 pi f)^2 L), and the fixed capacitor was cut until ss reached 4.20 GHz and ff 3.80 GHz with room for the 100 MHz of row `core_coverage`, counting the MIM's corner (about ±11.5 %). Each half is now 8.0 um square, about 0.27 pF for the pair against 0.34 pF. Less fixed capacitance also widens each band, so the reach came back.
+The tank capacitance at each corner was taken from the band edges as 1/((2 pi f)^2 L), and the fixed capacitor was cut until ss reached 4.20 GHz and ff 3.80 GHz with room for the 100 MHz of row `core_coverage`, counting the MIM's corner (about ±11.5 %). Each half became 8.0 um square, about 0.27 pF for the pair against 0.34 pF. Less fixed capacitance also widens each band, so the reach came back.
 
 | Corner | f_low (GHz) | f_high (GHz) | reach (MHz) |
 |---|---|---|---|
@@ -25,3 +25,15 @@ The tank capacitance at each corner was taken from the band edges as 1/((2 pi f)
 | ff | 3.789 | 4.490 | 100.4 |
 
 Both tables are bench `qvco` with the extracted core, `signoff sim` at each corner on 2026-12-23.
+
+## Wider fingers
+
+The tails and varactors were then drawn with fewer, wider fingers (note "qvco_core layout fingers"), which left ss unchanged and narrowed ff by 9 MHz, so bench `core` read 135.8 MHz at ss and 105.5 MHz at ff. Each half of the fixed capacitor went from 8.0 to 8.1 um, about 7 fF more for the pair at ss, which moves the high end at ss and the low end at ff down by about the same share of their margins.
+
+| Corner | f_low (GHz) | f_high (GHz) | coverage_margin_mhz |
+|---|---|---|---|
+| ss | 3.503 | 4.213 | 112.6 |
+| ff | 3.781 | 4.465 | 118.9 |
+
+These are bench `core`, `signoff sim` at each corner on 2026-12-23.
+
