@@ -32,7 +32,7 @@ class LayoutError(Exception):
     pass
 
 
-def polygons(path, layer):
+def top_cell(path):
     layout = kdb.Layout()
     try:
         layout.read(str(path))
@@ -41,27 +41,26 @@ def polygons(path, layer):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells")
+    return layout, tops[0]
+
+
+def polygons(path, layer):
+    layout, top = top_cell(path)
     index = layout.find_layer(*layer)
     if index is None:
-        return tops[0].name, []
-    region = kdb.Region(tops[0].begin_shapes_rec(index)).merged()
+        return top.name, []
+    region = kdb.Region(top.begin_shapes_rec(index)).merged()
     scale = layout.dbu
     # A merged ring of metal has a hole, which its hull alone would paint over.
     shapes = [[(point.x * scale, point.y * scale) for point in piece.each_point()]
               for polygon in region.each() for piece in polygon.decompose_trapezoids()]
-    return tops[0].name, shapes
+    return top.name, shapes
 
 
 def width(path):
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path}: {len(tops)} top cells")
-    return tops[0].dbbox().width()
+    # the cell dies with its layout, so the layout is held until the box is read
+    layout, top = top_cell(path)
+    return top.dbbox().width()
 
 
 def plot_layout(paths, out):
