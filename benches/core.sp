@@ -2,6 +2,10 @@ cadquadclock qvco_core pair, tuning coverage with the coil pi models
 
 .include $ROOT/spice/qvco.spice
 
+* the bias and the output buffers are support cells from their schematics
+.include $ROOT/build/netlist/bias_cgm.spice
+.include $ROOT/build/netlist/clkbuf.spice
+
 .param band=0 tflat=1.5n tramp=10n
 .param lcoil=2n qcoil=10 fcoil=4g ccoil=30f
 

@@ -12,7 +12,7 @@ cadquadclock is a 4.000 GHz quadrature receive-clock PLL on SKY130 for a four-la
      v clk_logic 62.5 MHz to the logic
 ```
 
-The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) is drawn by a Magic Tcl script (`layout/frontend.tcl`), and every bench that holds those two cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is instanced in the analog top on the four clocks. With qmon_en low its core (Gilbert cell, filter, comparator and ladder) draws no current and its swap cells are open. The loop decks and bench `quad` therefore hold the monitor as its four swap cells alone (`benches/qmon_loads.sp`), which load the clocks as the whole monitor does, and leave the powered-down core out. The whole monitor made a 3 ns piece of bench `quad` run 76 % longer (18.0 against 10.2 s at tt), and bench `loop` about twice as slow (note "loop: run time with the monitor in the analog top"). Bench `qmon` runs the whole monitor and prints the current of the core that the other benches leave out. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
+The analog blocks are transistor-level xschem schematics on the SKY130 PDK, drawn in xschem or edited as text, with the reason for each size beside its device. Hand-written SPICE above them builds the QVCO (`spice/qvco.spice`), the feedback divider (`spice/divider.spice`) and the analog top (`spice/analog_top.spice`). The SystemVerilog logic is in `rtl/`, and the behavioural model of the loop, which runs it through d_cosim, is in `model/`. The front end of the feedback divider (div_inbuf and div2_cml) and the QVCO core (qvco_core) are drawn by Magic Tcl scripts in `layout/`, and every bench that holds those cells simulates their extracted layout. The quadrature monitor (`spice/qmon.spice` and its five cells) is instanced in the analog top on the four clocks. With qmon_en low its core (Gilbert cell, filter, comparator and ladder) draws no current and its swap cells are open. The loop decks and bench `quad` therefore hold the monitor as its four swap cells alone (`benches/qmon_loads.sp`), which load the clocks as the whole monitor does, and leave the powered-down core out. The whole monitor made a 3 ns piece of bench `quad` run 76 % longer (18.0 against 10.2 s at tt), and bench `loop` about twice as slow (note "loop: run time with the monitor in the analog top"). Bench `qmon` runs the whole monitor and prints the current of the core that the other benches leave out. The logic goes through the stock OpenROAD flow (`scripts/flow.sh`). `doc/datasheet.md` is the reference manual of the IP, with its ports, registers, operating modes, figures and power by block, and `signoff/pending` lists what is still open.
 
 ## Results
 
@@ -78,7 +78,7 @@ The tuning curves above are bench `qvco` at the three corners, plotted by `scrip
 
 ## Clock path
 
-Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from a resistor reference of its own, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). The swing of the four outputs into 120 fF is 102.6 % of vdd at tt, 95.4 % at ss and 103.8 % at ff, and 92.5 to 103.9 % at the four crossings. cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters, and its duty cycle stays within 47.9 to 51.8 % at the corners and the crossings.
+Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from the shared vbn of bias_cgm, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). The swing of the four outputs into 120 fF is 102.6 % of vdd at tt, 95.4 % at ss and 103.8 % at ff, and 92.5 to 103.9 % at the four crossings. cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters, and its duty cycle stays within 47.9 to 51.8 % at the corners and the crossings.
 
 | Clock buffers | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ Extraction is capacitance only. Each tank node of qvco_core carries 37 fF to the
 
 `signoff/cadquadclock_divider.toml` holds the divider's two cells and bench `frontend`. The bench drives the extracted buffer and halver from a tank at 0.2 V a side, loads the halver with cml2cmos, and sweeps the tank from 3.6 GHz in 0.1 GHz steps. It prints `max_input_ghz`, the highest frequency before the first one that is not divided by exactly two.
 
-`signoff/cadquadclock_qvco.toml` holds qvco_core with bench `core` (row core_coverage). The bench couples two extracted cores through the coil pi models, the Q coil 0.2 % above the I coil, biases them from bias_cgm, and loads each tank with an extracted div_inbuf and two clkbufs into 120 fF. It ramps vctrl over the control window in every band and prints `coverage_margin_mhz`, the smaller of the distances by which the continuous coverage reaches below 3.90 GHz and above 4.10 GHz. The coils lie outside the IP, and 5 % of spread in their inductance moves the tank by 2.5 %, so the row asks 100 MHz at every corner. Its planted fault leaves out the via that joins the outp drain track of MN1 and MNC1 to the outp bus, which LVS must catch.
+`signoff/cadquadclock_qvco.toml` holds qvco_core with bench `core` (row core_coverage). The bench couples two extracted cores through the coil pi models, the Q coil 0.2 % above the I coil, biases them from bias_cgm, and loads each tank with an extracted div_inbuf and two clkbufs into 120 fF. bias_cgm and clkbuf come from their schematic netlists as support cells, so the configuration lists only the two drawn cells. It ramps vctrl over the control window in every band and prints `coverage_margin_mhz`, the smaller of the distances by which the continuous coverage reaches below 3.90 GHz and above 4.10 GHz. The coils lie outside the IP, and 5 % of spread in their inductance moves the tank by 2.5 %, so the row asks 100 MHz at every corner. Its planted fault leaves out the via that joins the outp drain track of MN1 and MNC1 to the outp bus, which LVS must catch.
 
 ![div_inbuf, div2_cml and qvco_core](doc/layout.png)
 
@@ -173,10 +173,10 @@ On a fresh machine, two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make lock-run` | netlists every schematic, draws the divider front end, runs bench `loop` at tt and plots `doc/lock_transient.png` |
+| `make lock-run` | netlists every schematic, draws the divider front end and the QVCO core, runs bench `loop` at tt and plots `doc/lock_transient.png` |
 | `make test` | netlists every schematic, builds the logic's d_cosim library, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end, `make logic-synth` reads the logic into Yosys and fails on any warning, `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs the block benches at the crossings of the supply, temperature and passive ranges ("Corner crossings", outside CI), `make noise-corners` runs bench `noise` at tt, ss and ff (the jitter rows run at ss alone), and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
+Both install the Python packages of `requirements.txt` through `make deps` before they run. `make layout` draws the divider front end and the QVCO core, `make logic-synth` reads the logic into Yosys and fails on any warning, `make flow` runs the logic's OpenROAD flow alone, `make crossings` runs the block benches at the crossings of the supply, temperature and passive ranges ("Corner crossings", outside CI), `make noise-corners` runs bench `noise` at tt, ss and ff (the jitter rows run at ss alone), and `make tuning-plot`, `make noise-plot` and `make layout-plot` remake the plots.
 
 ## Benches
 
@@ -184,19 +184,21 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 |---|---|---|
 | `loop` | the whole IP on transistors, the logic outputs at their manual-mode levels (park open, pump on), the band that a short search in the same run picks and the filter preset to the vctrl at which that band ran at 4 GHz, the reference 900 ps ahead of the first feedback edge (about 700 ps at the PFD after the reference buffer); 1.3 us | `lock_error_ps`, `start_error_ps` |
 | `loop10` | the same deck started in phase for ten reference cycles, then with the reference 50 ps late and 50 ps early | `power_mw`, `divide_ratio`, `correction_sign` |
-| `qvco` | the QVCO with its real loads (div_inbuf and the divider on I, the dummy div_inbuf on Q, two clkbufs into 120 fF on each tank), bias_cgm and the coils of the loop benches; a vctrl ramp across the window for each band code, then seven start-up runs from different kicks of both tanks | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `reach_mhz`, `wrong_sense_starts`, Kvco at each band's lock point, the control-port C-V and `iq_error_deg` |
+| `qvco` | the QVCO with its real loads (div_inbuf and the divider on I, the dummy div_inbuf on Q, two clkbufs into 120 fF on each tank), bias_cgm and the coils of the loop benches; a vctrl ramp across the window for each band code, then seven start-up runs from different kicks of both tanks, then the two pushing runs | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `reach_mhz`, `wrong_sense_starts`, Kvco at each band's lock point, the control-port C-V, `iq_error_deg` and `pushing_mhz_per_v`, the supply pushing on the start-up band at vdd/2 from two 5 ns runs at vdd - 25 mV and vdd + 25 mV |
 | `model` | measures the QVCO's tuning and control-port C-V, the pump currents over the window, the PFD's reset pulse and clock delay, the divider's delay and the filter and park values at the corner, fits the model (`scripts/model_loop.py`), takes the phase margin over the window in both end bands and the loop gain's unity-gain frequency and closed-loop 3 dB bandwidth at the lock point, then runs the model with the logic from reset, followed by a 10 % reference step or a stopped reference | `phase_margin_deg`, `crossover_mhz`, `bandwidth_3db_mhz`, `lol_step_us`, `lol_stop_us`, `lock_time_us` |
 | `noise` | the same block measurements and fit as `model`, then the noise budget at the lock point and both ends of the control window: .noise of the pump and filter, charge kicks and .noise along the cycle of the QVCO, the divider, the reference buffer and the detector, the shared bias added in amplitude (`scripts/noise_budget.py`); run at ss alone in sign-off, where the jitter rows are | `jitter_ps` (the worst point), and the term of each source and the QVCO's L(1 MHz) at each point |
 | `settle` | transistor PFD, pump, filter, park and bias around the QVCO and dividers of the model fitted at that corner, given a 400 ps reference phase step on the band that runs at 4 GHz, and the model given the same step | `model_error_pct` |
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
-| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns, then vdd 10 mV higher for 2 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks, read before the step, and `supply_ps_per_mv`, the delay change of each output from its tank crossing for the step |
+| `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns, then vdd 10 mV higher for 2 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks, read before the step, `supply_ps_per_mv`, the delay change of each output from its tank crossing for the step, and `duty_i_pct`, `duty_ib_pct`, `duty_q_pct` and `duty_qb_pct` at mid-supply before the step |
 | `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, the four codes and the reading of each skew |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
+| `pump_start` | bias_cgm and the pump, enabled, after a 1 us supply ramp with no initial condition, the output held at vdd/2, then a 3 ns pulse of up alone and one of dn alone, at both ends of the supply and temperature ranges (row `pump_start`, at least 220 uA) | `up_ua`, `down_ua`, `start_ua` (the smaller) |
+| `core` (in `signoff/cadquadclock_qvco.toml`) | two extracted qvco_core cells with the coil pi models, bias_cgm, an extracted div_inbuf and two clkbufs into 120 fF on each tank; a vctrl ramp across the window for each band code (`scripts/core_measure.py`) | `coverage_margin_mhz`, `f_low_ghz`, `f_high_ghz` |
 | `flow` | the logic through the stock OpenROAD flow, then OpenSTA at each Liberty corner on the routed design (`scripts/flow.sh`, `scripts/flow_report.py`) | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `derate_pct` (measured in each timing session), `cells`, `flip_flops`, `power_slow_mw`, `power_fast_mw` |
 | `logic` | the logic through d_cosim in the behavioural loop: 19 runs of 12 to 70 us at an 80 ps step, 28 named cases (a reference starting or pausing inside a trial window, a 20 us reference gap after lock with relock clear, the dead VCO with reg_clk at 50 MHz, and the lock rules checked window by window among them), plus the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 
-The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the feedback edges: bench `loop` places the reference ahead of the first one, and bench `loop10` starts it on the first edge that ends an interval within 2 ns of the reference period, after the start-up intervals, and counts from there (note "loop10: first feedback interval at ff"). `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. Four planted faults, each a patch that sign-off applies to a copy, must be caught. `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch. `fault_circuit_model` (`tests/faults/filter_short_r1.patch`) draws R1 a tenth of its length, which row `phase_margin` must catch. `fault_circuit` (`tests/faults/pump_dump_source_on_out.patch`) ties a dump-buffer device of the pump to the pump output, about 120 uA into the filter, which row `ref_spur` must catch. `fault_layout` (`tests/faults/div2_cml_open_mp_via.patch`) leaves out the via that joins the halver's master node mp to its crossing track, which LVS must catch.
+The loop benches drive the logic pins through 2 kohm, the output resistance of a small gate, and the reference through 50 ohm and 1 pF with 100 ps edges. A short free-running run first finds the feedback edges: bench `loop` places the reference ahead of the first one, and bench `loop10` starts it on the first edge that ends an interval within 2 ns of the reference period, after the start-up intervals, and counts from there (note "loop10: first feedback interval at ff"). `scripts/loop_measure.py`, `scripts/qvco_measure.py`, `scripts/model_fit.py` and `scripts/logic_bench.py` measure what the benches write, and `tests/` holds their tests. Five planted faults, each a patch that sign-off applies to a copy, must be caught. `fault_logic` (`tests/faults/logic_nearer_trial.patch`) makes the band search keep the nearer of its last two trials, which the logic bench must catch. `fault_circuit_model` (`tests/faults/filter_short_r1.patch`) draws R1 a tenth of its length, which row `phase_margin` must catch. `fault_circuit` (`tests/faults/pump_dump_source_on_out.patch`) ties a dump-buffer device of the pump to the pump output, about 120 uA into the filter, which row `ref_spur` must catch. `fault_layout` (`tests/faults/div2_cml_open_mp_via.patch`) leaves out the via that joins the halver's master node mp to its crossing track, which LVS must catch. In the QVCO configuration, `fault_layout` (`tests/faults/qvco_core_open_outp_drain_via.patch`) leaves out the via that joins the outp drain track of MN1 and MNC1 to the outp bus, which LVS must catch.
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
