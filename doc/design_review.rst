@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
 corner and recomputing its budgets. Every fault below was shown with a failing case, and the plan was
 fixed without easing a requirement. A second review of the plan added rows 9 and 10, a review of the
-built loop rows 11 and 12, and a review of the logic, the noise budget and the filter rows 13 to 17. Where the part that a finding concerns is not built yet, the covering row
+built loop rows 11 and 12, a review of the logic, the noise budget and the filter rows 13 to 17, and a review of a clean-clone sign-off run, the clock buffers and the loop decks rows 18 to 21. Where the part that a finding concerns is not built yet, the covering row
 stands in ``signoff/pending`` and the last column says so.
 
 .. list-table::
@@ -186,6 +186,48 @@ stands in ``signoff/pending`` and the last column says so.
        The narrower loop settles with a slow tail, so bench ``loop`` runs 1.3 us.
      - Rows ``loop_bandwidth``, ``phase_margin`` (also at the four crossings, 51.4 degrees at worst), ``lock``
        and ``model_agreement`` (note "Filter: loop bandwidth").
+   * - 18
+     - The QVCO core, whose parasitics set the tuning range and the loop gain, was simulated as a schematic
+       with 10 fF of estimated wire load a tank node, and at ss the coverage reached 4.299 GHz against the
+       4.10 GHz row. Drawn and extracted, each tank node carries about 37 fF to the supplies, 19 to 22 fF
+       to the tails and 25 fF to the other node, and with the former fixed capacitor no band reached
+       4.10 GHz at ss.
+     - blocks ``tuning_high`` and ``band_reach`` at ss
+     - qvco_core drawn in Magic (``layout/qvco_core.tcl``) and extracted in every bench that holds it.
+       The fixed capacitor was cut to two 8.1 um halves, and the tails and varactors were drawn with
+       wider fingers so that the extracted core simulates in reasonable time (notes "qvco_core: tuning of
+       the extracted core" and "qvco_core layout fingers").
+     - Row ``core_coverage`` in the QVCO configuration (bench ``core``, at least 100 MHz beyond 3.90 and
+       4.10 GHz at every corner), its DRC, LVS and planted layout fault, and the tuning rows of bench
+       ``qvco`` on the extracted core.
+   * - 19
+     - With the pump on, the loop decks' operating point at ff and at the ss, -40 C crossing converged only
+       by ngspice's transient fallback, and an ``.ic`` on the replica amplifier's output let gmin stepping
+       converge, so the amplifier might have a second state at power-up.
+     - pump may start dead
+     - A supply-ramp run of bias_cgm and the pump at both ends of the supply and temperature ranges, and
+       runs that start the replica amplifier in each wrong state that could be set up. Every run reached
+       the same working state, so the pump has no start-up path of its own (note "Pump start-up after a
+       supply ramp").
+     - Project row ``pump_start`` (bench ``pump_start``, at least 220 uA of up and of down current at
+       mid-rail at every corner, supply and temperature end).
+   * - 20
+     - clkbuf's vbn port reached only a dummy gate, while its tail mirrored a resistor reference of its own
+       from vdd, so the buffers' current followed the supply and the resistor corner. The duty cycle of the
+       four outputs was printed nowhere.
+     - supply sensitivity, unseen duty
+     - The tail mirrors the shared vbn, 28 units so that the swing holds at ss and -40 C where the
+       constant-gm current is lowest, and the dummy gate is gone (note "clkbuf: pre-amplifier tail on the
+       shared bias"). Bench ``quad`` prints the duty cycle of each output.
+     - Rows ``clock_swing``, ``quad_error`` and ``quad_error_corners``; bench ``quad`` figures
+       ``duty_i_pct``, ``duty_ib_pct``, ``duty_q_pct`` and ``duty_qb_pct``.
+   * - 21
+     - The varactor bias ladder divides vdd, so the supply pushes the QVCO, about 160 MHz/V at tt from a
+       50 mV step in lock. No row or figure showed it.
+     - deterministic jitter from supply noise
+     - Bench ``qvco`` prints the pushing at each corner. A supply-independent varactor bias is left for a
+       later revision, and the datasheet gives the figure and its cause.
+     - Bench ``qvco`` figure ``pushing_mhz_per_v``.
 
 The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
 range at ss, and found them sound. Rows now cover all three. Bench ``noise`` estimates the jitter from

@@ -11,14 +11,14 @@ C {devices/iopin.sym} 40 -1140 0 0 {name=p4 lab=vctrl}
 T {R1 and C1} 160 -1075 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
 W=1.41
-L=15.9
+L=16.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 -1030 0 0 {name=l1 lab=vcp}
 C {devices/lab_pin.sym} 200 -970 0 0 {name=l2 lab=vc1}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l3 lab=vss}
-T {3.9 kohm: crossover near 2 MHz at the lock point at tt} 230 -960 0 0 0.2 0.2 {}
+T {4.1 kohm: crossover near 2 MHz at the lock point at tt with the extracted QVCO core, and within 1.5 to 2.5 MHz at ss and ff} 230 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -1000 0 0 {name=C1a model=cap_mim_m3_1 W=102.3 L=102.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -1030 0 0 {name=l4 lab=vc1}
 C {devices/lab_pin.sym} 540 -970 0 0 {name=l5 lab=vss}

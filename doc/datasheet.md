@@ -78,7 +78,7 @@ The read-only registers from 0x2 to 0xD show a copy of the logic's state in the 
 
 ## Performance
 
-"Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+"Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-23 (README, "Release run"), with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic; the `.ci/run` of commit 0deb66e, which changed only documents, printed the same figures the same day. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
 
@@ -221,6 +221,25 @@ div_inbuf and div2_cml are drawn by `layout/frontend.tcl` in Magic and extracted
 |---|---|---|---|---|
 | div_inbuf | 614 | 60.6 | no violation (KLayout deck and Magic) | 14 devices match |
 | div2_cml | 595 | 62.9 | no violation (KLayout deck and Magic) | 18 devices match |
+
+## QVCO core
+
+qvco_core is drawn by `layout/qvco_core.tcl` in Magic, mirrored about its vertical axis with the outp side on the left, and extracted for capacitance. The cross-coupled and coupling pairs are split ABBA, outp and outn run as 2 um metal4 buses to ports at the top edge, and the coils connect there from outside the IP.
+
+| Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
+|---|---|---|---|---|
+| qvco_core | 12,838 | @@wiring@@ | no violation (KLayout deck and Magic) | 70 devices match |
+
+Bench `core` of the QVCO configuration couples two extracted cores through the coil pi models (the Q coil 0.2 % above the I coil), with an extracted div_inbuf and two clkbufs into 120 fF on each tank, and ramps vctrl from 0.35 V to vdd - 0.35 V in every band. The coverage is read over the control window, 0.4 V from each rail.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest frequency of continuous coverage (GHz) | | @@core_low@@ | extracted | `core`, CI |
+| highest frequency of continuous coverage (GHz) | | @@core_high@@ | extracted | `core`, CI |
+| margin beyond 3.90 and 4.10 GHz, row `core_coverage` (MHz) | at least 100 | @@core_margin@@ | extracted | `core`, CI |
+| supply pushing on the start-up band at vdd/2 (MHz/V) | | @@pushing@@ | extracted | `qvco`, CI |
+
+The varactors' gates are biased from a resistor ladder between vss and vdd, while their wells sit on vctrl, so the bias across each varactor follows vdd and the supply pushes the frequency. Bench `qvco` reads the pushing from two 5 ns runs at vdd - 25 mV and vdd + 25 mV, each from its own operating point, compared 2 to 5 ns after the start. The ladder's decoupling capacitors and the varactor gates drift for tens of nanoseconds after a start, and in a 40 ns run at tt on the schematic core the figure moved from -165 to -159 MHz/V, so the printed figure reads about 4 % high (note "QVCO measurements"). For a supply-independent varactor bias the ladder would have to be fed from a reference, which this revision does not have.
 
 ## Logic
 

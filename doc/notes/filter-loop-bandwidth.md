@@ -25,3 +25,7 @@ Bench model on the new filter (`signoff sim` at each corner, 2026-12-22, schemat
 The narrower loop settles more slowly. A sampled linear loop (charge pulses into the filter once a reference period, with each corner's fitted Icp, Kvco and C3) gives 12.2, 12.3 and 8.5 ps of lock error after 1.1 us with the old filter, close to the 12.9, 15.2 and 8.0 ps that bench loop measured, and 21.5, 18.7 and 21.7 ps with the new one. At 1.3 us it gives 16.0, 15.5 and 12.9 ps, so bench loop now runs 1.3 us, which keeps about the margin to the 40 ps limit that the old filter had at 1.1 us.
 
 At the four corner crossings (bench model, `signoff sim` of 2026-12-22 on the new filter) the worst phase margin is 66.7 degrees at ss_cold, 68.2 at ff_hot_low, 51.4 at ff_rc_high and 67.7 at ss_rc_low. ff_rc_high is the thin one. The constant-gm bias follows the high resistors there, so the pump current is lowest (243 uA), and with band 7 at 0.4 V the crossover comes down close to the zero. The settling run against the model gives 5.7, 5.7 and 5.8 % at tt, ss and ff, and bench pump -76.7 dBc at tt (`signoff sim`, same day).
+
+## With the extracted QVCO core
+
+The drawn qvco_core puts 15 to 18 fF of bottom plate from each varactor gate to vss, which dilutes the varactors, and the re-centred fixed capacitor moves the lock point at ff higher on band 5. In the `.ci/run` of commit 23cfedb, with R1 3.9 kohm, Kvco at the lock point fell by about a tenth, and bench model gave a crossover of 1.86 MHz at tt, 2.32 at ss and 1.46 at ff, below the 1.5 MHz of row `loop_bandwidth` at ff. The spread between ss and ff (a ratio of 1.59) leaves a window of 1.03 to 1.08 for a common scale of the loop gain, so R1 went to 4.1 kohm (L 16.8 um), a scale of 1.05. Bench model (`signoff sim` at ff and ss, 2026-12-23) then gave 1.53 MHz and 57.7 degrees at ff and 2.43 MHz and 65.2 degrees at ss. Both ends of the row now have about 2 % of room, which only a change of the loop's gain spread over the corners (the constant-gm pump current against the varactors' corner) can widen.
