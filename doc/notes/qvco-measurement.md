@@ -2,7 +2,7 @@
 
 Bench `qvco` (`benches/qvco.sp`) holds the QVCO with the loads it has in the IP. The I tank drives the feedback divider (div_inbuf into div2_cml and the TSPC chain) and the Q tank drives the dummy div_inbuf. Each tank also drives two clkbuf instances into 120 fF each, with the inputs swapped for the complements. Bias comes from bias_cgm. The coils are the pi models of the loop benches (2 nH, Q = 10 at 4 GHz, 30 fF a side, the Q coil 0.2 % above the I coil). The band bits are driven through 2 kohm, and vctrl comes from a bench source, since in the IP it is the filter's output.
 
-The deck runs one vctrl ramp for each band code, then seven start-up runs and two supply pushing runs. `scripts/qvco_measure.py` reads the files they write in the run folder and prints the figures below. With qvco_core extracted, a corner takes 4.6 to 5.1 CPU minutes.
+The deck runs one vctrl ramp for each band code, then seven start-up runs and two supply pushing runs. `scripts/qvco_measure.py` reads the files they write in the run folder and prints the figures below. With the first drawing of qvco_core extracted (352 devices a core), a corner took 4.6 to 5.1 CPU minutes.
 
 ## Tuning ramps
 
