@@ -70,6 +70,8 @@ set band_code = "$&chosen"
 echo "band_code = $band_code"
 
 * lock preset from two runs with vctrl held by the bench source
+* the varactor gates drift through their bias resistors for tens of ns after the start,
+* which left the preset up to 0.11 V off at ff, so the frequency is read after 96 ns
 alterparam band = $band_code
 alterparam park_on = 0
 alterparam pump_on = 0
@@ -90,7 +92,7 @@ foreach vheld $vfirst $vsecond
   alterparam vpreset = $vheld
   reset
   save v(li_p) v(li_n) v(xip.vctrl)
-  tran 5p 16n 0 5p
+  tran 5p 106n 0 5p
   if abs(v(xip.vctrl)[0] - $vheld) gt 1m
     echo "error: the operating point dropped the preset"
     quit 1
@@ -98,8 +100,8 @@ foreach vheld $vfirst $vsecond
   let vco = v(li_p) - v(li_n)
   let tbegin = -1
   let tend = -1
-  meas tran tbegin when vco=0 rise=1 td=6n
-  meas tran tend when vco=0 rise=33 td=6n
+  meas tran tbegin when vco=0 rise=1 td=96n
+  meas tran tend when vco=0 rise=33 td=96n
   if tbegin lt 0 | tend lt 0
     echo "error: band $band_code did not oscillate at vctrl $vheld V"
     quit 1

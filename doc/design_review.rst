@@ -197,7 +197,9 @@ stands in ``signoff/pending`` and the last column says so.
        The fixed capacitor was cut to two 8.1 um halves, and the tails and varactors were drawn with
        wider fingers so that the extracted core simulates in reasonable time (notes "qvco_core: tuning of
        the extracted core" and "qvco_core layout fingers"). The diluted varactors lowered the loop gain,
-       so R1 went to 4.1 kohm to keep row ``loop_bandwidth`` at ff (note "Filter: loop bandwidth").
+       so R1 went to 4.1 kohm to keep the crossover above 1.5 MHz at ff (note "Filter: loop bandwidth"),
+       and the loop decks read the lock preset after the varactor gates have settled (note "loop:
+       preset after the varactor gates settle").
      - Row ``core_coverage`` in the QVCO configuration (bench ``core``, at least 100 MHz beyond 3.90 and
        4.10 GHz at every corner), its DRC, LVS and planted layout fault, and the tuning rows of bench
        ``qvco`` on the extracted core.

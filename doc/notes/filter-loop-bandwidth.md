@@ -28,4 +28,4 @@ At the four corner crossings (bench model, `signoff sim` of 2026-12-22 on the ne
 
 ## With the extracted QVCO core
 
-The drawn qvco_core puts 15 to 18 fF of bottom plate from each varactor gate to vss, which dilutes the varactors, and the re-centred fixed capacitor moves the lock point at ff higher on band 5. In the `.ci/run` of commit 23cfedb, with R1 3.9 kohm, Kvco at the lock point fell by about a tenth, and bench model gave a crossover of 1.86 MHz at tt, 2.32 at ss and 1.46 at ff, below the 1.5 MHz of row `loop_bandwidth` at ff. The spread between ss and ff (a ratio of 1.59) leaves a window of 1.03 to 1.08 for a common scale of the loop gain, so R1 went to 4.1 kohm (L 16.8 um), a scale of 1.05. Bench model (`signoff sim` at ff and ss, 2026-12-23) then gave 1.53 MHz and 57.7 degrees at ff and 2.43 MHz and 65.2 degrees at ss. Both ends of the row now have about 2 % of room, which only a change of the loop's gain spread over the corners (the constant-gm pump current against the varactors' corner) can widen.
+The drawn qvco_core puts 15 to 18 fF of bottom plate from each varactor gate to vss, which dilutes the varactors, and the re-centred fixed capacitor moves the lock point at ff higher on band 5. In the `.ci/run` of commit 23cfedb, with R1 3.9 kohm, Kvco at the lock point fell by about a tenth, and bench model gave a crossover of 1.86 MHz at tt, 2.32 at ss and 1.46 at ff. Row `loop_bandwidth` judges tt alone, but at ff the lock run of bench `loop` settled too slowly and missed row `lock` (53.8 ps against 40, note "loop: preset after the varactor gates settle"). To keep every corner inside the 1.5 to 2.5 MHz that the specification gives for the nominal loop, the spread between ss and ff (a ratio of 1.59) leaves a window of 1.03 to 1.08 for a common scale of the loop gain, so R1 went to 4.1 kohm (L 16.8 um), a scale of 1.05. Bench model (`signoff sim` at ff and ss, 2026-12-23) then gave 1.53 MHz and 57.7 degrees at ff and 2.43 MHz and 65.2 degrees at ss. Both ends of that range now have about 2 % of room, which only a change of the loop's gain spread over the corners (the constant-gm pump current against the varactors' corner) can widen.
