@@ -38,7 +38,7 @@ lock-run: deps netlists layout
 	signoff sim signoff/cadquadclock.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/cadquadclock.sim.loop/spec/loop/tt/loop.dat \
 	  --ref ref --fb fb --vctrl vctrl --threshold 0.5 --out doc/lock_transient.png \
-	  --title 'bench loop at tt, divider front end extracted'
+	  --title 'bench loop at tt, drawn cells extracted'
 
 .PHONY: tuning-plot
 
@@ -48,7 +48,7 @@ TUNING_RUN := build/signoff/cadquadclock.sim.qvco/spec/qvco
 tuning-plot: deps netlists layout
 	signoff sim signoff/cadquadclock.toml qvco --corner tt,ss,ff -j 1
 	$(PYTHON) scripts/plot_tuning.py tt=$(TUNING_RUN)/tt ss=$(TUNING_RUN)/ss ff=$(TUNING_RUN)/ff \
-	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, divider front end extracted'
+	  --out doc/tuning_curves.png --title 'bench qvco at tt, ss and ff, drawn cells extracted'
 
 .PHONY: noise-plot noise-corners
 

@@ -16,39 +16,44 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the release run of commit 2b9f226 on a clean clone beside the shared folder, on 2026-12-23 ("Release run"), which has the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic. That run ended SIGNOFF PASS with 32 of 32 spec items of the main configuration and the three planted faults. The `.ci/run` of commit 0deb66e (documents changed since 2b9f226, nothing else) on a clean clone beside the shared folder, with an empty HOME, printed the same figure for every item and ended SIGNOFF PASS on both configurations with 569 tests passed, in 2,632 s ("Sign-off run time"). "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf and div2_cml, which are Magic's capacitance-only extraction of their layout in every bench that holds them. "Extracted" means those two cells alone, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-23 ("Sign-off run time"), with the QVCO core drawn and extracted in every bench, the clock buffers on the shared bias and the pump's start-up row. That run ended SIGNOFF PASS on all three configurations (main: spec 33 of 33, faults 3 of 3), with 607 tests passed. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are Magic's capacitance-only extraction of their layout in every bench that holds them (the run's decks hold the extracted netlists, for example qvco_core with 214 devices where its schematic has 70). "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 21.3 | 28.8 | 13.0 | at most 40 | `loop` | transistors |
+| lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 14.0 | 5.7 | 17.3 | at most 40 | `loop` | transistors |
 | phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
-| band code that the search in the run picks | 4 | 2 | 6 | | `loop` | transistors |
-| supply power, buffers loaded, monitor off (mW), row `power` | 28.8 | 24.6 | 32.8 | at most 36 at tt | `loop10` | transistors |
+| band code that the search in the run picks | 3 | 1 | 5 | | `loop` | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | 29.8 | 26.1 | 32.9 | at most 36 at tt | `loop10` | transistors |
 | VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
 | correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
-| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.664 | 3.533 | 3.830 | at most 3.90 | `qvco` | transistors |
-| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.448 | 4.299 | 4.613 | at least 4.10 | `qvco` | transistors |
-| smallest overlap of adjacent bands (MHz), row `band_overlap` | 157 | 112 | 182 | at least 0 | `qvco` | transistors |
-| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 105.6 | 83.7 | 111.0 | at least 70 | `qvco` | transistors |
+| lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.627 | 3.503 | 3.781 | at most 3.90 | `qvco` | transistors |
+| highest frequency of continuous coverage from 4 GHz (GHz), row `tuning_high` | 4.333 | 4.213 | 4.465 | at least 4.10 | `qvco` | transistors |
+| smallest overlap of adjacent bands (MHz), row `band_overlap` | 145 | 108 | 159 | at least 0 | `qvco` | transistors |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 97.3 | 79.0 | 94.1 | at least 70 | `qvco` | transistors |
 | start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
-| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 69.9 | 68.3 | 55.8 | at least 50 | `model` | model fitted to the transistors |
-| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 2.00 | 2.47 | 1.67 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | 2.85 | 3.66 | 2.29 | | `model` | model fitted to the transistors |
-| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps), rows `jitter` and stretch `jitter_stretch` | | 0.876 | | at most 1.5 at ss (stretch 1.2) | `noise` (run at ss alone) | model estimate |
-| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
-| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.1 | 1.1 | 1.0 | at most 10 | `model` | model |
-| lock from reset, band search included (us), stretch row `lock_time` | 13.3 | 13.5 | 13.2 | at most 20 | `model` | model |
-| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 5.7 | 5.7 | 5.8 | at most 20 | `settle` | transistors and model |
-| reference spur at 125 MHz (dBc), row `ref_spur` | -76.7 | -76.1 | -77.5 | at most -42 | `pump` | transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -75.8 | | | at most -42 | `pump` | transistors |
+| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 68.0 | 65.2 | 57.7 | at least 50 | `model` | model fitted to the transistors |
+| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 1.95 | 2.43 | 1.53 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | 2.92 | 3.92 | 2.17 | | `model` | model fitted to the transistors |
+| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps), rows `jitter` and stretch `jitter_stretch` | | 1.258 | | at most 1.5 at ss (stretch 1.2, missed) | `noise` (run at ss alone) | model estimate |
+| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.1 | 1.0 | 1.1 | at most 10 | `model` | model |
+| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.1 | 1.1 | 1.1 | at most 10 | `model` | model |
+| lock from reset, band search included (us), stretch row `lock_time` | 13.4 | 15.9 | 13.3 | at most 20 | `model` | model |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 7.4 | 6.3 | 7.7 | at most 20 | `settle` | transistors and model |
+| reference spur at 125 MHz (dBc), row `ref_spur` | -79.6 | -78.2 | -80.6 | at most -42 | `pump` | transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -78.7 | | | at most -42 | `pump` | transistors |
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.7 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
-| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.53 | 1.77 | 1.40 | at most 6 | `quad` | transistors |
-| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.48 | | | at most 6 | `quad` | transistors |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.6 | 95.4 | 103.8 | at least 90 | `quad` | transistors |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad` | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad` | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 103.4 | 98.1 | 104.0 | at least 90 | `quad` | transistors |
 | monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 1.5 | 1.5 | at most 2.5 | `qmon` | transistors |
 | monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 2.0 | | | at most 2.5 | `qmon` | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
+| pump current after a 1 us supply ramp, smaller of up and down at mid-rail, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `pump_start` | 289.6 | 252.0 | 349.4 | at least 220 | `pump_start` | transistors |
+| core coverage margin beyond 3.90 and 4.10 GHz, two extracted cores with the coils (MHz), row `core_coverage` | 233.3 | 112.6 | 118.9 | at least 100 | `core` (QVCO configuration) | extracted |
+| supply pushing on the start-up band at vdd/2 (MHz/V) | -149 | -173 | -141 | | `qvco` | transistors |
+| duty cycle of the four outputs at mid-supply (%) | 47.9 | 49.2 | 46.4 | | `quad` | transistors |
+| area of qvco_core (um2) | 12,838 | | | | QVCO configuration | layout |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
 | worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 1.73 and 0.09 | | | at least 0 | `flow` | OpenROAD flow |
 | logic bench cases failed, of 28, rows `logic_bench` and `logic_cases` | 0 | | | 0, at least 8 cases | `logic` | logic in the model |
@@ -56,17 +61,19 @@ The figures below come from the release run of commit 2b9f226 on a clean clone b
 
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The logic rows run once, without corners, because the logic runs in Verilator and the model. In the model's loss-of-lock runs the step or the stop comes 1 us after lock is first asserted and is flagged at the next window end; an event just after a window end would wait up to one window (2.05 us) longer.
 
-Bench `qvco` also prints, without a row: Kvco at each band's lock point (219 to 307 MHz/V at tt, 203 to 300 at ss and 231 to 318 at ff), the control-port C-V, and the I-Q phase error that the 0.2 % coil mismatch alone leaves (1.40 degrees at tt, 1.71 at ss and 1.31 at ff, against 2.0 in the plan's budget).
+Bench `qvco` also prints, without a row: Kvco at each band's lock point (201 to 276 MHz/V at tt, 191 to 273 at ss and 210 to 282 at ff), the control-port C-V, the I-Q phase error that the 0.2 % coil mismatch alone leaves (1.41 degrees at tt, 2.08 at ss and 1.18 at ff, against 2.0 in the plan's budget), and the supply pushing in the table. The varactors' gates hang from a resistor ladder on vdd while their wells sit on vctrl, so the supply moves the bias across them (datasheet, "QVCO core").
 
 ![lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is bench `loop` at tt, plotted by `scripts/plot_lock.py`. `make lock-run` runs the bench again and remakes the plot.
+The lock transient above is bench `loop` at tt of the `.ci/run` of commit 8ae4953, plotted by `scripts/plot_lock.py`. `make lock-run` runs the bench again and remakes the plot.
 
 ![tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
-The tuning curves above are bench `qvco` at the three corners, plotted by `scripts/plot_tuning.py` from the ramps that the bench writes. `make tuning-plot` runs the bench again and remakes the plot.
+The tuning curves above are bench `qvco` at the three corners of the `.ci/run` of commit 8ae4953, plotted by `scripts/plot_tuning.py` from the ramps that the bench writes. `make tuning-plot` runs the bench again and remakes the plot.
 
 ### Release run
+
+The last release predates the drawn QVCO core, the clock buffers on the shared bias and the pump's start-up row, and none has been cut since.
 
 `signoff run signoff/cadquadclock.toml --release` and `signoff run signoff/cadquadclock_divider.toml --release` ran once each on 2026-12-23, side by side, on a clean clone of commit 2b9f226 beside the shared folder, after `make deps netlists logic-cosim qmon-cosim layout`, on an eight-core machine with nothing else running. Both ended `SIGNOFF PASS`.
 
@@ -78,17 +85,16 @@ The tuning curves above are bench `qvco` at the three corners, plotted by `scrip
 
 ## Clock path
 
-Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from the shared vbn of bias_cgm, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). The swing of the four outputs into 120 fF is 102.6 % of vdd at tt, 95.4 % at ss and 103.8 % at ff, and 92.5 to 103.9 % at the four crossings. cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters, and its duty cycle stays within 47.9 to 51.8 % at the corners and the crossings.
+Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from the shared vbn of bias_cgm, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters.
 
-| Clock buffers | tt | ss | ff | Run |
-|---|---|---|---|---|
-| power of the four, free-running at the lock band (mW) | 17.56 | 14.43 | | `benches/dev/power_blocks.sp` (its operating point did not converge at ff) |
-| delay from the tank crossing to 50 % of the output (ps) | 151.9 | 181.9 | 125.0 | bench `quad`, CI |
-| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.114 | -0.073 | bench `quad`, CI |
-| delay spread, one buffer, standard deviation over 20 mismatch samples (ps) | 0.49 | | | bench `quad`, CI |
-| worst buffer term of the quadrature error over 20 mismatch samples (deg) | 2.27 | | | bench `quad`, CI |
+| Clock buffers, bench `quad`, CI | tt | ss | ff |
+|---|---|---|---|
+| smallest swing of the four outputs into 120 fF, share of vdd (%) | 103.4 | 98.1 | 104.0 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 148.0 | 176.6 | 123.1 |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.081 | -0.165 | -0.067 |
+| duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.9 | 49.2 | 46.4 |
 
-The runs are of 2026-12-22, on the schematics with the divider's front end extracted. The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The buffer term of the quadrature error fell by 13 to 19 % against the former buffer, not by half, and the worst of the 20 samples is 4.48 degrees against an aim of 3.5 (note "quad: core and buffer mismatch above their budget lines").
+One buffer draws 2.55 mA at tt, 2.29 mA at ss and 2.73 mA at ff (development testbench `benches/dev/clkbuf_tb.sp` with the shared-bias tail, schematic cells, 2026-12-23, note "clkbuf: pre-amplifier tail on the shared bias"). The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up, and only the rising edges are the quadrature clocks.
 
 ## Layout
 
@@ -102,9 +108,9 @@ qvco_core is drawn about its vertical axis, the outp side on the left and the ou
 |---|---|---|---|---|
 | div_inbuf | 614 | 60.6 | no violation | 14 devices and 7 ports match |
 | div2_cml | 595 | 62.9 | no violation | 18 devices and 7 ports match |
-| qvco_core | 12,838 | 1,115 | no violation | 70 devices and 12 ports match |
+| qvco_core | 12,838 | 1,108 | no violation | 70 devices and 12 ports match |
 
-Extraction is capacitance only. Each tank node of qvco_core carries 37 fF to the supplies and 19 to 22 fF to the two tails, against the 10 fF that the schematic used to estimate, and 29 fF between outp and outn. The extracted netlist also holds, beside each MIM, a wiring capacitor of about 5 % of its value between its two plates (41 fF from outp to vg1p beside the 20.7 um coupling capacitor, about 15 fF of the 29 fF from outp to outn beside the halves of the fixed capacitor). It is the metal4 of the top plate counted over the metal3 of the bottom plate, which the MIM model already holds, so the tank carries slightly more capacitance in simulation than in silicon, and the tuning is centred with it. In `signoff/cadquadclock.toml` the three cells carry their layout key, so every bench that holds them simulates them extracted, with every other cell schematic. The schematics of drawn cells carry no estimated wire loads.
+Extraction is capacitance only. Each tank node of qvco_core carries 37 fF to the supplies and 19 to 22 fF to the two tails, against the 10 fF that the schematic used to estimate, and 25 fF between outp and outn. The extracted netlist also holds, beside each MIM, a wiring capacitor of about 5 % of its value between its two plates (41 fF from outp to vg1p beside the 20.7 um coupling capacitor, about 15 fF of the 25 fF from outp to outn beside the halves of the fixed capacitor). It is the metal4 of the top plate counted over the metal3 of the bottom plate, which the MIM model already holds, so the tank carries slightly more capacitance in simulation than in silicon, and the tuning is centred with it. In `signoff/cadquadclock.toml` the three cells carry their layout key, so every bench that holds them simulates them extracted, with every other cell schematic. The schematics of drawn cells carry no estimated wire loads.
 
 `signoff/cadquadclock_divider.toml` holds the divider's two cells and bench `frontend`. The bench drives the extracted buffer and halver from a tank at 0.2 V a side, loads the halver with cml2cmos, and sweeps the tank from 3.6 GHz in 0.1 GHz steps. It prints `max_input_ghz`, the highest frequency before the first one that is not divided by exactly two.
 
@@ -118,35 +124,34 @@ The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-plot`).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `noise` measures the blocks and fits the loop as bench `model` does, then runs the noise budget (`scripts/noise_budget.py`) in the band nearest 4.000 GHz at three control voltages: the lock point and both ends of the control window, 0.4 V from each rail. The worst of the three is `jitter_ps`. The pump and filter come from .noise at the bias points of the reference cycle, the pump weighted by the sum over its harmonics of the reset pulse's duty squared times sinc squared. The QVCO's phase noise comes from its impulse sensitivity function, measured with charge kicks across one transient, and from .noise of every generator, white and flicker, at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, the reference buffer and the detector come from the same method applied to their edges (`scripts/noise_edges.py`). One bias_cgm feeds the QVCO tails, the pump, the divider and the buffers, so its parts in each block are added in amplitude as one source, and the other sources add in power. Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz.
 
-| Source, rms jitter at ss (fs) | vctrl 0.400 V | lock point, 0.916 V | 1.310 V |
+| Source, rms jitter at ss (fs) | vctrl 0.400 V | lock point, 0.838 V | 1.310 V |
 |---|---|---|---|
-| pump | 118 | 122 | 109 |
-| filter resistors | 107 | 111 | 95 |
-| QVCO | 134 | 112 | 111 |
-| divider, front end extracted | 220 | 232 | 208 |
-| reference buffer | 18 | 19 | 17 |
-| detector (pfd_tspc) | 135 | 142 | 128 |
-| bias_cgm, shared | 501 | 520 | 821 |
-| total | 601 | 620 | 876 (`jitter_ps`) |
-| free-running QVCO phase noise at 1 MHz (dBc/Hz) | -104.6 | -102.3 | -95.6 |
+| pump | 117 | 123 | 112 |
+| filter resistors | 102 | 108 | 95 |
+| QVCO, extracted | 109 | 96 | 102 |
+| divider, front end extracted | 218 | 233 | 212 |
+| reference buffer | 17 | 19 | 17 |
+| detector (pfd_tspc) | 134 | 143 | 131 |
+| bias_cgm, shared | 609 | 550 | 1220 |
+| total | 688 | 643 | 1258 (`jitter_ps`) |
 
-The table is bench `noise` at ss of the release run of commit 2b9f226, as a `signoff sim` of 2026-12-22 on the same filter also gave it (R1 4.71 kohm and C1 188 pF at ss), band 2, Icp 377 uA and Kvco 286 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter. At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias mirror's flicker noise through, which the narrower loop no longer suppresses below about 300 kHz. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method, each correction's old and new figure, and the approximations.
+The table is bench `noise` at ss of the `.ci/run` of commit 8ae4953, band 1, Icp 376 uA and Kvco 275 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter, most of all at the top of the window, where the QVCO's sensitivity to injected charge nearly vanishes and its slow response to a step of the bias current dominates. The total meets row `jitter` (at most 1.5 ps) and misses the stretch row `jitter_stretch` (1.2 ps), which gates nothing. It rose from 0.876 ps with the schematic core (release run of 2b9f226), because the bias part at the top of the window grew from 821 to 1220 fs. The cause of that growth was not looked into in this run. The clock buffers' own edges are not in the budget (datasheet, "Clock path").
 
-The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -227.2 dB at ss (0.876 ps, 24.6 mW). Bench `noise` runs at ss alone in sign-off, so there is no figure at tt and ff. The clock buffers set the power: 17.6 mW of the 28.9 mW at tt (datasheet, "Power by block").
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -223.8 dB at ss (1.258 ps, 26.1 mW), both from the `.ci/run` of commit 8ae4953. Bench `noise` runs at ss alone in sign-off, so there is no figure at tt and ff.
 
 ![phase noise by source at ss](doc/phase_noise.png)
 
-The plot is the worst of the three control voltages of the same run, drawn by `scripts/plot_noise.py`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
+The plot is the worst of the three control voltages of the same run (commit 8ae4953), drawn by `scripts/plot_noise.py`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
 
 Bench `pump` measures the reference spur. It runs the QVCO at the corner to find the band nearest 4.000 GHz, the vctrl of 4.000 GHz, Kvco and the control port's capacitance there, then bias, refbuf, pfd_tspc, pump and filter on transistors with that capacitance on vctrl. The feedback edge comes from a source through 1 kohm and is moved until the pump's net charge a cycle is zero, which is where the locked loop sits. The spur is 20 log10(Kvco A / (2 f_ref)) for the 125 MHz component A of vctrl.
 
 | Corner | Band | vctrl at 4.000 GHz | Kvco (MHz/V) | Control port (pF) | fb after ref_buf at lock (ps) | 125 MHz ripple (uV) | Spur at 125, 250, 375 MHz (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 0.996 V | 260 | 1.25 | 0.99 | 141 | -76.7, -84.6, -90.2 |
-| ss | 2 | 0.868 V | 270 | 1.15 | 2.23 | 145 | -76.1, -84.6, -90.6 |
-| ff | 6 | 0.929 V | 251 | 1.46 | 0.98 | 133 | -77.5, -85.0, -90.2 |
+| tt | 3 | 0.975 V | 248 | 1.95 | 1.06 | 105 | -79.6, -88.0, -93.8 |
+| ss | 1 | 0.786 V | 261 | 1.96 | 3.09 | 118 | -78.2, -87.2, -93.5 |
+| ff | 5 | 0.998 V | 239 | 2.03 | 0.09 | 98 | -80.6, -88.3, -93.7 |
 
-The ten mismatch samples at tt give -78.1 to -75.8 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
+Bench `pump` of the `.ci/run` of commit 8ae4953. The ten mismatch samples at tt give -81.1 to -78.7 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
 
 ## Block figures
 
@@ -158,7 +163,7 @@ These come from the block testbenches in `benches/dev/`, run once at tt on the s
 | pfd_tspc | reset pulse 184 ps, no dead zone down to 20 ps of offset, 69 uA (`pfd_tb.sp`) | 120 to 200 ps |
 | detector and pump | zero-charge offset +3.0 ps at vcp 1.07 V (`offset_tb.sp`) | |
 | divider | divides by 32 from 3.6 to 4.4 GHz with the tank down to 55 mV a side (50 to 60 mV at ss and ff), 1.66 mA, I and Q tank loads equal within 0.21 % (`divider_tb.sp`) | equal within 1 % |
-| clkbuf | 39.6 ps rising and 31.7 ps falling edge into 130 fF, 154 ps delay, duty 45.6 %, 2.46 mA, 45 fF an input (`clkbuf_tb.sp`, run again on 2026-12-22 for the rebuilt cell) | 45 ps edge, 60 ps delay |
+| clkbuf | 39.6 ps rising and 31.7 ps falling edge into 130 fF, 154 ps delay, duty 45.6 %, 2.46 mA, 45 fF an input (`clkbuf_tb.sp`, run again on 2026-12-22 for the rebuilt cell with its former resistor-referenced tail) | 45 ps edge, 60 ps delay |
 | bias_cgm | 20.2 uA in the nfet unit on vbn, 19.5 uA in the pfet unit on vbp (`pump_tb.sp`) | 20 uA |
 
 The clock buffer's delay and the QVCO's swing (0.69 V peak differential on the first core, against 0.9 V) miss first-cut targets of the plan without touching a row yet. The QVCO's gain falls to about 70 MHz/V at the bottom of the window in band 7 at ff, against the plan's 150 MHz/V, and its control port reaches 1.8 pF against the plan's 1.2 pF; the filter was resized for both (note "Filter: phase margin over the control window").
@@ -206,26 +211,27 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit 0deb66e (the design of 2b9f226, with documents changed since) on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 2,632 s (43.9 minutes) on an eight-core machine on 2026-12-23 and exited 0. Both configurations ended SIGNOFF PASS (main: spec 32 of 32 in 2,292 s, faults 3 of 3 in 293 s; divider: spec 2 of 2 in 236 s), pytest passed 569 tests, and every figure that the benches printed equalled that of the release run of 2b9f226 ("Release run"), which took 2,653 s on the same machine. The `.ci/run` of commit 90c443c (documents changed since 0deb66e, nothing else), on a fresh clone beside this checkout and the shared folder with an empty HOME and nothing else running, took 2,568 s (42.8 minutes) the same day, exited 0 with both configurations SIGNOFF PASS (main: spec 32 of 32 in 2,220 s, faults 3 of 3 in 305 s) and 569 tests passed, with every figure as in the release run.
+The `.ci/run` of commit 8ae4953 on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 4,359 s (72.7 minutes) on an eight-core machine on 2026-12-23 and exited 0, with the main, divider and QVCO configurations SIGNOFF PASS and 607 tests passed. The three configurations run side by side. Drawing the QVCO core and extracting it in every bench made the transistor decks slower: the extraction holds 214 devices a core where the schematic has 70, after the tails and varactors were drawn with wider fingers (with 352 devices bench `qvco` took four times its schematic CPU time, note "qvco_core layout fingers"). Bench `noise` is now the longest single run after `loop`, and the loop decks run about 180 ns more for the lock preset (note "loop: preset after the varactor gates settle"). The `.ci/run` of commit 23cfedb, the drawn core before those two mends, took 3,897 s and failed row `lock` at ff and the QVCO configuration's listing. The `.ci/run` of commit 0deb66e, on the schematic core, took 2,632 s.
 
-Earlier `.ci/run`s of the same design took 2,465 and 2,721 s on eight-core machines of about the same speed, on commits that did not stay in this repository's history. One took 7,222 s, 22 s over CI's limit of 7,200 s, on a machine that ran the transistor decks about three times slower, and a second one on such a machine, of commit 2b9f226, was cut off unfinished (note "CI: run time on a slower machine"). The `.ci/run` of commit d66c148, the landing before the resized filter, took 2,610 s. The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
 
-| Bench | Runs | Wall minutes a run, 0deb66e | Wall minutes a run, the run of 7,222 s (slower machine) | Wall minutes a run, d66c148 |
-|---|---|---|---|---|
-| `loop` | 3 | 18.5 to 22.0 (1.3 us) | 59.5 to 69.3 (1.3 us) | 16.3 to 19.1 (1.1 us) |
-| `loop10` | 3 | 6.1 to 8.1 | 20.8 to 26.6 | 6.2 to 8.1 |
-| `qmon` | 13 | 7.4 to 8.2 | 18.6 to 26.1 | 7.2 to 8.0 |
-| `flow` | 1 | 7.5, started 31 minutes in, on two threads | 16.2, started 95 minutes in, on two threads | 7.9, on two threads |
-| `noise` | 1 | 9.5 | 28.4 | 5.9 |
-| `settle` | 3 | 3.5 to 3.7 | 11.3 to 12.2 | 3.6 to 3.7 |
-| `model` | 3 | 2.7 to 3.7 | 8.1 to 9.1 | 2.4 to 3.3 |
-| `logic` | 1 | 4.1 | 8.1 | 2.3 |
-| `qvco` | 3 | 1.4 to 2.1 | 3.0 to 4.0 | 1.5 to 2.1 |
-| `pump` | 13 | 0.8 to 1.2 | 1.8 to 2.8 | 0.8 to 1.3 |
-| `quad` | 23 | 0.6 to 0.9 | 2.2 to 3.0 | 0.6 to 0.8 |
-| `bias` | 12 | under 0.1 | under 0.1 | under 0.1 |
-
-Bench `noise` evaluates three control voltages and the detector, about 1.4 times its work before the corrected budget, and bench `logic` runs 19 runs instead of 14. The signed-off rows start in the order of the locked limits, so bench flow, whose rows come last, starts last; in the run of 0deb66e it started 31 minutes in and was the last bench to end, 38 minutes in, with the spec check.
+| Bench | Runs | Wall minutes a run, 8ae4953 | Wall minutes a run, 0deb66e (schematic core) |
+|---|---|---|---|
+| `loop` | 3 | 35.7 to 42.6 | 18.5 to 22.0 |
+| `noise` | 1 | 37.7 | 9.5 |
+| `loop10` | 3 | 13.6 to 15.4 | 6.1 to 8.1 |
+| `qmon` | 13 | 7.9 to 8.8 | 7.4 to 8.2 |
+| `flow` | 1 | 7.7, started 51 minutes in, on two threads | 7.5, started 31 minutes in |
+| `settle` | 3 | 6.7 to 7.0 | 3.5 to 3.7 |
+| `model` | 3 | 5.7 to 7.5 | 2.7 to 3.7 |
+| `logic` | 1 | 4.2 | 4.1 |
+| `qvco` | 3 | 3.6 to 3.9 | 1.4 to 2.1 |
+| `pump` | 13 | 2.1 to 2.8 | 0.8 to 1.2 |
+| `quad` | 23 | 1.2 to 1.6 | 0.6 to 0.9 |
+| `core` (QVCO configuration) | 3 | 2.0 to 2.3 | |
+| `frontend` (divider configuration) | 3 | 4.1 to 4.5 | |
+| `pump_start` | 12 | 0.1 to 0.2 | |
+| `bias` | 12 | under 0.1 | under 0.1 |
 
 ## Ports, registers and logic
 

@@ -84,40 +84,44 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| lowest frequency of continuous coverage up to 4 GHz (GHz) | at most 3.90 | 3.664 | 3.533 | 3.830 | transistors | `qvco`, CI |
-| highest frequency of continuous coverage from 4 GHz (GHz) | at least 4.10 | 4.448 | 4.299 | 4.613 | transistors | `qvco`, CI |
-| smallest overlap of adjacent bands (MHz) | at least 0 | 157 | 112 | 182 | transistors | `qvco`, CI |
-| smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 105.6 | 83.7 | 111.0 | transistors | `qvco`, CI |
+| lowest frequency of continuous coverage up to 4 GHz (GHz) | at most 3.90 | 3.627 | 3.503 | 3.781 | transistors | `qvco`, CI |
+| highest frequency of continuous coverage from 4 GHz (GHz) | at least 4.10 | 4.333 | 4.213 | 4.465 | transistors | `qvco`, CI |
+| smallest overlap of adjacent bands (MHz) | at least 0 | 145 | 108 | 159 | transistors | `qvco`, CI |
+| smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 97.3 | 79.0 | 94.1 | transistors | `qvco`, CI |
 | start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
-| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps rms) | at most 1.5 at ss (stretch 1.2) | | 0.876 | | model estimate, divider extracted | `noise`, CI, run at ss alone |
-| reference spur at 125 MHz (dBc) | at most -42 | -76.7 | -76.1 | -77.5 | transistors | `pump`, CI |
-| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -75.8 | | | transistors | `pump`, CI |
-| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.53 | 1.77 | 1.40 | transistors | `quad`, CI |
-| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.48 | | | transistors | `quad`, CI |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.6 | 95.4 | 103.8 | transistors | `quad`, CI |
-| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 69.9 | 68.3 | 55.8 | model | `model`, CI |
-| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 2.00 | 2.47 | 1.67 | model | `model`, CI |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.85 | 3.66 | 2.29 | model | `model`, CI |
-| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 28.8 | 24.6 | 32.8 | transistors | `loop10`, CI |
+| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps rms) | at most 1.5 at ss (stretch 1.2) | | 1.258 | | model estimate, drawn cells extracted | `noise`, CI, run at ss alone |
+| reference spur at 125 MHz (dBc) | at most -42 | -79.6 | -78.2 | -80.6 | transistors | `pump`, CI |
+| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -78.7 | | | transistors | `pump`, CI |
+| quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.57 | 1.92 | 1.44 | transistors | `quad`, CI |
+| quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.43 | | | transistors | `quad`, CI |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 103.4 | 98.1 | 104.0 | transistors | `quad`, CI |
+| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 68.0 | 65.2 | 57.7 | model | `model`, CI |
+| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 1.95 | 2.43 | 1.53 | model | `model`, CI |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.92 | 3.92 | 2.17 | model | `model`, CI |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 29.8 | 26.1 | 32.9 | transistors | `loop10`, CI |
 | monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 1.5 | 1.5 | transistors | `qmon`, CI |
 | monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.0 | | | transistors | `qmon`, CI |
-| monitor core current with qmon_en low (uA) | | 0.012 | 0.22 | 0.002 | transistors | `qmon`, CI |
-| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
-| loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.0 | model | `model`, CI |
-| lock from reset, band search included (us) | stretch, at most 20 | 13.3 | 13.5 | 13.2 | model | `model`, CI |
-| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 5.7 | 5.7 | 5.8 | model and transistors | `settle`, CI |
+| monitor core current with qmon_en low (uA) | | 0.012 | 0.222 | 0.002 | transistors | `qmon`, CI |
+| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.1 | 1.0 | 1.1 | model | `model`, CI |
+| loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.1 | model | `model`, CI |
+| lock from reset, band search included (us) | stretch, at most 20 | 13.4 | 15.9 | 13.3 | model | `model`, CI |
+| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 7.4 | 6.3 | 7.7 | model and transistors | `settle`, CI |
 | lock error over the last ten reference cycles of 1.3 us (ps) | at most 40 | 21.3 | 28.8 | 13.0 | transistors | `loop`, CI |
 | phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, CI |
 | VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, CI |
 | correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, CI |
 | highest tank frequency divided by exactly two (GHz) | at least 4.4 | 6.0 | 5.7 | 6.0 | extracted | `frontend`, CI |
 | bias_cgm current after a 1 us supply ramp, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 60 | 123.3 | 106.1 | 150.3 | transistors | `bias`, CI |
+| pump current after a 1 us supply ramp, smaller of up and down at mid-rail, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 220 | 289.6 | 252.0 | 349.4 | transistors | `pump_start`, CI |
+| core coverage margin beyond 3.90 and 4.10 GHz (MHz) | at least 100 | 233.3 | 112.6 | 118.9 | extracted | `core`, CI |
+| supply pushing on the start-up band at vdd/2 (MHz/V) | | -149 | -173 | -141 | transistors | `qvco`, CI |
+| duty cycle of the four outputs at mid-supply (%) | | 47.9 | 49.2 | 46.4 | transistors | `quad`, CI |
 | logic bench cases failed, of 28 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
 | worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 1.73 and 0.09 | | | flow | `flow`, CI |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -227.2 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -223.8 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
 
 Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles before the supply step at 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 3.20 degrees (0.5 in the plan's budget) and the buffers add up to 2.27 degrees (2.6 in the budget), a standard deviation of 0.49 ps for one buffer against 0.4 ps in the plan (note "quad: core and buffer mismatch above their budget lines").
 
@@ -139,17 +143,18 @@ With Icp of about 370 uA and Kvco of 275 to 286 MHz/V at the lock point, the loo
 
 The integrated jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Bench `noise` measures each block's noise at its bias points along the reference or VCO cycle and passes it through the fitted loop. It evaluates the loop at the lock point and at both ends of the control window of the lock band, and the worst of the three is the figure of the jitter rows. One bias_cgm feeds the QVCO tails, the pump, the divider and the buffers, so its parts are added in amplitude as one source, and the other sources add in power.
 
-| Source, rms jitter 10 kHz to 62.5 MHz at ss (fs) | vctrl 0.400 V | lock point, 0.916 V | 1.310 V |
+| Source, rms jitter 10 kHz to 62.5 MHz at ss (fs) | vctrl 0.400 V | lock point, 0.838 V | 1.310 V |
 |---|---|---|---|
-| pump | 118 | 122 | 109 |
-| filter resistors | 107 | 111 | 95 |
-| QVCO | 134 | 112 | 111 |
-| divider, front end extracted | 220 | 232 | 208 |
-| reference buffer | 18 | 19 | 17 |
-| detector (pfd_tspc) | 135 | 142 | 128 |
-| bias_cgm, shared | 501 | 520 | 821 |
-| total | 601 | 620 | 876 |
-| QVCO phase noise at 1 MHz, free running (dBc/Hz) | -104.6 | -102.3 | -95.6 |
+| pump | 117 | 123 | 112 |
+| filter resistors | 102 | 108 | 95 |
+| QVCO, extracted | 109 | 96 | 102 |
+| divider, front end extracted | 218 | 233 | 212 |
+| reference buffer | 17 | 19 | 17 |
+| detector (pfd_tspc) | 134 | 143 | 131 |
+| bias_cgm, shared | 609 | 550 | 1220 |
+| total | 688 | 643 | 1258 |
+
+Bench `noise` at ss of the `.ci/run` of commit 8ae4953 (band 1). The stretch row `jitter_stretch` (1.2 ps) is missed at the top of the window, and row `jitter` (1.5 ps) is met.
 
 At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias cell's flicker noise through, so the shared bias sets the worst point. The figures are from bench `noise` at ss of the release run of commit 2b9f226 (CI); a `signoff sim` of the bench on 2026-12-22, on the same filter, gave the same figures. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method and the faults that it mends.
 
@@ -159,24 +164,17 @@ Each clkbuf takes the two nodes of one tank, DC-coupled, into a CML pre-amplifie
 
 cml2cmos converts the halved 2 GHz CML clock for tspc_div16. A resistively loaded CML stage (nfet_01v8 pair of 2 um on a 16/1 um tail of four vbn units, about 10 kohm loads) drives AC-coupled self-biased inverters of pfet_01v8_lvt and nfet_01v8, a weak latch and the output inverter. Its duty cycle is 47.9 to 51.8 % over the three corners and the four crossings at 3.6 to 4.4 GHz of tank frequency, and it draws 291 uA at tt (development testbench `benches/dev/cml2cmos_corners.sp`, extracted divider, 2026-12-22).
 
-| Clock outputs, bench `quad` | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
-|---|---|---|---|---|---|---|---|
-| tank frequency (GHz) | 3.993 | 4.010 | 4.025 | 3.964 | 4.337 | 3.654 | 4.349 |
-| smallest swing, share of vdd (%) | 102.6 | 95.4 | 103.8 | 93.4 | 99.1 | 103.9 | 92.5 |
-| delay from the tank crossing to 50 % of ck_i (ps) | 151.9 | 181.9 | 125.0 | 198.6 | 138.1 | 140.1 | 166.1 |
-| delay change for a 10 mV supply step, worst output (ps/mV) | -0.089 | -0.114 | -0.073 | -0.420 | -0.056 | -0.093 | -0.100 |
-| quadrature error, no trim (deg) | 1.53 | 1.77 | 1.40 | 1.77 | 1.14 | 1.67 | 1.30 |
-
-tt, ss and ff come from the `.ci/run` of commit d91bdb9 and ss_cold to ss_rc_low from `make crossings` on the same cells (2026-12-22), transistors with the divider's front end extracted. Bench `quad` keys the band on the supply, so the crossings with the resistors and capacitors low run at 4.33 to 4.35 GHz, above any frequency that the loop locks to. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The four outputs read -0.085 to -0.089 ps/mV at tt. The figure is the prompt response of a shared supply, which the quadrature rows cannot see: 1 mV rms of supply noise in the band of the clock path moves every edge by about 0.09 ps rms at tt. In a 34 ns copy of the tt run the change held between -0.084 and -0.095 ps/mV from 0.5 to 19.5 ns after the step, so the printed figure is close to the settled one.
-
-| One clkbuf into 130 fF, development testbench | tt | ss | ff |
+| Clock outputs, bench `quad`, CI | tt | ss | ff |
 |---|---|---|---|
-| output edge, 20 to 80 %, rising and falling (ps) | 39.6 and 31.7 | 49.5 and 43.9 | 33.7 and 24.8 |
-| duty cycle (%) | 45.6 | 48.0 | 42.7 |
-| supply current (mA) | 2.46 | 2.14 | 2.76 |
-| input capacitance, inp and inn (fF) | 45.7 and 45.1 | 50.7 and 50.0 | 41.3 and 41.0 |
+| smallest swing of the four outputs into 120 fF, share of vdd (%) | 103.4 | 98.1 | 104.0 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 148.0 | 176.6 | 123.1 |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.081 | -0.165 | -0.067 |
+| duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.9 | 49.2 | 46.4 |
+| quadrature error, no trim (deg) | 1.57 | 1.92 | 1.44 |
 
-The testbench (`benches/dev/clkbuf_tb.sp`, run outside sign-off on 2026-12-22 with the schematic netlists) drives the buffer from a Norton model of the tank at the common mode and swing that bench `quad` gives at each corner, and loads it with 120 fF and 10 fF for the monitor's swap cells. The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up. Only the rising edges of the four outputs are the quadrature clocks. With a standard-threshold nfet in the driver the duty cycle came to 48 to 52 % at every corner, but the swing at ss_rc_low and 4.35 GHz fell from 93.3 to 91.0 % in the same testbench, so the lvt nfet stays.
+Transistors, with div_inbuf, div2_cml and qvco_core extracted. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The figure is the prompt response of a shared supply, which the quadrature rows cannot see. With the tail on the shared bias the prompt response at ss is larger than the settled one: in a 22 ns copy of the ss deck (schematic cells, 2026-12-23) the change read -0.159, -0.134, -0.118 and -0.111 ps/mV over 0.5 to 2, 2 to 4, 4 to 6 and 6 to 7.7 ns after the step (note "clkbuf: pre-amplifier tail on the shared bias"). The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up. Only the rising edges of the four outputs are the quadrature clocks. The corner crossings of bench `quad` were not run again with the shared-bias tail and the drawn core.
+
+One buffer draws 2.55 mA at tt, 2.29 mA at ss and 2.73 mA at ff, against 2.46, 2.14 and 2.76 mA with the former tail (development testbench `benches/dev/clkbuf_tb.sp`, schematic cells, 2026-12-23). A 2 mV step on vbn moves the delay by -0.087 ps/mV at tt, and the vbn noise of bias_cgm from 10 kHz to 62.5 MHz is 0.16 to 0.33 mV rms, so the shared bias adds at most about 28 fs to the output edges, equal on all four. Bench `noise` does not hold that term, because it takes the buffers only as tank load.
 
 ## Quadrature monitor
 
@@ -211,7 +209,7 @@ The monitor is instanced in the analog top. With qmon_en low its swap cells are 
 | total, monitor off | 28.92 | 24.85 |
 | quadrature monitor, on (its own supply) | 1.03 | 0.93 |
 
-The block figures come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-22 with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 1.13 mW at ff. The ladder's two shares and its replica core draw 122 uA of that at tt.
+These block figures predate the drawn QVCO core and the clock buffers' shared-bias tail, which adds about 0.6 mW at tt. The power row of the CI run is in "Performance". They come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-22 with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 1.13 mW at ff. The ladder's two shares and its replica core draw 122 uA of that at tt.
 
 ## Divider front end
 
@@ -228,16 +226,16 @@ qvco_core is drawn by `layout/qvco_core.tcl` in Magic, mirrored about its vertic
 
 | Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
 |---|---|---|---|---|
-| qvco_core | 12,838 | @@wiring@@ | no violation (KLayout deck and Magic) | 70 devices match |
+| qvco_core | 12,838 | 1,108 | no violation (KLayout deck and Magic) | 70 devices match |
 
 Bench `core` of the QVCO configuration couples two extracted cores through the coil pi models (the Q coil 0.2 % above the I coil), with an extracted div_inbuf and two clkbufs into 120 fF on each tank, and ramps vctrl from 0.35 V to vdd - 0.35 V in every band. The coverage is read over the control window, 0.4 V from each rail.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| lowest frequency of continuous coverage (GHz) | | @@core_low@@ | extracted | `core`, CI |
-| highest frequency of continuous coverage (GHz) | | @@core_high@@ | extracted | `core`, CI |
-| margin beyond 3.90 and 4.10 GHz, row `core_coverage` (MHz) | at least 100 | @@core_margin@@ | extracted | `core`, CI |
-| supply pushing on the start-up band at vdd/2 (MHz/V) | | @@pushing@@ | extracted | `qvco`, CI |
+| Figure | Limit | tt | ss | ff | From | Run |
+|---|---|---|---|---|---|---|
+| lowest frequency of the pair's continuous coverage (GHz) | | 3.627 | 3.503 | 3.781 | extracted | `core`, CI |
+| highest frequency of the pair's continuous coverage (GHz) | | 4.333 | 4.213 | 4.465 | extracted | `core`, CI |
+| core coverage margin beyond 3.90 and 4.10 GHz, row `core_coverage` (MHz) | at least 100 | 233.3 | 112.6 | 118.9 | extracted | `core`, CI |
+| supply pushing on the start-up band at vdd/2 (MHz/V) | | -149 | -173 | -141 | transistors | `qvco`, CI |
 
 The varactors' gates are biased from a resistor ladder between vss and vdd, while their wells sit on vctrl, so the bias across each varactor follows vdd and the supply pushes the frequency. Bench `qvco` reads the pushing from two 5 ns runs at vdd - 25 mV and vdd + 25 mV, each from its own operating point, compared 2 to 5 ns after the start. The ladder's decoupling capacitors and the varactor gates drift for tens of nanoseconds after a start, and in a 40 ns run at tt on the schematic core the figure moved from -165 to -159 MHz/V, so the printed figure reads about 4 % high (note "QVCO measurements"). For a supply-independent varactor bias the ladder would have to be fed from a reference, which this revision does not have.
 
