@@ -1,10 +1,13 @@
 """Runs of ngspice in a signoff command bench's folder."""
 
+import copy
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model_fit import read_table
@@ -34,8 +37,39 @@ class Corner:
         return "\n".join(lines)
 
 
+_worker = threading.local()
+
+
 def log(text):
-    print(text, file=sys.stderr, flush=True)
+    """One line of the bench's log, marked with the name of the job that wrote it when jobs run side by side."""
+    name = getattr(_worker, "name", None)
+    print(f"[{name}] {text}" if name else text, file=sys.stderr, flush=True)
+
+
+def side_by_side(corner, jobs):
+    """Run jobs at once, one thread and one folder each, and return their results by name.
+
+    jobs maps a name to a function of a corner. Each gets a copy of corner whose folder
+    is the name under the corner's folder, so that no two ngspice runs share a folder.
+    Every job runs to its end; then the first error in the order of jobs is raised.
+    """
+    if not jobs:
+        raise BenchError("side_by_side: no jobs")
+
+    def run(name, job):
+        place = copy.copy(corner)
+        place.folder = corner.folder / name
+        place.folder.mkdir(exist_ok=True)
+        _worker.name = name
+        try:
+            return job(place)
+        finally:
+            _worker.name = None
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(run, name, job) for name, job in jobs.items()}
+        # leaving the block waits for every job
+    return {name: future.result() for name, future in futures.items()}
 
 
 def ngspice(corner, name, deck, osdi=None):

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bench_run import BenchError, Corner, log, ngspice, printed, table  # noqa: E402
+from bench_run import BenchError, Corner, log, ngspice, printed, side_by_side, table  # noqa: E402
 from model_fit import (FitError, all_crossings, closed_loop_bandwidth, crossings, cycle_frequency,  # noqa: E402
                        cycle_means, divide_ratio, divider_delay, evaluate, first_after, fit_polynomial, fit_tuning, local_fit,
                        phase_margin, ramp_capacitance, response_error_pct, stage_delay, tuning_frequency, worst)
@@ -368,10 +368,23 @@ wrdata park.dat ictrl ic1
 
 # fitted model
 
-def measure_blocks(corner):
+def measure_blocks(corner, together=False):
+    """Every block that the model takes, measured at the corner.
+
+    With together set, the two end bands and the other blocks run side by side in three
+    folders of their own, which shortens the noise bench that runs at one corner alone.
+    """
     cload = measure_tank_load(corner)
     log(f"tank load {cload * 1e15:.1f} fF a node")
-    bands = {code: measure_band(corner, code, cload) for code in (0, 7)}
+    if together:
+        done = side_by_side(corner, {"band0": lambda place: measure_band(place, 0, cload),
+                                     "band7": lambda place: measure_band(place, 7, cload),
+                                     "blocks": lambda place: others(place, cload)})
+        bands = {0: done["band0"], 7: done["band7"]}
+        others_measured = done["blocks"]
+    else:
+        bands = {code: measure_band(corner, code, cload) for code in (0, 7)}
+        others_measured = None
     vmid = corner.vdd / 2
     y0, yband, yv, _ = fit_tuning({code: (b["vctrl"], b["frequency"]) for code, b in bands.items()},
                                   FTARGET, vmid, TUNING_DEGREE)
@@ -379,8 +392,13 @@ def measure_blocks(corner):
                             for code in range(8)]))
     if centre not in bands:
         bands[centre] = measure_band(corner, centre, cload)
-    return dict(cload=cload, bands=bands, centre=centre, pump=measure_pump(corner), pfd=measure_pfd(corner),
-                divider=measure_divider(corner, cload), filter=measure_filter_park(corner))
+    return dict(cload=cload, bands=bands, centre=centre, **(others_measured or others(corner, cload)))
+
+
+def others(corner, cload):
+    """The pump, the detector, the divider and the filter with its park network."""
+    return dict(pump=measure_pump(corner), pfd=measure_pfd(corner), divider=measure_divider(corner, cload),
+                filter=measure_filter_park(corner))
 
 
 def fit_model(corner, blocks):
@@ -719,7 +737,7 @@ def model_bench(corner):
 
 
 def noise_run(corner):
-    blocks = measure_blocks(corner)
+    blocks = measure_blocks(corner, together=True)
     parameters, _ = fit_model(corner, blocks)
     code = blocks["centre"]
     noise_bench(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN,

@@ -7,13 +7,14 @@ phase. The single-sideband phase noise in dBc/Hz is 10*log10(S_phi/2).
 import importlib
 import math
 import sys
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bench_run import BenchError, log, ngspice, table  # noqa: E402
+from bench_run import BenchError, log, ngspice, side_by_side, table  # noqa: E402
 from model_fit import evaluate, local_fit, open_loop_gain  # noqa: E402
 
 BAND_LOW = 10e3
@@ -379,14 +380,22 @@ def write_table(path, offsets, spectra, total):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def budget_at(corner, blocks, parameters, code, vctrl, fref, ndiv, span, offsets, edges, decay):
-    loop = lock_point(corner, blocks, parameters, code, vctrl, fref, ndiv, span)
-    carrier = fref * ndiv
-    log(f"noise at band {code}, vctrl {vctrl:.3f} V: Icp {loop['icp'] * 1e6:.1f} uA, "
+def point_noise(corner, loop, offsets, decay):
+    """The simulations of one control voltage: pump and filter devices, then the QVCO."""
+    log(f"noise at band {loop['code']}, vctrl {loop['vctrl']:.3f} V: Icp {loop['icp'] * 1e6:.1f} uA, "
         f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, control port {loop['port'] * 1e12:.3f} pF, "
         f"reset pulse {loop['reset_pulse'] * 1e12:.0f} ps, loop delay {loop['delay'] * 1e9:.3f} ns")
     devices = device_noise(corner, loop, offsets)
     qvco, qvco_shared, qvco_result = qvco_noise(corner, loop, offsets, decay)
+    return dict(devices=devices, qvco=qvco, qvco_shared=qvco_shared, qvco_result=qvco_result)
+
+
+def budget_at(loop, offsets, edges, simulated):
+    """Output spectra and jitter of every source at one control voltage, from its simulations."""
+    vctrl, carrier = loop["vctrl"], loop["fref"] * loop["ndiv"]
+    devices, qvco = simulated["devices"], simulated["qvco"]
+    qvco_shared, qvco_result = simulated["qvco_shared"], simulated["qvco_result"]
+    log(f"budget at {vctrl:.3f} V")
     sources = {"pump": devices["pump"], "filter": devices["filter"], "qvco": qvco}
     shared = {"pump": devices["pump_bias"], "qvco": qvco_shared}
     for name, (density, common) in edges.items():
@@ -432,15 +441,30 @@ def noise_bench(corner, blocks, parameters, code, vctrl, fref, ndiv, span, windo
         raise BenchError(f"the lock point {vctrl:.3f} V lies outside the control window {low:.3f} to {high:.3f} V")
     log(f"filter: R1 {parameters['filter_r1'] / 1e3:.3f} kohm, C1 {parameters['filter_c1'] * 1e12:.2f} pF, "
         f"C2 {parameters['filter_c2'] * 1e12:.3f} pF, R3 {parameters['filter_r3'] / 1e3:.3f} kohm")
-    edges = edge_noise(corner, offsets)
+    points = {"lock": vctrl, "low": low, "high": high}
+    loops = {label: lock_point(corner, blocks, parameters, code, voltage, fref, ndiv, span)
+             for label, voltage in points.items()}
 
-    results = {}
-    # the window's ends take the slow mode's time constant from the lock point, so their runs are shorter
-    results["lock"] = budget_at(corner, blocks, parameters, code, vctrl, fref, ndiv, span, offsets, edges, None)
-    decay = results["lock"]["decay"]
-    for label, voltage in (("low", low), ("high", high)):
-        results[label] = budget_at(corner, blocks, parameters, code, voltage, fref, ndiv, span, offsets, edges,
-                                   decay)
+    # The window's ends take the slow mode's time constant from the lock point, so their runs
+    # are shorter. They run beside it and wait for that constant only at their last fit.
+    decay = Future()
+
+    def at_lock(place):
+        try:
+            simulated = point_noise(place, loops["lock"], offsets, None)
+        except BaseException as error:
+            decay.set_exception(error)
+            raise
+        decay.set_result(simulated["qvco_result"]["slow_decay"])
+        return simulated
+
+    def at_end(label):
+        return lambda place: point_noise(place, loops[label], offsets, decay.result)
+
+    jobs = {"lock": at_lock, "low": at_end("low"), "high": at_end("high"),
+            "edges": lambda place: edge_noise(place, offsets)}
+    done = side_by_side(corner, jobs)
+    results = {label: budget_at(loops[label], offsets, done["edges"], done[label]) for label in points}
 
     for label, result in results.items():
         print(f"jitter_{label}_ps = {result['jitter'] * 1e12:.4f}", flush=True)

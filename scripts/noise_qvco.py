@@ -519,9 +519,10 @@ def measure_isf(corner, code, vctrl, opened, brought, began, decay=None):
     """ISF of each tank node from kicks against an unkicked run, and the bias of every node along one cycle.
 
     decay, when given, is the slow mode's time constant from an earlier run of the same
-    band. The runs are then shorter: the dc step run fits the fast and slow shifts with
-    that time constant, and the ISF is fitted with one harmonic to three kicks a node,
-    without the half kick.
+    band, or a function that waits for it and returns it. The runs are then shorter: the
+    dc step run fits the fast and slow shifts with that time constant, and the ISF is
+    fitted with one harmonic to three kicks a node, without the half kick. The function
+    is called only after the three transients, so they may run beside that earlier run.
     """
     cload = measure_tank_load(corner)
     light = decay is not None
@@ -556,7 +557,8 @@ def measure_isf(corner, code, vctrl, opened, brought, began, decay=None):
     pushed = read_edges(corner, "isf_pushing.dat", "tank_i", SETTLE / 2)
     try:
         fast, slow, decay, error = pushing_fit(*merged_shift(reference, pushed, period), SETTLE,
-                                               [decay] if light else SLOW_DECAYS)
+                                               [decay() if callable(decay) else decay] if light
+                                               else SLOW_DECAYS)
     except FitError as error:
         raise BenchError(f"pushing run: {error}") from None
     fast, slow = fast / PUSH_CURRENT, slow / (len(NODES) * PUSH_CURRENT)

@@ -346,3 +346,47 @@ def test_plot_title_names_the_extracted_cells(tmp_path):
     assert netlists(path) == "schematic netlists"
     (tmp_path / "netlists" / "div2_cml.spice").write_text("")
     assert netlists(path) == "div2_cml extracted, other cells schematic"
+
+
+# the three control voltages run side by side
+
+def stub_bench(monkeypatch, tmp_path, lock_fails=False):
+    import noise_budget
+    seen = {}
+    monkeypatch.setattr(noise_budget, "lock_point", lambda corner, blocks, parameters, code, vctrl, *rest:
+                        {"vctrl": vctrl})
+    monkeypatch.setattr(noise_budget, "edge_noise", lambda corner, offsets: {"folder": corner.folder})
+
+    def point(corner, loop, offsets, decay):
+        if decay is None:
+            if lock_fails:
+                raise BenchError("lock point failed")
+            return {"qvco_result": {"slow_decay": 83e-9}, "folder": corner.folder}
+        seen[loop["vctrl"]] = decay()
+        return {"qvco_result": {"slow_decay": None}, "folder": corner.folder}
+
+    monkeypatch.setattr(noise_budget, "point_noise", point)
+    # jitter grows with the control voltage, so the high end is the worst
+    monkeypatch.setattr(noise_budget, "budget_at", lambda loop, offsets, edges, simulated: dict(
+        vctrl=loop["vctrl"], jitter=loop["vctrl"] * 1e-12, terms={name: 1e-13 for name in COLUMNS},
+        spectra={name: np.full(offsets.size, 1e-12) for name in COLUMNS}, total=np.full(offsets.size, 1e-11),
+        qvco_l_1mhz=-100.0, folder=simulated["folder"], edges=edges["folder"]))
+    corner = SimpleNamespace(folder=tmp_path, vdd=1.8, name="ss")
+    return noise_budget.noise_bench(corner, None, {"filter_r1": 4.1e3, "filter_c1": 1.9e-10, "filter_c2": 1e-12,
+                                                   "filter_r3": 1.4e3}, 1, 0.9, 125e6, 32, 0.1, (0.4, 1.4)), seen
+
+
+def test_window_ends_take_the_decay_of_the_lock_point(monkeypatch, tmp_path, capsys):
+    worst, seen = stub_bench(monkeypatch, tmp_path)
+    assert seen == {0.4: 83e-9, 1.4: 83e-9}
+    assert worst == pytest.approx(1.4e-12)
+    printed = capsys.readouterr().out
+    assert "jitter_ps = 1.4000" in printed and "jitter_lock_ps = 0.9000" in printed
+    for label in ("lock", "low", "high", "edges"):
+        assert (tmp_path / label).is_dir()
+    assert (tmp_path / "noise.csv").is_file()
+
+
+def test_a_failed_lock_point_fails_the_ends_too(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="lock point failed"):
+        stub_bench(monkeypatch, tmp_path, lock_fails=True)
