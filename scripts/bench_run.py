@@ -38,12 +38,17 @@ class Corner:
 
 
 _worker = threading.local()
+_writing = threading.Lock()
 
 
 def log(text):
     """One line of the bench's log, marked with the name of the job that wrote it when jobs run side by side."""
     name = getattr(_worker, "name", None)
-    print(f"[{name}] {text}" if name else text, file=sys.stderr, flush=True)
+    line = (f"[{name}] {text}" if name else text) + "\n"
+    # one write under a lock, so that lines of jobs side by side never run into each other
+    with _writing:
+        sys.stderr.write(line)
+        sys.stderr.flush()
 
 
 def side_by_side(corner, jobs):

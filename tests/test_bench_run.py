@@ -73,3 +73,18 @@ def test_log_lines_name_their_job(tmp_path, capsys):
 def test_no_jobs_fails(tmp_path):
     with pytest.raises(BenchError):
         side_by_side(corner_at(tmp_path), {})
+
+
+def test_lines_of_jobs_side_by_side_stay_whole(tmp_path, capsys):
+    def many(name):
+        def run(place):
+            for k in range(300):
+                log(f"{name} line {k}")
+        return run
+
+    side_by_side(corner_at(tmp_path), {"a": many("a"), "b": many("b"), "c": many("c")})
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 900
+    for line in lines:
+        name = line[1]
+        assert line.startswith(f"[{name}] {name} line ")
