@@ -368,23 +368,18 @@ wrdata park.dat ictrl ic1
 
 # fitted model
 
-def measure_blocks(corner, together=False):
+def measure_blocks(corner):
     """Every block that the model takes, measured at the corner.
 
-    With together set, the two end bands and the other blocks run side by side in three
-    folders of their own, which shortens the noise bench that runs at one corner alone.
+    The two end bands and the other blocks run side by side in three folders of their
+    own; the band nearest the target, when it is neither end, runs after them.
     """
     cload = measure_tank_load(corner)
     log(f"tank load {cload * 1e15:.1f} fF a node")
-    if together:
-        done = side_by_side(corner, {"band0": lambda place: measure_band(place, 0, cload),
-                                     "band7": lambda place: measure_band(place, 7, cload),
-                                     "blocks": lambda place: others(place, cload)})
-        bands = {0: done["band0"], 7: done["band7"]}
-        others_measured = done["blocks"]
-    else:
-        bands = {code: measure_band(corner, code, cload) for code in (0, 7)}
-        others_measured = None
+    done = side_by_side(corner, {"band0": lambda place: measure_band(place, 0, cload),
+                                 "band7": lambda place: measure_band(place, 7, cload),
+                                 "blocks": lambda place: others(place, cload)})
+    bands = {0: done["band0"], 7: done["band7"]}
     vmid = corner.vdd / 2
     y0, yband, yv, _ = fit_tuning({code: (b["vctrl"], b["frequency"]) for code, b in bands.items()},
                                   FTARGET, vmid, TUNING_DEGREE)
@@ -392,7 +387,7 @@ def measure_blocks(corner, together=False):
                             for code in range(8)]))
     if centre not in bands:
         bands[centre] = measure_band(corner, centre, cload)
-    return dict(cload=cload, bands=bands, centre=centre, **(others_measured or others(corner, cload)))
+    return dict(cload=cload, bands=bands, centre=centre, **done["blocks"])
 
 
 def others(corner, cload):
@@ -737,7 +732,7 @@ def model_bench(corner):
 
 
 def noise_run(corner):
-    blocks = measure_blocks(corner, together=True)
+    blocks = measure_blocks(corner)
     parameters, _ = fit_model(corner, blocks)
     code = blocks["centre"]
     noise_bench(corner, blocks, parameters, code, control_at(corner, blocks, code), FREF, NDIV, LOCAL_SPAN,

@@ -14,3 +14,5 @@ The script ran its work one step after another: the two end bands, then the othe
 The two runs of the table shared the eight-core machine for 13 minutes and had it to themselves otherwise.
 
 The figures of the side-by-side run (jitter at the lock point 0.643 ps, low end 0.6875 ps, high end 1.258 ps, and every term) are the ones of the CI run of 8ae4953. The bench's CPU time is unchanged, so the budget of 90 minutes on 8 cores is not helped; the run now ends well inside its time-out when the other benches leave cores free.
+
+The `.ci/run` of commit a4bc8cc, with the noise bench side by side, exited 0 in 4,731 s with all three configurations SIGNOFF PASS and every figure as in the run of 8ae4953; bench noise ran 21.1 wall minutes with every core busy. Its planted filter fault ended the run: the model bench ran 6.4 wall minutes a corner for it, at tt and ss together and then ff, 12.4 minutes after the spec check. Benches model and settle now measure their blocks side by side too (`measure_blocks`): a `signoff sim` of bench model at ff took 3.95 wall minutes and 5.8 minutes of CPU, with the figures of that run (phase margin 57.689 deg, crossover 1.5298 MHz).
