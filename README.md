@@ -16,7 +16,7 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-23 ("Sign-off run time"), with the QVCO core drawn and extracted in every bench, the clock buffers on the shared bias and the pump's start-up row. That run ended SIGNOFF PASS on all three configurations (main: spec 33 of 33, faults 3 of 3), with 607 tests passed. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are Magic's capacitance-only extraction of their layout in every bench that holds them (the run's decks hold the extracted netlists, for example qvco_core with 214 devices where its schematic has 70). "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-23 ("Sign-off run time"), with the QVCO core drawn and extracted in every bench, the clock buffers on the shared bias and the pump's start-up row. That run ended SIGNOFF PASS on all three configurations (main: spec 33 of 33, faults 3 of 3), with 607 tests passed. The `.ci/run` of commit 4c6fb5a, whose benches noise, model and settle run their independent simulations side by side (note "noise: the bench ran past its time-out"), gave the same figure in every row of all three configurations, SIGNOFF PASS on each, with 615 tests passed. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are Magic's capacitance-only extraction of their layout in every bench that holds them (the run's decks hold the extracted netlists, for example qvco_core with 214 devices where its schematic has 70). "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -211,27 +211,29 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
-The `.ci/run` of commit 8ae4953 on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 4,359 s (72.7 minutes) on an eight-core machine on 2026-12-23 and exited 0, with the main, divider and QVCO configurations SIGNOFF PASS and 607 tests passed. The three configurations run side by side. Drawing the QVCO core and extracting it in every bench made the transistor decks slower: the extraction holds 214 devices a core where the schematic has 70, after the tails and varactors were drawn with wider fingers (with 352 devices bench `qvco` took four times its schematic CPU time, note "qvco_core layout fingers"). Bench `noise` is now the longest single run after `loop`, and the loop decks run about 180 ns more for the lock preset (note "loop: preset after the varactor gates settle"). The `.ci/run` of commit 23cfedb, the drawn core before those two mends, took 3,897 s and failed row `lock` at ff and the QVCO configuration's listing. The `.ci/run` of commit 0deb66e, on the schematic core, took 2,632 s.
+The `.ci/run` of commit 4c6fb5a on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 4,437 s (74.0 minutes) on an eight-core machine on 2026-12-23 and exited 0, with the main (spec 33 of 33 in 3,840 s, planted faults 3 of 3 in 539 s), divider and QVCO configurations SIGNOFF PASS and 615 tests passed. The three configurations run side by side. The `.ci/run` of commit 39650e3, the same design before that change, failed on CI's machine after 5,230 s: bench `noise` ran its three control voltages one after another and went past its 40 minutes, as a `signoff sim` of it reproduced here (note "noise: the bench ran past its time-out"). Bench `noise` now runs the lock point, the two ends of the control window and the edge noise side by side, and benches `noise`, `model` and `settle` measure their end bands beside the other blocks, in folders of their own; their CPU time is unchanged. The `.ci/run` of commit a4bc8cc, with only the noise bench side by side, took 4,731 s and passed; the planted filter fault, which reruns bench `model` at every corner, then took 12.4 minutes after the spec check against 8.9 now.
 
-The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy.
+Drawing the QVCO core and extracting it in every bench made the transistor decks slower: the extraction holds 214 devices a core where the schematic has 70, after the tails and varactors were drawn with wider fingers (with 352 devices bench `qvco` took four times its schematic CPU time, note "qvco_core layout fingers"), and the loop decks run about 180 ns more for the lock preset (note "loop: preset after the varactor gates settle"). The `.ci/run` of commit 8ae4953 took 4,359 s on the same kind of machine, and that of commit 0deb66e, on the schematic core, 2,632 s. Bench `loop`, whose deck is the same in both, took 42.9 to 49.1 minutes a run in the run of 4c6fb5a against 35.7 to 42.6 in that of 8ae4953. The runs side by side take cores from the other benches while they last, and the machine's own speed on each day was not measured apart, so the share of each cause is not known.
 
-| Bench | Runs | Wall minutes a run, 8ae4953 | Wall minutes a run, 0deb66e (schematic core) |
-|---|---|---|---|
-| `loop` | 3 | 35.7 to 42.6 | 18.5 to 22.0 |
-| `noise` | 1 | 37.7 | 9.5 |
-| `loop10` | 3 | 13.6 to 15.4 | 6.1 to 8.1 |
-| `qmon` | 13 | 7.9 to 8.8 | 7.4 to 8.2 |
-| `flow` | 1 | 7.7, started 51 minutes in, on two threads | 7.5, started 31 minutes in |
-| `settle` | 3 | 6.7 to 7.0 | 3.5 to 3.7 |
-| `model` | 3 | 5.7 to 7.5 | 2.7 to 3.7 |
-| `logic` | 1 | 4.2 | 4.1 |
-| `qvco` | 3 | 3.6 to 3.9 | 1.4 to 2.1 |
-| `pump` | 13 | 2.1 to 2.8 | 0.8 to 1.2 |
-| `quad` | 23 | 1.2 to 1.6 | 0.6 to 0.9 |
-| `core` (QVCO configuration) | 3 | 2.0 to 2.3 | |
-| `frontend` (divider configuration) | 3 | 4.1 to 4.5 | |
-| `pump_start` | 12 | 0.1 to 0.2 | |
-| `bias` | 12 | under 0.1 | under 0.1 |
+The wall minutes of each run below are read from the times of the files in its run folder (first to last written), with every core busy. A run of bench `noise` runs up to four ngspice runs at once, and a run of `model` or `settle` up to three.
+
+| Bench | Runs | Wall minutes a run, 4c6fb5a | Wall minutes a run, 8ae4953 | Wall minutes a run, 0deb66e (schematic core) |
+|---|---|---|---|---|
+| `loop` | 3 | 42.9 to 49.1 | 35.7 to 42.6 | 18.5 to 22.0 |
+| `noise` | 1 | 22.2 | 37.7 | 9.5 |
+| `loop10` | 3 | 20.4 to 24.5 | 13.6 to 15.4 | 6.1 to 8.1 |
+| `qmon` | 13 | 7.2 to 8.5 | 7.9 to 8.8 | 7.4 to 8.2 |
+| `flow` | 1 | 8.3, started 55.6 minutes in, on two threads | 7.7, started 51 minutes in | 7.5, started 31 minutes in |
+| `settle` | 3 | 6.8 to 7.7 | 6.7 to 7.0 | 3.5 to 3.7 |
+| `model` | 3 | 5.1 to 7.6 | 5.7 to 7.5 | 2.7 to 3.7 |
+| `logic` | 1 | 4.3 | 4.2 | 4.1 |
+| `qvco` | 3 | 3.5 to 3.9 | 3.6 to 3.9 | 1.4 to 2.1 |
+| `pump` | 13 | 1.9 to 2.6 | 2.1 to 2.8 | 0.8 to 1.2 |
+| `quad` | 23 | 1.2 to 1.8 | 1.2 to 1.6 | 0.6 to 0.9 |
+| `core` (QVCO configuration) | 3 | 2.8 to 3.1 | 2.0 to 2.3 | |
+| `frontend` (divider configuration) | 3 | 5.4 to 5.7 | 4.1 to 4.5 | |
+| `pump_start` | 12 | 0.1 to 0.2 | 0.1 to 0.2 | |
+| `bias` | 12 | under 0.1 | under 0.1 | under 0.1 |
 
 ## Ports, registers and logic
 
