@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
 corner and recomputing its budgets. Every fault below was shown with a failing case, and the plan was
 fixed without easing a requirement. A second review of the plan added rows 9 and 10, a review of the
-built loop rows 11 and 12, a review of the logic, the noise budget and the filter rows 13 to 17, and a review of a clean-clone sign-off run, the clock buffers and the loop decks rows 18 to 21. Where the part that a finding concerns is not built yet, the covering row
+built loop rows 11 and 12, a review of the logic, the noise budget and the filter rows 13 to 17, and a review of a clean-clone sign-off run, the clock buffers and the loop decks rows 18 to 21, and a review of the monitor's mismatch run row 22. Where the part that a finding concerns is not built yet, the covering row
 stands in ``signoff/pending`` and the last column says so.
 
 .. list-table::
@@ -231,6 +231,11 @@ stands in ``signoff/pending`` and the last column says so.
      - Bench ``qvco`` prints the pushing at each corner. A supply-independent varactor bias is left for a
        later revision, and the datasheet gives the figure and its cause.
      - Bench ``qvco`` figure ``pushing_mhz_per_v``.
+   * - 22
+     - A ladder step drawn 17 % low read 10 degrees 3 degrees off; the ten samples held no such draw.
+     - blocks ``qmon_read_mismatch``
+     - The string mirrors vbn beside the RK share, and the swap gates are twice as wide.
+     - Project row ``qmon_read_tails``, 30 samples at ±10 degrees.
 
 The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
 range at ss, and found them sound. Rows now cover all three. Bench ``noise`` estimates the jitter from

@@ -6,6 +6,7 @@ import math
 import resource
 import shutil
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,14 @@ TRACKED_CODES = 0.25
 # edge that closes the hold, and rest high otherwise, which leaves every clock input low.
 CLOCK_LEAD = 1e-9
 CLOCK_TAIL = 1e-9
+
+# Each clock source is a smooth wave, high - high/2 (1 + tanh(SHARPNESS sin(phase))), because
+# a piecewise-linear source puts eight breakpoints in every 4 GHz cycle, and with it a run took
+# half as many time points again. A sharpness of 3 gave the held detector levels of the former
+# 30 ps linear edges within 0.3 % at tt. The source is gated on and off by tanh steps of
+# GATE_TIME in the middle of a high phase, so it never jumps.
+SHARPNESS = 3.0
+GATE_TIME = 10e-12
 
 # monitor supply with qmon_en low, clocks at rest, before the start
 OFF_WINDOW = (-5e-9, -1e-9)
@@ -109,27 +118,49 @@ def clock_windows(period=LOGIC_PERIOD):
             for begin, hold in track_cycles()]
 
 
-def clock_points(delay, period, edge, windows, high):
-    """Corners of a gated clock source: the pulse train of period, rising at delay + k period
-    and falling half a period later, inside each window, and high outside.
+def clock_gates(delay, period, edge, windows):
+    """Times at which a gated clock source opens and closes, one pair a window.
 
-    A window starts on the first falling edge inside it and ends on the last completed
-    rising edge, so the source never jumps.
+    Inside a window the source runs from its first falling edge, at delay + period/2 + k period,
+    to its last complete rising edge, half a period later plus edge, and it opens and closes a
+    quarter period outside those edges, in the middle of a high phase.
     """
     if period <= 0 or not 0 < edge < period / 2:
         raise BenchError(f"clock period {period} and edge {edge} do not make a pulse train")
-    points = [(0.0, high)]
+    gates = []
     previous = 0.0
     for begin, end in windows:
         if not previous <= begin < end:
             raise BenchError(f"clock windows out of order at {begin:.4g} s")
         previous = end
-        fall = delay + period / 2 + math.ceil((begin - delay - period / 2) / period) * period
-        while fall + period / 2 + edge <= end:
-            rise = fall + period / 2
-            points += [(fall, high), (fall + edge, 0.0), (rise, 0.0), (rise + edge, high)]
-            fall += period
-    return points
+        first = delay + period / 2 + math.ceil((begin - delay - period / 2) / period) * period
+        count = math.floor((end - first - period / 2 - edge) / period) + 1
+        if count < 1:
+            raise BenchError(f"clock window at {begin:.4g} s holds no whole cycle")
+        last = first + (count - 1) * period
+        gates.append((first - period / 4, last + period / 2 + edge + period / 4))
+    return gates
+
+
+def clock_expression(delay, period, edge, windows, high):
+    """Level of a gated clock source as a B-source expression of time.
+
+    The wave crosses high/2 falling at delay + period/2 + edge/2 + k period and rising half a
+    period later, the mid-points of the linear edges of a pulse train, and rests high outside
+    the gates of clock_gates.
+    """
+    gates = clock_gates(delay, period, edge, windows)
+    gate = " + ".join(f"tanh((time - {opened:.12g}) / {GATE_TIME:.6g}) - tanh((time - {closed:.12g}) / {GATE_TIME:.6g})"
+                      for opened, closed in gates)
+    fall = delay + period / 2 + edge / 2
+    return (f"{high:.6g} - ({gate}) * {high / 4:.6g} * "
+            f"(1 + tanh({SHARPNESS:g} * sin(2 * pi * (time - {fall:.12g}) / {period:.12g})))")
+
+
+def clock_source(name, node, expression):
+    """A B-source card, continued between words, since ngspice joins continuation lines with a space."""
+    lines = textwrap.wrap(f"b{name} {node} 0 v = {expression}", 120, break_long_words=False, break_on_hyphens=False)
+    return "\n+ ".join(lines)
 
 
 def guard_points(edges, span=GUARD_SPAN, step=GUARD_STEP):
@@ -294,7 +325,7 @@ def deck_text(corner, monitor, library, skew):
              f".param logic_period={LOGIC_PERIOD:.6g} start_time={start_time():.6g}",
              f'.include "{ROOT / BENCH_DECK}"',
              f"* clock sources, Q {90 + skew:g} deg behind I, resting high while the hold is closed"]
-    lines += [pwl_text(name, node, clock_points(delay, period, EDGE, windows, corner.vdd))
+    lines += [clock_source(name, node, clock_expression(delay, period, EDGE, windows, corner.vdd))
               for name, node, delay in sources]
     strobes = [edge_time(cycle) for cycles in strobe_cycles() for cycle in cycles]
     lines += ["* step guard at every strobe, on a node of its own",
@@ -365,19 +396,21 @@ def check_settling(text, presented, rises):
 def measure(corner, monitor, library, skews):
     readings = {}
     currents = []
+    steps = []
     for skew in skews:
         before = children_seconds()
         text = ngspice(corner, run_name(skew), deck_text(corner, monitor, library, skew))
         codes, presented, rises = read_record(corner.folder / vcd_name(skew))
         drift, error, step, moved = check_settling(text, presented, rises)
         currents.append(off_current(text))
+        steps.append(step)
         readings[skew] = reading(codes)
         listed = " ".join(f"{name} {codes[name]}" for name in CONVERSIONS)
         print(f"skew {skew:+g} deg: {listed}, reads {readings[skew]:+.2f} deg, "
               f"cpu {children_seconds() - before:.0f} s; filter moved {moved:.3f} codes before the hold "
               f"and {drift:.3f} codes while held, ladder {error:.3f} codes off its line of "
               f"{step * 1e3:.3f} mV a code", flush=True)
-    return readings, max(currents)
+    return readings, max(currents), float(np.mean(steps))
 
 
 def main(argv=None):
@@ -399,8 +432,8 @@ def main(argv=None):
         # every skew runs the same library and top, even if either is rebuilt meanwhile
         for path in (monitor, library):
             shutil.copyfile(path, corner.folder / path.name)
-        readings, current = measure(corner, corner.folder / monitor.name, corner.folder / library.name,
-                                    args.skews)
+        readings, current, step = measure(corner, corner.folder / monitor.name, corner.folder / library.name,
+                                          args.skews)
         error, skew = worst_error(readings)
     except BenchError as error:
         log(f"qmon_bench: {error}")
@@ -409,6 +442,7 @@ def main(argv=None):
     log(f"worst reading error at skew {skew:+g} deg, cpu {children_seconds():.0f} s in all")
     print(f"read_error_deg = {error:.3f}")
     print(f"off_current_ua = {current:.4f}")
+    print(f"ladder_step_mv = {step * 1e3:.4f}")
     return 0
 
 

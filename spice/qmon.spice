@@ -20,7 +20,7 @@ xfilter vdd vss qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4 det_p det
 + qmon_rc
 
 * threshold and decision
-xladder vdd vss qmon_en qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4
+xladder vdd vss qmon_en vbn qmon_code0 qmon_code1 qmon_code2 qmon_code3 qmon_code4
 + ref_p ref_n qmon_ladder
 xcmp vdd vss filt_p filt_n ref_p ref_n qmon_strobe qmon_en qmon_out qmon_cmp
 

@@ -1,7 +1,9 @@
+import math
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,33 +215,74 @@ def test_track_cycles():
 
 # gated clock sources
 
-def test_clock_points_in_one_window():
-    points = bench.clock_points(0.0, 1.0, 0.1, [(0.2, 2.7)], 1.8)
-    expected = [(0.0, 1.8), (0.5, 1.8), (0.6, 0.0), (1.0, 0.0), (1.1, 1.8),
-                (1.5, 1.8), (1.6, 0.0), (2.0, 0.0), (2.1, 1.8)]
-    assert [time for time, _ in points] == pytest.approx([time for time, _ in expected])
-    assert [level for _, level in points] == [level for _, level in expected]
+def level(expression, time):
+    names = {"time": time, "pi": math.pi, "tanh": math.tanh, "sin": math.sin}
+    return eval(expression, {"__builtins__": {}}, names)
 
 
-def test_clock_points_follow_the_phase():
-    early = bench.clock_points(0.0, 1.0, 0.1, [(0.2, 2.7)], 1.8)
-    late = bench.clock_points(0.25, 1.0, 0.1, [(0.2, 2.7)], 1.8)
-    assert [time for time, _ in late[1:]] == pytest.approx([time + 0.25 for time, _ in early[1:]])
-    assert [level for _, level in late] == [level for _, level in early]
+def crossings(expression, begin, end, high, falling=True):
+    """Times at which the source crosses high/2, found on a 0.1 ps grid."""
+    times = np.arange(begin, end, 0.1e-12)
+    levels = np.array([level(expression, time) for time in times]) - high / 2
+    found = np.flatnonzero((levels[:-1] > 0) & (levels[1:] <= 0) if falling else (levels[:-1] < 0) & (levels[1:] >= 0))
+    return times[found]
 
 
-def test_clock_points_rest_high_between_windows():
-    points = bench.clock_points(0.0, 1.0, 0.1, [(0.2, 1.2), (5.2, 6.2)], 1.0)
-    times = [time for time, _ in points]
-    assert times == sorted(times)
-    assert [time for time, level in points if level == 0.0] == pytest.approx([0.6, 1.0, 5.6, 6.0])
-    assert points[-1][1] == 1.0
+PERIOD = 250e-12
+EDGE = 30e-12
 
 
-@pytest.mark.parametrize("windows", [[(2.0, 1.0)], [(3.0, 4.0), (1.0, 2.0)]])
-def test_clock_windows_out_of_order_fail(windows):
+def test_clock_runs_whole_cycles_in_its_window():
+    expression = bench.clock_expression(0.0, PERIOD, EDGE, [(1e-9, 2e-9)], 1.8)
+    # first fall at 1.125 ns, the mid-point of each linear edge 15 ps later
+    assert crossings(expression, 0.5e-9, 2.5e-9, 1.8) == pytest.approx([1.140e-9, 1.390e-9, 1.640e-9], abs=0.2e-12)
+    assert crossings(expression, 0.5e-9, 2.5e-9, 1.8, falling=False) == pytest.approx(
+        [1.265e-9, 1.515e-9, 1.765e-9], abs=0.2e-12)
+    assert level(expression, 1.2025e-9) < 0.01
+    assert level(expression, 1.3275e-9) > 1.79
+
+
+def test_clock_follows_its_phase():
+    early = bench.clock_expression(0.0, PERIOD, EDGE, [(1e-9, 2e-9)], 1.8)
+    late = bench.clock_expression(50e-12, PERIOD, EDGE, [(1e-9, 2e-9)], 1.8)
+    assert crossings(late, 0.5e-9, 2.5e-9, 1.8) == pytest.approx(
+        crossings(early, 0.5e-9, 2.5e-9, 1.8) + 50e-12, abs=0.2e-12)
+
+
+def test_clock_rests_high_between_windows():
+    expression = bench.clock_expression(0.0, PERIOD, EDGE, [(1e-9, 2e-9), (5e-9, 6e-9)], 1.0)
+    for time in (0.0, 0.9e-9, 3e-9, 4.9e-9, 7e-9):
+        assert level(expression, time) == pytest.approx(1.0, abs=1e-6)
+    assert len(crossings(expression, 0.0, 7e-9, 1.0)) == 6
+
+
+def test_clock_gates_sit_in_high_phases():
+    windows = [(1e-9, 2e-9), (5.01e-9, 6.2e-9)]
+    gates = bench.clock_gates(10e-12, PERIOD, EDGE, windows)
+    free = bench.clock_expression(10e-12, PERIOD, EDGE, [(0.0, 1e-6)], 1.8)
+    for opened, closed in gates:
+        assert level(free, opened) > 1.79 and level(free, closed) > 1.79
+    assert all(begin < opened and closed < end for (begin, end), (opened, closed) in zip(windows, gates))
+
+
+@pytest.mark.parametrize("windows", [[(2e-9, 1e-9)], [(3e-9, 4e-9), (1e-9, 2e-9)], [(1e-9, 1.2e-9)]])
+def test_clock_windows_out_of_order_or_short_fail(windows):
     with pytest.raises(BenchError):
-        bench.clock_points(0.0, 1.0, 0.1, windows, 1.8)
+        bench.clock_expression(0.0, PERIOD, EDGE, windows, 1.8)
+
+
+@pytest.mark.parametrize("period, edge", [(0.0, EDGE), (PERIOD, 0.0), (PERIOD, PERIOD)])
+def test_clock_without_a_pulse_train_fails(period, edge):
+    with pytest.raises(BenchError):
+        bench.clock_expression(0.0, period, edge, [(1e-9, 2e-9)], 1.8)
+
+
+def test_clock_source_continues_between_words():
+    expression = bench.clock_expression(0.0, PERIOD, EDGE, bench.clock_windows(), 1.8)
+    card = bench.clock_source("vi", "in_i", expression)
+    lines = card.splitlines()
+    assert len(lines) > 1 and all(line.startswith("+ ") for line in lines[1:])
+    assert " ".join(line.removeprefix("+ ") for line in lines) == f"bvi in_i 0 v = {expression}"
 
 
 def test_clock_windows_hold_every_hold_edge():

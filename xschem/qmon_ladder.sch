@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} 40 -900 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -880 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -860 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 40 -840 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} 40 -820 0 0 {name=p5 lab=code0}
 C {devices/ipin.sym} 40 -800 0 0 {name=p6 lab=code1}
 C {devices/ipin.sym} 40 -780 0 0 {name=p7 lab=code2}
@@ -14,113 +15,11 @@ C {devices/ipin.sym} 40 -760 0 0 {name=p8 lab=code3}
 C {devices/ipin.sym} 40 -740 0 0 {name=p9 lab=code4}
 C {devices/opin.sym} 40 -720 0 0 {name=p10 lab=refp}
 C {devices/opin.sym} 40 -700 0 0 {name=p11 lab=refn}
-T {string current from a constant-gm replica} 160 -1415 0 0 0.3 0.3 {}
-T {The step is the string current times a load unit. Two shares add in MKD. The replica of bias_cgm sets one as it sets the Gilbert tail, so it follows mobility and the resistor corner. RK sets the other from vdd less two gate-source voltages, which follows the supply and threshold dependence of the detector slope.} 160 -1385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1300 0 0 {name=MRN1
-L=0.5
-W=2
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -1330 0 1 {name=l201 lab=ncore}
-C {devices/lab_pin.sym} 280 -1300 0 0 {name=l202 lab=ncore}
-C {devices/lab_pin.sym} 320 -1270 0 1 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 320 -1300 0 1 {name=l204 lab=vss}
-T {core diode, bias_cgm at half the area; at L=1 the core took some 60 ns to start at ss_cold} 340 -1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1300 0 0 {name=MRN2
-L=0.5
-W=8
-nf=4
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -1330 0 1 {name=l205 lab=pcore}
-C {devices/lab_pin.sym} 580 -1300 0 0 {name=l206 lab=ncore}
-C {devices/lab_pin.sym} 620 -1270 0 1 {name=l207 lab=rsrc}
-C {devices/lab_pin.sym} 620 -1300 0 1 {name=l208 lab=vss}
-T {four times MRN1, so the core current sets gm to 1/RR} 640 -1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -1300 0 0 {name=MRP1
-L=0.5
-W=5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -1330 0 1 {name=l209 lab=rtop}
-C {devices/lab_pin.sym} 880 -1300 0 0 {name=l210 lab=pcore}
-C {devices/lab_pin.sym} 920 -1270 0 1 {name=l211 lab=ncore}
-C {devices/lab_pin.sym} 920 -1300 0 1 {name=l212 lab=vdd}
-T {core mirror, half the area of bias_cgm as MRN1} 940 -1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1300 0 0 {name=MRP2
-L=0.5
-W=5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -1330 0 1 {name=l213 lab=rtop}
-C {devices/lab_pin.sym} 1180 -1300 0 0 {name=l214 lab=pcore}
-C {devices/lab_pin.sym} 1220 -1270 0 1 {name=l215 lab=pcore}
-C {devices/lab_pin.sym} 1220 -1300 0 1 {name=l216 lab=vdd}
-T {same} 1240 -1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -1300 0 0 {name=MRP3
-L=0.5
-W=7
-nf=2
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -1330 0 1 {name=l217 lab=rtop}
-C {devices/lab_pin.sym} 1480 -1300 0 0 {name=l218 lab=pcore}
-C {devices/lab_pin.sym} 1520 -1270 0 1 {name=l219 lab=mirror}
-C {devices/lab_pin.sym} 1520 -1300 0 1 {name=l220 lab=vdd}
-T {constant-gm share, about 26 uA at tt} 1540 -1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1140 0 0 {name=MST1
-L=4
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -1170 0 1 {name=l221 lab=rtop}
-C {devices/lab_pin.sym} 280 -1140 0 0 {name=l222 lab=vss}
-C {devices/lab_pin.sym} 320 -1110 0 1 {name=l223 lab=start}
-C {devices/lab_pin.sym} 320 -1140 0 1 {name=l224 lab=vdd}
-T {start-up pull-up, weak beside MST2} 340 -1095 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1140 0 0 {name=MST2
+T {string current} 160 -1415 0 0 0.3 0.3 {}
+T {The step is the string current times a load unit, and the reading is the detector slope over the step. MKV mirrors vbn as the Gilbert tails do, so this share follows the bias cell, its corners and its mismatch, as the tail current does. RK sets the other share from vdd less two gate-source voltages, which follows the supply and threshold dependence of the detector slope.} 160 -1385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1140 0 0 {name=MKV
 L=1
-W=2
+W=5.3
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,28 +29,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -1170 0 1 {name=l225 lab=start}
-C {devices/lab_pin.sym} 580 -1140 0 0 {name=l226 lab=ncore}
-C {devices/lab_pin.sym} 620 -1110 0 1 {name=l227 lab=vss}
-C {devices/lab_pin.sym} 620 -1140 0 1 {name=l228 lab=vss}
-T {releases the start-up once the core runs} 640 -1095 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -1140 0 0 {name=MST3
-L=0.15
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -1170 0 1 {name=l229 lab=rtop}
-C {devices/lab_pin.sym} 880 -1140 0 0 {name=l230 lab=start}
-C {devices/lab_pin.sym} 920 -1110 0 1 {name=l231 lab=ncore}
-C {devices/lab_pin.sym} 920 -1140 0 1 {name=l232 lab=vss}
-T {kicks the core diode, minimum so start rises fast} 940 -1095 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -1170 0 1 {name=l201 lab=kmir}
+C {devices/lab_pin.sym} 280 -1140 0 0 {name=l202 lab=vbn}
+C {devices/lab_pin.sym} 320 -1110 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 320 -1140 0 1 {name=l204 lab=vss}
+T {vbn share into the string, about 26 uA at tt; L=1 as the Gilbert tails and the vbn unit, so its ratio to the tail current holds over the corners} 340 -1095 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -980 0 0 {name=MKE
 L=0.15
 W=8
@@ -168,17 +50,7 @@ C {devices/lab_pin.sym} 320 -1010 0 1 {name=l233 lab=vdd}
 C {devices/lab_pin.sym} 280 -980 0 0 {name=l234 lab=enb}
 C {devices/lab_pin.sym} 320 -950 0 1 {name=l235 lab=rtop}
 C {devices/lab_pin.sym} 320 -980 0 1 {name=l236 lab=vdd}
-T {supply switch, wide, so the replica keeps its headroom at 1.71 V; a pfet, because an nfet with its gate on en dropped up to 0.4 V} 340 -935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -980 0 0 {name=RR
-W=1
-L=12.8
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 600 -1010 0 0 {name=l237 lab=rsrc}
-C {devices/lab_pin.sym} 600 -950 0 0 {name=l238 lab=vss}
-C {devices/lab_pin.sym} 580 -980 0 0 {name=l239 lab=vss}
-T {as R1 in bias_cgm} 640 -935 0 0 0.2 0.2 {}
+T {supply switch of the threshold share, wide, so RK keeps its headroom at 1.71 V; a pfet, because an nfet with its gate on en dropped up to 0.4 V} 340 -935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -980 0 0 {name=MKD
 L=1
 W=8
@@ -195,7 +67,7 @@ C {devices/lab_pin.sym} 920 -1010 0 1 {name=l240 lab=mirror}
 C {devices/lab_pin.sym} 880 -980 0 0 {name=l241 lab=mirror}
 C {devices/lab_pin.sym} 920 -950 0 1 {name=l242 lab=vss}
 C {devices/lab_pin.sym} 920 -980 0 1 {name=l243 lab=vss}
-T {diode for both shares; L=1 as MK, at L=4 the mirror gates took some 6 ns to recover from each code change} 940 -935 0 0 0.2 0.2 {}
+T {diode of the threshold share; L=1 as MK, at L=4 the mirror gates took some 6 ns to recover from each code change} 940 -935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -1140 0 0 {name=RK
 W=0.35
 L=17
@@ -205,7 +77,7 @@ mult=1}
 C {devices/lab_pin.sym} 1800 -1170 0 0 {name=l301 lab=rtop}
 C {devices/lab_pin.sym} 1800 -1110 0 0 {name=l302 lab=kstack}
 C {devices/lab_pin.sym} 1780 -1140 0 0 {name=l303 lab=vss}
-T {about 14 k, sets the threshold share, about 12 uA at tt and 6 uA at ss_cold} 1840 -1095 0 0 0.2 0.2 {}
+T {about 14 k, sets the threshold share, about 15 uA at tt and 8 uA at ss_cold} 1840 -1095 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -980 0 0 {name=MKX
 L=1
 W=8
@@ -317,7 +189,7 @@ C {devices/lab_pin.sym} 1520 -500 0 1 {name=l16 lab=vss}
 T {drain switch as in the Gilbert tail, taps rise to vdd when off} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MK
 L=1
-W=8.6
+W=8.7
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -331,7 +203,7 @@ C {devices/lab_pin.sym} 1820 -530 0 1 {name=l17 lab=kmir}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l18 lab=mirror}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l20 lab=vss}
-T {string sink, about 42 uA at tt; its width sets the step against the detector slope} 1840 -455 0 0 0.2 0.2 {}
+T {threshold share into the string, about 17 uA at tt; with MKV it sets the step against the detector slope} 1840 -455 0 0 0.2 0.2 {}
 T {code inverters} 160 -295 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MCN[4:0]
 L=0.15

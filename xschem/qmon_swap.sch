@@ -16,7 +16,7 @@ T {transmission-gate crossbar, indices 3 to 0 are a to y, b to z, a to z, b to y
 T {all four gates open while en is low} 160 -525 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -420 0 0 {name=MN[3:0]
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 320 -450 0 1 {name=l1 lab=y,z,z,y}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l2 lab=straight,straight,cross,cross}
 C {devices/lab_pin.sym} 320 -390 0 1 {name=l3 lab=a,b,a,b}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l4 lab=vss}
-T {about 1 k with the pfet, driven by the clock buffer on one side and a Gilbert port on the other} 340 -375 0 0 0.2 0.2 {}
+T {about 0.5 k with the pfet, driven by the clock buffer on one side and a Gilbert port on the other; the clock path delay mismatch that reads as skew goes with the on-resistance} 340 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=MP[3:0]
 L=0.15
-W=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

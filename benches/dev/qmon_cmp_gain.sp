@@ -21,7 +21,7 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xladder vdd 0 en code0 code1 code2 code3 code4 ladderp laddern qmon_ladder
+xladder vdd 0 en vbn code0 code1 code2 code3 code4 ladderp laddern qmon_ladder
 
 * comparator inputs
 vip inp 0 1.6 ac 0

@@ -44,7 +44,7 @@ xg3 s3 code3 vdd 0 qmon_gate
 xg2 s2 code2 vdd 0 qmon_gate
 xg1 s1 code1 vdd 0 qmon_gate
 xg0 s0 code0 vdd 0 qmon_gate
-xladder vdd 0 en code0 code1 code2 code3 code4 refp refn qmon_ladder
+xladder vdd 0 en vbn code0 code1 code2 code3 code4 refp refn qmon_ladder
 
 * strobe from a logic gate, rising every 8 ns from 100 ns
 vst sst 0 pulse({vdd} 0 100n 100p 100p 3.9n 8n)

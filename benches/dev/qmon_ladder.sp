@@ -34,7 +34,7 @@ xg1 s1 code1 vdd 0 qmon_gate
 xg0 s0 code0 vdd 0 qmon_gate
 
 ven en 0 {vdd}
-xladder vddl 0 en code0 code1 code2 code3 code4 refp refn qmon_ladder
+xladder vddl 0 en vbn code0 code1 code2 code3 code4 refp refn qmon_ladder
 
 * comparator as the load, strobed every 16 ns for its kickback
 vstrobe strobe 0 pulse(0 {vdd} 8n 50p 50p 8n 16n)

@@ -43,16 +43,17 @@ The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone bes
 | reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -78.7 | | | at most -42 | `pump` | transistors |
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.7 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
-| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad` | transistors |
-| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad` | transistors |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 103.4 | 98.1 | 104.0 | at least 90 | `quad` | transistors |
-| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 1.5 | 1.5 | at most 2.5 | `qmon` | transistors |
-| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 2.0 | | | at most 2.5 | `qmon` | transistors |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad`, also `signoff sim` 2026-12-25 with the wider swap gates | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad`, also `signoff sim` 2026-12-25 with the wider swap gates | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.8 | 96.9 | 103.7 | at least 90 | `quad`, `signoff sim` 2026-12-25 | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 1.25 | | | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 | transistors |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples at tt (deg), row `qmon_read_tails` | 2.25 | | | at most 2.5 | `qmon_tails`, `signoff sim` 2026-12-25 | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `pump_start` | 289.6 | 252.0 | 349.4 | at least 220 | `pump_start` | transistors |
 | core coverage margin beyond 3.90 and 4.10 GHz, two extracted cores with the coils (MHz), row `core_coverage` | 233.3 | 112.6 | 118.9 | at least 100 | `core` (QVCO configuration) | extracted |
 | supply pushing on the start-up band at vdd/2 (MHz/V) | -149 | -173 | -141 | | `qvco` | transistors |
-| duty cycle of the four outputs at mid-supply (%) | 47.9 | 49.2 | 46.4 | | `quad` | transistors |
+| duty cycle of the four outputs at mid-supply (%) | 47.7 | 49.0 | 46.3 | | `quad`, `signoff sim` 2026-12-25 | transistors |
 | area of qvco_core (um2) | 12,838 | | | | QVCO configuration | layout |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
 | worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 1.73 and 0.09 | | | at least 0 | `flow` | OpenROAD flow |
@@ -87,12 +88,12 @@ The last release predates the drawn QVCO core, the clock buffers on the shared b
 
 Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from the shared vbn of bias_cgm, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters.
 
-| Clock buffers, bench `quad`, CI | tt | ss | ff |
+| Clock buffers, bench `quad`, `signoff sim` 2026-12-25 | tt | ss | ff |
 |---|---|---|---|
-| smallest swing of the four outputs into 120 fF, share of vdd (%) | 103.4 | 98.1 | 104.0 |
-| delay from the tank crossing to 50 % of ck_i (ps) | 148.0 | 176.6 | 123.1 |
-| delay change for a 10 mV supply step, worst output (ps/mV) | -0.081 | -0.165 | -0.067 |
-| duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.9 | 49.2 | 46.4 |
+| smallest swing of the four outputs into 120 fF, share of vdd (%) | 102.8 | 96.9 | 103.7 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 149.0 | 177.7 | 124.0 |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.082 | -0.166 | -0.068 |
+| duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.7 | 49.0 | 46.3 |
 
 One buffer draws 2.55 mA at tt, 2.29 mA at ss and 2.73 mA at ff (development testbench `benches/dev/clkbuf_tb.sp` with the shared-bias tail, schematic cells, 2026-12-23, note "clkbuf: pre-amplifier tail on the shared bias"). The four buffers draw more than the 12 mW aimed for, because the driver is sized for 90 % of vdd at ss and 125 C, and charging the four 120 fF loads and their 10 fF of wire alone takes 6.7 mW (note "clkbuf: power against full swing at ss"). The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up, and only the rising edges are the quadrature clocks.
 
@@ -196,7 +197,8 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 | `pump` | the QVCO for its band, lock voltage, Kvco and control-port capacitance, then bias_cgm, refbuf, pfd_tspc, pump and filter locked in phase, that capacitance on vctrl (`scripts/pump_spur.py`) | `ref_spur_dbc` |
 | `frontend` (in `signoff/cadquadclock_divider.toml`) | the extracted div_inbuf and div2_cml, loaded by cml2cmos, on a tank at 0.2 V a side swept from 3.6 GHz (`scripts/frontend_range.py`) | `max_input_ghz` |
 | `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns, then vdd 10 mV higher for 2 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks, read before the step, `supply_ps_per_mv`, the delay change of each output from its tank crossing for the step, and `duty_i_pct`, `duty_ib_pct`, `duty_q_pct` and `duty_qb_pct` at mid-supply before the step |
-| `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, the four codes and the reading of each skew |
+| `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, `ladder_step_mv`, the four codes and the reading of each skew |
+| `qmon_tails` | the deck of `qmon` at -10 and 10 degrees alone, over 30 mismatch samples at tt (row `qmon_read_tails`) | as `qmon` |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
 | `pump_start` | bias_cgm and the pump, enabled, after a 1 us supply ramp with no initial condition, the output held at vdd/2, then a 3 ns pulse of up alone and one of dn alone, at both ends of the supply and temperature ranges (row `pump_start`, at least 220 uA) | `up_ua`, `down_ua`, `start_ua` (the smaller) |
 | `core` (in `signoff/cadquadclock_qvco.toml`) | two extracted qvco_core cells with the coil pi models, bias_cgm, an extracted div_inbuf and two clkbufs into 120 fF on each tank; a vctrl ramp across the window for each band code (`scripts/core_measure.py`) | `coverage_margin_mhz`, `f_low_ghz`, `f_high_ghz` |
@@ -207,7 +209,7 @@ The loop benches drive the logic pins through 2 kohm, the output resistance of a
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
-Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The bench prints `read_error_deg`, the worst distance of a reading from its skew, and `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out. In the `.ci/run` of commit d66c148, with every core busy, the five skews of a run took 866 to 957 s of CPU together (notes "qmon bench: run time of a skew" and "qmon: reading scale at the corner crossings").
+Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The clock sources are smooth waves without breakpoints (note "qmon bench: smooth clock sources"). The bench prints `read_error_deg`, the worst distance of a reading from its skew, `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out, and `ladder_step_mv`, the ladder step fitted from the strobes. In `signoff sim` runs of 2026-12-25 with up to eight runs going, the five skews of a run took 265 to 375 s of CPU together at tt, ss, ff and the crossings, and the two skews of a `qmon_tails` sample 112 to 176 s (64 CPU minutes for the 30 samples). The mismatch run of `qmon_tails` holds draws of the ladder step beyond two standard deviations from nominal (note "qmon: reading scale and clock path mismatch over the mismatch run").
 
 ### Sign-off run time
 

@@ -41,9 +41,9 @@ Every bench is run with div_inbuf and div2_cml extracted and the other cells on 
 | qvco | band_reach (MHz) | at least 70 | 83.1 | 95.4 | 88.8 | 100.2 |
 | qvco | quadrature_sense | at most 0 | 0 | 0 | 0 | 0 |
 | pump | ref_spur (dBc) | at most -42 | -74.09 | -77.99 | -77.13 | -79.50 |
-| quad | clock_swing (%) | at least 90 | 93.4 | 99.1 | 103.9 | 92.5 |
-| quad | quad_error_corners (deg) | at most 6 | 1.77 | 1.14 | 1.67 | 1.30 |
-| qmon | qmon_read (deg) | at most 2.5 | 1.5 | 1.0 | 1.5 | 1.5 |
+| quad | clock_swing (%) | at least 90 | 98.2 | 100.2 | 103.6 | 94.0 |
+| quad | quad_error_corners (deg) | at most 6 | 1.86 | 1.26 | 1.93 | 1.39 |
+| qmon | qmon_read (deg) | at most 2.5 | 1.5 | 1.5 | 1.5 | 1.5 |
 | frontend | divider_range (GHz) | at least 4.4 | 5.0 | 6.0 | 6.0 | 6.0 |
 | loop10 | power (mW) | at most 36 | 19.51 | 32.39 | 27.87 | 29.16 |
 | loop10 | loop10_count | exactly 32 | 32 | 32 | 32 | 32 |
@@ -54,18 +54,18 @@ Every value is met, so every block works and meets its rows at every crossing. A
 
 Bench quad keys the band on the supply, so with the passives low it runs the tanks at 4.33 GHz (ff_hot_low) and 4.35 GHz (ss_rc_low), above any frequency that the loop locks to, and the swing there is a bound on the swing at 4 GHz. In loop10 the band search picked band 2 at ss_cold, band 7 at ff_hot_low and ss_rc_low, and band 1 at ff_rc_high, with vctrl preset between 0.80 and 0.93 V. Ten cycles after a 50 ps step of the reference either way the offset was 0.4 to 0.8 ps at ss_rc_low, 2.6 to 2.9 ps at ff_hot_low, 10.4 to 10.8 ps at ss_cold and 12.1 to 13.1 ps at ff_rc_high, where the pump current is lowest. These loop10 figures come from runs of the deck that starts the reference on the first settled feedback edge, at 13.5 to 13.7 ns, or 24.9 ns at ss_cold (note "loop10: first feedback interval at ff").
 
-The monitor read the injected skews of ±10 degrees as ±8.50 at ss_cold, ±11.00 at ff_hot_low, ±11.50 at ss_rc_low and ±8.50 at ff_rc_high. With its former ladder, whose string current came from a resistor reference alone, it read ±4.50, ±15.50, -13.00 and +12.75, and ±7.50 there, and missed its row at ss_cold, ff_hot_low and ss_rc_low. The Gilbert cell's slope follows the constant-gm bias of its tail and the supply, which move apart at the crossings, so the ladder's string current now adds a replica of that bias to a share that follows vdd less two gate-source voltages (note "qmon: reading scale at the corner crossings").
+The monitor read the injected skews of ±10 degrees as ±8.50 at ss_cold, ±11.50 at ff_hot_low, ±11.50 at ss_rc_low and ±8.50 at ff_rc_high. With a ladder whose string current came from a resistor reference alone, it had read ±4.50, ±15.50, -13.00 and +12.75, and ±7.50 there, and missed its row at ss_cold, ff_hot_low and ss_rc_low. The Gilbert cell's slope follows the constant-gm bias of its tail and the supply, which move apart at the crossings, so the ladder's string current adds a mirror of vbn to a share that follows vdd less two gate-source voltages (notes "qmon: reading scale at the corner crossings" and "qmon: reading scale and clock path mismatch over the mismatch run").
 
 ## Runs
 
-Every run below is a `signoff sim` of 2026-12-22 from `make crossings`, started at 03:00 UTC, except qvco at ff_rc_high and quad at every crossing, which were run again after the operating-point mend below, qmon, which was run again with the mended ladder in a working copy of the same commit, and loop10, which was run again at every crossing at 07:11 and 07:27 UTC with the deck that starts the reference on a settled feedback edge. The wall time is read from the first and last file that the run wrote, with every core busy.
+Every run below is a `signoff sim` of 2026-12-22 from `make crossings`, started at 03:00 UTC, except qvco at ff_rc_high, which was run again after the operating-point mend below, quad and qmon, which were run again on 2026-12-25 with the vbn ladder and the wider swap gates in a working copy, and loop10, which was run again at every crossing at 07:11 and 07:27 UTC with the deck that starts the reference on a settled feedback edge. The wall time is read from the first and last file that the run wrote, with every core busy.
 
 | Bench | Started (UTC) | Wall minutes a run | Exit |
 |---|---|---|---|
 | qvco | 03:00, ff_rc_high 03:35 | 2.3 to 4.0 | 0 |
 | pump | 03:04 to 03:20 | 1.9 to 2.7 | 0 |
-| quad | 03:39 | 1.0 to 1.2 | 0 |
-| qmon | 04:06 to 04:16 | 7.5 to 9.0 | 0 |
+| quad | 2026-12-25 08:54 | 3 | 0 |
+| qmon | 2026-12-25 08:25 | 4.5 to 6.2 | 0 |
 | frontend | 03:20 to 03:36 | 3.5 to 5.0 | 0 |
 | loop10 | 07:11 to 07:27 | 5 to 8 | 0 |
 

@@ -94,14 +94,15 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -78.7 | | | transistors | `pump`, CI |
 | quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.57 | 1.92 | 1.44 | transistors | `quad`, CI |
 | quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.43 | | | transistors | `quad`, CI |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 103.4 | 98.1 | 104.0 | transistors | `quad`, CI |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.8 | 96.9 | 103.7 | transistors | `quad`, `signoff sim` 2026-12-25 |
 | phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 68.0 | 65.2 | 57.7 | model | `model`, CI |
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 1.95 | 2.43 | 1.53 | model | `model`, CI |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.92 | 3.92 | 2.17 | model | `model`, CI |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 29.8 | 26.1 | 32.9 | transistors | `loop10`, CI |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 1.5 | 1.5 | transistors | `qmon`, CI |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 2.0 | | | transistors | `qmon`, CI |
-| monitor core current with qmon_en low (uA) | | 0.012 | 0.222 | 0.002 | transistors | `qmon`, CI |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, `signoff sim` 2026-12-25 |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, `signoff sim` 2026-12-25 |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, `signoff sim` 2026-12-25 |
+| monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, `signoff sim` 2026-12-25 |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.1 | 1.0 | 1.1 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.4 | 15.9 | 13.3 | model | `model`, CI |
@@ -115,7 +116,7 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 220 | 289.6 | 252.0 | 349.4 | transistors | `pump_start`, CI |
 | core coverage margin beyond 3.90 and 4.10 GHz (MHz) | at least 100 | 233.3 | 112.6 | 118.9 | extracted | `core`, CI |
 | supply pushing on the start-up band at vdd/2 (MHz/V) | | -149 | -173 | -141 | transistors | `qvco`, CI |
-| duty cycle of the four outputs at mid-supply (%) | | 47.9 | 49.2 | 46.4 | transistors | `quad`, CI |
+| duty cycle of the four outputs at mid-supply (%) | | 47.7 | 49.0 | 46.3 | transistors | `quad`, `signoff sim` 2026-12-25 |
 | logic bench cases failed, of 28 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
@@ -164,37 +165,39 @@ Each clkbuf takes the two nodes of one tank, DC-coupled, into a CML pre-amplifie
 
 cml2cmos converts the halved 2 GHz CML clock for tspc_div16. A resistively loaded CML stage (nfet_01v8 pair of 2 um on a 16/1 um tail of four vbn units, about 10 kohm loads) drives AC-coupled self-biased inverters of pfet_01v8_lvt and nfet_01v8, a weak latch and the output inverter. Its duty cycle is 47.9 to 51.8 % over the three corners and the four crossings at 3.6 to 4.4 GHz of tank frequency, and it draws 291 uA at tt (development testbench `benches/dev/cml2cmos_corners.sp`, extracted divider, 2026-12-22).
 
-| Clock outputs, bench `quad`, CI | tt | ss | ff |
+| Clock outputs, bench `quad`, `signoff sim` 2026-12-25 | tt | ss | ff |
 |---|---|---|---|
-| smallest swing of the four outputs into 120 fF, share of vdd (%) | 103.4 | 98.1 | 104.0 |
-| delay from the tank crossing to 50 % of ck_i (ps) | 148.0 | 176.6 | 123.1 |
-| delay change for a 10 mV supply step, worst output (ps/mV) | -0.081 | -0.165 | -0.067 |
-| duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.9 | 49.2 | 46.4 |
+| smallest swing of the four outputs into 120 fF, share of vdd (%) | 102.8 | 96.9 | 103.7 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 149.0 | 177.7 | 124.0 |
+| delay change for a 10 mV supply step, worst output (ps/mV) | -0.082 | -0.166 | -0.068 |
+| duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.7 | 49.0 | 46.3 |
 | quadrature error, no trim (deg) | 1.57 | 1.92 | 1.44 |
 
-Transistors, with div_inbuf, div2_cml and qvco_core extracted. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The figure is the prompt response of a shared supply, which the quadrature rows cannot see. With the tail on the shared bias the prompt response at ss is larger than the settled one: in a 22 ns copy of the ss deck (schematic cells, 2026-12-23) the change read -0.159, -0.134, -0.118 and -0.111 ps/mV over 0.5 to 2, 2 to 4, 4 to 6 and 6 to 7.7 ns after the step (note "clkbuf: pre-amplifier tail on the shared bias"). The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up. Only the rising edges of the four outputs are the quadrature clocks. The corner crossings of bench `quad` were not run again with the shared-bias tail and the drawn core.
+Transistors, with div_inbuf, div2_cml and qvco_core extracted. After its 14 ns of phases the bench steps vdd by 10 mV in 20 ps and compares each output's delay over the cycles from 0.5 to 2 ns after the step with its delay before it. The figure is the prompt response of a shared supply, which the quadrature rows cannot see. With the tail on the shared bias the prompt response at ss is larger than the settled one: in a 22 ns copy of the ss deck (schematic cells, 2026-12-23) the change read -0.159, -0.134, -0.118 and -0.111 ps/mV over 0.5 to 2, 2 to 4, 4 to 6 and 6 to 7.7 ns after the step (note "clkbuf: pre-amplifier tail on the shared bias"). The duty cycle is below 50 % because the lvt nfet of the driver pulls down faster than its pfet pulls up. Only the rising edges of the four outputs are the quadrature clocks. At the four corner crossings the smallest swing is 94.0 % of vdd and the quadrature error at most 1.93 degrees ("Corner crossings").
 
 One buffer draws 2.55 mA at tt, 2.29 mA at ss and 2.73 mA at ff, against 2.46, 2.14 and 2.76 mA with the former tail (development testbench `benches/dev/clkbuf_tb.sp`, schematic cells, 2026-12-23). A 2 mV step on vbn moves the delay by -0.087 ps/mV at tt, and the vbn noise of bias_cgm from 10 kHz to 62.5 MHz is 0.16 to 0.33 mV rms, so the shared bias adds at most about 28 fs to the output edges, equal on all four. Bench `noise` does not hold that term, because it takes the buffers only as tank load.
 
 ## Quadrature monitor
 
-The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction. The string current (about 42 uA at tt) is the sum of two shares mirrored into one diode. A replica of the bias cell's constant-gm core inside the ladder sets one share, so the step follows mobility and the resistor corner as the Gilbert tail does, and a resistor from vdd through two diodes sets the other, so the step also follows the supply and the thresholds as the detector slope does. The Gilbert cell's quads are nfet_01v8_lvt.
+The detector filter is two RC sections, each about 2.3 kohm of res_high_po into 0.17 pF of cap_mim_m3_1. The second section holds while any code bit is high, and the logic presents code 0 while the filter settles after the enable and after each chop or exchange change, so each successive-approximation step compares a held level. The ladder takes refp from four coarse taps and refn from eight fine taps of one res_high_po string, so refp - refn is (code - 16) steps and the tap selection is monotonic by construction. The string current (about 42 uA at tt) is the sum of two shares. About 26 uA mirror the shared vbn, as the Gilbert tails do, so the bias cell's corner and its mismatch move the step and the detector slope together. The other 17 uA come from a resistor from vdd through two diodes, so the step also follows the supply and the thresholds as the detector slope does. The Gilbert cell's quads are nfet_01v8_lvt. Each swap gate is a 2 um nfet beside a 4 um pfet, since the delay mismatch of the gates that carry I against those that carry Q reads as a skew of the clocks, and no chop or exchange state cancels it.
 
 The comparator is a StrongARM behind a continuous two-stage preamplifier. The first stage sums the detector pair and the ladder pair, each on a tail of its own, so the two pairs have the same gain at any common level of the ladder, and the held level sees no strobe kickback. Its input-referred offset is 3.6 mV (standard deviation over 20 draws of the kit's mismatch models at tt in `benches/dev/qmon_cmp_mismatch.sp`, run outside sign-off), against about 5 codes of range that the four conversions leave for offsets at 10 degrees.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| detector slope, four chop and exchange states (mV/deg) | 3.40 | 3.11 | 3.50 |
-| ladder step (mV) | 3.20 | 3.61 | 2.99 |
-| readings at -10, -5, 0, 5 and 10 degrees (deg) | -10.5, -5.5, 0.0, 5.5, 10.5 | -8.5, -4.5, 0.0, 4.5, 8.5 | -11.5, -6.0, 0.5, 6.5, 11.5 |
-| scale error at 10 degrees, fitted line (deg) | +0.60 | -1.40 | +1.70 |
-| largest distance of a reading from the fitted line (deg) | 0.20 | 0.20 | 0.45 |
-| offset residue (deg) | 0.00 | 0.00 | +0.20 |
-| reading error, row `qmon_read` (deg) | 0.50 | 1.50 | 1.50 |
+| detector slope, four chop and exchange states (mV/deg) | 3.46 | 3.47 | 3.26 |
+| ladder step (mV) | 3.28 | 3.69 | 3.07 |
+| readings at -10, -5, 0, 5 and 10 degrees (deg) | -10.5, -5.5, -0.25, 5.25, 10.5 | -9.5, -4.5, 0.0, 4.5, 9.5 | -10.5, -5.5, 0.5, 5.5, 10.5 |
+| scale error at 10 degrees, fitted line (deg) | +0.55 | -0.60 | +0.60 |
+| largest distance of a reading from the fitted line (deg) | 0.15 | 0.20 | 0.40 |
+| offset residue (deg) | -0.10 | 0.00 | +0.10 |
+| reading error, row `qmon_read` (deg) | 0.50 | 0.50 | 0.50 |
 
-These come from bench `qmon` on the schematics (CI), with the scale and residue fitted as a straight line over the five skews, and the detector slope taken as the ladder step times the fitted scale. The held level moved by at most 0.015 codes within a conversion. Over the 10 mismatch samples at tt the reading error is 0.5 to 2.0 degrees (2.00, 1.75, 1.50, 1.00, 1.00, 1.00, 1.75, 1.25, 0.50 and 1.75). The replica and the second share add their own mismatch to the step, about 8.7 % (standard deviation over 20 draws of the ladder's operating point at tt, outside sign-off) against 2.1 % for the former resistor reference, and several samples read about 8.5 degrees for 10. The delay mismatch of the swap cells still reads as a skew of the clocks (note "qmon: clock path mismatch through the swap cells"). At the four corner crossings the monitor reads ±10 degrees as ±8.5 to ±11.5 degrees (note "qmon: reading scale at the corner crossings").
+These come from bench `qmon` on the schematics (`signoff sim`, 2026-12-25), with the scale and residue fitted as a straight line over the five skews, and the detector slope taken as the ladder step times the fitted scale. The held level moved by at most 0.015 codes within a conversion. At the four corner crossings the monitor reads ±10 degrees as ±8.5 at ss_cold and ff_rc_high and ±11.5 at ff_hot_low and ss_rc_low, 1.5 degrees off at each ("Corner crossings").
 
-The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current (0.012, 0.22 and 0.002 uA at tt, ss and ff in bench `qmon`), so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out. That made a piece of bench `quad` run 43 % faster at the same time points. Bench `qmon` stops its 4 GHz clock sources while the hold is closed, so the coupling of running clocks into the held level is not simulated.
+Mismatch moves the reading in two ways that the four conversions do not cancel. A ratio of detector slope to ladder step away from nominal scales every reading, and the delay mismatch of the swap gates reads as a skew of the clocks. Over 120 draws of the kit's mismatch models at tt, taken from operating points of the bench deck outside sign-off, the step has a standard deviation of 3.7 % and the ratio of the Gilbert tail current to the step 2.7 %. The rest of the slope's spread comes from the Gilbert cell itself. Bench `qmon_tails` runs -10 and +10 degrees over 30 samples at tt (row `qmon_read_tails`), which hold three steps more than two standard deviations from nominal (-2.1, -2.1 and +2.6). There the scale of the readings has a standard deviation of 5.9 % and the skew-like term one of 0.40 degrees, and the reading error is 0.25 to 2.25 degrees. Over the 10 samples of bench `qmon` (row `qmon_read_mismatch`) it is 0.25 to 1.25 degrees (0.75, 0.25, 1.00, 1.25, 1.00, 0.50, 1.00, 0.50, 0.25 and 1.25), against 0.5 to 2.0 before the ladder mirrored vbn (note "qmon: reading scale and clock path mismatch over the mismatch run").
+
+The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current (0.013, 0.24 and 0.003 uA at tt, ss and ff in bench `qmon`), so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out. That made a piece of bench `quad` run 43 % faster at the same time points. Bench `qmon` stops its 4 GHz clock sources while the hold is closed, so the coupling of running clocks into the held level is not simulated.
 
 ## Power by block
 
@@ -207,9 +210,9 @@ The monitor is instanced in the analog top. With qmon_en low its swap cells are 
 | divider, front end extracted | 2.98 | 2.66 |
 | clkbuf x4 into 120 fF | 17.56 | 14.43 |
 | total, monitor off | 28.92 | 24.85 |
-| quadrature monitor, on (its own supply) | 1.03 | 0.93 |
+| quadrature monitor, on (its own supply) | 0.92 | 0.85 |
 
-These block figures predate the drawn QVCO core and the clock buffers' shared-bias tail, which adds about 0.6 mW at tt. The power row of the CI run is in "Performance". They come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-22 with the headers of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 1.13 mW at ff. The ladder's two shares and its replica core draw 122 uA of that at tt.
+These block figures predate the drawn QVCO core and the clock buffers' shared-bias tail, which adds about 0.6 mW at tt. The power row of the CI run is in "Performance". They come from `benches/dev/power_blocks.sp`, run outside sign-off on 2026-12-22 with the headers and cells of the sign-off runs (transistors with the front end extracted). It gives each group of blocks its own supply and averages over 32 ns of free running at the corner's lock band with vctrl at 0.95 V. They add up to slightly more than the `loop10` figure because the pump runs unlocked here. The power row is judged on `loop10`. At ff the testbench's operating point did not converge with the current cells, neither by gmin nor by source stepping, and its transient operating point had not finished after 11 minutes of CPU, so the ff column is left out. Charging the four 120 fF loads and their 10 fF of wire at 4 GHz alone takes 6.7 mW at tt. The clock buffers take more than they did before the clock path was rebuilt (14.65 mW at tt), because they now reach full swing at ss and at every crossing (note "clkbuf: power against full swing at ss"). The monitor's row comes from `benches/dev/qmon_top.sp`, run outside sign-off on 2026-12-25 with the models of the sign-off corners, which averages its supply over 2 ns with the 4 GHz clocks running and qmon_en high. It gives 1.02 mW at ff. The ladder draws about 58 uA of that at tt.
 
 ## Divider front end
 
@@ -255,7 +258,7 @@ The logic's power is reported apart from the analog power row. The flip-flops' c
 
 ## Corner crossings
 
-The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22), and the results are in "Corner crossings". Every block works and meets its rows at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 92.5 % of vdd, the divider divides up to 5.0 GHz or more, the loop counts 32 and corrects a 50 ps offset of either sign, the monitor reads ±10 degrees within 1.5 degrees, and the loop keeps at least 51.4 degrees of phase margin over the control window (bench `model` on the resized filter).
+The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 125 C, and the passive corners need not follow the transistors. Each block's shortest bench was run at four crossings outside CI (`make crossings`, 2026-12-22, with benches `quad` and `qmon` run again on 2026-12-25), and the results are in "Corner crossings". Every block works and meets its rows at every crossing: the QVCO covers 3.90 to 4.10 GHz with every band reaching at least 83 MHz either side, the clock outputs swing at least 94.0 % of vdd, the divider divides up to 5.0 GHz or more, the loop counts 32 and corrects a 50 ps offset of either sign, the monitor reads ±10 degrees within 1.5 degrees, and the loop keeps at least 51.4 degrees of phase margin over the control window (bench `model` on the resized filter).
 
 ## Plots
 

@@ -11,3 +11,5 @@ The swap gates (1 µm nfet, 2 µm pfet) charged the port node, with the junction
 | 3/6 | 29.5 | 0.20 | 0.47 |
 
 Gates of 2 µm and 4 µm were then tried in the monitor's and the clocks' benches, and were not kept. In bench quad at tt (`signoff sim signoff/cadquadclock.toml quad --corner tt`) the smallest output swing fell from 91.3 to 89.5 % of vdd, below row clock_swing, because a closed gate shows the clock the port node's capacitance through half the resistance. The quadrature error read 1.52° as before, and 4.77° at worst over the 20 mismatch samples (4.56° before). In bench qmon, with the comparator and ladder of the note "qmon_cmp: preamplifier ahead of the StrongARM", the faster port edges raised the detector slope at tt by 8 % (3.03 to 3.28 mV/deg) and at ff by 3 %, but not at ss, so the scale read 1.14, 0.94 and 1.08 at tt, ss and ff, and the ladder would need a new fit. The gates stay at 1 µm and 2 µm, and the term stays in the reading (0.51 ps, 0.74°, over the 12 seeds). Wider gates go with the clock buffers' next rework, which must drive them.
+
+The gates are now 2 µm and 4 µm, after the clock buffers were rebuilt with more swing to spare, and the term fell to 0.40 degrees over 30 mismatch samples (note "qmon: reading scale and clock path mismatch over the mismatch run").
