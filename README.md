@@ -213,6 +213,8 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
+The `.ci/run` of commit 2ddeef9, with the monitor's vbn ladder, bench `qmon_tails` and the smooth clock sources of bench `qmon`, ran on 2026-12-25 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 2 after 6,250 s, with 621 tests passed and 770 minutes of CPU. The divider configuration ended `SIGNOFF PASS`. In the main configuration 31 of 34 rows and the three planted faults passed, and the three rows of bench `loop10` gave no value, because its runs went past their 30-minute time-out at every corner (they took 20 to 25 minutes on 2026-12-23). Bench `core` of the QVCO configuration went past its 5 minutes at tt. The machine ran the same decks slower than on 2026-12-23: bench `loop` took 74 to 85 wall minutes a run against 43 to 49, and a scratch run of the monitor deck alone took 85 s against 61 s four hours earlier. The time-outs of benches `loop10`, `noise` and `core` are now 60, 60 and 10 minutes. On that machine the run is past the project's 90 minutes whatever the monitor benches cost. Bench `qmon` took 5.8 to 8.1 wall minutes a run and bench `qmon_tails` 2.4 to 3.2 a sample, about 175 minutes of CPU together, against about 100 for bench `qmon` with the former clock sources in the run of 4c6fb5a.
+
 The `.ci/run` of commit 4c6fb5a on a clean clone beside the shared folder, with an empty HOME and nothing else running, took 4,437 s (74.0 minutes) on an eight-core machine on 2026-12-23 and exited 0, with the main (spec 33 of 33 in 3,840 s, planted faults 3 of 3 in 539 s), divider and QVCO configurations SIGNOFF PASS and 615 tests passed. The three configurations run side by side. The `.ci/run` of commit 39650e3, the same design before that change, failed on CI's machine after 5,230 s: bench `noise` ran its three control voltages one after another and went past its 40 minutes, as a `signoff sim` of it reproduced here (note "noise: the bench ran past its time-out"). Bench `noise` now runs the lock point, the two ends of the control window and the edge noise side by side, and benches `noise`, `model` and `settle` measure their end bands beside the other blocks, in folders of their own; their CPU time is unchanged. The `.ci/run` of commit a4bc8cc, with only the noise bench side by side, took 4,731 s and passed; the planted filter fault, which reruns bench `model` at every corner, then took 12.4 minutes after the spec check against 8.9 now.
 
 Drawing the QVCO core and extracting it in every bench made the transistor decks slower: the extraction holds 214 devices a core where the schematic has 70, after the tails and varactors were drawn with wider fingers (with 352 devices bench `qvco` took four times its schematic CPU time, note "qvco_core layout fingers"), and the loop decks run about 180 ns more for the lock preset (note "loop: preset after the varactor gates settle"). The `.ci/run` of commit 8ae4953 took 4,359 s on the same kind of machine, and that of commit 0deb66e, on the schematic core, 2,632 s. Bench `loop`, whose deck is the same in both, took 42.9 to 49.1 minutes a run in the run of 4c6fb5a against 35.7 to 42.6 in that of 8ae4953. The runs side by side take cores from the other benches while they last, and the machine's own speed on each day was not measured apart, so the share of each cause is not known.
