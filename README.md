@@ -23,7 +23,7 @@ The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone bes
 | lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 14.0 | 5.7 | 17.3 | at most 40 | `loop` | transistors |
 | phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
 | band code that the search in the run picks | 3 | 1 | 5 | | `loop` | transistors |
-| supply power, buffers loaded, monitor off (mW), row `power` | 29.8 | 26.1 | 32.9 | at most 36 at tt | `loop10` | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | 30.0 | 26.4 | 33.2 | at most 36 at tt | `loop10`, `.ci/run` of fd4f4bd | transistors |
 | VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
 | correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
 | lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.627 | 3.503 | 3.781 | at most 3.90 | `qvco` | transistors |
@@ -43,17 +43,17 @@ The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone bes
 | reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -78.7 | | | at most -42 | `pump` | transistors |
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.7 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
-| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad`, also `signoff sim` 2026-12-25 with the wider swap gates | transistors |
-| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad`, also `signoff sim` 2026-12-25 with the wider swap gates | transistors |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.8 | 96.9 | 103.7 | at least 90 | `quad`, `signoff sim` 2026-12-25 | transistors |
-| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 | transistors |
-| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 1.25 | | | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 | transistors |
-| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples at tt (deg), row `qmon_read_tails` | 2.25 | | | at most 2.5 | `qmon_tails`, `signoff sim` 2026-12-25 | transistors |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad`, also `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd with the wider swap gates | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad`, also `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd with the wider swap gates | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.8 | 96.9 | 103.7 | at least 90 | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 1.25 | | | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples at tt (deg), row `qmon_read_tails` | 2.25 | | | at most 2.5 | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `pump_start` | 289.6 | 252.0 | 349.4 | at least 220 | `pump_start` | transistors |
 | core coverage margin beyond 3.90 and 4.10 GHz, two extracted cores with the coils (MHz), row `core_coverage` | 233.3 | 112.6 | 118.9 | at least 100 | `core` (QVCO configuration) | extracted |
 | supply pushing on the start-up band at vdd/2 (MHz/V) | -149 | -173 | -141 | | `qvco` | transistors |
-| duty cycle of the four outputs at mid-supply (%) | 47.7 | 49.0 | 46.3 | | `quad`, `signoff sim` 2026-12-25 | transistors |
+| duty cycle of the four outputs at mid-supply (%) | 47.7 | 49.0 | 46.3 | | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
 | area of qvco_core (um2) | 12,838 | | | | QVCO configuration | layout |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
 | worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 1.73 and 0.09 | | | at least 0 | `flow` | OpenROAD flow |
@@ -212,6 +212,8 @@ Block benches used while designing are in `benches/dev/`. They run outside sign-
 Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The clock sources are smooth waves without breakpoints (note "qmon bench: smooth clock sources"). The bench prints `read_error_deg`, the worst distance of a reading from its skew, `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out, and `ladder_step_mv`, the ladder step fitted from the strobes. In `signoff sim` runs of 2026-12-25 with up to eight runs going, the five skews of a run took 265 to 375 s of CPU together at tt, ss, ff and the crossings, and the two skews of a `qmon_tails` sample 112 to 176 s (64 CPU minutes for the 30 samples). The mismatch run of `qmon_tails` holds draws of the ladder step beyond two standard deviations from nominal (note "qmon: reading scale and clock path mismatch over the mismatch run").
 
 ### Sign-off run time
+
+The `.ci/run` of commit fd4f4bd, with the time-outs of benches `loop10`, `noise` and `core` at 60, 60 and 10 minutes, ran on 2026-12-25 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 5,431 s (90.5 minutes) and 669 minutes of CPU, with 621 tests passed and `SIGNOFF PASS` on all three configurations (main: spec 34 of 34 in 4,842 s, planted faults 3 of 3 in 503 s). Bench `loop` took 61.1 to 68.3 wall minutes a run, `loop10` 32.0 to 34.3, `noise` 27.9, `qmon` 5.9 to 7.5 and `qmon_tails` 2.3 to 2.7 a sample. The only open item is the missed stretch row `jitter_stretch` (1.258 ps at ss against 1.2). The figures of the monitor and the clock outputs in "Results" are the same in this run as in the `signoff sim` runs, and bench `loop10` read 30.0, 26.4 and 33.2 mW at tt, ss and ff with the wider swap gates of the monitor on the clocks.
 
 The `.ci/run` of commit 2ddeef9, with the monitor's vbn ladder, bench `qmon_tails` and the smooth clock sources of bench `qmon`, ran on 2026-12-25 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 2 after 6,250 s, with 621 tests passed and 770 minutes of CPU. The divider configuration ended `SIGNOFF PASS`. In the main configuration 31 of 34 rows and the three planted faults passed, and the three rows of bench `loop10` gave no value, because its runs went past their 30-minute time-out at every corner (they took 20 to 25 minutes on 2026-12-23). Bench `core` of the QVCO configuration went past its 5 minutes at tt. The machine ran the same decks slower than on 2026-12-23: bench `loop` took 74 to 85 wall minutes a run against 43 to 49, and a scratch run of the monitor deck alone took 85 s against 61 s four hours earlier. The time-outs of benches `loop10`, `noise` and `core` are now 60, 60 and 10 minutes. On that machine the run is past the project's 90 minutes whatever the monitor benches cost. Bench `qmon` took 5.8 to 8.1 wall minutes a run and bench `qmon_tails` 2.4 to 3.2 a sample, about 175 minutes of CPU together, against about 100 for bench `qmon` with the former clock sources in the run of 4c6fb5a.
 

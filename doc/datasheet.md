@@ -94,15 +94,15 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -78.7 | | | transistors | `pump`, CI |
 | quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.57 | 1.92 | 1.44 | transistors | `quad`, CI |
 | quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.43 | | | transistors | `quad`, CI |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.8 | 96.9 | 103.7 | transistors | `quad`, `signoff sim` 2026-12-25 |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.8 | 96.9 | 103.7 | transistors | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
 | phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 68.0 | 65.2 | 57.7 | model | `model`, CI |
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 1.95 | 2.43 | 1.53 | model | `model`, CI |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.92 | 3.92 | 2.17 | model | `model`, CI |
-| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 29.8 | 26.1 | 32.9 | transistors | `loop10`, CI |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, `signoff sim` 2026-12-25 |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, `signoff sim` 2026-12-25 |
-| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, `signoff sim` 2026-12-25 |
-| monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, `signoff sim` 2026-12-25 |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 30.0 | 26.4 | 33.2 | transistors | `loop10`, `.ci/run` of fd4f4bd |
+| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.1 | 1.0 | 1.1 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.1 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.4 | 15.9 | 13.3 | model | `model`, CI |
@@ -116,7 +116,7 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 220 | 289.6 | 252.0 | 349.4 | transistors | `pump_start`, CI |
 | core coverage margin beyond 3.90 and 4.10 GHz (MHz) | at least 100 | 233.3 | 112.6 | 118.9 | extracted | `core`, CI |
 | supply pushing on the start-up band at vdd/2 (MHz/V) | | -149 | -173 | -141 | transistors | `qvco`, CI |
-| duty cycle of the four outputs at mid-supply (%) | | 47.7 | 49.0 | 46.3 | transistors | `quad`, `signoff sim` 2026-12-25 |
+| duty cycle of the four outputs at mid-supply (%) | | 47.7 | 49.0 | 46.3 | transistors | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
 | logic bench cases failed, of 28 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
