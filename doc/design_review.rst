@@ -236,6 +236,11 @@ stands in ``signoff/pending`` and the last column says so.
      - blocks ``qmon_read_mismatch``
      - The string mirrors vbn beside the RK share, and the swap gates are twice as wide.
      - Project row ``qmon_read_tails``, 30 samples at ±10 degrees.
+   * - 23
+     - Fed by its own clock buffers, the monitor read up to 3.4 degrees off the rising-edge skew.
+     - reading over mismatch
+     - Open: falling edges count as rising ones, and the slope follows the clock waveform.
+     - Project row ``qmon_read_buffered``.
 
 The review also checked the jitter sum (about 0.4 to 0.45 ps at ss), the reference spur and the divider's
 range at ss, and found them sound. Rows now cover all three. Bench ``noise`` estimates the jitter from

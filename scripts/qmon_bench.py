@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Reading error of the quadrature monitor at injected skews, converted by the monitor sequencer."""
+"""Reading error of the quadrature monitor at injected skews, converted by the monitor sequencer, with the
+clocks from ideal drivers or from the clock buffers on running tanks."""
 
 import argparse
 import math
@@ -14,10 +15,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench_run import ROOT, BenchError, Corner, log, ngspice, printed  # noqa: E402
+from edges import WaveformError, read_wrdata, rising_edges  # noqa: E402
 from logic_bench import EventError, combine, read_vcd  # noqa: E402
 
 MONITOR = Path("spice/qmon.spice")
 BENCH_DECK = Path("benches/qmon_bench.sp")
+BUFFERED_DECK = Path("benches/qmon_buffered.sp")
 LIBRARY = Path("build/qmon/qmon_bench_cosim.so")
 
 FREQUENCY = 4e9
@@ -63,7 +66,25 @@ CLOCK_TAIL = 1e-9
 SHARPNESS = 3.0
 GATE_TIME = 10e-12
 
-# monitor supply with qmon_en low, clocks at rest, before the start
+# tanks of the buffered bench, each a side about its common mode
+TANK_COMMON = 0.9
+TANK_AMPLITUDE = 0.4
+
+# With the clocks running, the steps that the truncation error allowed, 10 to 15 ps, left the
+# held detector level up to 0.6 codes and the clock skew 0.25 deg off a run at 2 ps. At 5 ps
+# both stay within 0.01 of it, and the strobe guard adds nothing. KLU takes the same steps as
+# Sparse in about a quarter less CPU.
+BUFFERED_MAX_STEP = 5e-12
+BUFFERED_SOLVER = "klu"
+
+# clock pairs whose rising edges give the skew that the buffers deliver
+CLOCKS = ("ck_i", "ck_ib", "ck_q", "ck_qb")
+CLOCK_PAIRS = (("ck_i", "ck_q"), ("ck_ib", "ck_qb"))
+# a lagging edge further than this from a quarter period behind its leading edge is not its partner
+PAIR_SLACK_DEG = 45
+PERIOD_TOLERANCE = 0.05
+
+# monitor supply with qmon_en low, before the start; the buffered clocks run through it
 OFF_WINDOW = (-5e-9, -1e-9)
 
 # The comparator regenerates in a few tens of ps, which steps of up to MAX_STEP resolve
@@ -113,9 +134,13 @@ def edge_time(cycle, period=LOGIC_PERIOD):
     return start_time(period) + cycle * period
 
 
+def track_windows(period=LOGIC_PERIOD):
+    """From the edge that sets code 0 to the edge that closes the hold, conversion by conversion."""
+    return [(edge_time(begin, period), edge_time(hold, period)) for begin, hold in track_cycles()]
+
+
 def clock_windows(period=LOGIC_PERIOD):
-    return [(edge_time(begin, period) - CLOCK_LEAD, edge_time(hold, period) + CLOCK_TAIL)
-            for begin, hold in track_cycles()]
+    return [(begin - CLOCK_LEAD, end + CLOCK_TAIL) for begin, end in track_windows(period)]
 
 
 def clock_gates(delay, period, edge, windows):
@@ -181,6 +206,63 @@ def pwl_text(name, node, points):
     return "\n".join(lines)
 
 
+# buffered clocks
+
+def tank_sources(skew):
+    """Sine sources of the four tank nodes, the Q tank 90 + skew degrees behind the I tank."""
+    phases = (("tank_ip", 0.0), ("tank_in", 180.0), ("tank_qp", -90.0 - skew), ("tank_qn", 90.0 - skew))
+    return [f"v{node} {node} 0 sin({TANK_COMMON:g} {TANK_AMPLITUDE:g} {FREQUENCY:.6g} 0 0 {phase:.6g})"
+            for node, phase in phases]
+
+
+def edge_skews(lead, lag, period, windows):
+    """Delay from each rising edge of lead inside the windows to the edge of lag nearest a quarter
+    period later, in degrees of the period past 90, one value an edge."""
+    lead = np.asarray(lead, dtype=float)
+    lag = np.asarray(lag, dtype=float)
+    if lead.ndim != 1 or lag.ndim != 1 or lag.size < 2:
+        raise BenchError("clock skew needs two lists of edge times")
+    if not (np.all(np.isfinite(lead)) and np.all(np.isfinite(lag))):
+        raise BenchError("clock skew: an edge time is not finite")
+    if np.any(np.diff(lead) <= 0) or np.any(np.diff(lag) <= 0):
+        raise BenchError("clock skew: edge times out of order")
+    if not period > 0 or not windows:
+        raise BenchError(f"clock skew: period {period} or windows {windows!r} unusable")
+
+    skews = []
+    for begin, end in windows:
+        inside = lead[(lead >= begin) & (lead <= end - period / 2)]
+        expected = (end - period / 2 - begin) / period
+        if inside.size < max(2, expected - 1):
+            raise BenchError(f"{inside.size} clock edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns, "
+                             f"expected {expected:.0f}")
+        cycles = np.diff(inside)
+        if np.any(np.abs(cycles - period) > PERIOD_TOLERANCE * period):
+            worst = cycles[np.argmax(np.abs(cycles - period))]
+            raise BenchError(f"a clock cycle of {worst * 1e12:.1f} ps against a period of {period * 1e12:.1f} ps")
+
+        target = inside + period / 4
+        after = np.searchsorted(lag, target).clip(1, lag.size - 1)
+        nearer = np.abs(lag[after] - target) < np.abs(lag[after - 1] - target)
+        partner = np.where(nearer, lag[after], lag[after - 1])
+        skew = (partner - inside) / period * 360 - 90
+        if np.any(np.abs(skew) > PAIR_SLACK_DEG):
+            raise BenchError(f"the lagging clock has no edge within {PAIR_SLACK_DEG} deg of a quarter period "
+                             f"after the edge at {inside[np.argmax(np.abs(skew))] * 1e9:.3f} ns")
+        skews.append(skew)
+    return np.concatenate(skews)
+
+
+def clock_skews(path, threshold, windows, period=1 / FREQUENCY):
+    """Mean skew of ck_q against ck_i and of ck_qb against ck_ib over the windows, in degrees."""
+    try:
+        waveform = read_wrdata(path)
+        edges = {name: rising_edges(waveform.time, waveform.column(name), threshold) for name in CLOCKS}
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
+    return tuple(float(np.mean(edge_skews(edges[lead], edges[lag], period, windows))) for lead, lag in CLOCK_PAIRS)
+
+
 # reading
 
 def reading(codes):
@@ -206,6 +288,21 @@ def worst_error(readings):
         error = abs(value - skew)
         if worst is None or error > worst[0]:
             worst = (error, skew)
+    return worst
+
+
+def worst_buffered_error(results):
+    """Largest difference between a reading and the skew of either clock pair, and the injected
+    skew at which it occurs; results map each injected skew to its reading and both clock skews."""
+    if not results:
+        raise BenchError("no readings")
+    worst = None
+    for injected, (value, *skews) in results.items():
+        if len(skews) != len(CLOCK_PAIRS) or not all(math.isfinite(figure) for figure in (injected, value, *skews)):
+            raise BenchError(f"reading {value} against clock skews {skews} at skew {injected} is not usable")
+        error = max(abs(value - skew) for skew in skews)
+        if worst is None or error > worst[0]:
+            worst = (error, injected)
     return worst
 
 
@@ -308,9 +405,7 @@ def off_current(text):
 
 # simulation
 
-def deck_text(corner, monitor, library, skew):
-    recorded = ["busy", "strobe"] + [f"code{k}" for k in range(CODE_BITS)]
-    recorded += [f"{name}_{k}" for name in CONVERSIONS for k in range(CODE_BITS)]
+def gated_clocks(corner, skew):
     period = 1 / FREQUENCY
     phase_i = period
     phase_q = period * (1 + (90 + skew) / 360)
@@ -318,27 +413,48 @@ def deck_text(corner, monitor, library, skew):
     # the drivers invert, so each source runs half a period ahead of its clock
     sources = [("vi", "in_i", phase_i + period / 2), ("vib", "in_ib", phase_i),
                ("vq", "in_q", phase_q + period / 2), ("vqb", "in_qb", phase_q)]
-    lines = [f"quadrature monitor bench, skew {skew:+g} deg",
+    lines = [f"* clock sources, Q {90 + skew:g} deg behind I, resting high while the hold is closed"]
+    lines += [clock_source(name, node, clock_expression(delay, period, EDGE, windows, corner.vdd))
+              for name, node, delay in sources]
+    return lines
+
+
+def deck_text(corner, monitor, library, skew, buffered=False):
+    recorded = ["busy", "strobe"] + [f"code{k}" for k in range(CODE_BITS)]
+    recorded += [f"{name}_{k}" for name in CONVERSIONS for k in range(CODE_BITS)]
+    if buffered:
+        title = f"quadrature monitor on its clock buffers, skew {skew:+g} deg"
+        bench = BUFFERED_DECK
+        sources = [f"* tank sources, Q {90 + skew:g} deg behind I, running through every conversion"]
+        sources += tank_sources(skew)
+        clocks = [f"v({name})" for name in CLOCKS]
+    else:
+        title = f"quadrature monitor bench, skew {skew:+g} deg"
+        bench = BENCH_DECK
+        sources = gated_clocks(corner, skew)
+        clocks = []
+    lines = [title,
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
              f'.include "{monitor}"',
              f".param logic_period={LOGIC_PERIOD:.6g} start_time={start_time():.6g}",
-             f'.include "{ROOT / BENCH_DECK}"',
-             f"* clock sources, Q {90 + skew:g} deg behind I, resting high while the hold is closed"]
-    lines += [clock_source(name, node, clock_expression(delay, period, EDGE, windows, corner.vdd))
-              for name, node, delay in sources]
-    strobes = [edge_time(cycle) for cycles in strobe_cycles() for cycle in cycles]
-    lines += ["* step guard at every strobe, on a node of its own",
-              pwl_text("vguard", "guard", guard_points(strobes))]
+             f'.include "{ROOT / bench}"']
+    lines += sources
+    if not buffered:
+        strobes = [edge_time(cycle) for cycles in strobe_cycles() for cycle in cycles]
+        lines += ["* step guard at every strobe, on a node of its own",
+                  pwl_text("vguard", "guard", guard_points(strobes))]
     lines += [f'.model monitor_logic d_cosim simulation="{library}" delay=100p',
               # xspice lowers trtol to 1 for the whole circuit; the default of 7 takes
               # about 30% fewer analog steps and matches the benches without xspice
-              ".option method=trap xtrtol=7",
+              ".option method=trap xtrtol=7" + (f" {BUFFERED_SOLVER}" if buffered else ""),
               ".control",
-              f"save v(qmon_out) i(vmonitor) {' '.join(f'v({net})' for net in FILTER + LADDER)}",
-              f"tran {STEP:.3g} {stop_time():.6g} 0 {MAX_STEP:.3g}",
-              f"eprvcd {' '.join(recorded)} > {vcd_name(skew)}",
-              f"let filter = v({FILTER[0]}) - v({FILTER[1]})",
+              f"save v(qmon_out) i(vmonitor) {' '.join([f'v({net})' for net in FILTER + LADDER] + clocks)}",
+              f"tran {STEP:.3g} {stop_time():.6g} 0 {BUFFERED_MAX_STEP if buffered else MAX_STEP:.3g}",
+              f"eprvcd {' '.join(recorded)} > {vcd_name(skew)}"]
+    if clocks:
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {clocks_name(skew)} {' '.join(clocks)}"]
+    lines += [f"let filter = v({FILTER[0]}) - v({FILTER[1]})",
               f"let ladder = v({LADDER[0]}) - v({LADDER[1]})",
               f"meas tran monitor_off avg i(vmonitor) from={start_time() + OFF_WINDOW[0]:.6g} "
               f"to={start_time() + OFF_WINDOW[1]:.6g}"]
@@ -369,6 +485,10 @@ def vcd_name(skew):
     return f"codes_{run_name(skew)}.vcd"
 
 
+def clocks_name(skew):
+    return f"clocks_{run_name(skew)}.dat"
+
+
 def children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -393,24 +513,34 @@ def check_settling(text, presented, rises):
     return drift, error, step, moved
 
 
-def measure(corner, monitor, library, skews):
-    readings = {}
+def measure(corner, monitor, library, skews, buffered=False):
+    """Reading at each skew, or with buffered the reading and the skews of both clock pairs."""
+    results = {}
     currents = []
     steps = []
     for skew in skews:
         before = children_seconds()
-        text = ngspice(corner, run_name(skew), deck_text(corner, monitor, library, skew))
+        text = ngspice(corner, run_name(skew), deck_text(corner, monitor, library, skew, buffered))
         codes, presented, rises = read_record(corner.folder / vcd_name(skew))
         drift, error, step, moved = check_settling(text, presented, rises)
         currents.append(off_current(text))
         steps.append(step)
-        readings[skew] = reading(codes)
+        value = reading(codes)
         listed = " ".join(f"{name} {codes[name]}" for name in CONVERSIONS)
-        print(f"skew {skew:+g} deg: {listed}, reads {readings[skew]:+.2f} deg, "
+        print(f"skew {skew:+g} deg: {listed}, reads {value:+.2f} deg, "
               f"cpu {children_seconds() - before:.0f} s; filter moved {moved:.3f} codes before the hold "
               f"and {drift:.3f} codes while held, ladder {error:.3f} codes off its line of "
               f"{step * 1e3:.3f} mV a code", flush=True)
-    return readings, max(currents), float(np.mean(steps))
+        if not buffered:
+            results[skew] = value
+            continue
+
+        clocks = clock_skews(corner.folder / clocks_name(skew), corner.vdd / 2, track_windows())
+        results[skew] = (value, *clocks)
+        print(f"skew {skew:+g} deg at the tanks: reads {value:+.2f} deg against clock skews of "
+              f"{clocks[0]:+.3f} deg from I to Q and {clocks[1]:+.3f} deg from Ib to Qb, "
+              f"{max(abs(value - clock) for clock in clocks):.2f} deg off", flush=True)
+    return results, max(currents), float(np.mean(steps))
 
 
 def main(argv=None):
@@ -419,6 +549,8 @@ def main(argv=None):
                         help="hand-written monitor top above its leaf cells")
     parser.add_argument("--library", type=Path, default=LIBRARY, help="d_cosim library of the sequencer")
     parser.add_argument("--skews", type=float, nargs="+", default=SKEWS, help="injected skews in degrees")
+    parser.add_argument("--buffered", action="store_true",
+                        help="drive the monitor from the clock buffers on running tanks")
     args = parser.parse_args(argv)
 
     try:
@@ -432,9 +564,9 @@ def main(argv=None):
         # every skew runs the same library and top, even if either is rebuilt meanwhile
         for path in (monitor, library):
             shutil.copyfile(path, corner.folder / path.name)
-        readings, current, step = measure(corner, corner.folder / monitor.name, corner.folder / library.name,
-                                          args.skews)
-        error, skew = worst_error(readings)
+        results, current, step = measure(corner, corner.folder / monitor.name, corner.folder / library.name,
+                                         args.skews, args.buffered)
+        error, skew = (worst_buffered_error if args.buffered else worst_error)(results)
     except BenchError as error:
         log(f"qmon_bench: {error}")
         return 1

@@ -411,3 +411,202 @@ def test_guard_points_cover_each_strobe():
 def test_guard_without_edges_fails():
     with pytest.raises(BenchError):
         bench.guard_points([])
+
+
+# buffered clocks
+
+PERIOD_4G = 1 / bench.FREQUENCY
+
+
+def tank_level(card, times):
+    common, amplitude, frequency, _, _, phase = (float(word) for word in card[card.index("(") + 1:-1].split())
+    return common + amplitude * np.sin(2 * np.pi * frequency * times + math.radians(phase))
+
+
+def test_tank_sources_lag_by_the_skew():
+    for skew in (-10, 10):
+        cards = {card.split()[1]: card for card in bench.tank_sources(skew)}
+        assert set(cards) == {"tank_ip", "tank_in", "tank_qp", "tank_qn"}
+        times = np.arange(0, 2 * PERIOD_4G, 0.01e-12)
+        swing = {name: tank_level(card, times) for name, card in cards.items()}
+        assert swing["tank_ip"] + swing["tank_in"] == pytest.approx(1.8)
+        assert swing["tank_qp"] + swing["tank_qn"] == pytest.approx(1.8)
+        assert swing["tank_ip"].max() == pytest.approx(1.3, abs=1e-6)
+        i_edges = np.flatnonzero((swing["tank_ip"][:-1] < 0.9) & (swing["tank_ip"][1:] >= 0.9))
+        q_edges = np.flatnonzero((swing["tank_qp"][:-1] < 0.9) & (swing["tank_qp"][1:] >= 0.9))
+        lag = (times[q_edges[q_edges > i_edges[0]][0]] - times[i_edges[0]]) / PERIOD_4G * 360
+        assert lag == pytest.approx(90 + skew, abs=0.02)
+
+
+def paired_edges(skew, count=200, start=0.0):
+    lead = start + np.arange(count) * PERIOD_4G
+    return lead, lead + (90 + skew) / 360 * PERIOD_4G
+
+
+WINDOWS = [(2e-9, 12e-9), (20e-9, 40e-9)]
+
+
+@pytest.mark.parametrize("skew", [-9.25, 4.5])
+def test_edge_skews_of_known_edges(skew):
+    lead, lag = paired_edges(skew)
+    skews = bench.edge_skews(lead, lag, PERIOD_4G, WINDOWS)
+    assert skews == pytest.approx(np.full(skews.size, skew), abs=1e-9)
+    assert skews.size == 40 + 80
+
+
+def test_edge_skews_count_only_the_windows():
+    lead, lag = paired_edges(5.0)
+    outside = (lead < WINDOWS[1][0]) | (lead > WINDOWS[1][1])
+    lag[outside] += 20 / 360 * PERIOD_4G
+    assert np.mean(bench.edge_skews(lead, lag, PERIOD_4G, [WINDOWS[1]])) == pytest.approx(5.0)
+    assert np.mean(bench.edge_skews(lead, lag, PERIOD_4G, WINDOWS)) > 10
+
+
+def test_swapped_clock_pair_fails():
+    lead, lag = paired_edges(3.0)
+    with pytest.raises(BenchError, match="quarter period"):
+        bench.edge_skews(lag, lead, PERIOD_4G, WINDOWS)
+    # the complement of the lagging clock, half a period later
+    with pytest.raises(BenchError, match="quarter period"):
+        bench.edge_skews(lead, lag + PERIOD_4G / 2, PERIOD_4G, WINDOWS)
+
+
+def test_period_off_by_two_fails():
+    lead, lag = paired_edges(3.0)
+    with pytest.raises(BenchError, match="cycle"):
+        bench.edge_skews(lead, lag, 2 * PERIOD_4G, WINDOWS)
+    with pytest.raises(BenchError, match="clock edges"):
+        bench.edge_skews(lead[::2], lag[::2], PERIOD_4G, WINDOWS)
+    with pytest.raises(BenchError, match="cycle"):
+        bench.edge_skews(np.delete(lead, 100), lag, PERIOD_4G, WINDOWS)
+
+
+def test_too_few_clock_edges_fail():
+    lead, lag = paired_edges(3.0, count=100)
+    with pytest.raises(BenchError, match="clock edges"):
+        bench.edge_skews(lead, lag, PERIOD_4G, WINDOWS)
+    with pytest.raises(BenchError):
+        bench.edge_skews(lead, lag[:1], PERIOD_4G, WINDOWS)
+    with pytest.raises(BenchError):
+        bench.edge_skews(lead, lag, PERIOD_4G, [])
+
+
+@pytest.mark.parametrize("spoil", ["nan", "order", "shape"])
+def test_garbled_clock_edges_fail(spoil):
+    lead, lag = paired_edges(3.0)
+    if spoil == "nan":
+        lag[50] = float("nan")
+    elif spoil == "order":
+        lead[[60, 61]] = lead[[61, 60]]
+    else:
+        lead = np.vstack([lead, lead])
+    with pytest.raises(BenchError):
+        bench.edge_skews(lead, lag, PERIOD_4G, WINDOWS)
+
+
+def clock_wave(times, delay, high=1.8):
+    """Smooth clock that rises through high/2 at delay + k period."""
+    return high / 2 * (1 + np.tanh(3 * np.sin(2 * np.pi * (times - delay) / PERIOD_4G)))
+
+
+def write_clocks(path, skew_iq, skew_ibqb, rows=None):
+    times = np.arange(0, 14e-9, 0.5e-12)
+    delays = {"ck_i": 0.0, "ck_ib": PERIOD_4G / 2, "ck_q": (90 + skew_iq) / 360 * PERIOD_4G,
+              "ck_qb": PERIOD_4G / 2 + (90 + skew_ibqb) / 360 * PERIOD_4G}
+    columns = [times] + [clock_wave(times, delays[name]) for name in bench.CLOCKS]
+    lines = [" ".join(["time"] + [f"v({name})" for name in bench.CLOCKS])]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(rows(lines) if rows else lines) + "\n")
+    return path
+
+
+CLOCK_WINDOWS = [(1e-9, 6e-9), (8e-9, 13e-9)]
+
+
+def test_clock_skews_from_a_record(tmp_path):
+    path = write_clocks(tmp_path / "clocks.dat", -9.5, -8.0)
+    assert bench.clock_skews(path, 0.9, CLOCK_WINDOWS) == pytest.approx((-9.5, -8.0), abs=0.01)
+    path = write_clocks(tmp_path / "clocks.dat", 8.0, 9.5)
+    assert bench.clock_skews(path, 0.9, CLOCK_WINDOWS) == pytest.approx((8.0, 9.5), abs=0.01)
+
+
+def test_missing_or_garbled_clock_record_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.clock_skews(tmp_path / "absent.dat", 0.9, CLOCK_WINDOWS)
+    cut = write_clocks(tmp_path / "cut.dat", 1.0, 1.0, rows=lambda lines: lines[:-5000] + [lines[-1][:30]])
+    with pytest.raises(BenchError):
+        bench.clock_skews(cut, 0.9, CLOCK_WINDOWS)
+    renamed = write_clocks(tmp_path / "renamed.dat", 1.0, 1.0,
+                           rows=lambda lines: [lines[0].replace("ck_qb", "ck_x")] + lines[1:])
+    with pytest.raises(BenchError, match="ck_qb"):
+        bench.clock_skews(renamed, 0.9, CLOCK_WINDOWS)
+    stopped = write_clocks(tmp_path / "stopped.dat", 1.0, 1.0, rows=lambda lines: lines[:20001])
+    with pytest.raises(BenchError, match="clock edges"):
+        bench.clock_skews(stopped, 0.9, CLOCK_WINDOWS)
+
+
+def test_buffered_error_takes_the_worse_pair():
+    assert bench.worst_buffered_error({10: (10.5, 9.2, 9.4)}) == (pytest.approx(1.3), 10)
+    assert bench.worst_buffered_error({10: (10.5, 9.4, 9.2)}) == (pytest.approx(1.3), 10)
+    assert bench.worst_buffered_error({-10: (-8.0, -9.5, -9.0)}) == (pytest.approx(1.5), -10)
+
+
+def test_buffered_error_in_both_orders():
+    results = [(-10, (-10.5, -9.2, -9.1)), (10, (12.0, 9.3, 9.1))]
+    assert bench.worst_buffered_error(dict(results)) == (pytest.approx(2.9), 10)
+    assert bench.worst_buffered_error(dict(reversed(results))) == (pytest.approx(2.9), 10)
+
+
+@pytest.mark.parametrize("results", [{}, {10: (10.5, float("nan"), 9.0)}, {10: (10.5, 9.0)}])
+def test_unusable_buffered_results_fail(results):
+    with pytest.raises(BenchError):
+        bench.worst_buffered_error(results)
+
+
+# buffered deck
+
+class FakeCorner:
+    header = Path("/corner/header.spice")
+    netlist = Path("/corner/cells.spice")
+    vdd = 1.8
+
+
+def test_buffered_deck_runs_the_tanks_and_records_the_clocks():
+    deck = bench.deck_text(FakeCorner(), "/run/qmon.spice", "/run/logic.so", -10, buffered=True)
+    assert f'.include "{ROOT / bench.BUFFERED_DECK}"' in deck
+    assert all(card in deck for card in bench.tank_sources(-10))
+    assert "bvi " not in deck and str(bench.BENCH_DECK) not in deck
+    assert re.search(r"(?m)^wrdata clocks_skewm10\.dat v\(ck_i\) v\(ck_ib\) v\(ck_q\) v\(ck_qb\)$", deck)
+    assert re.search(r"(?m)^save .* v\(ck_qb\)$", deck)
+    plain = bench.deck_text(FakeCorner(), "/run/qmon.spice", "/run/logic.so", -10)
+    assert "wrdata" not in plain and "tank" not in plain
+
+
+def test_buffered_deck_steps_at_its_ceiling_without_the_guard():
+    deck = bench.deck_text(FakeCorner(), "/run/qmon.spice", "/run/logic.so", 10, buffered=True)
+    assert re.search(r"(?m)^tran \S+ \S+ 0 5e-12$", deck)
+    assert re.search(r"(?m)^\.option .*\bklu\b", deck)
+    assert "vguard" not in deck
+    plain = bench.deck_text(FakeCorner(), "/run/qmon.spice", "/run/logic.so", 10)
+    assert re.search(r"(?m)^tran \S+ \S+ 0 2e-10$", plain) and "vguard" in plain and "klu" not in plain
+
+
+def circuit(path, first):
+    """Element lines of a deck from the first one that starts with first, comments left out."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    start = next(index for index, words in enumerate(lines) if words[0] == first)
+    return lines[start:]
+
+
+def test_buffered_deck_shares_the_sequencer_of_bench_qmon():
+    assert circuit(ROOT / bench.BUFFERED_DECK, "vclk") == circuit(ROOT / bench.BENCH_DECK, "vclk")
+
+
+def test_buffered_deck_wires_the_buffers_as_the_analog_top():
+    def buffers(path):
+        lines = [line.split() for line in path.read_text().splitlines() if line.startswith("xbuf_")]
+        return [["0" if node == "vss" else node for node in words] for words in lines]
+
+    found = buffers(ROOT / bench.BUFFERED_DECK)
+    assert len(found) == 4
+    assert found == buffers(ROOT / "spice" / "analog_top.spice")

@@ -49,6 +49,7 @@ The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone bes
 | monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
 | monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 1.25 | | | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
 | monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples at tt (deg), row `qmon_read_tails` | 2.25 | | | at most 2.5 | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
+| monitor reading error at -10 and 10 degrees from the clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples at tt (deg), row `qmon_read_buffered` | 3.43 (missed, open) | | | at most 2.5 | `qmon_buffered`, `signoff sim` 2026-12-25 | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `pump_start` | 289.6 | 252.0 | 349.4 | at least 220 | `pump_start` | transistors |
 | core coverage margin beyond 3.90 and 4.10 GHz, two extracted cores with the coils (MHz), row `core_coverage` | 233.3 | 112.6 | 118.9 | at least 100 | `core` (QVCO configuration) | extracted |
@@ -199,6 +200,7 @@ Both install the Python packages of `requirements.txt` through `make deps` befor
 | `quad` | the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's swap cells (off), both tanks started near full swing with Q a quarter period behind I; 14 ns, then vdd 10 mV higher for 2 ns (`scripts/quad_measure.py`) | `quad_error_deg`, `swing_pct` (the smallest peak-to-peak output swing as a share of vdd), the phase of each output pair and of the tanks, read before the step, `supply_ps_per_mv`, the delay change of each output from its tank crossing for the step, and `duty_i_pct`, `duty_ib_pct`, `duty_q_pct` and `duty_qb_pct` at mid-supply before the step |
 | `qmon` | the whole monitor, its clocks through inverters into 120 fF with the skew on Q, the logic's monitor sequencer in d_cosim with shortened waits; skews of -10, -5, 0, 5 and 10 degrees (`scripts/qmon_bench.py`) | `read_error_deg`, `off_current_ua`, `ladder_step_mv`, the four codes and the reading of each skew |
 | `qmon_tails` | the deck of `qmon` at -10 and 10 degrees alone, over 30 mismatch samples at tt (row `qmon_read_tails`) | as `qmon` |
+| `qmon_buffered` | the whole monitor on the four clkbufs and bias_cgm, as the analog top connects them, into 120 fF, from tank-like 4 GHz sine sources (0.9 V common mode, 0.4 V a side, 100 ohm) with the skew on the Q tank and the clocks running through every conversion; the sequencer of `qmon`; -10 and 10 degrees over 10 mismatch samples at tt (row `qmon_read_buffered`) | `read_error_deg` against the rising-edge skew of each clock pair, as `qmon` otherwise, and both clock skews of each run |
 | `bias` | bias_cgm after a 1 us supply ramp, at both ends of the supply and temperature ranges | `supply_ua` |
 | `pump_start` | bias_cgm and the pump, enabled, after a 1 us supply ramp with no initial condition, the output held at vdd/2, then a 3 ns pulse of up alone and one of dn alone, at both ends of the supply and temperature ranges (row `pump_start`, at least 220 uA) | `up_ua`, `down_ua`, `start_ua` (the smaller) |
 | `core` (in `signoff/cadquadclock_qvco.toml`) | two extracted qvco_core cells with the coil pi models, bias_cgm, an extracted div_inbuf and two clkbufs into 120 fF on each tank; a vctrl ramp across the window for each band code (`scripts/core_measure.py`) | `coverage_margin_mhz`, `f_low_ghz`, `f_high_ghz` |
@@ -209,7 +211,7 @@ The loop benches drive the logic pins through 2 kohm, the output resistance of a
 
 Block benches used while designing are in `benches/dev/`. They run outside sign-off.
 
-Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The clock sources are smooth waves without breakpoints (note "qmon bench: smooth clock sources"). The bench prints `read_error_deg`, the worst distance of a reading from its skew, `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out, and `ladder_step_mv`, the ladder step fitted from the strobes. In `signoff sim` runs of 2026-12-25 with up to eight runs going, the five skews of a run took 265 to 375 s of CPU together at tt, ss, ff and the crossings, and the two skews of a `qmon_tails` sample 112 to 176 s (64 CPU minutes for the 30 samples). The mismatch run of `qmon_tails` holds draws of the ladder step beyond two standard deviations from nominal (note "qmon: reading scale and clock path mismatch over the mismatch run").
+Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The clock sources are smooth waves without breakpoints (note "qmon bench: smooth clock sources"). The bench prints `read_error_deg`, the worst distance of a reading from its skew, `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out, and `ladder_step_mv`, the ladder step fitted from the strobes. In `signoff sim` runs of 2026-12-25 with up to eight runs going, the five skews of a run took 265 to 375 s of CPU together at tt, ss, ff and the crossings, and the two skews of a `qmon_tails` sample 112 to 176 s (64 CPU minutes for the 30 samples). The mismatch run of `qmon_tails` holds draws of the ladder step beyond two standard deviations from nominal (note "qmon: reading scale and clock path mismatch over the mismatch run"). Bench `qmon_buffered` (`benches/qmon_buffered.sp`) reads the skew that the clocks carry from their rising edges at vdd/2 in the track phases of the same run, I against Q and Ib against Qb, and judges the reading against the worse pair. It holds its time step at 5 ps, since the steps of up to 15 ps that the truncation error allowed left the clock skew 0.25 degrees and the held level 0.6 codes off a run at 2 ps, and it solves with KLU. In `signoff sim` runs of 2026-12-25 a run of its two skews took 416 s of CPU without mismatch and 412 to 523 s a mismatch sample, 75 CPU minutes for the ten, with three runs going.
 
 ### Sign-off run time
 
