@@ -55,7 +55,7 @@ The register bit manual holds the loop closed on the band register's code, with 
 
 ### Monitors
 
-Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. One code step is 1 degree, and code 16 is 90 degrees. A conversion sequence takes 477 clk_logic cycles (7.6 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
+Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. Code 16 is 90 degrees. One code step is about 1 degree (0.94 to 1.06 at tt, ss and ff) for the clocks of bench `qmon`, which are ideal sources through inverters; from the four clock buffers it is 0.87 degree of rising-edge skew at tt, the ladder step of 3.28 mV over a detector slope of 3.79 mV per degree ("Quadrature monitor"). A conversion sequence takes 477 clk_logic cycles (7.6 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
 
 The frequency monitor keeps the feedback count of the last window (256 at 4.000 GHz, one count 15.6 MHz).
 
@@ -99,9 +99,10 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 1.95 | 2.43 | 1.53 | model | `model`, CI |
 | closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.92 | 3.92 | 2.17 | model | `model`, CI |
 | supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 30.0 | 26.4 | 33.2 | transistors | `loop10`, `.ci/run` of fd4f4bd |
-| monitor reading error over injected skews of -10 to 10 degrees (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| monitor reading error, worst of 10 mismatch samples (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor reading error over injected skews of -10 to 10 degrees, clocks from ideal sources through inverters (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor reading error, worst of 10 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor reading error at -10 and 10 degrees from the four clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples (deg) | at most 2.5 | 3.43, missed | | | transistors | `qmon_buffered`, `signoff sim` 2026-12-25 and `.ci/run` of cce7630 |
 | monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.1 | 1.0 | 1.1 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.1 | model | `model`, CI |
