@@ -215,6 +215,8 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
+The `.ci/run` of commit 301e36f, which changed only the datasheet, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 6,695 s (111.6 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 6,040 s and the planted faults 3 of 3 in 565 s; the open row is again `qmon_read_buffered` (3.431 degrees at tt sample 5), and every figure in "Results" is the same as in the run of cce7630. Bench `loop` took 67.2 to 75.1 wall minutes a run, and a sample of `qmon_buffered` 7.5 to 8.4 wall minutes and 445 to 503 s of CPU. The run is 21.6 minutes past the project's 90 and 505 s inside CI's hard limit of 7,200 s; bringing it back inside the budget is open.
+
 The `.ci/run` of commit cce7630, with bench `qmon_buffered` and its row, ran on 2026-12-25 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 6,266 s (104.4 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`. The main configuration ended `SIGNOFF OPEN`: 34 of 35 rows met in 5,674 s and the planted faults 3 of 3 in 502 s, and the open row is `qmon_read_buffered` (3.431 degrees at tt sample 5, as in the `signoff sim` run), which `signoff/pending` lists with the missed stretch row. Every other figure in "Results" is the same as in the run of fd4f4bd. A sample of `qmon_buffered` took 419 to 460 s of CPU. The run is 14 minutes past the project's 90, of which the ten samples of `qmon_buffered` (about 72 CPU minutes) are a part, and the run of 2026-12-25 afternoon (5,431 s) was already at the limit on this machine.
 
 The `.ci/run` of commit fd4f4bd, with the time-outs of benches `loop10`, `noise` and `core` at 60, 60 and 10 minutes, ran on 2026-12-25 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 5,431 s (90.5 minutes) and 669 minutes of CPU, with 621 tests passed and `SIGNOFF PASS` on all three configurations (main: spec 34 of 34 in 4,842 s, planted faults 3 of 3 in 503 s). Bench `loop` took 61.1 to 68.3 wall minutes a run, `loop10` 32.0 to 34.3, `noise` 27.9, `qmon` 5.9 to 7.5 and `qmon_tails` 2.3 to 2.7 a sample. The only open item is the missed stretch row `jitter_stretch` (1.258 ps at ss against 1.2). The figures of the monitor and the clock outputs in "Results" are the same in this run as in the `signoff sim` runs, and bench `loop10` read 30.0, 26.4 and 33.2 mW at tt, ss and ff with the wider swap gates of the monitor on the clocks.
