@@ -55,7 +55,7 @@ The register bit manual holds the loop closed on the band register's code, with 
 
 ### Monitors
 
-Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. Code 16 is 90 degrees. One code step is about 1 degree (0.94 to 1.06 at tt, ss and ff) for the clocks of bench `qmon`, which are ideal sources through inverters; from the four clock buffers it is 0.87 degree of rising-edge skew at tt, the ladder step of 3.28 mV over a detector slope of 3.79 mV per degree ("Quadrature monitor"). A conversion sequence takes 477 clk_logic cycles (7.6 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
+Writing 1 to control bit 2 starts the quadrature monitor. The logic raises qmon_en and makes four successive-approximation conversions of 5 bits each, with qmon_chop low and high, each with qmon_exchange low and high. The chop swaps I and Ī in a swap cell while Q passes an identical cell held straight, and the exchange swaps I and Q between the Gilbert cell's two ports. The readings with chop high count negative, so the detector's and comparator's offsets and the difference between the ports cancel, and the skew register holds the sum of the four signed readings. Code 16 is 90 degrees. One code step, the ladder step over the detector slope of "Quadrature monitor", is about 1 degree (0.94 to 1.06 at tt, ss and ff, bench `qmon`, `signoff sim` 2026-12-25, schematics) for the clocks of bench `qmon`, which are ideal sources through inverters, and 0.87 degree of rising-edge skew at tt from the four clock buffers (bench `qmon_buffered`, `signoff sim` 2026-12-25, schematics). A conversion sequence takes 477 clk_logic cycles (7.6 us), and qmon_en falls at its end, so the monitor draws no current in normal operation.
 
 The frequency monitor keeps the feedback count of the last window (256 at 4.000 GHz, one count 15.6 MHz).
 
