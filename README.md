@@ -215,6 +215,8 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
+The `.ci/run` of commit 5722db2, which changed only the datasheet and README after that of 301e36f, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 6,044 s (100.7 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 5,408 s and the planted faults 3 of 3 in 558 s; the open row is `qmon_read_buffered` (3.431 degrees at tt sample 5), and the row figures in the values files of the three configurations are those in "Results". Bench `loop` took 55.4 to 61.6 wall minutes a run, and a sample of `qmon_buffered` 8.0 to 8.9 wall minutes and 479 to 532 s of CPU. The run is 10.7 minutes past the project's 90; bringing it back inside the budget is open.
+
 The `.ci/run` of commit 301e36f, which changed only the datasheet, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 6,695 s (111.6 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 6,040 s and the planted faults 3 of 3 in 565 s; the open row is again `qmon_read_buffered` (3.431 degrees at tt sample 5), and every row figure in "Results" is the same as in the values files of this run's three configurations, read after the run; the figures without a row, such as the closed-loop bandwidth, the supply pushing and the duty cycle, were not compared. Bench `loop` took 67.2 to 75.1 wall minutes a run, and a sample of `qmon_buffered` 7.5 to 8.4 wall minutes and 445 to 503 s of CPU. The run is 21.6 minutes past the project's 90 and 505 s inside CI's hard limit of 7,200 s; bringing it back inside the budget is open.
 
 The `.ci/run` of commit cce7630, with bench `qmon_buffered` and its row, ran on 2026-12-25 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 6,266 s (104.4 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`. The main configuration ended `SIGNOFF OPEN`: 34 of 35 rows met in 5,674 s and the planted faults 3 of 3 in 502 s, and the open row is `qmon_read_buffered` (3.431 degrees at tt sample 5, as in the `signoff sim` run), which `signoff/pending` lists with the missed stretch row. Every other figure in "Results" is the same as in the run of fd4f4bd. A sample of `qmon_buffered` took 419 to 460 s of CPU. The run is 14 minutes past the project's 90, of which the ten samples of `qmon_buffered` (about 72 CPU minutes) are a part, and the run of 2026-12-25 afternoon (5,431 s) was already at the limit on this machine.
