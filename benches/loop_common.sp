@@ -64,7 +64,9 @@ xip vdd 0 refpad ck_i ck_ib ck_q ck_qb li_p li_n lq_p lq_n band0 band1 band2 par
 * ngspice drops an .ic that holds an expression, so a bench source sets the filter
 * and pump dump nodes through switches that open trelease after the operating point.
 * Open, each switch is 1 Tohm, which leaks 1 pA into nodes that the 400 uA pump drives.
-vpreset preset 0 {vpreset}
+* vpreset until tpreset_step, then vpreset_after; the band search steps it once
+.param tpreset_step=1 vpreset_after={vdd/2}
+vpreset preset 0 pwl(0 {vpreset} {tpreset_step} {vpreset} {tpreset_step+100p} {vpreset_after})
 vrelease release 0 pwl(0 1 {trelease} 1 {trelease+1p} 0)
 spreset_vcp xip.vcp preset release 0 preset_switch
 spreset_vc1 xip.vc1 preset release 0 preset_switch

@@ -69,9 +69,12 @@ end
 set band_code = "$&chosen"
 echo "band_code = $band_code"
 
-* lock preset from two runs with vctrl held by the bench source
-* the varactor gates drift through their bias resistors for tens of ns after the start,
-* which left the preset up to 0.11 V off at ff, so the frequency is read after 96 ns
+* lock preset from one run with vctrl held by the bench source, at vpark and then, from 106 ns,
+* at a second level. The varactor gates drift through their bias resistors for tens of ns after
+* the start, which left the preset up to 0.11 V off at ff, so the first frequency is read after
+* 96 ns. At the step the tank already swings, and the second is read 30 ns after it: at tt, ss and
+* ff this gave the tuning slope within 8 % and the preset within 2 mV of those from two separate
+* runs of 106 ns (note "loop: preset in one run").
 alterparam band = $band_code
 alterparam park_on = 0
 alterparam pump_on = 0
@@ -87,30 +90,40 @@ set vlow = "$&vlow"
 set vhigh = "$&vhigh"
 set vfirst = "$&vpark"
 set vsecond = "$&vsecond"
+alterparam vpreset = $vfirst
+alterparam vpreset_after = $vsecond
+alterparam tpreset_step = 106n
+reset
+save v(li_p) v(li_n) v(xip.vctrl)
+tran 5p 146n 0 5p
+if abs(v(xip.vctrl)[0] - $vfirst) gt 1m
+  echo "error: the operating point dropped the preset"
+  quit 1
+end
+let vco = v(li_p) - v(li_n)
+let vheld = v(xip.vctrl)
+let vafter = -1
+meas tran vafter find vheld at=140n
+if abs(vafter - $vsecond) gt 1m
+  echo "error: the preset source did not step to $vsecond V"
+  quit 1
+end
 set pass = 1
-foreach vheld $vfirst $vsecond
-  alterparam vpreset = $vheld
-  reset
-  save v(li_p) v(li_n) v(xip.vctrl)
-  tran 5p 106n 0 5p
-  if abs(v(xip.vctrl)[0] - $vheld) gt 1m
-    echo "error: the operating point dropped the preset"
-    quit 1
-  end
-  let vco = v(li_p) - v(li_n)
+foreach td 96n 136n
   let tbegin = -1
   let tend = -1
-  meas tran tbegin when vco=0 rise=1 td=96n
-  meas tran tend when vco=0 rise=33 td=96n
+  meas tran tbegin when vco=0 rise=1 td=$td
+  meas tran tend when vco=0 rise=33 td=$td
   if tbegin lt 0 | tend lt 0
-    echo "error: band $band_code did not oscillate at vctrl $vheld V"
+    echo "error: band $band_code did not oscillate after $td"
     quit 1
   end
   let freq = 32/(tend - tbegin)
-  echo "band $band_code: $&freq Hz at vctrl $vheld V"
   if $pass eq 1
+    echo "band $band_code: $&freq Hz at vctrl $vfirst V"
     set ffirst = "$&freq"
   else
+    echo "band $band_code: $&freq Hz at vctrl $vsecond V"
     set fsecond = "$&freq"
   end
   set pass = 2
@@ -124,8 +137,9 @@ let vstart = vstart lt $vlow ? $vlow : vstart gt $vhigh ? $vhigh : vstart
 set vctrl_preset = "$&vstart"
 echo "vctrl_preset_v = $vctrl_preset"
 
-* lock runs start from the preset with park open and the pump on
+* lock runs start from the preset with park open and the pump on, the source held throughout
 alterparam vpreset = $vctrl_preset
+alterparam tpreset_step = 1
 alterparam pump_on = 1
 alterparam trelease = 1p
 .endc

@@ -84,9 +84,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one step limit for the whole run, 200 points a 250 ps cycle
+* one step limit for the whole run, 100 points a 250 ps cycle; at tt and ss the quadrature error,
+* swing and delay matched those at 200 points within 0.001 deg, 0.03 % and 0.06 ps (note "quad: time step")
 save v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(li_p) v(li_n) v(lq_p) v(lq_n) v(vdd) v(band0) v(band1) v(band2)
-tran 1.25p 16n 1n 1.25p
+tran 2.5p 16n 1n 2.5p
 
 let code = v(band0)[0]/v(vdd)[0] + 2*v(band1)[0]/v(vdd)[0] + 4*v(band2)[0]/v(vdd)[0]
 let band_code = floor(code + 0.5)

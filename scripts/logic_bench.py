@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +20,8 @@ VCO_SOURCE = Path("model/qvco.va")
 COMMON_DECK = Path("benches/logic/logic_common.sp")
 MONITOR_DECK = Path("benches/logic/logic_monitor.sp")
 RESET_TEST = Path("scripts/logic_reset.sh")
+# runs simulated side by side
+RUNS_AT_ONCE = 4
 
 REFERENCE = 125e6
 VCO_NORM = 4e9
@@ -970,9 +973,13 @@ def main(argv=None):
 
     failures = 0
     cases = 0
-    for run in selected:
+    # the runs are independent, so RUNS_AT_ONCE of them simulate side by side, each in its own
+    # folder on one thread; their cases are judged and printed in the order of the runs
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        simulated = [pool.submit(simulate, run, ROOT, folder / run.name, osdi, library) for run in selected]
+    for run, future in zip(selected, simulated):
         try:
-            events, samples = simulate(run, ROOT, folder / run.name, osdi, library)
+            events, samples = future.result()
         except (BenchError, EventError) as error:
             print(f"error: {error}", file=sys.stderr)
             broken = True

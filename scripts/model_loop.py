@@ -110,9 +110,10 @@ cli_n li_n 0 {cload:.6g}
 clq_p lq_p 0 {cload:.6g}
 clq_n lq_n 0 {cload:.6g}
 .ic v(li_p)={corner.vdd / 2 + 0.025:.4f} v(li_n)={corner.vdd / 2 - 0.025:.4f} v(lq_p)={corner.vdd / 2:.4f} v(lq_n)={corner.vdd / 2:.4f}
+* 50 steps a tank cycle, as in the loop decks
 .control
 save v(li_p) v(li_n) v(vctrl) i(vc)
-tran 2p 60n 0 2p
+tran 5p 60n 0 5p
 set wr_singlescale
 set wr_vecnames
 let tank = v(li_p) - v(li_n)
@@ -371,14 +372,17 @@ wrdata park.dat ictrl ic1
 def measure_blocks(corner):
     """Every block that the model takes, measured at the corner.
 
-    The two end bands and the other blocks run side by side in three folders of their
-    own; the band nearest the target, when it is neither end, runs after them.
+    The two end bands, the divider with the filter, and the pump with the detector run
+    side by side in four folders of their own; the band nearest the target, when it is
+    neither end, runs after them.
     """
     cload = measure_tank_load(corner)
     log(f"tank load {cload * 1e15:.1f} fF a node")
     done = side_by_side(corner, {"band0": lambda place: measure_band(place, 0, cload),
                                  "band7": lambda place: measure_band(place, 7, cload),
-                                 "blocks": lambda place: others(place, cload)})
+                                 "divider": lambda place: dict(divider=measure_divider(place, cload),
+                                                               filter=measure_filter_park(place)),
+                                 "pump": lambda place: dict(pump=measure_pump(place), pfd=measure_pfd(place))})
     bands = {0: done["band0"], 7: done["band7"]}
     vmid = corner.vdd / 2
     y0, yband, yv, _ = fit_tuning({code: (b["vctrl"], b["frequency"]) for code, b in bands.items()},
@@ -387,13 +391,7 @@ def measure_blocks(corner):
                             for code in range(8)]))
     if centre not in bands:
         bands[centre] = measure_band(corner, centre, cload)
-    return dict(cload=cload, bands=bands, centre=centre, **done["blocks"])
-
-
-def others(corner, cload):
-    """The pump, the detector, the divider and the filter with its park network."""
-    return dict(pump=measure_pump(corner), pfd=measure_pfd(corner), divider=measure_divider(corner, cload),
-                filter=measure_filter_park(corner))
+    return dict(cload=cload, bands=bands, centre=centre, **done["pump"], **done["divider"])
 
 
 def fit_model(corner, blocks):
@@ -723,8 +721,11 @@ def model_bench(corner):
     print(f"bandwidth_3db_mhz = {bandwidth / 1e6:.4f}", flush=True)
 
     osdi = osdi_library(corner)
-    lock_step, lost_step = lock_run(corner, fitted, osdi, "lock_step", "step")
-    lock_stop, lost_stop = lock_run(corner, fitted, osdi, "lock_stop", "stop")
+    # the two lock runs are independent and run side by side
+    done = side_by_side(corner, {"lock_step": lambda place: lock_run(place, fitted, osdi, "lock_step", "step"),
+                                 "lock_stop": lambda place: lock_run(place, fitted, osdi, "lock_stop", "stop")})
+    lock_step, lost_step = done["lock_step"]
+    lock_stop, lost_stop = done["lock_stop"]
     log(f"lock from reset {lock_step * 1e6:.2f} us and {lock_stop * 1e6:.2f} us in the two runs")
     print(f"lol_step_us = {lost_step * 1e6:.3f}", flush=True)
     print(f"lol_stop_us = {lost_stop * 1e6:.3f}", flush=True)

@@ -145,7 +145,8 @@ def band_trial(corner, code, cload):
     deck = qvco_deck(corner, "frequency at vdd/2", code, cload, "{vdd/2}") + f"""
 .control
 save v(li_p) v(li_n)
-tran 2p 10n 0 2p
+* 50 steps a tank cycle, as in the loop decks
+tran 5p 10n 0 5p
 set wr_singlescale
 set wr_vecnames
 let tank = v(li_p) - v(li_n)
@@ -196,7 +197,8 @@ def tuning(corner, code, cload):
     deck = qvco_deck(corner, "tuning ramp", code, cload, control) + f"""
 .control
 save v(li_p) v(li_n) v(vctrl) i(vc)
-tran 2p {stop:.4g} 0 2p
+* 50 steps a tank cycle, as in the loop decks
+tran 5p {stop:.4g} 0 5p
 set wr_singlescale
 set wr_vecnames
 let tank = v(li_p) - v(li_n)
