@@ -16,14 +16,14 @@ The analog blocks are transistor-level xschem schematics on the SKY130 PDK, draw
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-23 ("Sign-off run time"), with the QVCO core drawn and extracted in every bench, the clock buffers on the shared bias and the pump's start-up row. That run ended SIGNOFF PASS on all three configurations (main: spec 33 of 33, faults 3 of 3), with 607 tests passed. The `.ci/run` of commit 4c6fb5a, whose benches noise, model and settle run their independent simulations side by side (note "noise: the bench ran past its time-out"), gave the same figure in every row of all three configurations, SIGNOFF PASS on each, with 615 tests passed. "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are Magic's capacitance-only extraction of their layout in every bench that holds them (the run's decks hold the extracted netlists, for example qvco_core with 214 devices where its schematic has 70). "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from the `.ci/run` of commit fc71f64 on a clean clone beside the shared folder, with an empty HOME, on 2026-12-26 ("Sign-off run time"). That run ended SIGNOFF PASS on the divider and QVCO configurations and SIGNOFF OPEN on the main one (spec 34 of 35, open row `qmon_read_buffered`; faults 3 of 3), with 642 tests passed. Its benches `quad`, `model`, `settle`, `noise` and `pump` run the QVCO at coarser steps than before and the loop decks take their lock preset from one run (note "CI: past the hard limit"); the figures that this moved are those of rows `lock`, `phase_margin`, `loop_bandwidth`, `jitter`, `lol_step`, `lol_stop`, `lock_time`, `model_agreement`, `ref_spur` and `clock_swing`, by the amounts between this table and the `.ci/run` of 5722db2 in "Sign-off run time". "Transistors" means the schematic netlists of every cell with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are Magic's capacitance-only extraction of their layout in every bench that holds them (the run's decks hold the extracted netlists, for example qvco_core with 214 devices where its schematic has 70). "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop of `model/`, fitted at that corner to the transistors by the same run. Jitter is an estimate from simulated sensitivities and device noise. The monitor rows of benches `qmon` and `qmon_tails` are judged at a time step that leaves their held level about 0.4 codes off a converged run at tt (`signoff/pending`, note "qmon bench: held level against the time step").
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 14.0 | 5.7 | 17.3 | at most 40 | `loop` | transistors |
+| lock error, last ten cycles of 1.3 us (ps), rows `lock_tt` and `lock` | 13.9 | 5.3 | 17.9 | at most 40 | `loop` | transistors |
 | phase error at the first comparison (ps), row `lock_start` | 696 | 669 | 718 | at least 500 | `loop` | transistors |
 | band code that the search in the run picks | 3 | 1 | 5 | | `loop` | transistors |
-| supply power, buffers loaded, monitor off (mW), row `power` | 30.0 | 26.4 | 33.2 | at most 36 at tt | `loop10`, `.ci/run` of fd4f4bd | transistors |
+| supply power, buffers loaded, monitor off (mW), row `power` | 30.0 | 26.4 | 33.2 | at most 36 at tt | `loop10` | transistors |
 | VCO cycles between feedback edges, row `loop10_count` | 32 | 32 | 32 | 32 | `loop10` | transistors |
 | correction sign for a 50 ps offset of each sign, row `loop10_correction` | 1 | 1 | 1 | 1 | `loop10` | transistors |
 | lowest frequency of continuous coverage up to 4 GHz (GHz), row `tuning_low` | 3.627 | 3.503 | 3.781 | at most 3.90 | `qvco` | transistors |
@@ -31,30 +31,30 @@ The figures below come from the `.ci/run` of commit 8ae4953 on a clean clone bes
 | smallest overlap of adjacent bands (MHz), row `band_overlap` | 145 | 108 | 159 | at least 0 | `qvco` | transistors |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz), row `band_reach` | 97.3 | 79.0 | 94.1 | at least 70 | `qvco` | transistors |
 | start-up runs with Q not lagging I, of seven, row `quadrature_sense` | 0 | 0 | 0 | 0 | `qvco` | transistors |
-| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 68.0 | 65.2 | 57.7 | at least 50 | `model` | model fitted to the transistors |
-| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 1.95 | 2.43 | 1.53 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | 2.92 | 3.92 | 2.17 | | `model` | model fitted to the transistors |
-| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps), rows `jitter` and stretch `jitter_stretch` | | 1.258 | | at most 1.5 at ss (stretch 1.2, missed) | `noise` (run at ss alone) | model estimate |
-| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.1 | 1.0 | 1.1 | at most 10 | `model` | model |
-| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.1 | 1.1 | 1.1 | at most 10 | `model` | model |
-| lock from reset, band search included (us), stretch row `lock_time` | 13.4 | 15.9 | 13.3 | at most 20 | `model` | model |
-| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 7.4 | 6.3 | 7.7 | at most 20 | `settle` | transistors and model |
-| reference spur at 125 MHz (dBc), row `ref_spur` | -79.6 | -78.2 | -80.6 | at most -42 | `pump` | transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -78.7 | | | at most -42 | `pump` | transistors |
+| phase margin, worst of bands 0 and 7 over the window (deg), row `phase_margin` | 68.0 | 65.2 | 57.6 | at least 50 | `model` | model fitted to the transistors |
+| unity-gain frequency of the loop gain at the lock point (MHz), row `loop_bandwidth` | 1.96 | 2.43 | 1.55 | 1.5 to 2.5 at tt | `model` | model fitted to the transistors |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | 2.93 | 3.91 | 2.20 | | `model` | model fitted to the transistors |
+| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps), rows `jitter` and stretch `jitter_stretch` | | 1.238 | | at most 1.5 at ss (stretch 1.2, missed) | `noise` (run at ss alone) | model estimate |
+| loss of lock flagged after a 10 % reference step (us), row `lol_step` | 1.0 | 1.0 | 1.0 | at most 10 | `model` | model |
+| loss of lock flagged after the reference stops (us), row `lol_stop` | 1.0 | 1.1 | 1.0 | at most 10 | `model` | model |
+| lock from reset, band search included (us), stretch row `lock_time` | 13.5 | 15.9 | 13.4 | at most 20 | `model` | model |
+| model against the settling run on a 400 ps reference step (%), row `model_agreement` | 7.3 | 6.9 | 6.8 | at most 20 | `settle` | transistors and model |
+| reference spur at 125 MHz (dBc), row `ref_spur` | -79.8 | -78.5 | -80.8 | at most -42 | `pump` | transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc), row `ref_spur_mismatch` | -78.9 | | | at most -42 | `pump` | transistors |
 | highest tank frequency divided by exactly two (GHz), row `divider_range` | 6.0 (top of the sweep) | 5.7 | 6.0 (top of the sweep) | at least 4.4 | `frontend` | extracted |
 | area of div_inbuf and div2_cml (um2) | 614 and 595 | | | | divider configuration | layout |
-| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad`, also `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd with the wider swap gates | transistors |
-| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad`, also `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd with the wider swap gates | transistors |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.8 | 96.9 | 103.7 | at least 90 | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
-| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
-| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 1.25 | | | at most 2.5 | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
-| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples at tt (deg), row `qmon_read_tails` | 2.25 | | | at most 2.5 | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
-| monitor reading error at -10 and 10 degrees from the clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples at tt (deg), row `qmon_read_buffered` | 3.43 (missed, open) | | | at most 2.5 | `qmon_buffered`, `signoff sim` 2026-12-25 | transistors |
+| quadrature error at the buffer outputs, no trim (deg), row `quad_error_corners` | 1.57 | 1.92 | 1.44 | at most 6 | `quad` | transistors |
+| quadrature error, worst of 20 mismatch samples at tt (deg), row `quad_error` | 4.43 | | | at most 6 | `quad` | transistors |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%), row `clock_swing` | 102.7 | 96.8 | 103.6 | at least 90 | `quad` | transistors |
+| monitor reading error over skews of -10 to 10 degrees (deg), row `qmon_read` | 0.5 | 0.5 | 0.5 | at most 2.5 | `qmon` | transistors |
+| monitor reading error, worst of 10 mismatch samples at tt (deg), row `qmon_read_mismatch` | 1.25 | | | at most 2.5 | `qmon` | transistors |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples at tt (deg), row `qmon_read_tails` | 2.25 | | | at most 2.5 | `qmon_tails` | transistors |
+| monitor reading error at -10 and 10 degrees from the clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples at tt (deg), row `qmon_read_buffered` | 3.43 (missed, open) | | | at most 2.5 | `qmon_buffered` | transistors |
 | bias_cgm current after a 1 us supply ramp, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `bias_start` | 123.3 | 106.1 | 150.3 | at least 60 | `bias` | transistors |
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, lowest of -40 and 125 C at 1.71 and 1.89 V (uA), row `pump_start` | 289.6 | 252.0 | 349.4 | at least 220 | `pump_start` | transistors |
 | core coverage margin beyond 3.90 and 4.10 GHz, two extracted cores with the coils (MHz), row `core_coverage` | 233.3 | 112.6 | 118.9 | at least 100 | `core` (QVCO configuration) | extracted |
 | supply pushing on the start-up band at vdd/2 (MHz/V) | -149 | -173 | -141 | | `qvco` | transistors |
-| duty cycle of the four outputs at mid-supply (%) | 47.7 | 49.0 | 46.3 | | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd | transistors |
+| duty cycle of the four outputs at mid-supply (%) | 47.7 | 49.0 | 46.3 | | `quad` | transistors |
 | area of qvco_core (um2) | 12,838 | | | | QVCO configuration | layout |
 | routing violations, row `flow_routing` | 0 | | | 0 | `flow` | OpenROAD flow |
 | worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (ns), rows `flow_setup`, `flow_hold`, `flow_derate` | 1.73 and 0.09 | | | at least 0 | `flow` | OpenROAD flow |
@@ -89,10 +89,10 @@ The last release predates the drawn QVCO core, the clock buffers on the shared b
 
 Each of the four clkbufs is a CML pre-amplifier DC-coupled to its tank, with its tail mirrored from the shared vbn of bias_cgm, an AC-coupled self-biased inverter of an lvt nfet and a pfet_01v8, a second inverter and a 14 / 36 um driver (datasheet, "Clock path"). cml2cmos has a resistively loaded CML stage ahead of its AC-coupled inverters.
 
-| Clock buffers, bench `quad`, `signoff sim` 2026-12-25 | tt | ss | ff |
+| Clock buffers, bench `quad`, `.ci/run` of fc71f64 | tt | ss | ff |
 |---|---|---|---|
-| smallest swing of the four outputs into 120 fF, share of vdd (%) | 102.8 | 96.9 | 103.7 |
-| delay from the tank crossing to 50 % of ck_i (ps) | 149.0 | 177.7 | 124.0 |
+| smallest swing of the four outputs into 120 fF, share of vdd (%) | 102.7 | 96.8 | 103.6 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 149.1 | 177.8 | 124.1 |
 | delay change for a 10 mV supply step, worst output (ps/mV) | -0.082 | -0.166 | -0.068 |
 | duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.7 | 49.0 | 46.3 |
 
@@ -126,34 +126,34 @@ The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-plot`).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise. Bench `noise` measures the blocks and fits the loop as bench `model` does, then runs the noise budget (`scripts/noise_budget.py`) in the band nearest 4.000 GHz at three control voltages: the lock point and both ends of the control window, 0.4 V from each rail. The worst of the three is `jitter_ps`. The pump and filter come from .noise at the bias points of the reference cycle, the pump weighted by the sum over its harmonics of the reset pulse's duty squared times sinc squared. The QVCO's phase noise comes from its impulse sensitivity function, measured with charge kicks across one transient, and from .noise of every generator, white and flicker, at 12 bias points along the cycle (`scripts/noise_qvco.py`). The divider, extracted, the reference buffer and the detector come from the same method applied to their edges (`scripts/noise_edges.py`). One bias_cgm feeds the QVCO tails, the pump, the divider and the buffers, so its parts in each block are added in amplitude as one source, and the other sources add in power. Each source passes through the fitted loop's transfer function, and the sum is integrated from 10 kHz to 62.5 MHz.
 
-| Source, rms jitter at ss (fs) | vctrl 0.400 V | lock point, 0.838 V | 1.310 V |
+| Source, rms jitter at ss (fs) | vctrl 0.400 V | lock point, 0.854 V | 1.310 V |
 |---|---|---|---|
 | pump | 117 | 123 | 112 |
 | filter resistors | 102 | 108 | 95 |
-| QVCO, extracted | 109 | 96 | 102 |
+| QVCO, extracted | 109 | 97 | 101 |
 | divider, front end extracted | 218 | 233 | 212 |
 | reference buffer | 17 | 19 | 17 |
 | detector (pfd_tspc) | 134 | 143 | 131 |
-| bias_cgm, shared | 609 | 550 | 1220 |
-| total | 688 | 643 | 1258 (`jitter_ps`) |
+| bias_cgm, shared | 594 | 532 | 1200 |
+| total | 674 | 627 | 1238 (`jitter_ps`) |
 
-The table is bench `noise` at ss of the `.ci/run` of commit 8ae4953, band 1, Icp 376 uA and Kvco 275 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter, most of all at the top of the window, where the QVCO's sensitivity to injected charge nearly vanishes and its slow response to a step of the bias current dominates. The total meets row `jitter` (at most 1.5 ps) and misses the stretch row `jitter_stretch` (1.2 ps), which gates nothing. It rose from 0.876 ps with the schematic core (release run of 2b9f226), because the bias part at the top of the window grew from 821 to 1220 fs. The cause of that growth was not looked into in this run. The clock buffers' own edges are not in the budget (datasheet, "Clock path").
+The table is bench `noise` at ss of the `.ci/run` of commit fc71f64, band 1, Icp 377 uA and Kvco 274 MHz/V at the lock point. All of it is an estimate from simulated sensitivities and device noise. The shared bias sets the jitter, most of all at the top of the window, where the QVCO's sensitivity to injected charge nearly vanishes and its slow response to a step of the bias current dominates. The total meets row `jitter` (at most 1.5 ps) and misses the stretch row `jitter_stretch` (1.2 ps), which gates nothing. It rose from 0.876 ps with the schematic core (release run of 2b9f226), because the bias part at the top of the window grew from 821 to 1220 fs (`.ci/run` of 8ae4953; 1200 fs in this run). The cause of that growth was not looked into. The clock buffers' own edges are not in the budget (datasheet, "Clock path").
 
-The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -223.8 dB at ss (1.258 ps, 26.1 mW), both from the `.ci/run` of commit 8ae4953. Bench `noise` runs at ss alone in sign-off, so there is no figure at tt and ff.
+The figure of merit is 10 log10((jitter / 1 s)^2 (power / 1 mW)), with the jitter of bench `noise` and the power of bench `loop10` at the same corner: -223.9 dB at ss (1.238 ps, 26.4 mW), both from the `.ci/run` of commit fc71f64. Bench `noise` runs at ss alone in sign-off, so there is no figure at tt and ff.
 
 ![phase noise by source at ss](doc/phase_noise.png)
 
-The plot is the worst of the three control voltages of the same run (commit 8ae4953), drawn by `scripts/plot_noise.py`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
+The plot is the worst of the three control voltages of the same run (commit fc71f64), drawn by `scripts/plot_noise.py` from that run's `noise.csv`. `make noise-plot` remakes it from bench `noise` at ss, and `make noise-corners` runs bench `noise` at tt, ss and ff outside sign-off, since the jitter rows run at ss alone.
 
 Bench `pump` measures the reference spur. It runs the QVCO at the corner to find the band nearest 4.000 GHz, the vctrl of 4.000 GHz, Kvco and the control port's capacitance there, then bias, refbuf, pfd_tspc, pump and filter on transistors with that capacitance on vctrl. The feedback edge comes from a source through 1 kohm and is moved until the pump's net charge a cycle is zero, which is where the locked loop sits. The spur is 20 log10(Kvco A / (2 f_ref)) for the 125 MHz component A of vctrl.
 
 | Corner | Band | vctrl at 4.000 GHz | Kvco (MHz/V) | Control port (pF) | fb after ref_buf at lock (ps) | 125 MHz ripple (uV) | Spur at 125, 250, 375 MHz (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 0.975 V | 248 | 1.95 | 1.06 | 105 | -79.6, -88.0, -93.8 |
-| ss | 1 | 0.786 V | 261 | 1.96 | 3.09 | 118 | -78.2, -87.2, -93.5 |
-| ff | 5 | 0.998 V | 239 | 2.03 | 0.09 | 98 | -80.6, -88.3, -93.7 |
+| tt | 3 | 0.993 V | 248 | 1.94 | 0.99 | 103 | -79.8, -88.2, -94.0 |
+| ss | 1 | 0.803 V | 260 | 1.94 | 2.90 | 115 | -78.5, -87.5, -93.7 |
+| ff | 5 | 1.017 V | 238 | 2.02 | -0.04 | 96 | -80.8, -88.4, -93.8 |
 
-Bench `pump` of the `.ci/run` of commit 8ae4953. The ten mismatch samples at tt give -81.1 to -78.7 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
+Bench `pump` of the `.ci/run` of commit fc71f64, whose tuning ramp runs at 5 ps and so puts the vctrl of 4.000 GHz 17 to 19 mV above the ramp at 2 ps of the `.ci/run` of 8ae4953. The ten mismatch samples at tt give -81.3 to -78.9 dBc. The locked loop cancels the pump's up and down mismatch with a few picoseconds of feedback phase, so the mismatch barely moves the spur, and the plan's estimate of -64 dBc was pessimistic.
 
 ## Block figures
 
@@ -214,6 +214,8 @@ Block benches used while designing are in `benches/dev/`. They run outside sign-
 Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim`) runs the whole monitor on transistors with the logic's monitor sequencer in d_cosim, at shortened waits, for injected skews of -10, -5, 0, 5 and 10 degrees on Q. Its clocks come through inverters sized like the clkbuf output stage into 120 fF. The monitor holds the second section of its filter while any code bit is high, so the bench stops its 4 GHz clock sources, resting high, from 1 ns after each hold closes until 1 ns before the next track phase. The coupling of running clocks into the held level is therefore not simulated. The clock sources are smooth waves without breakpoints (note "qmon bench: smooth clock sources"). The bench prints `read_error_deg`, the worst distance of a reading from its skew, `off_current_ua`, the current of the monitor with qmon_en low, which the loop decks and bench `quad` leave out, and `ladder_step_mv`, the ladder step fitted from the strobes. In `signoff sim` runs of 2026-12-25 with up to eight runs going, the five skews of a run took 265 to 375 s of CPU together at tt, ss, ff and the crossings, and the two skews of a `qmon_tails` sample 112 to 176 s (64 CPU minutes for the 30 samples). The mismatch run of `qmon_tails` holds draws of the ladder step beyond two standard deviations from nominal (note "qmon: reading scale and clock path mismatch over the mismatch run"). Bench `qmon_buffered` (`benches/qmon_buffered.sp`) reads the skew that the clocks carry from their rising edges at vdd/2 in the track phases of the same run, I against Q and Ib against Qb, and judges the reading against the worse pair. It holds its time step at 5 ps, since the steps of up to 15 ps that the truncation error allowed left the clock skew 0.25 degrees and the held level 0.6 codes off a run at 2 ps, and it solves with KLU. In `signoff sim` runs of 2026-12-25 a run of its two skews took 416 s of CPU without mismatch and 412 to 523 s a mismatch sample, 75 CPU minutes for the ten, with three runs going.
 
 ### Sign-off run time
+
+The `.ci/run` of commit fc71f64, whose benches do less work (note "CI: past the hard limit"), ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 5,449 s (90.8 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 5,108 s and the planted faults 3 of 3 in 260 s (558 s in the run of 5722db2); the open row is `qmon_read_buffered` (3.431 degrees at tt sample 5). Wall minutes a run, with every core busy: `loop` 60.6 to 69.9, `loop10` 30.5 to 33.3, `noise` 28.6, `flow` 10.4, `qmon_buffered` 8.0 to 8.9 a sample, `settle` 5.7 to 6.7, `qvco` 5.0 to 5.7, `model` 4.8 to 5.7, `qmon` 4.5 to 6.5, `qmon_tails` 2.3 to 2.7 a sample, `pump` 1.3 to 2.3, `logic` 1.6, `quad` 1.0 to 1.5. The spec check took 674 run-minutes against 685 in the run of 5722db2: `quad`, `model`, `settle`, `pump` and `logic` took 43 fewer, and `loop` and `loop10` 32 more although their search is 66 ns shorter, so the machine ran the loop decks slower this time; its speed was not measured apart. The run is 0.8 minutes past the project's 90. Against the `.ci/run` of 5722db2 the row figures moved as follows, and every other row figure is the same to the precision of "Results": lock error 14.02, 5.68 and 17.25 ps to 13.94, 5.27 and 17.88 (tt, ss, ff); phase margin at ff 57.69 to 57.64 degrees; crossover at tt 1.951 to 1.960 MHz; jitter 1.258 to 1.238 ps; loss of lock after the step 1.1 to 1.0 us at tt and ff, after the stop 1.1 to 1.0 us at tt and ff; lock from reset 13.35 to 13.45 us at tt; model agreement 7.44 to 7.28 % at tt, 6.3 to 6.9 at ss and 7.7 to 6.8 at ff; reference spur -79.64 to -79.83 dBc at tt, -78.2 to -78.5 at ss and -80.6 to -80.8 at ff, worst mismatch sample -78.7 to -78.9; smallest clock swing 102.76, 96.86 and 103.66 % to 102.75, 96.84 and 103.63.
 
 The `.ci/run` of commit 5722db2, which changed only the datasheet and README after that of 301e36f, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 6,044 s (100.7 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 5,408 s and the planted faults 3 of 3 in 558 s; the open row is `qmon_read_buffered` (3.431 degrees at tt sample 5), and the row figures in the values files of the three configurations are those in "Results". Bench `loop` took 55.4 to 61.6 wall minutes a run, and a sample of `qmon_buffered` 8.0 to 8.9 wall minutes and 479 to 532 s of CPU. The run is 10.7 minutes past the project's 90; bringing it back inside the budget is open.
 

@@ -80,7 +80,7 @@ The read-only registers from 0x2 to 0xD show a copy of the logic's state in the 
 
 "Transistors" means the schematic netlists of every cell, with the coils as pi models outside the IP, except div_inbuf, div2_cml and qvco_core, which are the capacitance-only extraction of their layout in every bench that holds them. "Extracted" means the drawn cells with only their own neighbours, and "model" the behavioural loop, fitted at that corner to the transistors in the same run. Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-23 (README, "Release run"), with the filter resized for the loop bandwidth, the corrected noise budget and the reworked logic; the `.ci/run` of commit 0deb66e, which changed only documents, printed the same figures the same day. Runs named "sim" are `signoff sim` of the same benches on the same day, as the Run column gives.
+Runs named "CI" are the `.ci/run` of commit fc71f64 on a clean clone beside the shared folder with an empty HOME, 2026-12-26 (README, "Sign-off run time"), with the QVCO core drawn and extracted in every bench. The monitor rows of benches `qmon` and `qmon_tails` are judged at a time step that leaves their held level about 0.4 codes off a converged run at tt (note "qmon bench: held level against the time step").
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -89,26 +89,26 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | smallest overlap of adjacent bands (MHz) | at least 0 | 145 | 108 | 159 | transistors | `qvco`, CI |
 | smallest reach of a band either side of its frequency at vdd/2 (MHz) | at least 70 | 97.3 | 79.0 | 94.1 | transistors | `qvco`, CI |
 | start-up runs settling with Q leading I, of seven | 0 | 0 | 0 | 0 | transistors | `qvco`, CI |
-| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps rms) | at most 1.5 at ss (stretch 1.2) | | 1.258 | | model estimate, drawn cells extracted | `noise`, CI, run at ss alone |
-| reference spur at 125 MHz (dBc) | at most -42 | -79.6 | -78.2 | -80.6 | transistors | `pump`, CI |
-| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -78.7 | | | transistors | `pump`, CI |
+| integrated jitter, 10 kHz to 62.5 MHz, worst of three control voltages (ps rms) | at most 1.5 at ss (stretch 1.2) | | 1.238 | | model estimate, drawn cells extracted | `noise`, CI, run at ss alone |
+| reference spur at 125 MHz (dBc) | at most -42 | -79.8 | -78.5 | -80.8 | transistors | `pump`, CI |
+| reference spur, worst of 10 mismatch samples (dBc) | at most -42 | -78.9 | | | transistors | `pump`, CI |
 | quadrature error at the buffer outputs, no trim (deg) | at most 6 | 1.57 | 1.92 | 1.44 | transistors | `quad`, CI |
 | quadrature error, worst of 20 mismatch samples (deg) | at most 6 | 4.43 | | | transistors | `quad`, CI |
-| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.8 | 96.9 | 103.7 | transistors | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 68.0 | 65.2 | 57.7 | model | `model`, CI |
-| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 1.95 | 2.43 | 1.53 | model | `model`, CI |
-| closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.92 | 3.92 | 2.17 | model | `model`, CI |
-| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 30.0 | 26.4 | 33.2 | transistors | `loop10`, `.ci/run` of fd4f4bd |
-| monitor reading error over injected skews of -10 to 10 degrees, clocks from ideal sources through inverters (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| monitor reading error, worst of 10 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| monitor reading error at -10 and 10 degrees from the four clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples (deg) | at most 2.5 | 3.43, missed | | | transistors | `qmon_buffered`, `signoff sim` 2026-12-25 and `.ci/run` of cce7630 |
+| smallest peak-to-peak output swing into 120 fF, share of vdd (%) | at least 90 | 102.7 | 96.8 | 103.6 | transistors | `quad`, CI |
+| phase margin, worst of bands 0 and 7 over the control window (deg) | at least 50 | 68.0 | 65.2 | 57.6 | model | `model`, CI |
+| unity-gain frequency of the loop gain at the lock point (MHz) | 1.5 to 2.5 at tt | 1.96 | 2.43 | 1.55 | model | `model`, CI |
+| closed-loop 3 dB bandwidth at the lock point (MHz) | | 2.93 | 3.91 | 2.20 | model | `model`, CI |
+| supply power, buffers loaded, monitor off (mW) | at most 36 at tt | 30.0 | 26.4 | 33.2 | transistors | `loop10`, CI |
+| monitor reading error over injected skews of -10 to 10 degrees, clocks from ideal sources through inverters (deg) | at most 2.5 | 0.5 | 0.5 | 0.5 | transistors | `qmon`, CI |
+| monitor reading error, worst of 10 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, CI |
+| monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, CI |
+| monitor reading error at -10 and 10 degrees from the four clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples (deg) | at most 2.5 | 3.43, missed | | | transistors | `qmon_buffered`, CI |
 | monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
-| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.1 | 1.0 | 1.1 | model | `model`, CI |
-| loss of lock flagged after the reference stops (us) | at most 10 | 1.1 | 1.1 | 1.1 | model | `model`, CI |
-| lock from reset, band search included (us) | stretch, at most 20 | 13.4 | 15.9 | 13.3 | model | `model`, CI |
-| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 7.4 | 6.3 | 7.7 | model and transistors | `settle`, CI |
-| lock error over the last ten reference cycles of 1.3 us (ps) | at most 40 | 21.3 | 28.8 | 13.0 | transistors | `loop`, CI |
+| loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
+| loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.0 | model | `model`, CI |
+| lock from reset, band search included (us) | stretch, at most 20 | 13.5 | 15.9 | 13.4 | model | `model`, CI |
+| model against the transistor settling run on a 400 ps phase step (%) | at most 20 | 7.3 | 6.9 | 6.8 | model and transistors | `settle`, CI |
+| lock error over the last ten reference cycles of 1.3 us (ps) | at most 40 | 13.9 | 5.3 | 17.9 | transistors | `loop`, CI |
 | phase error at the first comparison (ps) | at least 500 | 696 | 669 | 718 | transistors | `loop`, CI |
 | VCO cycles between feedback edges | 32 | 32 | 32 | 32 | transistors | `loop10`, CI |
 | correction sign for a 50 ps reference offset of each sign | 1 | 1 | 1 | 1 | transistors | `loop10`, CI |
@@ -117,13 +117,13 @@ Runs named "CI" are the release run of commit 2b9f226 on a clean clone, 2026-12-
 | pump current after a 1 us supply ramp, smaller of up and down at mid-rail, -40 and 125 C, 1.71 and 1.89 V (uA) | at least 220 | 289.6 | 252.0 | 349.4 | transistors | `pump_start`, CI |
 | core coverage margin beyond 3.90 and 4.10 GHz (MHz) | at least 100 | 233.3 | 112.6 | 118.9 | extracted | `core`, CI |
 | supply pushing on the start-up band at vdd/2 (MHz/V) | | -149 | -173 | -141 | transistors | `qvco`, CI |
-| duty cycle of the four outputs at mid-supply (%) | | 47.7 | 49.0 | 46.3 | transistors | `quad`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| duty cycle of the four outputs at mid-supply (%) | | 47.7 | 49.0 | 46.3 | transistors | `quad`, CI |
 | logic bench cases failed, of 28 | 0 | 0 | | | logic in the model | `logic`, CI |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus | `logic`, CI |
 | routing violations after the OpenROAD flow | 0 | 0 | | | flow | `flow`, CI |
 | worst setup and hold slack, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 1.73 and 0.09 | | | flow | `flow`, CI |
 
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -223.8 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). A divider range of 6.0 GHz is the top of its sweep. The bias row is the lowest of its four temperature and supply points at each corner. The figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -223.9 dB at ss, with the jitter of `noise` and the power of `loop10` at ss in the same CI run. Bench `noise` runs at ss alone in sign-off, so no figure is given at tt and ff.
 
 Bench `quad` holds the QVCO with its coils, bias_cgm, the divider with its extracted front end, the four clkbufs into 120 fF and the monitor's four swap cells, off, without the powered-down core behind them. Both tanks start near full swing with Q a quarter period behind I, and the phase of each output pair is averaged over 12 cycles before the supply step at 14 ns. Over the 20 mismatch samples the core devices move the tank phase by up to 3.20 degrees (0.5 in the plan's budget) and the buffers add up to 2.27 degrees (2.6 in the budget), a standard deviation of 0.49 ps for one buffer against 0.4 ps in the plan (note "quad: core and buffer mismatch above their budget lines").
 
@@ -139,26 +139,26 @@ The filter is third order, of res_high_po and cap_mim_m3_1. R1 and C1 set the st
 | R3 | 1.22 kohm | res_high_po, 1.41 by 4.1 um |
 | C3 | 1.0 to 1.9 pF | the varactors' control port over the window |
 
-With Icp of about 370 uA and Kvco of 275 to 286 MHz/V at the lock point, the loop gain crosses unity at 2.00 MHz at tt, 2.47 at ss and 1.67 at ff, and the closed loop falls 3 dB at 2.85, 3.66 and 2.29 MHz (bench `model`, CI). Kvco falls to 81 MHz/V at the bottom of the window in band 7 at ff, where the crossover comes closest to the zero, and that point sets the worst phase margin, 55.8 degrees. At the four corner crossings the worst margin is 51.4 degrees at ff_rc_high and 66.7 to 68.3 at the others (note "Filter: loop bandwidth").
+With Icp of 367 to 377 uA and Kvco of 246 to 274 MHz/V at the lock point, the loop gain crosses unity at 1.96 MHz at tt, 2.43 at ss and 1.55 at ff, and the closed loop falls 3 dB at 2.93, 3.91 and 2.20 MHz (bench `model`, CI). Kvco falls to 84 MHz/V at the bottom of the window in band 7 at ff, where the crossover comes closest to the zero, and that point sets the worst phase margin, 57.6 degrees. At the four corner crossings the worst margin is 51.4 degrees at ff_rc_high and 66.7 to 68.3 at the others (note "Filter: loop bandwidth").
 
 ## Jitter
 
 The integrated jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Bench `noise` measures each block's noise at its bias points along the reference or VCO cycle and passes it through the fitted loop. It evaluates the loop at the lock point and at both ends of the control window of the lock band, and the worst of the three is the figure of the jitter rows. One bias_cgm feeds the QVCO tails, the pump, the divider and the buffers, so its parts are added in amplitude as one source, and the other sources add in power.
 
-| Source, rms jitter 10 kHz to 62.5 MHz at ss (fs) | vctrl 0.400 V | lock point, 0.838 V | 1.310 V |
+| Source, rms jitter 10 kHz to 62.5 MHz at ss (fs) | vctrl 0.400 V | lock point, 0.854 V | 1.310 V |
 |---|---|---|---|
 | pump | 117 | 123 | 112 |
 | filter resistors | 102 | 108 | 95 |
-| QVCO, extracted | 109 | 96 | 102 |
+| QVCO, extracted | 109 | 97 | 101 |
 | divider, front end extracted | 218 | 233 | 212 |
 | reference buffer | 17 | 19 | 17 |
 | detector (pfd_tspc) | 134 | 143 | 131 |
-| bias_cgm, shared | 609 | 550 | 1220 |
-| total | 688 | 643 | 1258 |
+| bias_cgm, shared | 594 | 532 | 1200 |
+| total | 674 | 627 | 1238 |
 
-Bench `noise` at ss of the `.ci/run` of commit 8ae4953 (band 1). The stretch row `jitter_stretch` (1.2 ps) is missed at the top of the window, and row `jitter` (1.5 ps) is met.
+Bench `noise` at ss, CI (band 1). The stretch row `jitter_stretch` (1.2 ps) is missed at the top of the window, and row `jitter` (1.5 ps) is met.
 
-At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias cell's flicker noise through, so the shared bias sets the worst point. The figures are from bench `noise` at ss of the release run of commit 2b9f226 (CI); a `signoff sim` of the bench on 2026-12-22, on the same filter, gave the same figures. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method and the faults that it mends.
+At the top of the window the QVCO's sensitivity to injected charge nearly vanishes, and its slow response to a step of the bias current then lets the bias cell's flicker noise through, so the shared bias sets the worst point. The notes "Noise budget", "Noise: pump noise weighted by the reset pulse's duty", "Noise: QVCO white noise at low offsets", "Noise: QVCO at one control voltage", "Noise: shared bias added in power" and "Noise: detector device noise not counted" give the method and the faults that it mends.
 
 ## Clock path
 
@@ -166,10 +166,10 @@ Each clkbuf takes the two nodes of one tank, DC-coupled, into a CML pre-amplifie
 
 cml2cmos converts the halved 2 GHz CML clock for tspc_div16. A resistively loaded CML stage (nfet_01v8 pair of 2 um on a 16/1 um tail of four vbn units, about 10 kohm loads) drives AC-coupled self-biased inverters of pfet_01v8_lvt and nfet_01v8, a weak latch and the output inverter. Its duty cycle is 47.9 to 51.8 % over the three corners and the four crossings at 3.6 to 4.4 GHz of tank frequency, and it draws 291 uA at tt (development testbench `benches/dev/cml2cmos_corners.sp`, extracted divider, 2026-12-22).
 
-| Clock outputs, bench `quad`, `signoff sim` 2026-12-25 | tt | ss | ff |
+| Clock outputs, bench `quad`, CI | tt | ss | ff |
 |---|---|---|---|
-| smallest swing of the four outputs into 120 fF, share of vdd (%) | 102.8 | 96.9 | 103.7 |
-| delay from the tank crossing to 50 % of ck_i (ps) | 149.0 | 177.7 | 124.0 |
+| smallest swing of the four outputs into 120 fF, share of vdd (%) | 102.7 | 96.8 | 103.6 |
+| delay from the tank crossing to 50 % of ck_i (ps) | 149.1 | 177.8 | 124.1 |
 | delay change for a 10 mV supply step, worst output (ps/mV) | -0.082 | -0.166 | -0.068 |
 | duty cycle of each of the four outputs, which agree within 0.02 % (%) | 47.7 | 49.0 | 46.3 |
 | quadrature error, no trim (deg) | 1.57 | 1.92 | 1.44 |
