@@ -103,7 +103,7 @@ Runs named "CI" are the `.ci/run` of commit fc71f64 on a clean clone beside the 
 | monitor reading error, worst of 10 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 1.25 | | | transistors | `qmon`, CI |
 | monitor reading error at -10 and 10 degrees, worst of 30 mismatch samples, clocks from ideal sources through inverters (deg) | at most 2.5 | 2.25 | | | transistors | `qmon_tails`, CI |
 | monitor reading error at -10 and 10 degrees from the four clock buffers, against the rising-edge skew of the clocks, worst of 10 mismatch samples (deg) | at most 2.5 | 3.43, missed | | | transistors | `qmon_buffered`, CI |
-| monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, `signoff sim` 2026-12-25 and `.ci/run` of fd4f4bd |
+| monitor core current with qmon_en low (uA) | | 0.013 | 0.240 | 0.003 | transistors | `qmon`, CI |
 | loss of lock flagged after a 10 % reference step (us) | at most 10 | 1.0 | 1.0 | 1.0 | model | `model`, CI |
 | loss of lock flagged after the reference stops (us) | at most 10 | 1.0 | 1.1 | 1.0 | model | `model`, CI |
 | lock from reset, band search included (us) | stretch, at most 20 | 13.5 | 15.9 | 13.4 | model | `model`, CI |

@@ -32,3 +32,5 @@ Bench `qmon_buffered` had joined sign-off without being made faster, and as the 
 Tried and not kept: ngspice's `bypass` option cut bench `quad`'s CPU by 6 % (83.7 against 89.2 CPU minutes for tt and its 20 samples, run side by side), but sample 15 failed the bench's own check that the phases have settled (0.053 degrees against 0.05), and the change at tt was 0.025 degrees against 0.003. Bench `qmon_buffered` at 6.25 ps took 277 s of CPU for a skew against 318 s at 5 ps and moved the clock skew by 0.02 degrees. A run of the `qmon` deck in which the logic clock came from a digital oscillator instead of a pulse source took 18 % fewer time points and the same analysis time, because the points it saves lie where the 4 GHz clocks are stopped.
 
 The `.ci/run` of commit fc71f64, with these changes, took 5,449 s (90.8 minutes) on this machine, the spec check 85.1 minutes and the planted faults 260 s; it is 0.8 minutes past the project's 90. Benches `loop` and `loop10` took 32 run-minutes more than in the run of 5722db2 although their search is 66 ns shorter; whether the machine was slower that hour or the extra threads of benches `model` and `settle` at the start of the spec check slowed them was not measured apart (README, "Sign-off run time"). The figures that the coarser steps and the one-run preset moved are listed there.
+
+The `.ci/run` of commit fb2e20e, with the same benches, took 4,773 s (79.6 minutes) two hours later on the same machine, with 578 run-minutes in the spec check against 674 and the same figures, so the machine's own speed moved the run by about a sixth.
