@@ -8,6 +8,8 @@ quadrature monitor detector testbench: swap cells and Gilbert cell against skew
 .option method=trap
 
 .param period=250p edge=30p skew=0
+* fall moves the falling edge of ck_q alone, in degrees, for the falling-edge response
+.param fall=0
 .param chop=0 exchange=0
 
 vsupply vdd 0 {vdd}
@@ -26,9 +28,10 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=18 ad='int((nf+1)/2) * 
 
 * sources half a period ahead, the drivers invert
 .param phase_q={period*(90 + skew)/360}
+.param dfall={period*fall/360}
 vi si 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2 - edge} {period})
 vib sib 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
-vq sq 0 pulse(0 {vdd} {period/2 + phase_q} {edge} {edge} {period/2 - edge} {period})
+vq sq 0 pulse(0 {vdd} {period/2 + phase_q + dfall} {edge} {edge} {period/2 - edge - dfall} {period})
 vqb sqb 0 pulse(0 {vdd} {phase_q} {edge} {edge} {period/2 - edge} {period})
 xdi si ck_i vdd 0 qmon_driver
 xdib sib ck_ib vdd 0 qmon_driver
@@ -77,6 +80,24 @@ foreach state 0 1 2 3
     echo "result $&chopvalue $&exchangevalue $angle $&vdet $&imon"
     destroy
   end
+end
+* the falling edge of ck_q alone 10 degrees late, no skew; the response in degrees is this
+* output's mean over the four states (with the chop's sign) over the slope of the sweep above
+echo "chop exchange fall_deg vdet_mv"
+alterparam skew = 0
+alterparam fall = 10
+foreach state 0 1 2 3
+  let chopvalue = floor($state/2)
+  let exchangevalue = $state - 2*chopvalue
+  alterparam chop = $&chopvalue
+  alterparam exchange = $&exchangevalue
+  reset
+  run
+  meas tran vp avg v(det_p) from=1n to=3n
+  meas tran vn avg v(det_n) from=1n to=3n
+  let vdet = (vp - vn)*1000
+  echo "falling $&chopvalue $&exchangevalue 10 $&vdet"
+  destroy
 end
 .endc
 .end

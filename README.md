@@ -215,6 +215,8 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
+On CI's own machine the `.ci/run` of commit aa4b4d5, whose benches are those of fc71f64, passed in 4,699 s (78.3 minutes); that of 03b03ad had been stopped there at the hard limit of 7,200 s.
+
 The `.ci/run` of commit fb2e20e, which changed only documents, comments of the sign-off configuration and `signoff/pending` after fc71f64, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 4,773 s (79.6 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 4,409 s and the planted faults 3 of 3 in 293 s; every row figure in its values file is the same as in the run of fc71f64. Its spec check took 578 run-minutes against 674 for the same benches two hours earlier (`loop` 49.3 to 54.7 wall minutes a run, `loop10` 21.3 to 24.2, `noise` 23.1, `qmon_buffered` 7.5 to 9.2 a sample), so this machine's own speed moved the run time by about 11 minutes between the two.
 
 The `.ci/run` of commit fc71f64, whose benches do less work (note "CI: past the hard limit"), ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 5,449 s (90.8 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 5,108 s and the planted faults 3 of 3 in 260 s (558 s in the run of 5722db2); the open row is `qmon_read_buffered` (3.431 degrees at tt sample 5). Wall minutes a run, with every core busy: `loop` 60.6 to 69.9, `loop10` 30.5 to 33.3, `noise` 28.6, `flow` 10.4, `qmon_buffered` 8.0 to 8.9 a sample, `settle` 5.7 to 6.7, `qvco` 5.0 to 5.7, `model` 4.8 to 5.7, `qmon` 4.5 to 6.5, `qmon_tails` 2.3 to 2.7 a sample, `pump` 1.3 to 2.3, `logic` 1.6, `quad` 1.0 to 1.5. The spec check took 674 run-minutes against 685 in the run of 5722db2: `quad`, `model`, `settle`, `pump` and `logic` took 43 fewer, and `loop` and `loop10` 32 more although their search is 66 ns shorter, so the machine ran the loop decks slower this time; its speed was not measured apart. The run is 0.8 minutes past the project's 90. Against the `.ci/run` of 5722db2 the row figures moved as follows, and every other row figure is the same to the precision of "Results": lock error 14.02, 5.68 and 17.25 ps to 13.94, 5.27 and 17.88 (tt, ss, ff); phase margin at ff 57.69 to 57.64 degrees; crossover at tt 1.951 to 1.960 MHz; jitter 1.258 to 1.238 ps; loss of lock after the step 1.1 to 1.0 us at tt and ff, after the stop 1.1 to 1.0 us at tt and ff; lock from reset 13.35 to 13.45 us at tt; model agreement 7.44 to 7.28 % at tt, 6.3 to 6.9 at ss and 7.7 to 6.8 at ff; reference spur -79.64 to -79.83 dBc at tt, -78.2 to -78.5 at ss and -80.6 to -80.8 at ff, worst mismatch sample -78.7 to -78.9; smallest clock swing 102.76, 96.86 and 103.66 % to 102.75, 96.84 and 103.63.

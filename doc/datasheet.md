@@ -198,7 +198,7 @@ These come from bench `qmon` on the schematics (`signoff sim`, 2026-12-25), with
 
 Mismatch moves the reading in two ways that the four conversions do not cancel. A ratio of detector slope to ladder step away from nominal scales every reading, and the delay mismatch of the swap gates reads as a skew of the clocks. Over 120 draws of the kit's mismatch models at tt, taken from operating points of the bench deck outside sign-off, the step has a standard deviation of 3.7 % and the ratio of the Gilbert tail current to the step 2.7 %. The rest of the slope's spread comes from the Gilbert cell itself. Bench `qmon_tails` runs -10 and +10 degrees over 30 samples at tt (row `qmon_read_tails`), which hold three steps more than two standard deviations from nominal (-2.1, -2.1 and +2.6). There the scale of the readings has a standard deviation of 5.9 % and the skew-like term one of 0.40 degrees, and the reading error is 0.25 to 2.25 degrees. Over the 10 samples of bench `qmon` (row `qmon_read_mismatch`) it is 0.25 to 1.25 degrees (0.75, 0.25, 1.00, 1.25, 1.00, 0.50, 1.00, 0.50, 0.25 and 1.25), against 0.5 to 2.0 before the ladder mirrored vbn (note "qmon: reading scale and clock path mismatch over the mismatch run").
 
-The detector switches on every edge of the four clocks, and a falling edge counts about as much as a rising one, so the monitor reads the mean skew of the rising and falling edges of I against Q and of Ib against Qb. Moving the falling edge of ck_q alone by 10 degrees moves the reading by 2.6 degrees at tt and by 2.3 to 3.8 degrees at the other corners and crossings (a copy of `benches/dev/qmon_gilbert.sp`, run outside sign-off on the schematics, 2026-12-25). Only the rising edges are the receiver's clocks, so a difference between the duty cycles of the I and Q buffers reads as skew. Bench `qmon_buffered` drives the monitor from the four clkbufs on the shared bias, from tank-like sources with the skew on the Q tank, with the clocks running through every conversion, and compares the reading with the skew of the rising clock edges at vdd/2. Without mismatch at tt the clocks carry 9.40 degrees on their rising edges for 10 degrees at the tanks, the held level is 35.6 mV (3.79 mV per degree of rising-edge skew, against 3.46 in bench `qmon`), and the monitor reads ±10.50, 1.11 degrees off. Over its 10 mismatch samples at tt (row `qmon_read_buffered`) the reading is 1.38 to 3.43 degrees off the rising-edge skew of the worse pair, and six samples miss the row's 2.5 degrees (`signoff sim`, 2026-12-25, schematics). The row is open (note "qmon: readings from the clock buffers").
+The detector switches on every edge of the four clocks, and a falling edge counts about as much as a rising one, so the monitor reads the mean skew of the rising and falling edges of I against Q and of Ib against Qb. Moving the falling edge of ck_q alone by 10 degrees moves the reading by 2.6 degrees at tt and by 2.3 to 3.9 degrees at the other corners and crossings (the mean of the four chop and exchange states in a copy of `benches/dev/qmon_gilbert.sp`, which now runs that case at its end, outside sign-off on the schematics, 2026-12-26). Only the rising edges are the receiver's clocks, so a difference between the duty cycles of the I and Q buffers reads as skew. Bench `qmon_buffered` drives the monitor from the four clkbufs on the shared bias, from tank-like sources with the skew on the Q tank, with the clocks running through every conversion, and compares the reading with the skew of the rising clock edges at vdd/2. Without mismatch at tt the clocks carry 9.40 degrees on their rising edges for 10 degrees at the tanks, the held level is 35.6 mV (3.79 mV per degree of rising-edge skew, against 3.46 in bench `qmon`), and the monitor reads ±10.50, 1.11 degrees off. Over its 10 mismatch samples at tt (row `qmon_read_buffered`) the reading is 1.38 to 3.43 degrees off the rising-edge skew of the worse pair, and six samples miss the row's 2.5 degrees (`signoff sim`, 2026-12-25, schematics). The row is open (note "qmon: readings from the clock buffers").
 
 The monitor is instanced in the analog top. With qmon_en low its swap cells are open and its core draws no current (0.013, 0.24 and 0.003 uA at tt, ss and ff in bench `qmon`), so the loop benches and bench `quad` hold its four swap cells alone as the load of the clocks and leave the core out. That made a piece of bench `quad` run 43 % faster at the same time points. Bench `qmon` stops its 4 GHz clock sources while the hold is closed, so the coupling of running clocks into the held level is not simulated there. Bench `qmon_buffered` keeps them running.
 

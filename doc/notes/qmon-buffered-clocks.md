@@ -35,6 +35,24 @@ Each was tried as a scratch netlist of qmon_gilbert or of a cell ahead of the sw
 2. A NAND set-reset latch on the port inverters. The port inputs stay high for about 100 ps at tt, which leaves little time for two NAND delays with the Gilbert gates as load. Driving the gates itself, the latch toggled only at ff. With output inverters and NAND gates of 3 to 4 um it toggled at tt, at 1.4 to 2.4 mV a degree, but stuck at ss.
 3. A latch on each clock pair ahead of the swap cells, on the full-swing clocks, in ratioed, NAND and driven forms. The ratioed and NAND forms did not toggle at 4 GHz with outputs sized to drive the swap cells. The driven form toggled, but answered the falling edge by 8.3 degrees at ss and drew 2.6 mA. Ahead of the swap cells its delay mismatch would also read as skew, as the swap gates' does.
 
+More forms were tried on 2026-12-26 as scratch netlists in a copy of the detector testbench, whose `fall` parameter (now in `benches/dev/qmon_gilbert.sp`) moves the falling edge of ck_q alone. Each point is the mean of the four chop and exchange states at skews 0 and ±10 degrees and with that falling edge 10 degrees late, with sign-off's start-up file and corner models (outside sign-off, schematics). The present cell gives these figures:
+
+| Corner | tt | ss | ff | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|
+| slope (mV/deg) | 3.87 | 3.81 | 3.40 | 2.04 | 4.70 | 2.72 | 4.80 |
+| falling-edge response (deg) | 2.56 | 3.13 | 2.27 | 3.87 | 2.35 | 2.82 | 2.65 |
+| monitor supply (mA) | 0.41 | 0.41 | 0.41 | 0.26 | 0.47 | 0.38 | 0.46 |
+
+4. A set-reset latch in each Gilbert port pair behind the port inverters, set by a pulse from the rising edge of one port input and reset by one from the other, so that no level of the inputs holds it. In the first form a complex gate (OR-AND-invert) on each side takes the port inverter's output and that output delayed through three inverters, and the latch drives the Gilbert gates itself. It toggled only at ff, ff_hot_low and ff_rc_high, with a falling-edge response of -1.5 to -2.1 degrees there, and drew 1.65 to 1.79 mA. In the second form (AND-OR-invert on a restored input and a four-inverter delay, nfet set stacks) the slope was 0.25 mV per degree at tt, 0.84 at ss, none at ss_cold and 1.32 at ff. At tt its restored input crossed mid-supply 73 ps after the swap output did, and the latch outputs reached only 1.28 V before the other side's pulse. In the third the latch is small and drives the Gilbert gates through an inverter: it toggled at ff alone, where the falling-edge response fell to 0.02 degrees at 1.93 mV per degree and 1.48 mA. At tt the swap outputs swing 0 to 1.56 V with edges of about 150 ps.
+5. The same pulse-set latch ahead of the swap cells, on the four full-swing clocks, with output inverters of 2 and 4.5 um to drive the swap cells. Its latch nodes swung 0 to 0.9 V at tt and the detector output stayed at zero at tt, ss, ff and ss_cold, at 0.7 to 1.1 mA.
+6. Port buffers of two inverters, the second with a strong pfet and a weak nfet, so that the Gilbert gates rise fast on the rising clock edges and fall slowly on the falling ones, the pair still crossing high. A falling edge still counted: 2.40 degrees at tt, 2.24 at ss and 2.45 at ff (pfet 4 um, nfet 0.42 um), and 2.78 at tt with a 6 um pfet and the nfet 0.3 um long; at ss_cold the detector gave no output.
+7. A latch whose set stack conducts while the port input is high and its partner low (the partner's port inverter high), and whose reset stack the other way round, so that each window lasts most of a half period instead of a pulse. At every corner it stuck in one state: at tt the reset stack, on a swap output that reaches only 1.46 V, pulled its node down to 1.10 V against a pull-up whose pfet that same input does not turn off. The form is also wrong where the clocks overlap: the reset window waits for the set input to fall, so a falling edge counts again.
+8. No latch: four steering paths on the two tails in place of the Gilbert quads, each a lower switch on one port clock and an upper switch on the inverse of the port clock that rises next (P, R, Pb, Rb in turn), so that the tail goes to outp from the rising edge of P to that of R and from Pb to Rb, and to outn for the other two quarters; no falling edge ends a quarter while the duty cycles stay within a quarter period. It holds only where P leads R, that is in the direct state with no chop and in the exchanged state with the chop, so the other two states would have to become the two remaining rotations, with the Q cell chopped too. In the direct state alone, with the true clocks through two inverters and the inverses through three: 4.31 mV per degree and a falling-edge response of -0.89 degrees at tt, -1.23 to -1.49 at ff, ff_hot_low and ff_rc_high, while at ss and ss_rc_low the slope fell to 0.57 and 1.03 and at ss_cold to none, which suggests that the 62 ps quarters are too short for the edges there (the edges at ss were not measured); 1.19 mA at tt. The swap outputs do not settle within a half period, so where a falling edge lies can move the next rising crossing; that was not separated from other causes of the remaining response.
+
+The rising-edge function itself holds where the gates are fast enough (the third form of attempt 4 at ff). What is missing is speed: at 4 GHz a latch needs its set pulse and two gate delays inside the 125 ps between the rising edges of a pair, behind swap outputs whose edges take about as long, and every latch that toggled drew about 1.5 mA or more against the monitor's budget of 0.6 mA. The quarter-steering core of attempt 8 needs no latch, but its quarters are half as long as the Gilbert cell's half periods, and it lost its slope at the slow corners.
+
+Every full-swing node that toggles at 4 GHz draws about C x vdd x f, some 72 uA for each 10 fF. A stage that answers the rising edges of one port input alone (the pulse or window, the latch, its output) toggles at least five or six such nodes, about 0.4 mA an input and 1.5 mA or more for the four, which is what the latches that toggled drew. The monitor's budget of 0.6 mA, of which the present cell draws 0.41 mA, leaves no room for that. A CML master-slave stage clocked single-ended by each clock could answer the rising edges alone, as the divider's CML latches run at 4 GHz at every corner, but it needs a tail for each latch and a conversion back to full swing for the swap cells. Neither the estimate nor such a stage was simulated here.
+
 ## Status
 
-The row stays in `signoff/pending`. A port stage that answers the rising edges alone must regenerate the swap outputs at ss_cold, where they swing 0 to 1.2 V, and the ladder's two shares must be refitted to its slope over the seven corners.
+The row stays in `signoff/pending` after the eight attempts above. A port stage that answers the rising edges alone must settle inside 125 ps behind swap outputs that swing 0 to 1.2 V at ss_cold, within the monitor's 0.6 mA, and the ladder's two shares must then be refitted to its slope over the seven corners.
