@@ -215,6 +215,8 @@ Bench `qmon` (`scripts/qmon_bench.py`, `benches/qmon_bench.sp`, `make qmon-cosim
 
 ### Sign-off run time
 
+The `.ci/run` of commit e2f0ec8, which changed only a block testbench in `benches/dev/`, documents and `signoff/pending` after aa4b4d5, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine, nothing else running, and exited 0 after 5,285 s (88.1 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 4,915 s and the planted faults 3 of 3 in 287 s; the open row is `qmon_read_buffered` (3.431 degrees). The row figures of `lock`, `jitter`, `phase_margin`, `clock_swing`, `qmon_read`, `qmon_read_mismatch`, `qmon_read_tails` and `qmon_read_buffered` in its values file are those of the run of fc71f64; the others were not compared. The commit that adds this paragraph was not run through CI again.
+
 On CI's own machine the `.ci/run` of commit aa4b4d5, whose benches are those of fc71f64, passed in 4,699 s (78.3 minutes); that of 03b03ad had been stopped there at the hard limit of 7,200 s.
 
 The `.ci/run` of commit fb2e20e, which changed only documents, comments of the sign-off configuration and `signoff/pending` after fc71f64, ran on 2026-12-26 on a clean clone beside the shared folder with an empty HOME on this eight-core machine and exited 0 after 4,773 s (79.6 minutes), with 642 tests passed. The divider and QVCO configurations ended `SIGNOFF PASS`, and the main configuration `SIGNOFF OPEN` with 34 of 35 rows met in 4,409 s and the planted faults 3 of 3 in 293 s; every row figure in its values file is the same as in the run of fc71f64. Its spec check took 578 run-minutes against 674 for the same benches two hours earlier (`loop` 49.3 to 54.7 wall minutes a run, `loop10` 21.3 to 24.2, `noise` 23.1, `qmon_buffered` 7.5 to 9.2 a sample), so this machine's own speed moved the run time by about 11 minutes between the two.
